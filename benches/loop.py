@@ -1,0 +1,182 @@
+"""Loop bench: the whole Suclor loop in transistors with the supervisor in d_cosim."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.spice import ROOT, STDCELL, SimulationError, run  # noqa: E402
+from benches.cosim.smoke import PROBE, compile_rtl, read_vcd  # noqa: E402
+from model.measure import WaveformError, average_power, hold_error, read_wrdata, rising_edges  # noqa: E402
+
+REF_PERIOD = 4e-9
+HOLD_CYCLES = 32
+PRESET_BAND = 8
+STEP_ERROR = 200e-12
+PARENTS = ["blocks/top/coil.sp", "blocks/top/osc.sp", "blocks/top/fbdiv.sp", "blocks/top/refdiv.sp",
+           "blocks/top/clocks.sp", "blocks/top/suclor.sp"]
+BEHAVIOURAL = ["benches/loop/clocks_behavioural.sp", "blocks/top/refdiv.sp", "blocks/top/suclor.sp"]
+PROBES = ["v(ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(pump_en_a)", "v(preset_a)", "v(xtop.up)", "v(xtop.dn)",
+          "i(vdd)", "i(vcc)"]
+
+
+def cells():
+    config = tomllib.loads((ROOT / "signoff" / "suclor.toml").read_text())
+    return config["library"]["cells"]
+
+
+def netlist(folder):
+    """Our cells as signoff gives them, or straight from blocks/ when run by hand."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given)
+    path = folder / "cells.spice"
+    path.write_text("\n".join((ROOT / "blocks" / f"{cell}.sp").read_text() for cell in cells()))
+    return path
+
+
+def compile_logic(folder):
+    """The logic with its probe wrapper, which dumps the in-window count to ctrl_probe.vcd."""
+    return compile_rtl(folder / "suclor_ctrl.vvp", PROBE)
+
+
+def deck(folder, cells_path, stop, ref_delay, behavioural, band=PRESET_BAND):
+    cosim = (ROOT / "benches" / "cosim" / "ctrl.inc").read_text().replace("@VVP@", "./suclor_ctrl.vvp")
+    parents = BEHAVIOURAL if behavioural else PARENTS
+    bits = [(band >> index) & 1 for index in range(4)]
+    lines = [
+        "* Suclor whole loop",
+        ".include header.spice",
+        f'.include "{STDCELL}"',
+        f'.include "{cells_path}"',
+        *(f".include {path}" for path in parents),
+        cosim,
+        "",
+        "* supplies",
+        "vdd vdd 0 {vdd}",
+        "vcc vcc 0 {vcc}",
+        "",
+        "* reference: 250 MHz, 50 ps edges from 100 Ohm",
+        f"vref refsource 0 pulse(0 {{vdd}} {ref_delay:.4e} 50p 50p 1.95n 4n)",
+        "rref refsource ref 100",
+        "",
+        "* die current reference: a bandgap-like 1.2 V over rppd",
+        "vbandgap bandgap 0 1.2",
+        "xrbandgap bandgap iref 0 rppd w=1u l=16u",
+        "",
+        "* register inputs",
+        "vrst rst_n_a 0 pwl(0 0 30n 0 30.05n {vdd})",
+        "voe oe_a 0 {vdd}",
+        "vmode mode_a 0 0",
+        "vovr bank_ovr_en_a 0 {vdd}",
+        *(f"vovr{index} bank_ovr{index}_a 0 {'{vdd}' if bit else '0'}" for index, bit in enumerate(bits)),
+        "",
+        "* Suclor with its outputs loaded by 100 fF a side",
+        "xtop ref iref i_p i_n q_p q_n clk_fb_a clk_log_a ref4_a late_a early_a",
+        "+ bank0_a bank1_a bank2_a bank3_a pump_en_a preset_a gate_a mode_sel_a vcc vdd 0 suclor",
+        "cip i_p 0 100f",
+        "cin i_n 0 100f",
+        "cqp q_p 0 100f",
+        "cqn q_n 0 100f",
+        "",
+        ".options method=trap",
+        f".save {' '.join(PROBES)}",
+        f".tran 2.5p {stop:.4e} 0 2.5p",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata waves.txt {' '.join(PROBES)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, corner, stop, ref_delay, behavioural):
+    folder.mkdir(parents=True, exist_ok=True)
+    cells_path = netlist(folder)
+    compile_logic(folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    run(deck(folder, cells_path, stop, ref_delay, behavioural), folder, corner, minutes=55, netlist=cells_path)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return read_wrdata(folder / "waves.txt", PROBES), cpu
+
+
+def first_rise(time, value, threshold):
+    edges = rising_edges(time, value, threshold)
+    if edges.size == 0:
+        raise WaveformError("pump_en never rose")
+    return float(edges[0])
+
+
+def aim_reference(waves, vdd):
+    """The reference delay that puts the first compared fb edge after pump_en STEP_ERROR behind ref."""
+    time = waves["time"]
+    enable = first_rise(time, waves["v(pump_en_a)"], vdd / 2)
+    fb = rising_edges(time, waves["v(xtop.fb)"], vdd / 2)
+    settled = fb[fb > time[-1] / 3]
+    if settled.size < 3:
+        raise WaveformError("the divider chain gave too few fb edges before pump_en")
+    count = np.arange(settled.size)
+    period, start = np.polyfit(count, settled, 1)
+    after = start + period * np.ceil((enable + 1e-9 - start) / period)
+    return float(np.mod(after - STEP_ERROR, REF_PERIOD)), enable, period
+
+
+def measure(waves, vdd, vcc, enable):
+    time = waves["time"]
+    ref = rising_edges(time, waves["v(ref)"], vdd / 2)
+    fb = rising_edges(time, waves["v(xtop.fb)"], vdd / 2)
+    hold, errors = hold_error(ref, fb, HOLD_CYCLES, REF_PERIOD)
+    start, stop = ref[-HOLD_CYCLES - 1], ref[-1]
+    power = average_power(time, [(vdd, -waves["i(vdd)"]), (vcc, -waves["i(vcc)"])], start, stop)
+    first = ref[ref > enable][:1]
+    initial = float((fb[np.argmin(np.abs(fb - first[0]))] - first[0])) if first.size else float("nan")
+    return {"tr_hold_ps": hold * 1e12, "power_mw": power * 1e3, "initial_error_ps": initial * 1e12,
+            "static_error_ps": float(np.mean(errors)) * 1e12,
+            "vctrl_end_v": float(waves["v(xtop.vctrl)"][-1]), "pump_enable_ns": enable * 1e9}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Whole-loop transistor bench")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--stop", type=float, default=400e-9)
+    parser.add_argument("--aim", type=float, default=60e-9, help="length of the run that finds fb's phase")
+    parser.add_argument("--slice", action="store_true", help="time a 20 ns slice only")
+    parser.add_argument("--behavioural", action="store_true", help="behavioural oscillator and dividers")
+    options = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / options.corner)
+    vdd, vcc = float(os.environ.get("SIGNOFF_VDD", 1.2)), float(os.environ.get("SIGNOFF_VCC", 2.5))
+    if options.corner != "tt":
+        # Only the typical corner's whole loop is built so far; the settling runs at slow and fast come with the model.
+        print(f"loop: no run at {options.corner}", file=sys.stderr)
+        return 0
+    try:
+        if options.slice:
+            _, cpu = simulate(folder / "slice", options.corner, 20e-9, 1e-9, options.behavioural)
+            print(f"slice_cpu_s = {cpu:.1f}")
+            return 0
+        waves, cpu_aim = simulate(folder / "aim", options.corner, options.aim, 1e-9, options.behavioural)
+        delay, enable, period = aim_reference(waves, vdd)
+        waves, cpu = simulate(folder / "loop", options.corner, options.stop, delay, options.behavioural)
+        figures = measure(waves, vdd, vcc, enable)
+    except (SimulationError, WaveformError, subprocess.CalledProcessError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    figures |= {"fb_period_ps": period * 1e12, "ref_delay_ps": delay * 1e12, "cpu_s": cpu + cpu_aim}
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
