@@ -21,6 +21,9 @@ REF_PERIOD = 4e-9
 HOLD_CYCLES = 32
 PRESET_BAND = 8
 STEP_ERROR = 200e-12
+AIM_TIME = 100e-9
+ENABLE_GUESS = 113e-9
+PRESET = 0.60
 PARENTS = ["blocks/top/coil.sp", "blocks/top/osc.sp", "blocks/top/fbdiv.sp", "blocks/top/refdiv.sp",
            "blocks/top/clocks.sp", "blocks/top/suclor.sp"]
 BEHAVIOURAL = ["benches/loop/clocks_behavioural.sp", "blocks/top/refdiv.sp", "blocks/top/suclor.sp"]
@@ -48,7 +51,8 @@ def compile_logic(folder):
     return compile_rtl(folder / "suclor_ctrl.vvp", PROBE)
 
 
-def deck(folder, cells_path, stop, ref_delay, behavioural, band=PRESET_BAND):
+def deck(cells_path, stop, behavioural, vdd, band=PRESET_BAND):
+    step = "10p" if behavioural else os.environ.get("LOOP_STEP", "2.5p")
     cosim = (ROOT / "benches" / "cosim" / "ctrl.inc").read_text().replace("@VVP@", "./suclor_ctrl.vvp")
     parents = BEHAVIOURAL if behavioural else PARENTS
     bits = [(band >> index) & 1 for index in range(4)]
@@ -65,12 +69,12 @@ def deck(folder, cells_path, stop, ref_delay, behavioural, band=PRESET_BAND):
         "vcc vcc 0 {vcc}",
         "",
         "* reference: 250 MHz, 50 ps edges from 100 Ohm",
-        f"vref refsource 0 pulse(0 {{vdd}} {ref_delay:.4e} 50p 50p 1.95n 4n)",
+        "vref refsource 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)",
         "rref refsource ref 100",
         "",
         "* die current reference: a bandgap-like 1.2 V over rppd",
         "vbandgap bandgap 0 1.2",
-        "xrbandgap bandgap iref 0 rppd w=1u l=16u",
+        "xrbandgap bandgap iref 0 rppd w=2u l=92.3u",
         "",
         "* register inputs",
         "vrst rst_n_a 0 pwl(0 0 30n 0 30.05n {vdd})",
@@ -87,13 +91,16 @@ def deck(folder, cells_path, stop, ref_delay, behavioural, band=PRESET_BAND):
         "cqp q_p 0 100f",
         "cqn q_n 0 100f",
         "",
+        "* The whole loop has no DC solution that Newton finds from scratch, so the run starts as a",
+        "* power-up, with the filter charged to the 0.60 V preset.",
+        f".ic v(xtop.vctrl)={PRESET} v(xtop.xlf.mid)={PRESET}",
         ".options method=trap",
         f".save {' '.join(PROBES)}",
-        f".tran 2.5p {stop:.4e} 0 2.5p",
+        f".tran {step} {stop:.4e} 0 {step} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "run",
+        *(aim_reference(vdd) if stop > AIM_TIME else ["run"]),
         f"wrdata waves.txt {' '.join(PROBES)}",
         ".endc",
         ".end",
@@ -101,14 +108,19 @@ def deck(folder, cells_path, stop, ref_delay, behavioural, band=PRESET_BAND):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, corner, stop, ref_delay, behavioural):
+def simulate(folder, corner, stop, behavioural, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     cells_path = netlist(folder)
     compile_logic(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run(deck(folder, cells_path, stop, ref_delay, behavioural), folder, corner, minutes=55, netlist=cells_path)
+    log = run(deck(cells_path, stop, behavioural, vdd), folder, corner, minutes=58, netlist=cells_path)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    return read_wrdata(folder / "waves.txt", PROBES), cpu
+    found = re.search(r"aim_ref_delay = (\S+)", log)
+    if stop <= AIM_TIME:
+        return read_wrdata(folder / "waves.txt", PROBES), cpu, None
+    if not found:
+        raise WaveformError("the run did not find fb's phase before the pump was enabled")
+    return read_wrdata(folder / "waves.txt", PROBES), cpu, float(found[1])
 
 
 def first_rise(time, value, threshold):
@@ -118,18 +130,24 @@ def first_rise(time, value, threshold):
     return float(edges[0])
 
 
-def aim_reference(waves, vdd):
-    """The reference delay that puts the first compared fb edge after pump_en STEP_ERROR behind ref."""
-    time = waves["time"]
-    enable = first_rise(time, waves["v(pump_en_a)"], vdd / 2)
-    fb = rising_edges(time, waves["v(xtop.fb)"], vdd / 2)
-    settled = fb[fb > time[-1] / 3]
-    if settled.size < 3:
-        raise WaveformError("the divider chain gave too few fb edges before pump_en")
-    count = np.arange(settled.size)
-    period, start = np.polyfit(count, settled, 1)
-    after = start + period * np.ceil((enable + 1e-9 - start) / period)
-    return float(np.mod(after - STEP_ERROR, REF_PERIOD)), enable, period
+def aim_reference(vdd):
+    """Control lines that stop at AIM_TIME, find fb's phase and move the reference so that the
+    first fb edge after the expected pump enable lags it by STEP_ERROR, then run on."""
+    half = vdd / 2
+    return [
+        f"stop when time > {AIM_TIME:.4e}",
+        "run",
+        f"meas tran fb_first when v(xtop.fb)={half} rise=1 from={AIM_TIME - 20e-9:.4e}",
+        f"meas tran fb_last when v(xtop.fb)={half} rise=4 from={AIM_TIME - 20e-9:.4e}",
+        "let fb_period = (fb_last - fb_first)/3",
+        f"let fb_next = fb_first + fb_period*ceil(({ENABLE_GUESS:.4e} - fb_first)/fb_period)",
+        f"let ref_delay = fb_next - {STEP_ERROR:.4e} - {REF_PERIOD:.4e}*floor((fb_next - {STEP_ERROR:.4e})/{REF_PERIOD:.4e})",
+        "echo aim_period_s = $&fb_period",
+        "echo aim_ref_delay = $&ref_delay",
+        f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay 50p 50p 1.95n 4n ]",
+        "delete all",
+        "resume",
+    ]
 
 
 def measure(waves, vdd, vcc, enable):
@@ -150,7 +168,6 @@ def main():
     parser = argparse.ArgumentParser(description="Whole-loop transistor bench")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--stop", type=float, default=400e-9)
-    parser.add_argument("--aim", type=float, default=60e-9, help="length of the run that finds fb's phase")
     parser.add_argument("--slice", action="store_true", help="time a 20 ns slice only")
     parser.add_argument("--behavioural", action="store_true", help="behavioural oscillator and dividers")
     options = parser.parse_args()
@@ -161,18 +178,17 @@ def main():
         print(f"loop: no run at {options.corner}", file=sys.stderr)
         return 0
     try:
+        stop = 20e-9 if options.slice else options.stop
+        waves, cpu, delay = simulate(folder, options.corner, stop, options.behavioural, vdd)
         if options.slice:
-            _, cpu = simulate(folder / "slice", options.corner, 20e-9, 1e-9, options.behavioural)
             print(f"slice_cpu_s = {cpu:.1f}")
             return 0
-        waves, cpu_aim = simulate(folder / "aim", options.corner, options.aim, 1e-9, options.behavioural)
-        delay, enable, period = aim_reference(waves, vdd)
-        waves, cpu = simulate(folder / "loop", options.corner, options.stop, delay, options.behavioural)
+        enable = first_rise(waves["time"], waves["v(pump_en_a)"], vdd / 2)
         figures = measure(waves, vdd, vcc, enable)
     except (SimulationError, WaveformError, subprocess.CalledProcessError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-    figures |= {"fb_period_ps": period * 1e12, "ref_delay_ps": delay * 1e12, "cpu_s": cpu + cpu_aim}
+    figures |= {"ref_delay_ps": delay * 1e12, "cpu_s": cpu}
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

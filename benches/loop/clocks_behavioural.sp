@@ -16,7 +16,7 @@ rib5 ib_ls vss 9k
 rib6 ib_mux vss 9k
 
 * excess phase
-bexcess vss excess i = {fband - 8.0e9} + {kvco}*(v(vctrl) - {vlock})
+bexcess vss excess i = (time > 0) ? ({fband - 8.0e9} + {kvco}*(v(vctrl) - {vlock})) : 0
 cexcess excess vss 1
 rexcess excess vss 1e15
 

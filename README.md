@@ -1,0 +1,60 @@
+# Suclor
+
+Suclor is the clock IP for the PHY of a wide stacked-memory interface on IHP SG13G2. It is an
+integer-N charge-pump PLL: an HBT LC oscillator at 8.0 GHz, locked to a 250 MHz reference with a
+feedback ratio of 32, feeds two CML quadrature dividers that give I/Q clocks at 4.0 GHz (mission
+mode) and 2.0 GHz (training mode). The feedback is taken after the second divider, so the lane
+clocks themselves are locked. The supervisor logic is clocked from the oscillator and sees the
+reference only through a transistor divide-by-4 and a synchroniser, so it keeps running when the
+reference fails.
+
+```
+ ref 250M ──┬─────────────────────► PFD ─ up/dn ─► CP ──┬── vctrl ──► VCO 8.0G ──► DIV4G ─┬─ I/Q 4.0G ─┐
+            │                        ▲  └─► LOCKDET      LF        (bank[3:0])            │            ├─► OUTMUX ─► I, Q
+            └─► REFDIV ÷4 ─ ref4 ─┐  │ fb 250M                                             └► DIV2G ─ I/Q 2.0G ─┘   (gate, mode)
+                                  │  └── TSPC ÷8 ◄── LS ◄───────────────────────────────────────┘
+                                  │        └─► ÷4 ─ clk_log 62.5M
+                                  └─► LOGIC (clk_fb, clk_log) ─► bank, pump_en, preset, gate, mode_sel, lock, ref_lost, cal_fail
+ iref ─► BIAS ─► every tail, Icp and the 0.60 V preset
+```
+
+Every analog block is a hand-written SPICE subcircuit in `blocks/`, and the parents that connect
+them are in `blocks/top/`. The supervisor is `rtl/suclor_ctrl.sv`, and it runs inside ngspice
+through d_cosim on Icarus in the loop bench.
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+Suclor needs the `signoff` command, which judges every row of the specification from the project's
+benches. Only a run whose last line is SIGNOFF PASS is signed off. While rows are still open, the
+run ends in SIGNOFF OPEN and every open item is listed, with its reason, in `signoff/pending`.
+
+## Set-up and commands
+
+The machine needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog and `signoff`.
+Python packages are installed into `build/venv` from `requirements.txt`.
+
+| Command | What it does |
+|---|---|
+| `make signoff` | the main job: builds the logic and runs `signoff run` on each configuration in `signoff/` |
+| `make test` | the tests: pytest, then `signoff run` on each configuration, then prints `signoff/pending` |
+| `make loop-tt` | the loop bench alone at the typical corner, while designing |
+| `make sizing` | remakes the gm/ID, HBT and CML tables in `sizing/tables/` |
+
+CI runs `.ci/run`, which checks the tools and calls `make test`.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `blocks/`, `blocks/top/` | leaf subcircuits, and the parents osc, clocks, fbdiv, refdiv and suclor |
+| `rtl/` | the supervisor logic |
+| `benches/` | ngspice decks and bench scripts, the loop bench in `benches/loop.py` |
+| `model/` | waveform measurements (the loop model comes later) |
+| `sizing/` | sweeps and tables that the sizes are taken from |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest, with test inputs in `tests/cases/` |
+| `doc/` | design review, design failures |
