@@ -51,7 +51,7 @@ def compile_logic(folder):
     return compile_rtl(folder / "suclor_ctrl.vvp", PROBE)
 
 
-def deck(cells_path, stop, behavioural, vdd, band=PRESET_BAND):
+def deck(cells_path, stop, behavioural, vdd, band=PRESET_BAND, start=None):
     step = "10p" if behavioural else os.environ.get("LOOP_STEP", "2.5p")
     cosim = (ROOT / "benches" / "cosim" / "ctrl.inc").read_text().replace("@VVP@", "./suclor_ctrl.vvp")
     parents = BEHAVIOURAL if behavioural else PARENTS
@@ -91,12 +91,11 @@ def deck(cells_path, stop, behavioural, vdd, band=PRESET_BAND):
         "cqp q_p 0 100f",
         "cqn q_n 0 100f",
         "",
-        "* The whole loop has no DC solution that Newton finds from scratch, so the run starts as a",
-        "* power-up, with the filter charged to the 0.60 V preset.",
-        f".ic v(xtop.vctrl)={PRESET} v(xtop.xlf.mid)={PRESET}",
+        "* starting point: bias and clock chain at their operating point, the rest from 0 V",
+        *(start or []),
         ".options method=trap",
         f".save {' '.join(PROBES)}",
-        f".tran {step} {stop:.4e} 0 {step} uic",
+        f".tran {step} {stop:.4e} 0 {step}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -108,12 +107,83 @@ def deck(cells_path, stop, behavioural, vdd, band=PRESET_BAND):
     return "\n".join(lines) + "\n"
 
 
+# The oscillator sits balanced at its operating point. Its core bases are held 4 mV apart for
+# the operating point of the transient and let go at time 0, which starts it.
+KICK = {"xtop.xclocks.xosc.xvco.base_p": 0.002, "xtop.xclocks.xosc.xvco.base_n": -0.002}
+
+
+def start_deck(cells_path, band=PRESET_BAND):
+    """Operating point of the bias block and the clock chain, which hold every slow node.
+
+    Newton finds no operating point of the whole loop, and a power-up from 0 V takes hundreds of
+    ns to charge the bias decoupling. So the bias and the clock chain (less the feedback divider)
+    are solved alone with Vctrl at the preset, and the loop starts from that with the rest at 0 V.
+    """
+    bits = [(band >> index) & 1 for index in range(4)]
+    lines = [
+        "* Suclor starting point",
+        ".include header.spice",
+        f'.include "{STDCELL}"',
+        f'.include "{cells_path}"',
+        *(f".include {path}" for path in PARENTS if not path.endswith(("fbdiv.sp", "refdiv.sp", "suclor.sp"))),
+        ".include benches/loop/fbdiv_open.sp",
+        "vdd vdd 0 {vdd}",
+        "vcc vcc 0 {vcc}",
+        "vbandgap bandgap 0 1.2",
+        "xrbandgap bandgap iref 0 rppd w=2u l=92.3u",
+        "xbias iref vpre ib_vco ib_div4 ib_div2 ib_dummy ib_ls ib_mux ib_cp vcc vdd 0 bias",
+        "rcp ib_cp 0 6k",
+        f"vctrl vctrl 0 {PRESET}",
+        *(f"vbank{index} b{index} 0 {'{vdd}' if bit else '0'}" for index, bit in enumerate(bits)),
+        "vmode mode 0 0",
+        "vgate gate 0 0",
+        "xclocks vctrl b0 b1 b2 b3 ib_vco ib_div4 ib_div2 ib_dummy ib_ls ib_mux mode gate",
+        "+ fb clk_log i_p i_n q_p q_n vcc vdd 0 clocks",
+        ".nodeset v(iref)=0.6 v(vpre)=0.6 v(ib_vco)=1.45 v(ib_div4)=0.77 v(ib_div2)=0.77 v(ib_dummy)=0.77",
+        "+ v(ib_ls)=0.64 v(ib_mux)=0.65",
+        ".control",
+        "op",
+        "print all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+SKIPPED = ("0", "vdd", "vcc", "bandgap", "vctrl", "ib_cp", "fb", "clk_log")
+BENCH_NODES = ("iref", "i_p", "i_n", "q_p", "q_n")
+
+
+def starting_point(log):
+    """.ic lines for the loop from the starting operating point, named as in the loop's deck."""
+    lines = []
+    for name, value in re.findall(r"(?m)^(\S+) = (\S+)$", log):
+        # Device-inner nodes (cap_cmim's plate behind 55 mOhm, thermal and substrate nodes) are left
+        # to the transient's operating point, since holding them stops the first time step.
+        if "#" in name or name.startswith(("@", "xclocks.xfbdiv")) or name in SKIPPED:
+            continue
+        if re.search(r"\.(1|t|dt|s1)$", name):
+            continue
+        full = name if name in BENCH_NODES else "xtop." + name
+        if full in KICK:
+            value = f"{float(value) + KICK[full]:.6g}"
+        lines.append(f".ic v({full})={value}")
+    if len(lines) < 20:
+        raise WaveformError("the starting operating point printed too few node voltages")
+    lines.append(f".ic v(xtop.vctrl)={PRESET} v(xtop.xlf.mid)={PRESET}")
+    return lines
+
+
 def simulate(folder, corner, stop, behavioural, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     cells_path = netlist(folder)
     compile_logic(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log = run(deck(cells_path, stop, behavioural, vdd), folder, corner, minutes=58, netlist=cells_path)
+    start = []
+    if not behavioural:
+        log = run(start_deck(cells_path), folder / "start", corner, minutes=10, netlist=cells_path)
+        start = starting_point(log)
+    log = run(deck(cells_path, stop, behavioural, vdd, start=start), folder, corner, minutes=58, netlist=cells_path)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     found = re.search(r"aim_ref_delay = (\S+)", log)
     if stop <= AIM_TIME:

@@ -61,6 +61,131 @@ I/Q at 2 GHz
    ``benches/div_tb.sp``. No row holds it, and a copy of the shifter's input on q2 would mend it.
    It is open.
 
+Oscillator
+----------
+
+Resistor lengths in metres
+   The follower common mode came out at 0.86 V because the rppd lengths of the bias string had
+   been written in metres, so every tap sat near vss. The lengths are in um now, and each resistor
+   was checked with a DC run of the kit model.
+
+Tank swing with real losses
+   At 3.7 mA the tank swung only 0.27 V a side, because the coil's 350 Ohm fell to about 230 Ohm
+   once the varactor bias and the bank switches loaded it. A tail capacitor (class C), an hv NMOS
+   tail and larger varactor feed resistors brought the swing back.
+
+Tail straight from ibias
+   Mirrored from ibias alone, the swing spread from 0.17 to 0.65 V a side over the corners, because
+   ibias follows 1/R(rsil) and the coil does not. The reference is degenerated in rsil and the tail
+   in rppd, so the tail follows 1/R(rppd) (0.83 to 1.19 times typical).
+
+npn tail mirror
+   An npn mirror with the same degeneration still gave 0.69 times typical at slow, from base current
+   and current-density mismatch. The mirror is an hv NMOS at equal finger density.
+
+Slow followers
+   At 0.47 mA the followers gave only 0.80 of the tank swing into about 50 fF. They run at 0.54 mA
+   into rppd pull-downs.
+
+Band 15 above 7.80 GHz at fast
+   The bcs capacitors move every band up 4.5 percent, and band 15 at 0.30 V ran at 7.83 GHz. The
+   bank unit grew from 27 to 35.5 fF and band 8 was trimmed again (fast f_low 7.70 GHz).
+
+Swing across the bands
+   The swing fell from 0.51 to 0.35 V a side from band 0 to band 15, since the coil's parallel
+   resistance falls with frequency and low bands have more switches on. Code bit b3 adds a tail
+   segment.
+
+Reach at slow and fast
+   With two varactor groups the lock band reached only 45 to 55 MHz at slow and fast. Three groups
+   0.35 V apart with 200 fF couplings reach at least 62 MHz.
+
+Varactor feed resistance
+   A 1.15 kOhm feed cost 18 percent of the swing. It is 2.0 kOhm, which makes the gate time constant
+   0.5 ns, but 83 percent of a Vctrl step passes at once and the frequency lag is 0.1 ns
+   (``benches/vco_sweep.py step`` at tt, schematic).
+
+Slow tail after a Vctrl step
+   After a step, 3 to 4 percent of the response came back over about 25 ns, because the bias string
+   restores the gate taps slowly. 8 pF on each tap brings it under 1 percent.
+
+Frequency against the time step
+   Trapezoidal phase error moves the frequency by about 1.8 MHz times (h / 1 ps) squared. There is
+   no circuit fix. Band 8 is trimmed between the 1 ps and 2.5 ps results, and the loop bench keeps
+   2.5 ps as its largest step.
+
+Level shifter and output multiplexer
+------------------------------------
+
+Slow self-bias
+   The level shifter's 100 kOhm self-bias resistor and coupling capacitor took about 10 ns to settle.
+   It is 22 kOhm, with the corner near 75 MHz.
+
+Shifter delay
+   A 0.35 V swing gave the first inverter little overdrive and 220 ps of delay. A 0.6 V swing and a
+   wider first inverter give 153 ps.
+
+Shifter tail voltage
+   With a 1.85 V input common mode at 125 C the tail NMOS would have seen about 1.4 V. A 0.25 V rsil
+   drop in the emitters keeps it under 1.32 V.
+
+Output multiplexer cost
+   The first cut (a steered pre-mux and a buffer with separate tails) had 92 HBTs and took 3.6 ms a
+   time step. Folding the mux into the output stage over a three-way current switch gives 76 HBTs
+   and 2.4 ms a step.
+
+4G duty cycle
+   The park transistor leaked into one side with 0.12 V of margin, and the 4G duty cycle read 48
+   percent at tt and 44 at slow. The follower drop now leaves 0.17 V.
+
+First pulse after the gate opens
+   The gate follower's 50 uA pull-down was too slow and the first pulse was 112 ps. It is 150 uA.
+   The output R times C still makes the first pulse after a long low 6 to 10 ps short.
+
+Output pair saturation
+   Biased at 0.88 of vcc, not 0.92, the output pairs keep Vbc under 0.3 V.
+
+Control edges above vcc
+   Mode and gate edges coupled through the hv NMOS drain and lifted the translated level above vcc.
+   37 fF on each translated node holds it.
+
+Output multiplexer at slow
+   The first I pulse after the gate opens in 4G mode is 36.5 percent of its period at slow, and the
+   swing is 281 mV (``benches/outmux_run.py`` at slow, schematic), from the output R times C with
+   rsil 1.49 times typical. It is open and listed under the glitch row.
+
+Dividers, PFD and lock detector
+-------------------------------
+
+Reset pulse too wide
+   The first PFD gave 330 to 360 ps up and dn pulses and 200 to 270 ps from ref to up, and the lock
+   flags were set in lock. Gates in this kit measure 80 ps FO4, so buffered outputs and a wide reset
+   gate with two or three inverters were too slow. An unbuffered two-input output NOR, reset straight
+   from the input latches through the lockout latch, gives 156 ps at tt.
+
+Pulses short of full swing
+   An interim PFD took its reset ahead of a slow three-input output NOR, and its pulses peaked at
+   0.87 to 0.95 V. The stronger two-input NOR reaches 92 percent of vdd in every corner.
+
+Lopsided lock window
+   A late ref gave a pulse 22 ps longer than a late fb, from the order of a single reset pull-up
+   stack. The stack is mirrored.
+
+Kit delay cell too short, long-channel tap too slow cold
+   sg13g2_dlygate4sd3_1 gave only 341 ps at tt, and a 0.63 um long-channel tap closed the window to
+   30 to 60 ps at slow and cold because its delay follows temperature while the PFD's does not. The
+   400 ps tap is a chain of eight short-channel inverters.
+
+Feedback divider delay
+   clk_2g to fb took 364 ps at tt against the 0.4 ns budget for divider, shifter and PFD. The output
+   pull-up and the qb inverter were resized (299 ps). With the PFD's 141 ps the path is still 440 ps
+   at tt and 613 ps at slow before the shifter, so the model must take the measured delays.
+
+Start-up runt
+   The TSPC stages start mid-rail at the operating point, and the first fb high pulse is 155 ps.
+   Division is right from the second input edge. It is open and harmless in the loop, where the
+   pump is enabled about 100 ns later.
+
 Loop bench
 ----------
 
@@ -68,3 +193,16 @@ Behavioural oscillator operating point
    The behavioural oscillator integrates its excess phase on a capacitor. At the operating point a
    small offset of Vctrl from 0.60 V drove that node to an enormous voltage and the operating point
    failed. The integrator's current is now zero at time 0.
+
+Whole-loop operating point
+   Newton found no operating point of the whole transistor loop: gmin and source stepping failed
+   and the kit's resistor and HBT models went to NaN. A power-up from 0 V ran, but the bias
+   decoupling (iref 12 kOhm with 1.4 pF, the oscillator's 8 pF varactor taps) took hundreds of ns to
+   charge. The bench now solves the bias block and the clock chain alone with Vctrl at the preset
+   and the feedback divider left open (``benches/loop/fbdiv_open.sp``), which converges with
+   nodesets on the bias pins, and starts the loop's transient from those node voltages.
+
+Oscillator kick
+   Holding the two tank nodes 4 mV apart at time 0 stopped the first time step in the core pair,
+   because the cap_cmim inner nodes behind 55 mOhm were held at the balanced voltages. Their inner
+   nodes are now left free, and the kick is 0.4 mV.

@@ -19,8 +19,6 @@ xlockdet ref fb up dn late early vdd vss lockdet
 * pump and filter
 xcp up dn pump_en preset vctrl ib_cp vpre vdd vss cp
 xlf vctrl vss lf
-* wire estimate: pump to filter to varactors, about 300 um
-cw_vctrl vctrl vss 30f
 
 * to the logic
 xbuf_clk_fb clk_fb_d fb vdd vss sg13g2_buf_1

@@ -24,7 +24,29 @@ through d_cosim on Icarus in the loop bench.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet). The loop figures come from the
+loop bench, `benches/loop.py`, run by `signoff run signoff/suclor.toml` at tt; the block figures come
+from each block's own bench at tt, named in the table.
+
+| Figure | Value | Run | Source |
+|---|---|---|---|
+| largest phase error, last 32 reference cycles (lock_typical, at most 50 ps) | LOOP_HOLD | loop bench, tt | schematic |
+| power, locked in 4.0 GHz mode, 100 fF a side (power, at most 60 mW) | LOOP_POWER | loop bench, tt | schematic |
+| band 8 at Vctrl 0.60 V | 7.993 GHz | `benches/vco_sweep.py point`, tt | schematic |
+| KVCO at 0.60 V, band 8 | 260 MHz/V | `benches/vco_sweep.py point`, tt | schematic |
+| oscillator power | 11.3 mW | `benches/vco_tb.sp`, tt | schematic |
+| I/Q spacing at 4.0 GHz, with ckdummy | 89.8 deg | `benches/div_tb.sp`, tt | schematic |
+| div4g and div2g power | 8.9 and 5.4 mW | `benches/div_tb.sp`, tt | schematic |
+| outmux shortest pulse on gate and mode changes | 47.4 % (36.5 % at slow) | `benches/outmux_run.py`, tt and slow | schematic |
+| PFD reset pulse | 156 ps | `benches/pfd_tb.sp`, tt | schematic |
+| lock detector tap | 455 ps | `benches/pfd_tb.sp`, tt | schematic |
+
+Every other row of the specification is open and listed, with its reason, in `signoff/pending`.
+The loop bench's CPU time and the CI's total time are given under Run time.
+
+## Run time
+
+RUN_TIME
 
 ## Sign-off
 
