@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/suclor.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl sizing pytest signoff test loop-tt clean
+.PHONY: all setup rtl sizing pytest signoff test loop-tt loop-long clean
 
 all: rtl
 
@@ -43,6 +43,10 @@ test: pytest signoff
 
 loop-tt: setup rtl
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/suclor.toml loop --corner tt
+
+# The 400 ns lock run of the whole transistor loop at tt, outside CI (about 2.5 CPU hours).
+loop-long: setup rtl
+	LOOP_MINUTES=200 $(VENV)/bin/python benches/loop.py --corner tt
 
 clean:
 	rm -rf build

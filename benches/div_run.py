@@ -2,14 +2,13 @@
 
 import argparse
 import re
-import resource
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.spice import SimulationError, run  # noqa: E402
+from benches.spice import SimulationError, run, timed_run, with_parameters  # noqa: E402
 
 DECK = ROOT / "benches" / "div_tb.sp"
 BUILD = ROOT / "build" / "div"
@@ -59,19 +58,12 @@ REPORT = ["freq4_ghz", "iq4_deg", "duty_i4_pct", "duty_q4_pct", "swing_i4", "swi
 
 
 def deck_text(parameters):
-    text = DECK.read_text()
-    for name, value in parameters.items():
-        text, count = re.subn(rf"(\.param [^\n]*\b{name}=)\S+", rf"\g<1>{value}", text)
-        if count != 1:
-            raise ValueError(f"no parameter {name} in {DECK.name}")
-    return text
+    return with_parameters(DECK.read_text(), parameters)
 
 
 def simulate(name):
     corner, parameters = RUNS[name]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log = run(deck_text(parameters), BUILD / name, corner)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    log, seconds = timed_run(deck_text(parameters), BUILD / name, corner)
     figures = {key: float(value) for key, value in FIGURE.findall(log)}
     figures["cpu_s_per_ns"] = seconds / TRANSIENT_NS
     vbc = {key: value for key, value in figures.items() if key.startswith("vbc_")}

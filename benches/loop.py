@@ -28,7 +28,8 @@ PARENTS = ["blocks/top/coil.sp", "blocks/top/osc.sp", "blocks/top/fbdiv.sp", "bl
            "blocks/top/clocks.sp", "blocks/top/suclor.sp"]
 BEHAVIOURAL = ["benches/loop/clocks_behavioural.sp", "blocks/top/refdiv.sp", "blocks/top/suclor.sp"]
 PROBES = ["v(ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(pump_en_a)", "v(preset_a)", "v(xtop.up)", "v(xtop.dn)",
-          "i(vdd)", "i(vcc)"]
+          "v(xtop.xclocks.osc_p)", "v(xtop.xclocks.osc_n)", "i(vdd)", "i(vcc)"]
+BAND_SET = 20e-9
 
 
 def cells():
@@ -183,7 +184,8 @@ def simulate(folder, corner, stop, behavioural, vdd):
     if not behavioural:
         log = run(start_deck(cells_path), folder / "start", corner, minutes=10, netlist=cells_path)
         start = starting_point(log)
-    log = run(deck(cells_path, stop, behavioural, vdd, start=start), folder, corner, minutes=58, netlist=cells_path)
+    minutes = float(os.environ.get("LOOP_MINUTES", 58))
+    log = run(deck(cells_path, stop, behavioural, vdd, start=start), folder, corner, minutes=minutes, netlist=cells_path)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     found = re.search(r"aim_ref_delay = (\S+)", log)
     if stop <= AIM_TIME:
@@ -220,6 +222,23 @@ def aim_reference(vdd):
     ]
 
 
+def measure_start(waves, vdd, vcc):
+    """Start-up figures: oscillator cycles per fb period and the power before the pump runs.
+
+    They are taken after BAND_SET, by when the logic has left reset and set the preset band.
+    """
+    time = waves["time"]
+    fb = rising_edges(time, waves["v(xtop.fb)"], vdd / 2)
+    fb = fb[fb > BAND_SET]
+    if fb.size < 3:
+        raise WaveformError("the divider chain gave fewer than 3 fb edges after the band was set")
+    osc = rising_edges(time, waves["v(xtop.xclocks.osc_p)"] - waves["v(xtop.xclocks.osc_n)"], 0.0)
+    counts = [int(np.count_nonzero((osc >= start) & (osc < stop))) for start, stop in zip(fb[:-1], fb[1:])]
+    power = average_power(time, [(vdd, -waves["i(vdd)"]), (vcc, -waves["i(vcc)"])], fb[0], fb[-1])
+    return {"osc_per_fb_min": min(counts), "osc_per_fb_max": max(counts),
+            "osc_ghz": float(np.mean(np.diff(osc[osc > fb[0]]))) ** -1 * 1e-9, "start_power_mw": power * 1e3}
+
+
 def measure(waves, vdd, vcc, enable):
     time = waves["time"]
     ref = rising_edges(time, waves["v(ref)"], vdd / 2)
@@ -253,12 +272,16 @@ def main():
         if options.slice:
             print(f"slice_cpu_s = {cpu:.1f}")
             return 0
-        enable = first_rise(waves["time"], waves["v(pump_en_a)"], vdd / 2)
-        figures = measure(waves, vdd, vcc, enable)
-    except (SimulationError, WaveformError, subprocess.CalledProcessError) as error:
+        if stop <= AIM_TIME:
+            figures = measure_start(waves, vdd, vcc) | {"cpu_s": cpu}
+        else:
+            enable = first_rise(waves["time"], waves["v(pump_en_a)"], vdd / 2)
+            figures = measure(waves, vdd, vcc, enable) | {"ref_delay_ps": delay * 1e12, "cpu_s": cpu}
+            counts = read_vcd(folder / "ctrl_probe.vcd", ["inwin_count"])["inwin_count"]
+            figures["inwin_count_max"] = max(value for _, value in counts)
+    except (SimulationError, WaveformError, ValueError, subprocess.CalledProcessError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-    figures |= {"ref_delay_ps": delay * 1e12, "cpu_s": cpu}
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

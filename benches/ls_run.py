@@ -2,14 +2,13 @@
 
 import argparse
 import re
-import resource
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.spice import SimulationError, run  # noqa: E402
+from benches.spice import SimulationError, timed_run, with_parameters  # noqa: E402
 
 DECK = ROOT / "benches" / "ls_tb.sp"
 BUILD = ROOT / "build" / "ls"
@@ -33,19 +32,12 @@ REPORT = ["freq_ghz", "duty_pct", "out_max", "out_min", "tspc_ghz", "delay_ps", 
 
 
 def deck_text(parameters):
-    text = DECK.read_text()
-    for name, value in parameters.items():
-        text, count = re.subn(rf"(\.param [^\n]*\b{name}=)\S+", rf"\g<1>{value}", text)
-        if count != 1:
-            raise ValueError(f"no parameter {name} in {DECK.name}")
-    return text
+    return with_parameters(DECK.read_text(), parameters)
 
 
 def simulate(name):
     corner, parameters = RUNS[name]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log = run(deck_text(parameters), BUILD / name, corner)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    log, seconds = timed_run(deck_text(parameters), BUILD / name, corner)
     figures = {key: float(value) for key, value in FIGURE.findall(log)}
     figures["cpu_s_per_ns"] = seconds / TRANSIENT_NS
     return figures

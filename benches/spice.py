@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -78,6 +79,22 @@ def run(deck, folder, corner="tt", minutes=30, netlist=None):
     if done.returncode or errors:
         raise SimulationError(f"ngspice failed in {folder}: {errors[:2] or done.returncode}")
     return log
+
+
+def with_parameters(text, parameters):
+    """Deck text with the values of some of its .param lines replaced."""
+    for name, value in parameters.items():
+        text, count = re.subn(rf"(\.param [^\n]*\b{name}=)\S+", rf"\g<1>{value}", text)
+        if count != 1:
+            raise ValueError(f"no parameter {name} in the deck")
+    return text
+
+
+def timed_run(deck, folder, corner="tt"):
+    """As run, and the CPU seconds that ngspice took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    log = run(deck, folder, corner)
+    return log, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
 
 def main():

@@ -38,14 +38,14 @@ xoff_p gp upd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u 
 xon_p0 gp upb pbias vdd sg13_lv_pmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 xon_p1 gp upd pbias vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xff_p upb gp cap_cmim w=9.73u l=9.73u
-xk_p upd px cap_cmim w=7.2u l=7.2u
+xk_p upd px cap_cmim w=6.50u l=6.50u
 
 * sink gate
 xoff_n gn dnb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xon_n0 gn dnd nbias vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 xon_n1 gn dnb nbias vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xff_n dnd gn cap_cmim w=4.80u l=4.80u
-xk_n dnb nx cap_cmim w=4u l=4u
+xk_n dnb nx cap_cmim w=5u l=5u
 
 * switched sources
 xsrc_b px gp vdd vdd sg13_lv_pmos w=100u l=0.13u ng=50 ad=19p as=19.6p pd=119u ps=123.6u

@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
 They worked concrete cases through it and reported the faults below, each with the case that shows it.
-A second review of the plan later added the cases R2-1 to R2-4. The table gives the fix we carry and
+A second review of the plan later added the cases R2-1 to R2-4, and a review of the changes made
+while building the first transistor loop (the LOCKED exit, the RESET rule, the clock crossing, the
+oscillator's tail and varactor feed, the measured loop delays, the loop bench's run time and its
+starting point) added R3-1 to R3-7. The table gives the fix we carry and
 the test or run that covers each finding. Where the covering part is not built yet, the row says
 which part will build it, and the item stands on ``signoff/pending``.
 
@@ -91,3 +94,94 @@ which part will build it, and the item stands on ``signoff/pending``.
      - risks ref_spur
      - Icp is 0.5 mA with R 9.9 kOhm and C1 10.1 pF. The window is 0.35 to 0.85 V at slow.
      - ``benches/cp_tb.sp`` at three corners; the pump bench with the spur is pending.
+   * - R2-1
+     - A band kept at -40 C with 56 MHz of residual leaves 4 MHz of the 60 MHz reach for the drift to
+       125 C, while the oscillator (and a tail that once followed rsil at 3100 ppm/K) drifts far
+       more. Vctrl leaves the window in service although every row passes at one temperature.
+     - risks lock in service
+     - Not built yet. The vco bench must bench each band's drift from -40 to 125 C and require a
+       reach of 56 MHz plus that drift; the tail now follows 1/R(rppd), 170 ppm/K.
+     - ``temperature_drift`` on ``signoff/pending``, to be covered by the vco bench.
+   * - R2-2
+     - In LOCKED with the gate open, three missing reference edges stretch the ref4 gap to 7
+       clk_fb cycles, below the 8 that declare a loss. The pump rails Vctrl, the outputs slip, and
+       lock and gate stay high.
+     - breaks the loss detection of the specification
+     - Fixed. Any out-of-window clk_log cycle in LOCKED clears lock, closes the gate and returns to
+       ACQUIRE; missing ref4 edges raise ref_lost through HOLD.
+     - ``tests/test_ctrl_icarus.py`` and ``benches/cosim/smoke.py`` (lock drops on the first
+       out-of-window cycle after ref4 stops); the cocotb cases come with the logic bench.
+   * - R2-3
+     - The plan's own device costs put the 400 ns whole loop at 17 to 21 minutes, yet it runs the
+       substitute runs at slow and fast, so lock_corners could pass with no transistor loop settled
+       there.
+     - risks lock_corners
+     - The premise does not hold here. A timed 20 ns slice at tt took 139 to 188 CPU seconds (about
+       400 MOS with the kit cells and 118 HBTs, 17 to 22 ms a step), so a corner's 400 ns takes 46 to
+       62 minutes and the substitute runs apply. They are not built yet.
+     - ``whole_loop_corners`` and ``suclor:spec:lock_corners`` on ``signoff/pending``; the slice is
+       ``benches/loop.py --slice``.
+   * - R2-4
+     - A gate-bias resistor of 10 kOhm on 100 fF adds about 1 ns of lag, 2.1 degrees at 5.8 MHz,
+       which takes the slow corner's phase margin under 50 degrees while the static KVCO bench
+       passes.
+     - risks phase_margin
+     - The feed is 2.0 kOhm. A 20 mV Vctrl step passes 83 percent at once and the rest with 0.5 ns,
+       an equivalent frequency lag of 0.1 ns at tt (``benches/vco_sweep.py step``, schematic). The
+       model must still carry it.
+     - ``varactor_lag`` and ``suclor:spec:phase_margin`` on ``signoff/pending``, to be covered by
+       the model bench.
+   * - R3-1
+     - At slow with KVCO 10 percent high, the measured 0.8 ns of loop delay and the varactor
+       lead-lag leave 49.7 to 49.9 degrees of phase margin at C1/C2 = 12.
+     - breaks phase_margin
+     - Size C2 for C1/C2 = 13 (51.1 degrees at slow, fu 5.85 MHz) and carry the measured delays
+       and the varactor step response in the model.
+     - ``suclor:spec:phase_margin`` and ``varactor_lag`` on ``signoff/pending``, for the model
+       bench.
+   * - R3-2
+     - If the divide-by-4 that makes clk_log toggled on falling clk_fb edges, clk_log would rise
+       about 0.2 ns after the falling edge that shifts the ref4 and flag histories, and a torn
+       read could drop lock with a perfect reference.
+     - risks the lock rows
+     - Already handled by the divider's wiring: the clk_log stages are clocked from qb8, so clk_log
+       moves two TSPC delays after a rising fb edge, 2 ns from the falling edges that update the
+       histories. The flow's constraints must declare clk_log as generated from clk_fb.
+     - ``blocks/top/fbdiv.sp``; a check of the edge order in the loop waveforms and the flow's
+       timing come with the flow (``suclor:spec:logic_setup`` on ``signoff/pending``).
+   * - R3-3
+     - UP ends 261 to 341 ps after ref at tt (141 ps to rise plus the reset pulse), and lockdet
+       samples it at 320 to 480 ps, so a locked loop can flag late and, with the LOCKED exit,
+       lock can chatter.
+     - risks lock rows, cold_start, relock
+     - Start the lockdet delay from a replica of the ref-to-UP delay plus the reset pulse, and
+       check the window at every corner. The PFD bench now shows the window edge at 110 to 130 ps
+       at tt and 60 to 75 ps at fast.
+     - ``lock_window`` on ``signoff/pending``.
+   * - R3-4
+     - The whole-loop run at tt overruns the bench's 60 minutes.
+     - breaks lock_typical, power
+     - Confirmed and worse: once every block is biased and switching, the loop costs about 45 ms a
+       time step at tt (119 CPU s for the first 4 ns from the starting point), so 400 ns takes
+       about 2.5 CPU hours. CI runs the first 40 ns; the device count and the run must come down
+       before the lock run can be a CI row.
+     - ``suclor:spec:lock_typical`` and ``suclor:spec:power`` on ``signoff/pending``.
+   * - R3-5
+     - The 2.0 kOhm varactor feed loads each tank side like 2.9 kOhm, taking Q from 10 to about 9.1
+       and about 9 percent of the swing.
+     - costs margin
+     - Budget it in the vco bench at the low-tail corner, or raise the feed to about 6 kOhm once
+       the phase margin has room.
+     - The vco bench (``suclor:spec:osc_low`` on ``signoff/pending``).
+   * - R3-6
+     - With no reference at power-up the logic waits in RESET with ref_lost low, although a lost
+       reference must raise a flag.
+     - risks logic_bench
+     - Raise ref_lost in RESET too.
+     - ``band_search`` on ``signoff/pending`` (the sequencer's next revision).
+   * - R3-7
+     - Code bit b3 adds a tail segment for bands 8 to 15, which may shift those bands against
+       bands 0 to 7 and eat the overlap at the 7/8 boundary.
+     - risks band_overlap
+     - Check the overlap at the 7/8 boundary in the vco bench.
+     - ``suclor:spec:band_overlap`` on ``signoff/pending``.

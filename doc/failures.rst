@@ -206,3 +206,10 @@ Oscillator kick
    Holding the two tank nodes 4 mV apart at time 0 stopped the first time step in the core pair,
    because the cap_cmim inner nodes behind 55 mOhm were held at the balanced voltages. Their inner
    nodes are now left free, and the kick is 0.4 mV.
+
+Whole-loop run time
+   The plan costed the whole loop at 4 to 5 CPU minutes per 100 ns. Once every block is biased and
+   switching it costs 36 to 57 ms a time step at tt at about 500 steps a ns, so 400 ns takes about
+   2.5 CPU hours. The loop holds about 400 MOS devices with the kit cells and 118 HBTs, 76 of them in
+   the output mux. CI runs the first 40 ns, and lock_typical waits on signoff/pending for a smaller
+   loop.

@@ -43,3 +43,26 @@ def test_stopped_divider_fails():
     data["v(xtop.fb)"] = np.where(data["time"] > 300e-9, 0.0, data["v(xtop.fb)"])
     with pytest.raises(WaveformError):
         measure(data, 1.2, 2.5, 100e-9)
+
+
+def test_start_figures_of_a_known_divider():
+    from benches.loop import measure_start
+    time = np.arange(0, 40e-9, 1e-12)
+    osc = np.sin(2 * np.pi * 8e9 * time)
+    fb = clock(time, 0.5e-9, period=32 / 8e9)
+    data = {"time": time, "v(xtop.fb)": fb, "v(xtop.xclocks.osc_p)": osc / 2, "v(xtop.xclocks.osc_n)": -osc / 2,
+            "i(vdd)": np.full(time.size, -2e-3), "i(vcc)": np.full(time.size, -12e-3)}
+    figures = measure_start(data, 1.2, 2.5)
+    assert figures["osc_per_fb_min"] == figures["osc_per_fb_max"] == 32
+    assert figures["osc_ghz"] == pytest.approx(8.0, rel=1e-4)
+    assert figures["start_power_mw"] == pytest.approx(1.2 * 2 + 2.5 * 12, rel=1e-3)
+
+
+def test_start_figures_catch_a_divide_by_16():
+    from benches.loop import measure_start
+    time = np.arange(0, 40e-9, 1e-12)
+    osc = np.sin(2 * np.pi * 8e9 * time)
+    fb = clock(time, 0.5e-9, period=16 / 8e9)
+    data = {"time": time, "v(xtop.fb)": fb, "v(xtop.xclocks.osc_p)": osc / 2, "v(xtop.xclocks.osc_n)": -osc / 2,
+            "i(vdd)": np.full(time.size, -2e-3), "i(vcc)": np.full(time.size, -12e-3)}
+    assert measure_start(data, 1.2, 2.5)["osc_per_fb_max"] == 16

@@ -30,8 +30,11 @@ from each block's own bench at tt, named in the table.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| largest phase error, last 32 reference cycles (lock_typical, at most 50 ps) | LOOP_HOLD | loop bench, tt | schematic |
-| power, locked in 4.0 GHz mode, 100 fF a side (power, at most 60 mW) | LOOP_POWER | loop bench, tt | schematic |
+| oscillator cycles per fb period, whole loop | 32 in every fb period once the band is set | loop bench, first 40 ns, tt | schematic |
+| oscillator frequency, band 8 at the 0.60 V preset, whole loop | 8.003 GHz | loop bench, first 40 ns, tt | schematic |
+| power before the pump runs, both supplies, 100 fF a side | 45.7 mW | loop bench, first 40 ns, tt | schematic |
+| largest phase error, last 32 reference cycles (lock_typical) | not measured | the 400 ns lock run is not in CI, see Run time | |
+| power, locked in 4.0 GHz mode (power) | not measured | the same | |
 | band 8 at Vctrl 0.60 V | 7.993 GHz | `benches/vco_sweep.py point`, tt | schematic |
 | KVCO at 0.60 V, band 8 | 260 MHz/V | `benches/vco_sweep.py point`, tt | schematic |
 | oscillator power | 11.3 mW | `benches/vco_tb.sp`, tt | schematic |
@@ -46,7 +49,16 @@ The loop bench's CPU time and the CI's total time are given under Run time.
 
 ## Run time
 
-RUN_TIME
+The whole transistor loop holds about 400 MOS devices (with the kit cells between the logic and the
+blocks) and 118 HBTs. A 20 ns slice at tt, started as a power-up while the bias was still off, took
+139 CPU seconds (about 8,100 time steps, 17 ms a step). Started from its operating point, with every
+block biased and switching, the first 4 ns took 119 CPU seconds (2,087 steps, 57 ms a step, with
+other runs sharing the machine), and the bench's first 40 ns took 707 CPU seconds (19,373 steps,
+36 ms a step) in `signoff sim signoff/suclor.toml loop --corner tt`. The 400 ns lock run therefore takes about 2.5 CPU hours, so CI runs
+the loop bench's first 40 ns only and `make loop-long` runs the rest by hand. Cutting the loop's
+device count is the next step before lock_typical can be a CI row.
+
+CI_TIME
 
 ## Sign-off
 
@@ -64,6 +76,7 @@ Python packages are installed into `build/venv` from `requirements.txt`.
 | `make signoff` | the main job: builds the logic and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | the tests: pytest, then `signoff run` on each configuration, then prints `signoff/pending` |
 | `make loop-tt` | the loop bench alone at the typical corner, while designing |
+| `make loop-long` | the 400 ns lock run of the whole transistor loop at tt, outside CI |
 | `make sizing` | remakes the gm/ID, HBT and CML tables in `sizing/tables/` |
 
 CI runs `.ci/run`, which checks the tools and calls `make test`.
