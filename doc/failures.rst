@@ -213,3 +213,11 @@ Whole-loop run time
    2.5 CPU hours. The loop holds about 400 MOS devices with the kit cells and 118 HBTs, 76 of them in
    the output mux. CI runs the first 40 ns, and lock_typical waits on signoff/pending for a smaller
    loop.
+
+Pump enable transient
+   In a 150 ns run of the whole transistor loop at tt (``benches/loop.py --stop 150e-9``, schematic,
+   by hand), the reference was aimed 178 ps ahead of fb when the pump was enabled at 111 ns. The
+   PFD then gave 350 ps UP against 134 ps DN pulses, yet Vctrl fell from 0.605 V to 0.560 V over
+   the next 27 ns before it turned up (0.585 V at 147 ns). The same dip showed in the behavioural
+   closure, which then locked with a 3 ps static error. The pump sinks current for tens of ns after
+   en rises while its gated cascode nodes and their decoupling settle. It is open.

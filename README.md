@@ -44,6 +44,15 @@ from each block's own bench at tt, named in the table.
 | PFD reset pulse | 156 ps | `benches/pfd_tb.sp`, tt | schematic |
 | lock detector tap | 455 ps | `benches/pfd_tb.sp`, tt | schematic |
 
+A 150 ns run of the whole transistor loop at tt, by hand (`benches/loop.py --stop 150e-9`,
+schematic, 2,146 CPU s), shows the loop acting: the logic enabled the pump at 111 ns with the
+reference aimed 178 ps ahead of fb, the PFD answered with 350 ps UP and 134 ps DN pulses, and the
+pump's enable transient first pulled Vctrl down 45 mV before it turned up (see doc/failures.rst).
+The run was too short to settle. The loop was first closed with a behavioural oscillator and ideal
+dividers around the transistor PFD, pump, filter, bias and lock detector and the logic in d_cosim,
+where it locked with 8.8 ps of largest phase error over the last 32 reference cycles (by hand,
+`benches/loop.py --behavioural`).
+
 Every other row of the specification is open and listed, with its reason, in `signoff/pending`.
 The loop bench's CPU time and the CI's total time are given under Run time.
 
@@ -58,7 +67,9 @@ other runs sharing the machine), and the bench's first 40 ns took 707 CPU second
 the loop bench's first 40 ns only and `make loop-long` runs the rest by hand. Cutting the loop's
 device count is the next step before lock_typical can be a CI row.
 
-CI_TIME
+A clean clone's `.ci/run` took 644 s on this 8-core machine: installing the Python packages, 44
+pytest cases in 1 s, and the sign-off run, whose loop bench took 604 s (707 CPU s of ngspice for the
+first 40 ns at tt, with slow and fast printing nothing yet).
 
 ## Sign-off
 
