@@ -52,17 +52,18 @@ def compile_logic(folder):
     return compile_rtl(folder / "suclor_ctrl.vvp", PROBE)
 
 
+def preamble(title, cells_path, parents):
+    return [title, ".include header.spice", f'.include "{STDCELL}"', f'.include "{cells_path}"',
+            *(f".include {path}" for path in parents)]
+
+
 def deck(cells_path, stop, behavioural, vdd, band=PRESET_BAND, start=None):
     step = "10p" if behavioural else os.environ.get("LOOP_STEP", "2.5p")
     cosim = (ROOT / "benches" / "cosim" / "ctrl.inc").read_text().replace("@VVP@", "./suclor_ctrl.vvp")
     parents = BEHAVIOURAL if behavioural else PARENTS
     bits = [(band >> index) & 1 for index in range(4)]
     lines = [
-        "* Suclor whole loop",
-        ".include header.spice",
-        f'.include "{STDCELL}"',
-        f'.include "{cells_path}"',
-        *(f".include {path}" for path in parents),
+        *preamble("* Suclor whole loop", cells_path, parents),
         cosim,
         "",
         "* supplies",
@@ -118,16 +119,13 @@ def start_deck(cells_path, band=PRESET_BAND):
 
     Newton finds no operating point of the whole loop, and a power-up from 0 V takes hundreds of
     ns to charge the bias decoupling. So the bias and the clock chain (less the feedback divider)
-    are solved alone with Vctrl at the preset, and the loop starts from that with the rest at 0 V.
+    are solved alone with Vctrl at the preset. Their node voltages are held while the transient's
+    operating point solves the rest, and then let go.
     """
     bits = [(band >> index) & 1 for index in range(4)]
+    parents = [path for path in PARENTS if not path.endswith(("fbdiv.sp", "refdiv.sp", "suclor.sp"))]
     lines = [
-        "* Suclor starting point",
-        ".include header.spice",
-        f'.include "{STDCELL}"',
-        f'.include "{cells_path}"',
-        *(f".include {path}" for path in PARENTS if not path.endswith(("fbdiv.sp", "refdiv.sp", "suclor.sp"))),
-        ".include benches/loop/fbdiv_open.sp",
+        *preamble("* Suclor starting point", cells_path, [*parents, "benches/loop/fbdiv_open.sp"]),
         "vdd vdd 0 {vdd}",
         "vcc vcc 0 {vcc}",
         "vbandgap bandgap 0 1.2",

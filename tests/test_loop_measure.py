@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.loop import HOLD_CYCLES, measure
+from benches.loop import HOLD_CYCLES, measure, measure_start
 from model.measure import WaveformError
 
 
@@ -45,24 +45,21 @@ def test_stopped_divider_fails():
         measure(data, 1.2, 2.5, 100e-9)
 
 
-def test_start_figures_of_a_known_divider():
-    from benches.loop import measure_start
+
+def divider_waves(ratio):
     time = np.arange(0, 40e-9, 1e-12)
     osc = np.sin(2 * np.pi * 8e9 * time)
-    fb = clock(time, 0.5e-9, period=32 / 8e9)
-    data = {"time": time, "v(xtop.fb)": fb, "v(xtop.xclocks.osc_p)": osc / 2, "v(xtop.xclocks.osc_n)": -osc / 2,
+    return {"time": time, "v(xtop.fb)": clock(time, 0.5e-9, period=ratio / 8e9),
+            "v(xtop.xclocks.osc_p)": osc / 2, "v(xtop.xclocks.osc_n)": -osc / 2,
             "i(vdd)": np.full(time.size, -2e-3), "i(vcc)": np.full(time.size, -12e-3)}
-    figures = measure_start(data, 1.2, 2.5)
+
+
+def test_start_figures_of_a_known_divider():
+    figures = measure_start(divider_waves(32), 1.2, 2.5)
     assert figures["osc_per_fb_min"] == figures["osc_per_fb_max"] == 32
     assert figures["osc_ghz"] == pytest.approx(8.0, rel=1e-4)
     assert figures["start_power_mw"] == pytest.approx(1.2 * 2 + 2.5 * 12, rel=1e-3)
 
 
 def test_start_figures_catch_a_divide_by_16():
-    from benches.loop import measure_start
-    time = np.arange(0, 40e-9, 1e-12)
-    osc = np.sin(2 * np.pi * 8e9 * time)
-    fb = clock(time, 0.5e-9, period=16 / 8e9)
-    data = {"time": time, "v(xtop.fb)": fb, "v(xtop.xclocks.osc_p)": osc / 2, "v(xtop.xclocks.osc_n)": -osc / 2,
-            "i(vdd)": np.full(time.size, -2e-3), "i(vcc)": np.full(time.size, -12e-3)}
-    assert measure_start(data, 1.2, 2.5)["osc_per_fb_max"] == 16
+    assert measure_start(divider_waves(16), 1.2, 2.5)["osc_per_fb_max"] == 16
