@@ -1,88 +1,108 @@
-* Gate-switched charge pump, 0.5 mA from a 100 uA ibias
+* Gate-switched charge pump, Icp = 5 x ibias (0.5 mA at tt)
 
 .subckt cp up dn en preset out ibias vpre vdd vss
 
-* skew matching
-xnand_u0 xu up vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
-xnand_u1 xu en vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
-xnand_u2 xu up nu vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
-xnand_u3 nu en vss vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
-xbuf_u0 yu xu vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
-xbuf_u1 yu xu vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
-xinv_u0 au yu vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9 ad=3.72p as=3.72p pd=23.72u ps=23.72u
-xinv_u1 au yu vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
-xpass_u0 yu vdd bu vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
-xpass_u1 yu vss bu vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
-xdrv_ua0 upd au vdd vdd sg13_lv_pmos w=36u l=0.13u ng=18 ad=6.84p as=7.44p pd=42.84u ps=47.44u
-xdrv_ua1 upd au vss vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
-xdrv_ub0 upb bu vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
-xdrv_ub1 upb bu vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+* Every mirror device uses 2 um fingers. Current per um in this kit rises with finger width,
+* so ratios only hold between equal fingers.
 
-xnand_d0 xd dn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
-xnand_d1 xd en vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
-xnand_d2 xd dn nd vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
-xnand_d3 nd en vss vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
-xbuf_d0 yd xd vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
-xbuf_d1 yd xd vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
-xinv_d0 ad yd vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9 ad=3.72p as=3.72p pd=23.72u ps=23.72u
-xinv_d1 ad yd vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
-xpass_d0 yd vdd bd vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
-xpass_d1 yd vss bd vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
-xdrv_da0 dnd ad vdd vdd sg13_lv_pmos w=36u l=0.13u ng=18 ad=6.84p as=7.44p pd=42.84u ps=47.44u
-xdrv_da1 dnd ad vss vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
-xdrv_db0 dnb bd vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
-xdrv_db1 dnb bd vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+* up path
+* 12 um series NMOS for a fast leading edge, 6 um PMOS keeps the pin near 25 fF
+xup_nand_p1 up_n up vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+xup_nand_p2 up_n en vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+xup_nand_n1 up_n up up_stack vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+xup_nand_n2 up_stack en vss vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+* fan-out about 3 into the split
+xup_buf_p up_e up_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+xup_buf_n up_e up_n vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+* An inverter and an always-on pass gate give complements with matched delay, after
+* "Study and Design of a Low-Power Phase-Locked Loop for ISM Applications", section 4.2.
+xup_inv_p up_inv up_e vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9 ad=3.72p as=3.72p pd=23.72u ps=23.72u
+xup_inv_n up_inv up_e vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+xup_pass_n up_e vdd up_pass vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+xup_pass_p up_e vss up_pass vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+* each driver is strong on the edge that turns the source on
+xup_on_p up_on up_inv vdd vdd sg13_lv_pmos w=36u l=0.13u ng=18 ad=6.84p as=7.44p pd=42.84u ps=47.44u
+xup_on_n up_on up_inv vss vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+xup_onb_p up_onb up_pass vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
+xup_onb_n up_onb up_pass vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
 
-* source gate
-xoff_p gp upd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xon_p0 gp upb pbias vdd sg13_lv_pmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
-xon_p1 gp upd pbias vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xff_p upb gp cap_cmim w=9.73u l=9.73u
-xk_p upd px cap_cmim w=6.50u l=6.50u
+* dn path, same sizes
+xdn_nand_p1 dn_n dn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+xdn_nand_p2 dn_n en vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+xdn_nand_n1 dn_n dn dn_stack vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+xdn_nand_n2 dn_stack en vss vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+xdn_buf_p dn_e dn_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+xdn_buf_n dn_e dn_n vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+xdn_inv_p dn_inv dn_e vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9 ad=3.72p as=3.72p pd=23.72u ps=23.72u
+xdn_inv_n dn_inv dn_e vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+xdn_pass_n dn_e vdd dn_pass vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+xdn_pass_p dn_e vss dn_pass vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+xdn_on_p dn_on dn_inv vdd vdd sg13_lv_pmos w=36u l=0.13u ng=18 ad=6.84p as=7.44p pd=42.84u ps=47.44u
+xdn_on_n dn_on dn_inv vss vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+xdn_onb_p dn_onb dn_pass vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
+xdn_onb_n dn_onb dn_pass vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
 
-* sink gate
-xoff_n gn dnb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xon_n0 gn dnd nbias vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
-xon_n1 gn dnb nbias vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-xff_n dnd gn cap_cmim w=4.80u l=4.80u
-xk_n dnb nx cap_cmim w=5u l=5u
+* source gate switches
+xsrc_off source_gate up_on vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xsrc_on_p source_gate up_onb source_bias vdd sg13_lv_pmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+xsrc_on_n source_gate up_on source_bias vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
-* switched sources
-xsrc_b px gp vdd vdd sg13_lv_pmos w=100u l=0.13u ng=50 ad=19p as=19.6p pd=119u ps=123.6u
-xsrc_c out gpc px vdd sg13_lv_pmos w=200u l=0.2u ng=100 ad=38p as=38.6p pd=238u ps=242.6u
-xsnk_c out gnc nx vss sg13_lv_nmos w=80u l=0.3u ng=40 ad=15.2p as=15.8p pd=95.2u ps=99.8u
-xsnk_b nx gn vss vss sg13_lv_nmos w=40u l=0.2u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
+* sink gate switches
+xsnk_off sink_gate dn_onb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsnk_on_n sink_gate dn_on sink_bias vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+xsnk_on_p sink_gate dn_onb sink_bias vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
-* references
-xrn ibias nbias vss rsil w=0.5u l=122.5u
-xref_nc nbias ibias nrx vss sg13_lv_nmos w=16u l=0.3u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
-xref_nb nrx nbias vss vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-xcopy_c pcas ibias ncx vss sg13_lv_nmos w=16u l=0.3u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
-xcopy_b ncx nbias vss vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-xrp pbias pcas vss rsil w=0.5u l=122.5u
-xref_pc pbias pcas prx vdd sg13_lv_pmos w=40u l=0.2u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
-xref_pb prx pbias vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u
+* Kick capacitors carry most of each gate swing, so the switches only trim the last few mV and the
+* bias lines see little charge. They are tuned at tt so each gate lands on its bias.
+xsrc_kick up_onb source_gate cap_cmim w=9.73u l=9.73u
+xsnk_kick dn_on sink_gate cap_cmim w=4.6u l=4.6u
 
-* enable
-xinv_e0 enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xinv_e1 enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xen_gpc0 gpc en pcas vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xen_gpc1 gpc en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xen_gnc0 gnc enb ibias vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xen_gnc1 gnc enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* The mid kicks step each cascode source by about 0.25 V when the gate switches, which cuts the
+* cascode off at once. Without them the cascode drains its source node into out for nanoseconds.
+xsrc_mid_kick up_on source_mid cap_cmim w=6.5u l=6.5u
+xsnk_mid_kick dn_onb sink_mid cap_cmim w=6u l=6u
 
-* decoupling
-xc_nbias nbias vss cap_cmim w=26u l=26u
-xc_pbias vdd pbias cap_cmim w=26u l=26u
+* switched source and sink
+* Only the lower gates switch. The cascode gates hold still while en is high, so no switched gate
+* reaches out through Cgd.
+* source gm/ID about 13, cascode 200/0.2 keeps the window end (0.85 V at 1.14 V) in saturation
+xsource source_mid source_gate vdd vdd sg13_lv_pmos w=100u l=0.13u ng=50 ad=19p as=19.6p pd=119u ps=123.6u
+xsource_casc out source_casc source_mid vdd sg13_lv_pmos w=200u l=0.2u ng=100 ad=38p as=38.6p pd=238u ps=242.6u
+* sink gm/ID about 11; lv NMOS gm/gds is only 33 even at L = 1 um (lv_nmos table), hence the cascode
+xsink_casc out sink_casc sink_mid vss sg13_lv_nmos w=80u l=0.3u ng=40 ad=15.2p as=15.8p pd=95.2u ps=99.8u
+xsink sink_mid sink_gate vss vss sg13_lv_nmos w=40u l=0.2u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
+
+* references, 1/5 of the output devices
+* The rsil drop (0.17 V, flat because ibias scales as 1/R(rsil)) sets the Vds of the lower devices.
+xrn ibias sink_bias vss rsil w=0.5u l=122.5u
+xref_casc sink_bias ibias ref_mid vss sg13_lv_nmos w=16u l=0.3u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+xref ref_mid sink_bias vss vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+xcopy_casc source_casc_bias ibias copy_mid vss sg13_lv_nmos w=16u l=0.3u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+xcopy copy_mid sink_bias vss vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+xrp source_bias source_casc_bias vss rsil w=0.5u l=122.5u
+xpref_casc source_bias source_casc_bias pref_mid vdd sg13_lv_pmos w=40u l=0.2u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
+xpref pref_mid source_bias vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u
+
+* en low takes the cascode gates to the rails, so each side is two stacked off devices
+xen_inv_p en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xen_inv_n en_b en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsrc_casc_on source_casc en source_casc_bias vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsrc_casc_off source_casc en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsnk_casc_on sink_casc en_b ibias vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsnk_casc_off sink_casc en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* bias decoupling
+xc_sink_bias sink_bias vss cap_cmim w=26u l=26u
+xc_source_bias vdd source_bias cap_cmim w=26u l=26u
 xc_ibias ibias vss cap_cmim w=18u l=18u
-xc_pcas vdd pcas cap_cmim w=18u l=18u
-xc_gnc gnc vss cap_cmim w=26u l=26u
-xc_gpc vdd gpc cap_cmim w=26u l=26u
+xc_source_casc_bias vdd source_casc_bias cap_cmim w=18u l=18u
+xc_sink_casc sink_casc vss cap_cmim w=26u l=26u
+xc_source_casc vdd source_casc cap_cmim w=26u l=26u
 
-* preset switch
-xinv_s0 presetb preset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xinv_s1 presetb preset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpre_n out preset vpre vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-xpre_p out presetb vpre vdd sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+* preset switch, about 200 ohm so vctrl follows vpre while C1 charges through R
+xpre_inv_p preset_b preset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpre_inv_n preset_b preset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpre_n out preset vpre vss sg13_lv_nmos w=26u l=0.13u ng=4 ad=4.94p as=6.89p pd=27.52u ps=41.12u
+xpre_p out preset_b vpre vdd sg13_lv_pmos w=52u l=0.13u ng=8 ad=9.88p as=11.83p pd=55.04u ps=68.64u
 
 .ends cp
