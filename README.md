@@ -68,7 +68,7 @@ the loop bench's first 40 ns only and `make loop-long` runs the rest by hand. Cu
 device count is the next step before lock_typical can be a CI row.
 
 A clean clone's `.ci/run` took 637 s on this 8-core machine: installing the Python packages, 44
-pytest cases in 1 s, and the sign-off run, whose loop bench took 604 s (707 CPU s of ngspice for the
+pytest cases in 1 s, and the sign-off run, whose loop bench took 594 s (589 CPU s of ngspice for the
 first 40 ns at tt, with slow and fast printing nothing yet).
 
 ## Sign-off
