@@ -54,7 +54,7 @@ xsnk_on_p sink_gate dn_onb sink_bias vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.8p
 
 * Kick capacitors carry most of each gate swing, so the switches only trim the last few mV and the
 * bias lines see little charge. They are tuned at tt so each gate lands on its bias.
-xsrc_kick up_onb source_gate cap_cmim w=9.73u l=9.73u
+xsrc_kick up_onb source_gate cap_cmim w=10.2u l=10.2u
 xsnk_kick dn_on sink_gate cap_cmim w=4.6u l=4.6u
 
 * The mid kicks step each cascode source by about 0.25 V when the gate switches, which cuts the
@@ -83,21 +83,21 @@ xrp source_bias source_casc_bias vss rsil w=0.5u l=122.5u
 xpref_casc source_bias source_casc_bias pref_mid vdd sg13_lv_pmos w=40u l=0.2u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
 xpref pref_mid source_bias vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u
 
-* en low takes the cascode gates to the rails, so each side is two stacked off devices
+* en low takes the cascode gates to the rails, so each side is two stacked off devices. The
+* cascode gates carry no decoupling of their own and the passes are wide, so after en rises they
+* settle with the bias lines instead of starving the pump for tens of ns.
 xen_inv_p en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xen_inv_n en_b en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsrc_casc_on source_casc en source_casc_bias vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsrc_casc_on source_casc en source_casc_bias vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xsrc_casc_off source_casc en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xsnk_casc_on sink_casc en_b ibias vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsnk_casc_on sink_casc en_b ibias vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xsnk_casc_off sink_casc en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * bias decoupling
 xc_sink_bias sink_bias vss cap_cmim w=26u l=26u
 xc_source_bias vdd source_bias cap_cmim w=26u l=26u
-xc_ibias ibias vss cap_cmim w=18u l=18u
-xc_source_casc_bias vdd source_casc_bias cap_cmim w=18u l=18u
-xc_sink_casc sink_casc vss cap_cmim w=26u l=26u
-xc_source_casc vdd source_casc cap_cmim w=26u l=26u
+xc_ibias ibias vss cap_cmim w=32u l=32u
+xc_source_casc_bias vdd source_casc_bias cap_cmim w=32u l=32u
 
 * preset switch, about 200 ohm so vctrl follows vpre while C1 charges through R
 xpre_inv_p preset_b preset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -10,7 +10,7 @@ xc1a mid vss cap_cmim w=58u l=58u
 xc1b mid vss cap_cmim w=58u l=58u
 
 * C2 0.34 pF. With the pump output (0.19 pF), the varactors (0.15 pF), the wire and the
-* resistor's own end capacitance, vctrl carries 0.82 pF, C1/12.5 (cp_tb, tt).
+* resistor's own end capacitance, vctrl carries 0.81 pF, C1/12.5 (cp_tb, tt).
 xc2 vctrl vss cap_cmim w=15u l=15u
 
 * wire estimate

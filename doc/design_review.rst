@@ -25,16 +25,16 @@ which part will build it, and the item stands on ``signoff/pending``.
      - breaks ugb, phase_margin
      - Every tail and Icp come from a flat voltage (iref times a local rppd) forced across rsil
        copies, so Icp times R and the CML swings hold.
-     - ``benches/bias_tb.sp`` at tt, slow and fast (run by hand, figures in the datasheet); the model
-       bench with corner-measured R, C, Icp and KVCO comes with the loop model.
+     - The bias block's own bench, ``benches/bias_tb.sp``, at tt, slow and fast; the model bench
+       with corner-measured R, C, Icp and KVCO comes with the loop model.
    * - DR-2
      - A bias resistor in the varactor path adds a 100 to 200 MHz pole and 400 ps of divider delay
        costs about a degree, leaving 47 to 49 degrees at tt.
      - breaks phase_margin
      - Vctrl drives the varactors' source and drain directly and the gates are biased from a fixed
        node. Loop delay beyond Tref/2 is budgeted at 0.4 ns.
-     - ``benches/vco_lag.py`` measures the control port's step response; the model takes it with
-       the loop model.
+     - ``benches/vco_sweep.py step`` measures the control port's step response; the model takes
+       it with the loop model.
    * - DR-3
      - A vdd/2 preset moves to 0.57 V at slow and 0.63 V at fast, so one side of the window keeps
        only 0.27 V and the loop can rail after the search.
@@ -93,7 +93,8 @@ which part will build it, and the item stands on ``signoff/pending``.
      - A 1.5 mA gate-switched pump needs 1.3 mm of PMOS at 1.14 V, which kicks C2 by 0.18 V an edge.
      - risks ref_spur
      - Icp is 0.5 mA with R 9.9 kOhm and C1 10.1 pF. The window is 0.35 to 0.85 V at slow.
-     - ``benches/cp_tb.sp`` at three corners; the pump bench with the spur is pending.
+     - The pump's own bench, ``benches/cp_tb.sp``, at tt, slow and fast; the pump bench with the
+       spur is pending.
    * - R2-1
      - A band kept at -40 C with 56 MHz of residual leaves 4 MHz of the 60 MHz reach for the drift to
        125 C, while the oscillator (and a tail that once followed rsil at 3100 ppm/K) drifts far

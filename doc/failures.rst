@@ -219,5 +219,7 @@ Pump enable transient
    by hand), the reference was aimed 178 ps ahead of fb when the pump was enabled at 111 ns. The
    PFD then gave 350 ps UP against 134 ps DN pulses, yet Vctrl fell from 0.605 V to 0.560 V over
    the next 27 ns before it turned up (0.585 V at 147 ns). The same dip showed in the behavioural
-   closure, which then locked with a 3 ps static error. The pump sinks current for tens of ns after
-   en rises while its gated cascode nodes and their decoupling settle. It is open.
+   closure, which then locked with a 3 ps static error. The pump sank current for tens of ns after
+   en rose while its gated cascode nodes and their decoupling settled. The cascode gates now carry
+   no decoupling of their own and the enable passes are wide, so they settle with the bias lines.
+   That change has not been rerun in the whole loop, so the item stays open.
