@@ -53,7 +53,8 @@ xsnk_on_n sink_gate dn_on sink_bias vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p 
 xsnk_on_p sink_gate dn_onb sink_bias vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
 * Kick capacitors carry most of each gate swing, so the switches only trim the last few mV and the
-* bias lines see little charge. They are tuned at tt so each gate lands on its bias.
+* bias lines see little charge. They are tuned so a 150 ps up pulse and a 150 ps dn pulse carry
+* the same charge (69.2 and 68.8 fC, cp_tb, tt).
 xsrc_kick up_onb source_gate cap_cmim w=10.2u l=10.2u
 xsnk_kick dn_on sink_gate cap_cmim w=4.6u l=4.6u
 

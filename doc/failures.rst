@@ -186,6 +186,48 @@ Start-up runt
    Division is right from the second input edge. It is open and harmless in the loop, where the
    pump is enabled about 100 ns later.
 
+Pump, filter and bias
+---------------------
+
+Mirror ratios
+   A 40 um single-finger copy of an 8 um diode gave 7.7 times, not 5, because the current per um
+   of the kit's lv MOS rises with finger width. Every mirror in the pump uses equal 2 um fingers.
+
+Output resistance
+   The sink current rose 15 to 35 percent from 0.3 to 0.9 V even at L = 2 um, since lv NMOS gm/gds
+   is only 20 to 33. Both sides have static cascodes biased by a 0.17 V rsil drop.
+
+Charge after each pulse
+   With the lower gate switched behind a static cascode, 250 uA kept flowing for nanoseconds after
+   a 150 ps pulse as the cascode drained its own source node. Kick capacitors on that node, driven
+   from the opposite driver, cut it off at once. Switching the cascode gate as well never turned
+   the cascode off, because its floating source followed the gate.
+
+Slow gate switching
+   The switches alone never brought the gates to full current inside 150 ps. Kick capacitors from
+   the drivers carry most of the gate swing, and en gating moved into the input NAND so that kick
+   overshoot no longer dumps charge into the bias lines.
+
+Lost pulse at slow and a weak input
+   A 150 ps pulse vanished in the chain at slow, and a kit buf_2 could not drive the inverter and
+   pass-gate split (up reached 0.72 V). The NAND's series NMOS is stronger and a buffer stands before
+   the split, so the pin load is about 20 fF.
+
+Preset pull-in
+   The preset took 130 ns to bring Vctrl within 15 mV and vpre dipped 120 mV. The transmission gate
+   is about 200 Ohm, with 3.75 pF and a 6.5 kOhm pull-down on vpre. C1 itself still settles with the
+   filter's R times C1, about 100 ns.
+
+Filter resistor length
+   9.9 kOhm of rsil computed from 7 Ohm/sq simulated as 9.74 kOhm at 25 C. The length (1450 um)
+   was set from simulation.
+
+Open in the pump
+   With en low the pump leaks 19.4 nA at slow (125 C) against the plan's 1 nA, pulsed current runs
+   up to 43 percent above DC at slow between 150 and 250 ps pulses, and the DC mismatch at slow is
+   4.65 percent against 5 (``benches/cp_tb.sp``, schematic). The loop model must take Icp from the
+   pulsed measurement.
+
 Loop bench
 ----------
 

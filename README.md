@@ -31,7 +31,7 @@ from each block's own bench at tt, named in the table.
 | Figure | Value | Run | Source |
 |---|---|---|---|
 | oscillator cycles per fb period, whole loop | 32 in every fb period once the band is set | loop bench, first 40 ns, tt | schematic |
-| oscillator frequency, band 8 at the 0.60 V preset, whole loop | 8.003 GHz | loop bench, first 40 ns, tt | schematic |
+| oscillator frequency, band 8 at the 0.60 V preset, whole loop | 8.004 GHz | loop bench, first 40 ns, tt | schematic |
 | power before the pump runs, both supplies, 100 fF a side | 45.7 mW | loop bench, first 40 ns, tt | schematic |
 | largest phase error, last 32 reference cycles (lock_typical) | not measured | the 400 ns lock run is not in CI, see Run time | |
 | power, locked in 4.0 GHz mode (power) | not measured | the same | |
@@ -67,8 +67,8 @@ other runs sharing the machine), and the bench's first 40 ns took 707 CPU second
 the loop bench's first 40 ns only and `make loop-long` runs the rest by hand. Cutting the loop's
 device count is the next step before lock_typical can be a CI row.
 
-A clean clone's `.ci/run` took 637 s on this 8-core machine: installing the Python packages, 44
-pytest cases in 1 s, and the sign-off run, whose loop bench took 594 s (589 CPU s of ngspice for the
+A clean clone's `.ci/run` took 514 s on this 8-core machine: installing the Python packages, 44
+pytest cases in 1 s, and the sign-off run, whose loop bench took 476 s (473 CPU s of ngspice for the
 first 40 ns at tt, with slow and fast printing nothing yet).
 
 ## Sign-off
