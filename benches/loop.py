@@ -58,7 +58,7 @@ def preamble(title, cells_path, parents):
 
 
 def deck(cells_path, stop, behavioural, vdd, band=PRESET_BAND, start=None):
-    step = "10p" if behavioural else os.environ.get("LOOP_STEP", "2.5p")
+    step = "10p" if behavioural else "2.5p"
     cosim = (ROOT / "benches" / "cosim" / "ctrl.inc").read_text().replace("@VVP@", "./suclor_ctrl.vvp")
     parents = BEHAVIOURAL if behavioural else PARENTS
     bits = [(band >> index) & 1 for index in range(4)]

@@ -6,7 +6,8 @@ They worked concrete cases through it and reported the faults below, each with t
 A second review of the plan later added the cases R2-1 to R2-4, and a review of the changes made
 while building the first transistor loop (the LOCKED exit, the RESET rule, the clock crossing, the
 oscillator's tail and varactor feed, the measured loop delays, the loop bench's run time and its
-starting point) added R3-1 to R3-7. The table gives the fix we carry and
+starting point) added R3-1 to R3-7. The figures in the failing cases are the reviewers' hand
+calculations; the figures in the fixes name the run that made them. The table gives the fix we carry and
 the test or run that covers each finding. Where the covering part is not built yet, the row says
 which part will build it, and the item stands on ``signoff/pending``.
 

@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while building Suclor, with its cause and the fix we carry.
+Each entry is a failure met while building Suclor, with its cause and the fix we carry. Unless an
+entry names another run, its figures come from that block's own bench at tt on the schematic.
 
 Supervisor logic
 ----------------
@@ -245,9 +246,9 @@ Whole-loop operating point
    nodesets on the bias pins, and starts the loop's transient from those node voltages.
 
 Oscillator kick
-   Holding the two tank nodes 4 mV apart at time 0 stopped the first time step in the core pair,
-   because the cap_cmim inner nodes behind 55 mOhm were held at the balanced voltages. Their inner
-   nodes are now left free, and the kick is 0.4 mV.
+   Holding the two tank nodes apart at time 0 stopped the first time step in the core pair, even at
+   0.4 mV, because the tank holds the coil and the cap_cmim plates behind 55 mOhm. The bench now
+   holds the core bases 4 mV apart instead and leaves device-inner nodes to the operating point.
 
 Whole-loop run time
    The plan costed the whole loop at 4 to 5 CPU minutes per 100 ns. Once every block is biased and
