@@ -3,6 +3,9 @@
 
 .subckt pfd ref fb up dn vdd vss
 
+* lockdet copies u1, rst, u3 and up_block at half width to time its samples, so a change to
+* their sizes must be made there too.
+
 * ref side
 * u1 = nor(ref, up) and up form the set latch, u2 u3 the lockout latch that holds up low
 * after a reset until ref falls. up = nor(u1, up_block), with up_block = u2 or rst.
@@ -28,7 +31,7 @@ xubn up_block u3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3
 
 * Output stage drives the pump input (about 25 fF) without a buffer, since a buffer would move
 * the end of every up pulse about 80 ps nearer the lock detector's sampling edge.
-* Edges into that load are 135 ps rising and 60 ps falling, 10 to 90 % (pfd_tb, tt).
+* Edges into that load are 152 ps rising and 67 ps falling, 10 to 90 % (pfd_run.py, tt, schematic).
 xuop1 uos up_block vdd vdd sg13_lv_pmos w=5.0u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xuop2 up u1 uos vdd sg13_lv_pmos w=5.0u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xuon1 up up_block vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
@@ -61,9 +64,9 @@ xdon2 dn d1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u 
 * reset
 * rst = nor(u1, u2, d1, d2) rises once both edges are in and falls when a lockout latch takes
 * over. Its path to the outputs (u3, the up_block inverter, the output stage) is the reset delay,
-* which sets the up/dn width in lock to 156 ps (pfd_tb, tt). The pull-up is split into two stacks
-* in mirror order, so the last edge to arrive finds its own device next to rst. With one stack the
-* lagging pulse was 22 ps longer for a late ref than for a late fb.
+* which sets the up/dn width in lock to 160 ps (pfd_run.py, tt, schematic). The pull-up is split
+* into two stacks in mirror order, so the last edge to arrive finds its own device next to rst.
+* With one stack the lagging pulse was 22 ps longer for a late ref than for a late fb.
 xrp1 rs1 u2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 xrp2 rs2 d2 rs1 vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 xrp3 rs3 u1 rs2 vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u

@@ -187,6 +187,48 @@ Start-up runt
    Division is right from the second input edge. It is open and harmless in the loop, where the
    pump is enabled about 100 ns later.
 
+Unequal PFD inputs
+   The first PFD took ref from its pin and fb from the last TSPC stage of fbdiv. fb rose more
+   slowly and carried more load, so fb to dn took 177 ps against 143 ps from ref to up, and the
+   loop would settle with fb 33 ps early (``benches/pfd_run.py`` on the first-cut blocks, tt,
+   schematic), 50 ps at slow and 19 ps at fast. Both inputs now pass through ``clkrx``.
+
+Equal receivers
+   Two equal inverters on each input still left the fb path 24 ps slower at tt (balance mode of
+   ``pfd_run.py``, schematic). An inverter's delay grows with the edge time at its input, and fb
+   rises in 63 ps at fast and 119 ps at slow while ref keeps its 40 ps, so no plain size offset
+   holds at every corner. The fb receiver's first stage has a low threshold, which takes out the
+   part that follows fb's edge, and a 2 kOhm rppd adds the steady rest. The static offset is -1.3
+   to +1.0 ps at tt, slow and fast.
+
+Reference divider on the falling edge
+   refdiv toggled on the falling reference edge, so ref4 reached the logic 0.20 ns before
+   clk_fb's falling edge at 40 % duty and 0.58 ns after it at 60 % (``pfd_run.py`` on the
+   first-cut blocks, tt, schematic), and each percent of duty moved it by 40 ps. refdiv is now
+   clocked from the ref receiver's inverted middle node, so it divides on the rising edge, and
+   ref4 changes 1.65 to 1.82 ns ahead of the sampling edge at both duties and every corner.
+
+Lock window from a chain of inverters
+   The first-cut tap sampled up only 73 ps past the end of a locked up pulse at tt and 27 ps at
+   fast, setup counted (``pfd_run.py`` on the first-cut blocks, schematic). A locked pulse ended
+   237 ps after ref at fast and 461 ps at slow, and a margin built from more inverters spreads the
+   same way, so it cannot stay above 150 ps at fast while the flag threshold stays under 300 ps at
+   slow. The tap now copies the PFD's reset path at half width, which follows the pulse end, and
+   the margin itself is an rhigh and MIM delay, which spreads much less. The margin is 181 to 234
+   ps and the flags set at 203 to 254 ps of phase error.
+
+Sampler clock after the RC
+   With a 0.8/0.6 um inverter squaring the RC edge, a 2 fF wire estimate on the sampler's clock
+   moved the sample 30 ps at tt (``pfd_run.py``, schematic), because that inverter is only partly
+   on while the slow edge crosses its threshold. It is 1.0/1.0 um now.
+
+Kit flip-flops in the lock detector
+   The two sg13g2_dfrbp_1 samplers held 68 of lockdet's 100 MOS devices, and every device costs
+   about 15 us per Newton iteration in the whole loop. Each is now a TSPC flip-flop of 11 devices
+   whose middle stage is precharged low, so it can glitch only when it takes a high. In lock it
+   always takes a low, and the flags stay under 2.5 mV (``pfd_run.py``, tt, slow and fast,
+   schematic). lockdet has 48 MOS devices.
+
 Pump, filter and bias
 ---------------------
 

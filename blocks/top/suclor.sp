@@ -12,9 +12,10 @@ xclocks vctrl b0 b1 b2 b3 ib_vco ib_div4 ib_div2 ib_dummy ib_ls ib_mux mode gate
 + fb clk_log i_p i_n q_p q_n vcc vdd vss clocks
 
 * phase detection
-xrefdiv ref ref4 vdd vss refdiv
-xpfd ref fb up dn vdd vss pfd
-xlockdet ref fb up dn late early vdd vss lockdet
+xclkrx ref fb ref_rx fb_rx ref_b vdd vss clkrx
+xrefdiv ref_b ref4 vdd vss refdiv
+xpfd ref_rx fb_rx up dn vdd vss pfd
+xlockdet ref_rx fb_rx up dn late early vdd vss lockdet
 
 * pump and filter
 xcp up dn pump_en preset vctrl ib_cp vpre vdd vss cp
