@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/suclor.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl sizing pytest signoff test loop-tt loop-long clean
+.PHONY: all setup rtl sizing pytest signoff test loop-tt loop-behavioural loop-trtol clean
 
 all: rtl
 
@@ -44,9 +44,13 @@ test: pytest signoff
 loop-tt: setup rtl
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/suclor.toml loop --corner tt
 
-# The 400 ns lock run of the whole transistor loop at tt, outside CI (about 2.5 CPU hours).
-loop-long: setup rtl
-	LOOP_MINUTES=200 $(VENV)/bin/python benches/loop.py --corner tt
+# The same lock run with behavioural oscillator and dividers, by hand
+loop-behavioural: setup rtl
+	SIGNOFF_DIR=$(CURDIR)/build/loop/tt_behavioural $(VENV)/bin/python benches/loop.py --corner tt --behavioural
+
+# The lock run with d_cosim's trtol of 1 left in place, to compare with the bench's xtrtol=7 (by hand)
+loop-trtol: setup rtl
+	LOOP_MINUTES=150 SIGNOFF_DIR=$(CURDIR)/build/loop/tt_trtol1 $(VENV)/bin/python benches/loop.py --corner tt --xtrtol 0
 
 clean:
 	rm -rf build

@@ -15,21 +15,39 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.spice import ROOT, STDCELL, SimulationError, run  # noqa: E402
 from benches.cosim.smoke import PROBE, compile_rtl, read_vcd  # noqa: E402
-from model.measure import WaveformError, average_power, hold_error, read_wrdata, rising_edges  # noqa: E402
+from model.measure import WaveformError, average_power, hold_error, phase_errors, read_wrdata, rising_edges  # noqa: E402
 
 REF_PERIOD = 4e-9
+CLK_LOG_PERIOD = 16e-9
 HOLD_CYCLES = 32
-PRESET_BAND = 8
+HOLD_LIMIT = 50e-12
 STEP_ERROR = 200e-12
-AIM_TIME = 100e-9
-ENABLE_GUESS = 113e-9
+REF_EDGE = 50e-12
 PRESET = 0.60
+
+# The logic's SEARCH_START, which the bank reads until the override is through its synchroniser
+PRESET_BAND = 8
+
+# The sequencer is loaded into ACQUIRE here, and pump_en rises on the next clk_log edge
+ACQUIRE_AT = 16e-9
+
+# The reference is aimed at fb's edge here, about when the preset switch opens
+AIM_AT = ACQUIRE_AT + 12e-9
+
+# Run after the latest possible pump enable: the 200 ps step settles under 50 ps in about
+# 100 ns, and the hold window is the last 32 reference cycles.
+LOCK_RUN = 280e-9
+
 PARENTS = ["blocks/top/coil.sp", "blocks/top/osc.sp", "blocks/top/fbdiv.sp", "blocks/top/refdiv.sp",
            "blocks/top/clocks.sp", "blocks/top/suclor.sp"]
 BEHAVIOURAL = ["benches/loop/clocks_behavioural.sp", "blocks/top/refdiv.sp", "blocks/top/suclor.sp"]
-PROBES = ["v(ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(pump_en_a)", "v(preset_a)", "v(xtop.up)", "v(xtop.dn)",
-          "v(xtop.xclocks.osc_p)", "v(xtop.xclocks.osc_n)", "i(vdd)", "i(vcc)"]
-BAND_SET = 20e-9
+COMMON_PROBES = ["v(ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(pump_en_a)", "v(preset_a)", "v(xtop.up)",
+                 "v(xtop.dn)", "i(vdd)", "i(vcc)"]
+OSC_PROBES = ["v(xtop.xclocks.osc_p)", "v(xtop.xclocks.osc_n)"]
+
+
+def probes(behavioural):
+    return COMMON_PROBES if behavioural else COMMON_PROBES + OSC_PROBES
 
 
 def cells():
@@ -48,8 +66,8 @@ def netlist(folder):
 
 
 def compile_logic(folder):
-    """The logic with its probe wrapper, which dumps the in-window count to ctrl_probe.vcd."""
-    return compile_rtl(folder / "suclor_ctrl.vvp", PROBE)
+    """The logic in its probe wrapper, loaded into ACQUIRE at ACQUIRE_AT, dumping to ctrl_probe.vcd."""
+    return compile_rtl(folder / "suclor_ctrl.vvp", PROBE, defines={"ACQUIRE_AT_PS": round(ACQUIRE_AT * 1e12)})
 
 
 def preamble(title, cells_path, parents):
@@ -57,11 +75,14 @@ def preamble(title, cells_path, parents):
             *(f".include {path}" for path in parents)]
 
 
-def deck(cells_path, stop, behavioural, vdd, band=PRESET_BAND, start=None):
+def deck(cells_path, stop, behavioural, ref_delay, band=PRESET_BAND, start=None, xtrtol=7):
     step = "10p" if behavioural else "2.5p"
     cosim = (ROOT / "benches" / "cosim" / "ctrl.inc").read_text().replace("@VVP@", "./suclor_ctrl.vvp")
     parents = BEHAVIOURAL if behavioural else PARENTS
     bits = [(band >> index) & 1 for index in range(4)]
+    saved = probes(behavioural)
+    # d_cosim drops ngspice's trtol to 1 for the whole circuit; xtrtol puts back the default of 7
+    tolerance = f" xtrtol={xtrtol}" if xtrtol else ""
     lines = [
         *preamble("* Suclor whole loop", cells_path, parents),
         cosim,
@@ -71,7 +92,7 @@ def deck(cells_path, stop, behavioural, vdd, band=PRESET_BAND, start=None):
         "vcc vcc 0 {vcc}",
         "",
         "* reference: 250 MHz, 50 ps edges from 100 Ohm",
-        "vref refsource 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)",
+        f"vref refsource 0 pulse(0 {{vdd}} {ref_delay * 1e9:.6f}n {REF_EDGE * 1e12:g}p {REF_EDGE * 1e12:g}p 1.95n 4n)",
         "rref refsource ref 100",
         "",
         "* die current reference: a bandgap-like 1.2 V over rppd",
@@ -79,7 +100,8 @@ def deck(cells_path, stop, behavioural, vdd, band=PRESET_BAND, start=None):
         "xrbandgap bandgap iref 0 rppd w=2u l=92.3u",
         "",
         "* register inputs",
-        "vrst rst_n_a 0 pwl(0 0 30n 0 30.05n {vdd})",
+        "* rst_n starts high, so Icarus sees its fall and resets every register before the clocks run",
+        "vrst rst_n_a 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 0.3n 0 0.35n {vdd})",
         "voe oe_a 0 {vdd}",
         "vmode mode_a 0 0",
         "vovr bank_ovr_en_a 0 {vdd}",
@@ -95,14 +117,14 @@ def deck(cells_path, stop, behavioural, vdd, band=PRESET_BAND, start=None):
         "",
         "* starting point: bias and clock chain at their operating point, the rest from 0 V",
         *(start or []),
-        ".options method=trap",
-        f".save {' '.join(PROBES)}",
+        f".options method=trap{tolerance}",
+        f".save {' '.join(saved)}",
         f".tran {step} {stop:.4e} 0 {step}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        *(aim_reference(vdd) if stop > AIM_TIME else ["run"]),
-        f"wrdata waves.txt {' '.join(PROBES)}",
+        "run",
+        f"wrdata waves.txt {' '.join(saved)}",
         ".endc",
         ".end",
     ]
@@ -173,7 +195,27 @@ def starting_point(log):
     return lines
 
 
-def simulate(folder, corner, stop, behavioural, vdd):
+def aim(time, fb, vdd, target=AIM_AT):
+    """Reference delay that puts a rising reference edge STEP_ERROR ahead of fb's edge nearest target.
+
+    fb runs free until the pump is enabled, and nothing before that depends on the reference, so
+    its edges from a first run of the same deck give its phase in the second.
+    """
+    edges = rising_edges(time, fb, vdd / 2)
+    edges = edges[edges > time[-1] - 3.5 * REF_PERIOD]
+    if edges.size < 3:
+        raise WaveformError(f"the first run shows {edges.size} fb edges in its last 14 ns, 3 needed")
+    period = float(np.mean(np.diff(edges)))
+    if abs(period / REF_PERIOD - 1) > 0.02:
+        raise WaveformError(f"fb runs at {1e-6 / period:.1f} MHz before the pump is enabled")
+    target_edge = edges[-1] + period * round((target - edges[-1]) / period)
+    # the source's delay is where its edge starts, half an edge before it crosses vdd/2
+    delay = (target_edge - STEP_ERROR - REF_EDGE / 2) % REF_PERIOD
+    return delay if delay > 0.2e-9 else delay + REF_PERIOD
+
+
+def simulate(folder, corner, stop, behavioural, vdd, xtrtol=7):
+    """Start, aim and run the loop. Returns the waveforms and the CPU seconds of every ngspice run."""
     folder.mkdir(parents=True, exist_ok=True)
     cells_path = netlist(folder)
     compile_logic(folder)
@@ -182,81 +224,68 @@ def simulate(folder, corner, stop, behavioural, vdd):
     if not behavioural:
         log = run(start_deck(cells_path), folder / "start", corner, minutes=10, netlist=cells_path)
         start = starting_point(log)
-    minutes = float(os.environ.get("LOOP_MINUTES", 58))
-    log = run(deck(cells_path, stop, behavioural, vdd, start=start), folder, corner, minutes=minutes, netlist=cells_path)
+
+    # first run: fb's phase up to the load into ACQUIRE
+    first = folder / "aim"
+    first.mkdir(exist_ok=True)
+    compile_logic(first)
+    run(deck(cells_path, ACQUIRE_AT, behavioural, 1e-9, start=start, xtrtol=xtrtol), first, corner,
+        minutes=10, netlist=cells_path)
+    early = read_wrdata(first / "waves.txt", ["v(xtop.fb)"])
+    delay = aim(early["time"], early["v(xtop.fb)"], vdd)
+
+    minutes = float(os.environ.get("LOOP_MINUTES", 50))
+    run(deck(cells_path, stop, behavioural, delay, start=start, xtrtol=xtrtol), folder, corner,
+        minutes=minutes, netlist=cells_path)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    found = re.search(r"aim_ref_delay = (\S+)", log)
-    if stop <= AIM_TIME:
-        return read_wrdata(folder / "waves.txt", PROBES), cpu, None
-    if not found:
-        raise WaveformError("the run did not find fb's phase before the pump was enabled")
-    return read_wrdata(folder / "waves.txt", PROBES), cpu, float(found[1])
+    return read_wrdata(folder / "waves.txt", probes(behavioural)), cpu
 
 
-def first_rise(time, value, threshold):
+def first_rise(time, value, threshold, what):
     edges = rising_edges(time, value, threshold)
     if edges.size == 0:
-        raise WaveformError("pump_en never rose")
+        raise WaveformError(f"{what} never rose")
     return float(edges[0])
 
 
-def aim_reference(vdd):
-    """Control lines that stop at AIM_TIME, find fb's phase and move the reference so that the
-    first fb edge after the expected pump enable lags it by STEP_ERROR, then run on."""
-    half = vdd / 2
-    return [
-        f"stop when time > {AIM_TIME:.4e}",
-        "run",
-        f"meas tran fb_first when v(xtop.fb)={half} rise=1 from={AIM_TIME - 20e-9:.4e}",
-        f"meas tran fb_last when v(xtop.fb)={half} rise=4 from={AIM_TIME - 20e-9:.4e}",
-        "let fb_period = (fb_last - fb_first)/3",
-        f"let fb_next = fb_first + fb_period*ceil(({ENABLE_GUESS:.4e} - fb_first)/fb_period)",
-        f"let ref_delay = fb_next - {STEP_ERROR:.4e} - {REF_PERIOD:.4e}*floor((fb_next - {STEP_ERROR:.4e})/{REF_PERIOD:.4e})",
-        "echo aim_period_s = $&fb_period",
-        "echo aim_ref_delay = $&ref_delay",
-        f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay 50p 50p 1.95n 4n ]",
-        "delete all",
-        "resume",
-    ]
-
-
-def measure_start(waves, vdd, vcc):
-    """Start-up figures: oscillator cycles per fb period and the power before the pump runs.
-
-    They are taken after BAND_SET, by when the logic has left reset and set the preset band.
-    """
+def divider_count(waves, vdd, after):
+    """Fewest and most oscillator cycles in an fb period, over the fb periods that start after `after`."""
     time = waves["time"]
     fb = rising_edges(time, waves["v(xtop.fb)"], vdd / 2)
-    fb = fb[fb > BAND_SET]
+    fb = fb[fb > after]
     if fb.size < 3:
-        raise WaveformError("the divider chain gave fewer than 3 fb edges after the band was set")
+        raise WaveformError("the divider chain gave fewer than 3 fb edges")
     osc = rising_edges(time, waves["v(xtop.xclocks.osc_p)"] - waves["v(xtop.xclocks.osc_n)"], 0.0)
     counts = [int(np.count_nonzero((osc >= start) & (osc < stop))) for start, stop in zip(fb[:-1], fb[1:])]
-    power = average_power(time, [(vdd, -waves["i(vdd)"]), (vcc, -waves["i(vcc)"])], fb[0], fb[-1])
-    return {"osc_per_fb_min": min(counts), "osc_per_fb_max": max(counts),
-            "osc_ghz": float(np.mean(np.diff(osc[osc > fb[0]]))) ** -1 * 1e-9, "start_power_mw": power * 1e3}
+    return min(counts), max(counts)
 
 
 def measure(waves, vdd, vcc, enable):
+    """Hold, static error and power over the last HOLD_CYCLES reference cycles, and the step at the enable."""
     time = waves["time"]
     ref = rising_edges(time, waves["v(ref)"], vdd / 2)
     fb = rising_edges(time, waves["v(xtop.fb)"], vdd / 2)
     hold, errors = hold_error(ref, fb, HOLD_CYCLES, REF_PERIOD)
     start, stop = ref[-HOLD_CYCLES - 1], ref[-1]
     power = average_power(time, [(vdd, -waves["i(vdd)"]), (vcc, -waves["i(vcc)"])], start, stop)
-    first = ref[ref > enable][:1]
-    initial = float((fb[np.argmin(np.abs(fb - first[0]))] - first[0])) if first.size else float("nan")
-    return {"tr_hold_ps": hold * 1e12, "power_mw": power * 1e3, "initial_error_ps": initial * 1e12,
-            "static_error_ps": float(np.mean(errors)) * 1e12,
+
+    after = ref[ref > enable]
+    if after.size < HOLD_CYCLES:
+        raise WaveformError("fewer than 32 reference cycles after the pump was enabled")
+    steps = phase_errors(after, fb)
+    outside = np.nonzero(np.abs(steps) >= HOLD_LIMIT)[0]
+    settled = float(after[outside[-1] + 1] - enable) if outside.size else 0.0
+    return {"tr_hold_ps": hold * 1e12, "power_mw": power * 1e3, "initial_error_ps": float(steps[0]) * 1e12,
+            "static_error_ps": float(np.mean(errors)) * 1e12, "settle_ns": settled * 1e9,
             "vctrl_end_v": float(waves["v(xtop.vctrl)"][-1]), "pump_enable_ns": enable * 1e9}
 
 
 def main():
     parser = argparse.ArgumentParser(description="Whole-loop transistor bench")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--stop", type=float, default=400e-9)
-    parser.add_argument("--slice", action="store_true", help="time a 20 ns slice only")
+    parser.add_argument("--stop", type=float, default=ACQUIRE_AT + CLK_LOG_PERIOD + LOCK_RUN)
     parser.add_argument("--behavioural", action="store_true", help="behavioural oscillator and dividers")
+    parser.add_argument("--xtrtol", type=float, default=7, help="0 leaves d_cosim's trtol of 1")
     options = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / options.corner)
     vdd, vcc = float(os.environ.get("SIGNOFF_VDD", 1.2)), float(os.environ.get("SIGNOFF_VCC", 2.5))
@@ -265,18 +294,14 @@ def main():
         print(f"loop: no run at {options.corner}", file=sys.stderr)
         return 0
     try:
-        stop = 20e-9 if options.slice else options.stop
-        waves, cpu, delay = simulate(folder, options.corner, stop, options.behavioural, vdd)
-        if options.slice:
-            print(f"slice_cpu_s = {cpu:.1f}")
-            return 0
-        if stop <= AIM_TIME:
-            figures = measure_start(waves, vdd, vcc) | {"cpu_s": cpu}
-        else:
-            enable = first_rise(waves["time"], waves["v(pump_en_a)"], vdd / 2)
-            figures = measure(waves, vdd, vcc, enable) | {"ref_delay_ps": delay * 1e12, "cpu_s": cpu}
-            counts = read_vcd(folder / "ctrl_probe.vcd", ["inwin_count"])["inwin_count"]
-            figures["inwin_count_max"] = max(value for _, value in counts)
+        waves, cpu = simulate(folder, options.corner, options.stop, options.behavioural, vdd, options.xtrtol)
+        enable = first_rise(waves["time"], waves["v(pump_en_a)"], vdd / 2, "pump_en")
+        figures = measure(waves, vdd, vcc, enable) | {"cpu_s": cpu}
+        if not options.behavioural:
+            low, high = divider_count(waves, vdd, enable)
+            figures.update(osc_per_fb_min=low, osc_per_fb_max=high)
+        counts = read_vcd(folder / "ctrl_probe.vcd", ["inwin_count"])["inwin_count"]
+        figures["inwin_count_max"] = max(value for _, value in counts)
     except (SimulationError, WaveformError, ValueError, subprocess.CalledProcessError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

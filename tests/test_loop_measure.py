@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.loop import HOLD_CYCLES, measure, measure_start
+from benches.loop import AIM_AT, HOLD_CYCLES, REF_EDGE, STEP_ERROR, aim, divider_count, measure
 from model.measure import WaveformError
 
 
@@ -38,6 +38,14 @@ def test_error_before_the_window_is_not_held():
     assert figures["tr_hold_ps"] == pytest.approx(5, abs=0.5)
 
 
+def test_step_and_settling_from_the_enable():
+    figures = measure(waves(180e-12, 10e-12), 1.2, 2.5, 100e-9)
+    assert figures["initial_error_ps"] == pytest.approx(180, abs=0.5)
+    assert figures["settle_ns"] == pytest.approx(101, abs=1)
+    figures = measure(waves(-60e-12, 10e-12), 1.2, 2.5, 20e-9)
+    assert figures["initial_error_ps"] == pytest.approx(-60, abs=0.5)
+
+
 def test_stopped_divider_fails():
     data = waves(0, 0)
     data["v(xtop.fb)"] = np.where(data["time"] > 300e-9, 0.0, data["v(xtop.fb)"])
@@ -45,21 +53,45 @@ def test_stopped_divider_fails():
         measure(data, 1.2, 2.5, 100e-9)
 
 
-
 def divider_waves(ratio):
     time = np.arange(0, 40e-9, 1e-12)
     osc = np.sin(2 * np.pi * 8e9 * time)
     return {"time": time, "v(xtop.fb)": clock(time, 0.5e-9, period=ratio / 8e9),
-            "v(xtop.xclocks.osc_p)": osc / 2, "v(xtop.xclocks.osc_n)": -osc / 2,
-            "i(vdd)": np.full(time.size, -2e-3), "i(vcc)": np.full(time.size, -12e-3)}
+            "v(xtop.xclocks.osc_p)": osc / 2, "v(xtop.xclocks.osc_n)": -osc / 2}
 
 
-def test_start_figures_of_a_known_divider():
-    figures = measure_start(divider_waves(32), 1.2, 2.5)
-    assert figures["osc_per_fb_min"] == figures["osc_per_fb_max"] == 32
-    assert figures["osc_ghz"] == pytest.approx(8.0, rel=1e-4)
-    assert figures["start_power_mw"] == pytest.approx(1.2 * 2 + 2.5 * 12, rel=1e-3)
+def test_divider_count_of_a_known_divider():
+    assert divider_count(divider_waves(32), 1.2, 0.0) == (32, 32)
 
 
-def test_start_figures_catch_a_divide_by_16():
-    assert measure_start(divider_waves(16), 1.2, 2.5)["osc_per_fb_max"] == 16
+def test_divider_count_catches_a_divide_by_16():
+    assert divider_count(divider_waves(16), 1.2, 0.0) == (16, 16)
+
+
+def reference_crossing(delay, edge=REF_EDGE, period=4e-9, target=AIM_AT):
+    """The reference's vdd/2 crossing nearest target, for a pulse source with this delay."""
+    start = delay + edge / 2
+    return start + period * round((target - start) / period)
+
+
+@pytest.mark.parametrize("fb_delay", [0.3e-9, 1.9e-9, 3.95e-9])
+def test_aim_puts_the_reference_ahead_of_fb(fb_delay):
+    time = np.arange(0, 16e-9, 1e-12)
+    period = 3.998e-9
+    fb = clock(time, fb_delay, period=period, edge=40e-12)
+    delay = aim(time, fb, 1.2)
+    assert 0.2e-9 < delay <= 4.2e-9
+    fb_edge = fb_delay + 20e-12 + period * round((AIM_AT - fb_delay) / period)
+    assert reference_crossing(delay) == pytest.approx(fb_edge - STEP_ERROR, abs=0.5e-12)
+
+
+def test_aim_refuses_a_divider_at_the_wrong_ratio():
+    time = np.arange(0, 16e-9, 1e-12)
+    with pytest.raises(WaveformError):
+        aim(time, clock(time, 0.5e-9, period=2e-9), 1.2)
+
+
+def test_aim_refuses_a_stopped_divider():
+    time = np.arange(0, 16e-9, 1e-12)
+    with pytest.raises(WaveformError):
+        aim(time, np.where(time < 6e-9, clock(time, 0.5e-9), 0.0), 1.2)

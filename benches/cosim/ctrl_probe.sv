@@ -1,6 +1,6 @@
 `timescale 1ps / 1ps
 
-// suclor_ctrl with a VCD of its registers, for the cosim smoke run
+// suclor_ctrl with a VCD of its registers, for the cosim smoke run and the loop bench
 module suclor_ctrl_probe (
     input  logic       clk_fb,
     input  logic       clk_log,
@@ -32,5 +32,24 @@ module suclor_ctrl_probe (
 
     // ngspice may leave without closing the simulation, so flush every cycle
     always @(posedge clk_log) $dumpflush;
+
+`ifdef ACQUIRE_AT_PS
+    // Loop bench start: the whole loop costs seconds a nanosecond, so the bench skips the reset
+    // synchronisers and RESET's wait for four returning ref4 cycles. At ACQUIRE_AT_PS both reset
+    // synchronisers read released and the sequencer reads ACQUIRE, and from there the logic runs
+    // on its own: pump_en rises on the next clk_log edge and preset opens a clk_fb fall later.
+    // The bank reads SEARCH_START until the override has passed its synchroniser, so the bench's
+    // preset band must be SEARCH_START to start without a band change.
+    initial begin
+        #(`ACQUIRE_AT_PS);
+        force core.fb_reset_sync = 2'b11;
+        force core.log_reset_sync = 2'b11;
+        force core.current = core.ACQUIRE;
+        #1;
+        release core.fb_reset_sync;
+        release core.log_reset_sync;
+        release core.current;
+    end
+`endif
 
 endmodule

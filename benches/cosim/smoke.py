@@ -32,11 +32,12 @@ MODE_RISE = 300.0
 THRESHOLD = 0.6
 
 
-def compile_rtl(image=PRODUCT_IMAGE, *extra):
-    """Compile the logic, with any wrapper sources, into an Icarus image for d_cosim."""
+def compile_rtl(image=PRODUCT_IMAGE, *extra, defines=None):
+    """Compile the logic, with any wrapper sources and macros, into an Icarus image for d_cosim."""
     image = Path(image)
     image.parent.mkdir(parents=True, exist_ok=True)
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RTL), *map(str, extra)],
+    macros = [f"-D{name}={value}" for name, value in (defines or {}).items()]
+    subprocess.run(["iverilog", "-g2012", *macros, "-o", str(image), str(RTL), *map(str, extra)],
                    check=True, capture_output=True, text=True)
     return image
 
