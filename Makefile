@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/suclor.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl sizing pytest signoff test loop-tt loop-behavioural loop-trtol clean
+.PHONY: all setup rtl sizing pytest signoff test loop-tt loop-behavioural loop-trtol pfd clean
 
 all: rtl
 
@@ -51,6 +51,10 @@ loop-behavioural: setup rtl
 # The lock run with d_cosim's trtol of 1 left in place, to compare with the bench's xtrtol=7 (by hand)
 loop-trtol: setup rtl
 	LOOP_MINUTES=150 SIGNOFF_DIR=$(CURDIR)/build/loop/tt_trtol1 $(VENV)/bin/python benches/loop.py --corner tt --xtrtol 0
+
+# The PFD bench at tt, slow and fast in turn, by hand (about 12 CPU minutes a corner)
+pfd: setup
+	$(VENV)/bin/python benches/pfd_run.py tt slow fast
 
 clean:
 	rm -rf build

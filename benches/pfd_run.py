@@ -65,8 +65,10 @@ def check_deck(deck):
 def reference(vdd, rises, highs):
     """PWL reference with 50 ps edges, one rise time and high time per cycle."""
     points = [(0.0, 0.0)]
-    for rise, high in zip(rises, highs):
+    for rise, high in zip(rises, highs, strict=True):
         points += [(rise, 0.0), (rise + EDGE, vdd), (rise + high, vdd), (rise + high + EDGE, 0.0)]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise ValueError("reference pulses overlap or run backwards")
     text = " ".join(f"{time * 1e9:.5f}n {value:g}" for time, value in points)
     return f"vref ref_source 0 pwl({text})"
 
@@ -153,11 +155,15 @@ class Runner:
         return cycle
 
 
-def balance(cycles):
+def balance(cycles, vdd):
     """Delays at zero offset, and the offset at which up and dn are equally wide."""
     offsets = np.array([cycle["offset"] for cycle in cycles])
     widths = np.array([(cycle["up_fall"] - cycle["up_rise"]) - (cycle["dn_fall"] - cycle["dn_rise"])
                        for cycle in cycles])
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(widths))):
+        raise WaveformError("a balance cycle is missing an edge of ref, fb, up or dn")
+    if np.unique(offsets).size < 2:
+        raise WaveformError("the balance cycles need two offsets or more")
     slope, intercept = np.polyfit(offsets, widths, 1)
     zero = min(cycles, key=lambda cycle: abs(cycle["offset"]))
     figures = {
@@ -177,15 +183,22 @@ def balance(cycles):
         "ref_sample_ps": zero["late_sample"] - zero["ref"],
         "fb_sample_ps": zero["early_sample"] - zero["fb"],
     }
+    missing = [name for name, value in figures.items() if not np.isfinite(value)]
+    if missing:
+        raise WaveformError(f"no {missing[0]} at zero offset")
     figures = {name: value * 1e12 for name, value in figures.items()}
-    figures["lock_flag_peak_mv"] = max(max(cycle["late_peak"], cycle["early_peak"]) for cycle in cycles) * 1e3
+    figures["lock_flag_peak_mv"] = max(max(cycle["late_peak"], cycle["early_peak"]) for cycle in cycles) * vdd * 1e3
     return figures, zero
 
 
 def flag_search(cycles, flag, sign):
     """Smallest phase error that sets the flag, and the largest that leaves it cleanly clear."""
     pulse = "up" if flag == "late" else "dn"
+    if not all(np.isfinite(cycle["offset"]) for cycle in cycles):
+        raise WaveformError("a cycle is missing its ref or fb edge")
     tested = sorted((cycle for cycle in cycles if sign * cycle["offset"] > 0), key=lambda cycle: sign * cycle["offset"])
+    if not tested:
+        raise WaveformError(f"no cycle has the phase error that sets the {flag} flag")
     found = {"threshold": np.nan, "clear": np.nan, "setup": np.nan, "monotonic": True}
     set_cycles = [cycle for cycle in tested if cycle[f"{flag}_set"]]
     if set_cycles:
@@ -196,14 +209,15 @@ def flag_search(cycles, flag, sign):
     if clear:
         found["clear"] = sign * clear[-1]["offset"]
         found["setup"] = clear[-1][f"{flag}_sample"] - clear[-1][f"{pulse}_fall"]
+        if not np.isfinite(found["setup"]):
+            raise WaveformError(f"no {flag} sample or {pulse} fall at {clear[-1]['offset'] * 1e12:.1f} ps")
     return found
 
 
 def offsets_mode(runner, fb_first):
     """Static offset from the balance cycles, then the flags over a coarse and a fine scan."""
     cycles, _ = runner.cycles("coarse", fb_first, BALANCE + list(COARSE) + list(-COARSE))
-    figures, zero = balance(cycles[:len(BALANCE)])
-    figures["lock_flag_peak_mv"] *= runner.vdd
+    figures, zero = balance(cycles[:len(BALANCE)], runner.vdd)
 
     fine = []
     for flag, sign in (("late", 1), ("early", -1)):
@@ -223,11 +237,11 @@ def offsets_mode(runner, fb_first):
     return figures
 
 
-def duty_mode(runner, fb_first, offset):
-    """ref4 at the logic against clk_fb's falling edge, at 40 and 60 % reference duty, held at offset."""
-    duties = [0.4] * DUTY_CYCLES + [0.6] * DUTY_CYCLES
-    cycles, waves = runner.cycles("duty", fb_first, [offset] * len(duties), duties)
-    time, half = waves["time"], runner.vdd / 2
+def ref4_timing(waves, cycles, half):
+    """ref4 at the logic against clk_fb's falling edge, over the 40 % duty cycles and then the 60 % ones."""
+    if len(cycles) != 2 * DUTY_CYCLES:
+        raise WaveformError(f"{len(cycles)} duty cycles, {2 * DUTY_CYCLES} expected")
+    time = waves["time"]
     changes = np.sort(np.concatenate([rising_edges(time, waves["v(ref4_d)"], half),
                                       falling_edges(time, waves["v(ref4_d)"], half)]))
     samples = falling_edges(time, waves["v(clk_fb_d)"], half)
@@ -237,10 +251,20 @@ def duty_mode(runner, fb_first, offset):
         inside = changes[(changes > group[0]["ref"] + 0.5e-9) & (changes < group[-1]["ref"])]
         if inside.size == 0:
             raise WaveformError(f"ref4 did not change in the {duty} % duty cycles")
+        if samples.size == 0 or samples[0] >= inside[0] or samples[-1] <= inside[-1]:
+            raise WaveformError(f"clk_fb does not fall on both sides of ref4's changes at {duty} % duty")
         figures[f"ref4_setup_ns_{duty}"] = min(samples[samples > change][0] - change for change in inside) * 1e9
         figures[f"ref4_hold_ns_{duty}"] = min(change - samples[samples < change][-1] for change in inside) * 1e9
+    return figures
+
+
+def duty_mode(runner, fb_first, offset):
+    """ref4 timing at 40 and 60 % reference duty, held at offset, and the power of the phase detection group."""
+    duties = [0.4] * DUTY_CYCLES + [0.6] * DUTY_CYCLES
+    cycles, waves = runner.cycles("duty", fb_first, [offset] * len(duties), duties)
+    figures = ref4_timing(waves, cycles, runner.vdd / 2)
     grid = np.linspace(cycles[0]["ref"], cycles[-1]["ref"], 20001)
-    figures["phase_power_uw"] = -float(np.mean(np.interp(grid, time, waves["i(vdd)"]))) * runner.vdd * 1e6
+    figures["phase_power_uw"] = -float(np.mean(np.interp(grid, waves["time"], waves["i(vdd)"]))) * runner.vdd * 1e6
     return figures
 
 
@@ -264,8 +288,7 @@ def main():
                 figures.update(offsets_mode(runner, fb_first))
             if options.mode == "balance":
                 cycles, _ = runner.cycles("balance", fb_first, BALANCE)
-                figures.update(balance(cycles)[0])
-                figures["lock_flag_peak_mv"] *= runner.vdd
+                figures.update(balance(cycles, runner.vdd)[0])
             if options.mode in ("all", "duty"):
                 figures.update(duty_mode(runner, fb_first, figures.get("static_offset_ps", 0.0) * 1e-12))
             figures["cpu_s"] = runner.cpu

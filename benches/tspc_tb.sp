@@ -1,14 +1,15 @@
-TSPC divide-by-2 at both ends of its range, the feedback divider from clk_2g and the reference divider
+TSPC divide-by-2 at both ends of its range, the feedback divider from clk_2g and the reference divider behind its receiver
 .include header.spice
 .include blocks/tspc.sp
+.include blocks/clkrx.sp
 .include blocks/top/fbdiv.sp
 .include blocks/top/refdiv.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param fin_high=3g fin_low=0.1g fin_fb=2g fref=250meg edge=30p
+.param fin_high=3g fin_low=0.1g fin_fb=2g fref=250meg edge=30p ref_edge=50p
 
-* Clocks come through 200 Ohm with 30 ps edges. qb drives a second stage as in the chains,
-* and q carries a kit buffer and 8 fF for the PFD and lock detector inputs and wire.
+* Clocks other than the reference come through 200 Ohm with 30 ps edges. qb drives a second
+* stage as in the chains, and q carries a kit buffer and 8 fF for the fb receiver's input and wire.
 * Loads sit on vdd_load, so each vdd_* below feeds the stages under test alone.
 vdd_load vdd_load 0 {vdd}
 
@@ -36,14 +37,19 @@ vck_fb src_fb 0 pulse(0 {vdd} 1n {edge} {edge} {0.5/fin_fb-edge} {1/fin_fb})
 rck_fb src_fb clk_2g 200
 xfbdiv clk_2g fb clk_log vdd_fb 0 fbdiv
 xfb_buf fb_buf fb vdd_load 0 sg13g2_buf_1
+* fbdiv holds fb's own 5 fF wire estimate too, so fb is loaded a little more than in the top
 cfb fb 0 8f
 xlog_buf clk_log_buf clk_log vdd_load 0 sg13g2_buf_1
 
 * reference divider
+* As in the top, the reference comes from 100 Ohm with 50 ps edges and refdiv is clocked from the
+* receiver's ref_b. The receivers sit on vdd_load, so vdd_ref feeds refdiv alone, and fb's
+* receiver is held low.
 vdd_ref vdd_ref 0 {vdd}
-vck_ref src_ref 0 pulse(0 {vdd} 1n {edge} {edge} {0.5/fref-edge} {1/fref})
-rck_ref src_ref ref 200
-xrefdiv ref ref4 vdd_ref 0 refdiv
+vck_ref src_ref 0 pulse(0 {vdd} 1n {ref_edge} {ref_edge} {0.5/fref-ref_edge} {1/fref})
+rck_ref src_ref ref 100
+xclkrx ref 0 ref_rx fb_rx ref_b vdd_load 0 clkrx
+xrefdiv ref_b ref4 vdd_ref 0 refdiv
 xref4_buf ref4_buf ref4 vdd_load 0 sg13g2_buf_1
 
 .option method=trap
@@ -91,6 +97,14 @@ meas tran qb2_fall when v(xfbdiv.qb2)=$&half fall=last to=$&qb4_fall
 meas tran ck_fall when v(clk_2g)=$&half fall=last to=$&qb2_fall
 let fb_delay_ps = (fb_rise - ck_fall)*1e12
 print fb_delay_ps
+
+* The same for ref4, which must follow ref's rising edge
+meas tran ref4_rise when v(ref4)=$&half rise=2
+meas tran ref_qb2_fall when v(xrefdiv.qb2)=$&half fall=last to=$&ref4_rise
+meas tran ref_b_fall when v(ref_b)=$&half fall=last to=$&ref_qb2_fall
+meas tran ref_rise when v(ref)=$&half rise=last to=$&ref_b_fall
+let ref4_delay_ps = (ref4_rise - ref_rise)*1e12
+print ref4_delay_ps
 quit
 .endc
 .end

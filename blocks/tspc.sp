@@ -21,7 +21,8 @@ xm6 c ck vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 xm7 c b vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
 
 * restoring inverters, qb clocks the next stage and falls on the short path
-* q is sized for fb's load of about 15 fF (PFD, lock detector, a kit buffer and wire)
+* q is sized for fb, which drives the fb receiver's first stage, a kit buffer to the logic and
+* 5 fF of wire, about 9 fF in all (2.7 um of gate at 1.5 fF/um from the gm/ID tables at tt)
 xm8 qb c vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 xm9 qb c vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xm10 q qb vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
