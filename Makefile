@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out signoff/suclor.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all setup rtl sizing pytest signoff test loop-tt loop-behavioural loop-trtol pfd clean
 

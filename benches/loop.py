@@ -34,15 +34,20 @@ ACQUIRE_AT = 16e-9
 # The reference is aimed at fb's edge here, about when the preset switch opens
 AIM_AT = ACQUIRE_AT + 12e-9
 
-# Run after the latest possible pump enable: the 200 ps step settles under 50 ps in about
-# 100 ns, and the hold window is the last 32 reference cycles.
-LOCK_RUN = 280e-9
+# The in-window count is loaded with 63 here, so that lock and the output gate can follow in the run
+LOCK_LOAD_AT = 100e-9
+
+# Run after the latest possible pump enable. The 200 ps step settles under 50 ps about 40 ns after
+# the enable at tt, lock and the gate follow the load within a clk_log cycle, and the hold window
+# is the last 32 reference cycles, which start some 115 ns after the enable.
+LOCK_RUN = 230e-9
 
 PARENTS = ["blocks/top/coil.sp", "blocks/top/osc.sp", "blocks/top/fbdiv.sp", "blocks/top/refdiv.sp",
            "blocks/top/clocks.sp", "blocks/top/suclor.sp"]
 BEHAVIOURAL = ["benches/loop/clocks_behavioural.sp", "blocks/top/refdiv.sp", "blocks/top/suclor.sp"]
 COMMON_PROBES = ["v(ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(pump_en_a)", "v(preset_a)", "v(xtop.up)",
-                 "v(xtop.dn)", "i(vdd)", "i(vcc)"]
+                 "v(xtop.dn)", "v(late_a)", "v(early_a)", "v(lock_a)", "v(gate_a)", "v(i_p)", "v(i_n)",
+                 "i(vdd)", "i(vcc)"]
 OSC_PROBES = ["v(xtop.xclocks.osc_p)", "v(xtop.xclocks.osc_n)"]
 
 
@@ -66,8 +71,9 @@ def netlist(folder):
 
 
 def compile_logic(folder):
-    """The logic in its probe wrapper, loaded into ACQUIRE at ACQUIRE_AT, dumping to ctrl_probe.vcd."""
-    return compile_rtl(folder / "suclor_ctrl.vvp", PROBE, defines={"ACQUIRE_AT_PS": round(ACQUIRE_AT * 1e12)})
+    """The logic in its probe wrapper with the bench's two loads, dumping to ctrl_probe.vcd."""
+    loads = {"ACQUIRE_AT_PS": round(ACQUIRE_AT * 1e12), "LOCK_LOAD_AT_PS": round(LOCK_LOAD_AT * 1e12)}
+    return compile_rtl(folder / "suclor_ctrl.vvp", PROBE, defines=loads)
 
 
 def preamble(title, cells_path, parents):
@@ -178,7 +184,10 @@ BENCH_NODES = ("iref", "i_p", "i_n", "q_p", "q_n")
 def starting_point(log):
     """.ic lines for the loop from the starting operating point, named as in the loop's deck."""
     lines = []
+    preset = None
     for name, value in re.findall(r"(?m)^(\S+) = (\S+)$", log):
+        if name == "vpre":
+            preset = value
         # Device-inner nodes (cap_cmim's plate behind 55 mOhm, thermal and substrate nodes) are left
         # to the transient's operating point, since holding them stops the first time step.
         if "#" in name or name.startswith(("@", "xclocks.xfbdiv")) or name in SKIPPED:
@@ -189,9 +198,11 @@ def starting_point(log):
         if full in KICK:
             value = f"{float(value) + KICK[full]:.6g}"
         lines.append(f".ic v({full})={value}")
-    if len(lines) < 20:
-        raise WaveformError("the starting operating point printed too few node voltages")
-    lines.append(f".ic v(xtop.vctrl)={PRESET} v(xtop.xlf.mid)={PRESET}")
+    if len(lines) < 20 or preset is None:
+        raise WaveformError("the starting operating point printed too few node voltages, or no vpre")
+
+    # Vctrl and C1 start at the bias block's preset, where the preset switch holds them
+    lines.append(f".ic v(xtop.vctrl)={preset} v(xtop.xlf.mid)={preset}")
     return lines
 
 
@@ -211,7 +222,7 @@ def aim(time, fb, vdd, target=AIM_AT):
     target_edge = edges[-1] + period * round((target - edges[-1]) / period)
     # the source's delay is where its edge starts, half an edge before it crosses vdd/2
     delay = (target_edge - STEP_ERROR - REF_EDGE / 2) % REF_PERIOD
-    return delay if delay > 0.2e-9 else delay + REF_PERIOD
+    return (delay if delay > 0.2e-9 else delay + REF_PERIOD), period
 
 
 def simulate(folder, corner, stop, behavioural, vdd, xtrtol=7):
@@ -232,13 +243,13 @@ def simulate(folder, corner, stop, behavioural, vdd, xtrtol=7):
     run(deck(cells_path, ACQUIRE_AT, behavioural, 1e-9, start=start, xtrtol=xtrtol), first, corner,
         minutes=10, netlist=cells_path)
     early = read_wrdata(first / "waves.txt", ["v(xtop.fb)"])
-    delay = aim(early["time"], early["v(xtop.fb)"], vdd)
+    delay, period = aim(early["time"], early["v(xtop.fb)"], vdd)
 
     minutes = float(os.environ.get("LOOP_MINUTES", 50))
     run(deck(cells_path, stop, behavioural, delay, start=start, xtrtol=xtrtol), folder, corner,
         minutes=minutes, netlist=cells_path)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    return read_wrdata(folder / "waves.txt", probes(behavioural)), cpu
+    return read_wrdata(folder / "waves.txt", probes(behavioural)), cpu, period
 
 
 def first_rise(time, value, threshold, what):
@@ -260,6 +271,29 @@ def divider_count(waves, vdd, after):
     return min(counts), max(counts)
 
 
+def in_lock(waves, vdd, start, stop):
+    """Lock and gate before the window [start, stop], lock detector flags and the I output's frequency in it."""
+    time, half = waves["time"], vdd / 2
+    figures = {}
+    for name in ("lock", "gate"):
+        rise = first_rise(time, waves[f"v({name}_a)"], half, name)
+        if rise > start:
+            raise WaveformError(f"{name} rose at {rise * 1e9:.1f} ns, inside the last 32 reference cycles")
+        if np.any(waves[f"v({name}_a)"][time >= start] < half):
+            raise WaveformError(f"{name} fell inside the last 32 reference cycles")
+        figures[f"{name}_ns"] = rise * 1e9
+    flags = [rising_edges(time, waves[f"v({name}_a)"], half) for name in ("late", "early")]
+    held = [waves[f"v({name}_a)"][(time >= start) & (time <= stop)] for name in ("late", "early")]
+    figures["window_flags"] = sum(int(np.count_nonzero((edges >= start) & (edges <= stop))) for edges in flags)
+    figures["window_flags"] += sum(int(level.size > 0 and level[0] > half) for level in held)
+    output = rising_edges(time, waves["v(i_p)"] - waves["v(i_n)"], 0.0)
+    output = output[(output >= start) & (output <= stop)]
+    if output.size < 3:
+        raise WaveformError("the I output did not switch in the last 32 reference cycles")
+    figures["i_ghz"] = (output.size - 1) / (output[-1] - output[0]) * 1e-9
+    return figures
+
+
 def measure(waves, vdd, vcc, enable):
     """Hold, static error and power over the last HOLD_CYCLES reference cycles, and the step at the enable."""
     time = waves["time"]
@@ -276,8 +310,10 @@ def measure(waves, vdd, vcc, enable):
     outside = np.nonzero(np.abs(steps) >= HOLD_LIMIT)[0]
     settled = float(after[outside[-1] + 1] - enable) if outside.size else 0.0
     return {"tr_hold_ps": hold * 1e12, "power_mw": power * 1e3, "initial_error_ps": float(steps[0]) * 1e12,
-            "static_error_ps": float(np.mean(errors)) * 1e12, "settle_ns": settled * 1e9,
-            "vctrl_end_v": float(waves["v(xtop.vctrl)"][-1]), "pump_enable_ns": enable * 1e9}
+            "static_error_ps": float(np.mean(errors)) * 1e12, "end_error_ps": float(np.mean(errors[-4:])) * 1e12,
+            "settle_ns": settled * 1e9,
+            "vctrl_end_v": float(waves["v(xtop.vctrl)"][-1]), "pump_enable_ns": enable * 1e9,
+            **in_lock(waves, vdd, start, stop)}
 
 
 def main():
@@ -294,14 +330,15 @@ def main():
         print(f"loop: no run at {options.corner}", file=sys.stderr)
         return 0
     try:
-        waves, cpu = simulate(folder, options.corner, options.stop, options.behavioural, vdd, options.xtrtol)
+        waves, cpu, period = simulate(folder, options.corner, options.stop, options.behavioural, vdd, options.xtrtol)
         enable = first_rise(waves["time"], waves["v(pump_en_a)"], vdd / 2, "pump_en")
-        figures = measure(waves, vdd, vcc, enable) | {"cpu_s": cpu}
+        figures = measure(waves, vdd, vcc, enable) | {"start_offset_ppm": (REF_PERIOD / period - 1) * 1e6, "cpu_s": cpu}
         if not options.behavioural:
             low, high = divider_count(waves, vdd, enable)
             figures.update(osc_per_fb_min=low, osc_per_fb_max=high)
+        # the logic's own count of in-window cycles, before the bench loads it
         counts = read_vcd(folder / "ctrl_probe.vcd", ["inwin_count"])["inwin_count"]
-        figures["inwin_count_max"] = max(value for _, value in counts)
+        figures["inwin_count_max"] = max(value for at, value in counts if at < LOCK_LOAD_AT * 1e9)
     except (SimulationError, WaveformError, ValueError, subprocess.CalledProcessError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,7 @@
 """Runs the PFD deck at each corner: delays, static offset, lock detector margin and flags, ref4 timing."""
 
 import argparse
+import os
 import re
 import resource
 import sys
@@ -15,6 +16,7 @@ from benches.spice import SimulationError, corners, run  # noqa: E402
 from model.measure import WaveformError, read_wrdata, rising_edges  # noqa: E402
 
 DECK = ROOT / "benches" / "pfd_tb.sp"
+CELLS = ["tspc", "clkrx", "pfd", "lockdet", "cp"]
 TOP = ROOT / "blocks" / "top" / "suclor.sp"
 BUILD = ROOT / "build" / "pfd"
 PERIOD = 4e-9
@@ -86,15 +88,16 @@ def with_reference(deck, line, stop):
 class Runner:
     """Transients of the deck at one corner, with the reference placed against fb cycle by cycle."""
 
-    def __init__(self, deck, corner, folder):
-        self.deck, self.corner, self.folder = deck, corner, Path(folder)
+    def __init__(self, deck, corner, folder, netlist=None):
+        self.deck, self.corner, self.folder, self.netlist = deck, corner, Path(folder), netlist
         self.vdd = corners()[corner]["vdd"]
         self.cpu = 0.0
 
     def simulate(self, name, rises, highs, stop):
         folder = self.folder / name
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        run(with_reference(self.deck, reference(self.vdd, rises, highs), stop), folder, self.corner, minutes=60)
+        run(with_reference(self.deck, reference(self.vdd, rises, highs), stop), folder, self.corner, minutes=60,
+            netlist=self.netlist)
         self.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         return read_wrdata(folder / "waves.txt", PROBES)
 
@@ -268,20 +271,49 @@ def duty_mode(runner, fb_first, offset):
     return figures
 
 
+def worst(figures):
+    """The figures that the bench's rows hold: the smaller margin, the larger flag threshold and the
+    closest that ref4 comes to clk_fb's falling edge."""
+    needed = ["late_margin_ps", "early_margin_ps", "late_flag_ps", "early_flag_ps",
+              "ref4_setup_ns_40", "ref4_hold_ns_40", "ref4_setup_ns_60", "ref4_hold_ns_60"]
+    missing = [name for name in needed if not np.isfinite(figures.get(name, np.nan))]
+    if missing:
+        raise WaveformError(f"no figure for {', '.join(missing)}")
+    values = [figures[name] for name in needed]
+    return {"margin_ps": min(values[0], values[1]), "flag_ps": max(values[2], values[3]),
+            "ref4_margin_ns": min(values[4:])}
+
+
+def cell_netlist(folder):
+    """The bench's cells as signoff gives them, or straight from blocks/ when run by hand."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cells.spice"
+    path.write_text("\n".join((ROOT / "blocks" / f"{cell}.sp").read_text() for cell in CELLS))
+    return path
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corners", nargs="*", default=["tt", "slow", "fast"])
+    parser.add_argument("corners", nargs="*")
     parser.add_argument("--mode", choices=["all", "offsets", "balance", "duty"], default="all")
     parser.add_argument("--deck", default=str(DECK), help="another deck with the same probes")
     parser.add_argument("--out", default=str(BUILD))
     options = parser.parse_args()
     deck = Path(options.deck).read_text()
+
+    # Under signoff the corner and the run folder are given, one corner a run
+    given = os.environ.get("SIGNOFF_CORNER")
+    names = options.corners or ([given] if given else ["tt", "slow", "fast"])
     failed = False
-    for corner in options.corners:
+    for corner in names:
+        folder = Path(os.environ["SIGNOFF_DIR"]) if given else Path(options.out) / corner
         try:
             if Path(options.deck).resolve() == DECK.resolve():
                 check_deck(deck)
-            runner = Runner(deck, corner, Path(options.out) / corner)
+            runner = Runner(deck, corner, folder, cell_netlist(folder))
             fb_first = runner.first_fb()
             figures = {}
             if options.mode in ("all", "offsets"):
@@ -291,12 +323,15 @@ def main():
                 figures.update(balance(cycles, runner.vdd)[0])
             if options.mode in ("all", "duty"):
                 figures.update(duty_mode(runner, fb_first, figures.get("static_offset_ps", 0.0) * 1e-12))
+            if options.mode == "all":
+                figures.update(worst(figures))
             figures["cpu_s"] = runner.cpu
         except (SimulationError, WaveformError, ValueError, IndexError) as error:
-            print(f"{corner}: {error}")
+            print(f"{corner}: {error}", file=sys.stderr)
             failed = True
             continue
-        print(f"[{corner}]")
+        if len(names) > 1:
+            print(f"[{corner}]")
         for name, value in figures.items():
             print(f"{name} = {value:.4g}")
     return 1 if failed else 0

@@ -1,10 +1,6 @@
 PFD, lock detector and reference divider as the top drives them
 .include header.spice
-.include blocks/tspc.sp
-.include blocks/clkrx.sp
-.include blocks/pfd.sp
-.include blocks/lockdet.sp
-.include blocks/cp.sp
+*CELLS*
 .include blocks/top/fbdiv.sp
 .include blocks/top/refdiv.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -6,8 +6,12 @@ They worked concrete cases through it and reported the faults below, each with t
 A second review of the plan later added the cases R2-1 to R2-4, and a review of the changes made
 while building the first transistor loop (the LOCKED exit, the RESET rule, the clock crossing, the
 oscillator's tail and varactor feed, the measured loop delays, the loop bench's run time and its
-starting point) added R3-1 to R3-7. The figures in the failing cases are the reviewers' hand
-calculations; the figures in the fixes name the run that made them. The table gives the fix we carry and
+starting point) added R3-1 to R3-7. The first whole transistor loop was then reviewed by rerunning
+its lock run and reading its netlists and benches, which gave FL-1 to FL-7. A fresh review of the
+revision that repairs them (clock receivers, the reference divider's clock edge, the lock
+detector's replica timing and samplers, and the loop bench's start and aim), given only the
+specification and the changed plan, added R4-1 to R4-7. The figures in the failing cases are the
+reviewers' hand calculations or their reruns; the figures in the fixes name the run that made them. The table gives the fix we carry and
 the test or run that covers each finding. Where the covering part is not built yet, the row says
 which part will build it, and the item stands on ``signoff/pending``.
 
@@ -88,8 +92,8 @@ which part will build it, and the item stands on ``signoff/pending``.
        default 30 minute limit.
      - breaks lock rows
      - The loop bench keeps only the transistor run at tt and sets ``minutes = 60``. A 20 ns slice
-       was timed before the run length was fixed.
-     - The loop bench (``benches/loop.py --slice``), and the CI time in the README.
+       was timed before the run length was fixed (R2-3), and the run was later shortened (FL-3).
+     - The loop bench's ``cpu_s``, and the CI time in the README.
    * - DR-11
      - A 1.5 mA gate-switched pump needs 1.3 mm of PMOS at 1.14 V, which kicks C2 by 0.18 V an edge.
      - risks ref_spur
@@ -121,8 +125,8 @@ which part will build it, and the item stands on ``signoff/pending``.
      - The premise does not hold here. A timed 20 ns slice at tt took 139 to 188 CPU seconds (about
        400 MOS with the kit cells and 118 HBTs, 17 to 22 ms a step), so a corner's 400 ns takes 46 to
        62 minutes and the substitute runs apply. They are not built yet.
-     - ``whole_loop_corners`` and ``suclor:spec:lock_corners`` on ``signoff/pending``; the slice is
-       ``benches/loop.py --slice``.
+     - ``whole_loop_corners`` and ``suclor:spec:lock_corners`` on ``signoff/pending``; the slice was
+       timed with the first loop bench, and the lock run's own CPU time is in the README.
    * - R2-4
      - A gate-bias resistor of 10 kOhm on 100 fF adds about 1 ns of lag, 2.1 degrees at 5.8 MHz,
        which takes the slow corner's phase margin under 50 degrees while the static KVCO bench
@@ -156,18 +160,15 @@ which part will build it, and the item stands on ``signoff/pending``.
        samples it at 320 to 480 ps, so a locked loop can flag late and, with the LOCKED exit,
        lock can chatter.
      - risks lock rows, cold_start, relock
-     - Start the lockdet delay from a replica of the ref-to-UP delay plus the reset pulse, and
-       check the window at every corner. The PFD bench now shows the window edge at 110 to 130 ps
-       at tt and 60 to 75 ps at fast.
-     - ``lock_window`` on ``signoff/pending``.
+     - Fixed with FL-5: the lockdet taps copy the PFD's reset path, and the sample comes 181 to 234
+       ps after a locked pulse ends at tt, slow and fast.
+     - Rows ``lockdet_margin`` and ``lockdet_flag`` of the ``pfd`` bench in CI.
    * - R3-4
      - The whole-loop run at tt overruns the bench's 60 minutes.
      - breaks lock_typical, power
-     - Confirmed and worse: once every block is biased and switching, the loop costs about 45 ms a
-       time step at tt (119 CPU s for the first 4 ns from the starting point), so 400 ns takes
-       about 2.5 CPU hours. CI runs the first 40 ns; the device count and the run must come down
-       before the lock run can be a CI row.
-     - ``suclor:spec:lock_typical`` and ``suclor:spec:power`` on ``signoff/pending``.
+     - Confirmed at the time, and repaired with FL-3: the lock run now starts close to the pump's
+       enable, stops at 262 ns and keeps ngspice's default trtol.
+     - The loop bench at tt in CI (``lock_typical``, ``power``).
    * - R3-5
      - The 2.0 kOhm varactor feed loads each tank side like 2.9 kOhm, taking Q from 10 to about 9.1
        and about 9 percent of the swing.
@@ -187,3 +188,124 @@ which part will build it, and the item stands on ``signoff/pending``.
      - risks band_overlap
      - Check the overlap at the 7/8 boundary in the vco bench.
      - ``suclor:spec:band_overlap`` on ``signoff/pending``.
+   * - FL-1
+     - refdiv toggled on the falling reference edge, so ref4 reached the logic about 140 ps from
+       clk_fb's sampling edge at tt, and each percent of reference duty moved it by 40 ps.
+     - breaks lock in service, cold_start, relock
+     - Fixed. refdiv is clocked from ``ref_b``, the inverted middle node of the ref receiver in
+       ``clkrx``, so it divides on the rising edge. ref4 changes 1.65 to 1.82 ns ahead of the
+       sampling edge at 40 and 60 percent duty at tt, slow and fast (``benches/pfd_run.py``,
+       schematic). The logic's benches must still place ref4 at that delay.
+     - Row ``ref4_margin`` of the ``pfd`` bench in CI at every corner. The logic bench's placement
+       of ref4 comes with the cocotb bench (``suclor:spec:logic_bench`` on ``signoff/pending``).
+   * - FL-2
+     - The pump's pulsed gain at slow is up to 1.43 times its DC gain, which takes the phase margin
+       to 44 to 47 degrees there.
+     - breaks phase_margin at slow
+     - Not fixed yet. The kicks must follow the bias, and each side's pulsed charge must be carried
+       into the model per corner.
+     - ``pump_pulsed_gain`` on ``signoff/pending``, for the pump bench and the model bench.
+   * - FL-3
+     - The 400 ns lock run took 4549 CPU s even with ``xtrtol=7``, past the loop bench's 60 minutes.
+     - breaks lock_typical, power
+     - Fixed. ``.options xtrtol=7`` (the figures moved by 1.6 ps of hold and 0.8 ps of static error
+       against a run without it, both on the first-cut phase detection), lockdet's kit flip-flops
+       replaced by 11-device samplers (100 to 48 MOS devices), and a run that starts close to the
+       pump's enable: the bench's wrapper loads the logic into ACQUIRE at 16 ns, and the run stops at
+       262 ns. The loop bench prints ``cpu_s``.
+     - The loop bench at tt in CI (``lock_typical``, ``power``); its CPU time is in the README.
+   * - FL-4
+     - fb to DN took 176 ps and ref to UP 143.5 ps as the top drives them, so the loop settled with
+       fb 32 to 34 ps ahead of ref.
+     - risks lock_typical, lock_corners, ref_spur
+     - Fixed. ``clkrx`` receives ref and fb. The fb receiver's first stage has a low threshold for
+       fb's slower edge, and a 2 kOhm rppd adds the rest. The PFD bench gives a static offset of
+       -1.3, +0.5 and +1.0 ps at tt, slow and fast. The whole transistor loop ends its run at tt
+       4.0 ps from lock, still closing in on the tail of its step response (``signoff sim`` of the
+       loop bench, schematic).
+     - Row ``pfd_offset`` of the ``pfd`` bench at every corner in CI; the loop bench prints
+       ``static_error_ps`` and ``end_error_ps`` at tt.
+   * - FL-5
+     - lockdet sampled only 60 to 130 ps after the end of a locked UP pulse, and one out-of-window
+       clk_log cycle in LOCKED closes the output gate.
+     - breaks the gate in service, glitch
+     - The circuit half is fixed. Each tap copies the PFD's reset path at half width and adds an
+       rhigh and cap_cmim delay, so the sample comes 181 to 234 ps after a locked pulse ends and a
+       flag sets at 203 to 259 ps of phase error, at tt, slow and fast (``benches/pfd_run.py``,
+       schematic). The logic's half, leaving LOCKED only after two consecutive out-of-window cycles,
+       is not built yet.
+     - Rows ``lockdet_margin`` and ``lockdet_flag`` of the ``pfd`` bench at every corner and row
+       ``lock_quiet`` of the loop bench at tt, in CI; ``locked_exit`` on ``signoff/pending``.
+   * - FL-6
+     - The loop bench re-aimed the reference at 100 ns by stepping its source a full vdd, and the
+       behavioural closure stopped there without convergence. Its probes named transistor-only nodes.
+     - breaks the settling runs at slow and fast
+     - Fixed. fb runs free until the pump is enabled and nothing before that depends on the
+       reference, so a first 16 ns run of the same deck reads fb's phase, and the reference is placed
+       before the main run. Each deck has its own probes. The behavioural closure now runs to the
+       end (``make loop-behavioural``).
+     - The loop bench at tt in CI; the settling runs at slow and fast are
+       ``suclor:spec:lock_corners`` on ``signoff/pending``.
+   * - FL-7
+     - The level shifter loads i2 and not q2, so I/Q at 2.0 GHz is 84 to 87 degrees.
+     - costs the training mode
+     - Not fixed yet. A copy of the shifter's input goes on q2.
+     - ``iq_2g`` on ``signoff/pending``, for the div bench.
+   * - R4-1
+     - The receivers add about 96 ps to the fb path at tt and 133 ps at slow. With the dividers,
+       shifter and TSPC ripple the loop delay is 0.6 ns at tt and 0.8 to 0.95 ns at slow, past the
+       plan's 0.4 ns, and the phase margin at slow with KVCO high falls to 49.7 to 50.0 degrees at
+       C1/C2 = 12.
+     - breaks phase_margin at slow
+     - Size C2 for C1/C2 = 13 (R3-1), which gives 50.6 to 51.0 degrees at slow in the reviewer's
+       calculation, and carry the measured fb-path delay at each corner in the model.
+     - ``suclor:spec:phase_margin`` on ``signoff/pending``, for the model bench.
+   * - R4-2
+     - If band 8 sat 37 MHz from 8.0 GHz at the 0.60 V preset, the lock run would be a phase step and
+       a frequency step at once, and a model fed only the phase step would miss model_match.
+     - risks model_match, lock_typical
+     - The premise does not hold for the built oscillator: band 8 at the preset runs fb 84 ppm slow
+       before the enable (21 kHz at fb, 0.33 ps a reference cycle) in the loop bench at tt, which
+       prints it as ``start_offset_ppm``. Vctrl and C1 now start at the bias block's preset from the
+       starting operating point. The model must still start from the measured offset.
+     - ``start_offset_ppm`` of the loop bench in CI; ``suclor:spec:model_match`` on
+       ``signoff/pending``.
+   * - R4-3
+     - No row held the new lock detector, so one that flagged every cycle, or never, would pass CI.
+     - risks lock behaviour, cold_start
+     - The ``pfd`` bench now runs in CI at every corner with rows on the margin and the flag
+       threshold, and the loop bench counts flags over its last 32 reference cycles.
+     - Rows ``lockdet_margin``, ``lockdet_flag`` and ``lock_quiet`` in CI.
+   * - R4-4
+     - The power row was taken with the output gate closed, so the outputs did not switch into their
+       100 fF loads.
+     - the power figure does not mean what its row says
+     - The bench's wrapper loads the in-window count with 63 at 100 ns. The logic then takes LOCKED
+       by its own rule on the next in-window clk_log cycle and opens the gate, and the bench fails
+       unless lock and the gate are high through the last 32 reference cycles and the I output
+       switches at 4 GHz there. Power is taken over that window.
+     - The loop bench at tt in CI (``power``, with ``lock_ns``, ``gate_ns`` and ``i_ghz``).
+   * - R4-5
+     - The plan costed the lock run from device counts at 4 to 5 CPU minutes per 100 ns, against
+       12.4 minutes measured, so a 400 ns run plus fits would overrun the bench's 60 minutes.
+     - risks a time-out of lock_typical
+     - The run stops at 262 ns, and the README gives its measured CPU time. The settling runs and
+       fits at slow and fast will be separate runs.
+     - The loop bench's ``cpu_s`` in CI.
+   * - R4-6
+     - fb's receiver is tuned for the TSPC's edge, so a behavioural fb with another edge shifts the
+       static error, and lock_corners could be judged on a loop that the transistors do not have.
+     - risks lock_corners
+     - Confirmed: over the last four reference cycles of equal runs at tt the behavioural closure
+       sits 23.3 ps from lock (fb late) and the transistor loop 4.0 ps (fb early), by
+       ``make loop-behavioural`` and the loop bench (schematic). Drive the behavioural fb through the
+       real last TSPC stage and its loads before the settling runs serve lock_corners.
+     - ``suclor:spec:lock_corners`` on ``signoff/pending``.
+   * - R4-7
+     - A loop railed 3.2 to 4.0 MHz short drifts 1.6 to 2.0 ps a cycle and stays inside the 203 to 259
+       ps window for 256 cycles, so it can raise lock, and open the gate, for a few clk_log cycles
+       before ACQUIRE gives up.
+     - risks logic_bench, cold_start
+     - Not built yet. Add a cal_fail case 3 to 4 MHz past the end band's reach to the logic bench
+       and count a drop from LOCKED toward ACQUIRE's give-up.
+     - ``band_search`` and ``suclor:spec:logic_bench`` on ``signoff/pending``.

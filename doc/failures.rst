@@ -293,11 +293,14 @@ Oscillator kick
    holds the core bases 4 mV apart instead and leaves device-inner nodes to the operating point.
 
 Whole-loop run time
-   The plan costed the whole loop at 4 to 5 CPU minutes per 100 ns. Once every block is biased and
-   switching it costs 36 to 57 ms a time step at tt at about 500 steps a ns, so 400 ns takes about
-   2.5 CPU hours. The loop holds about 400 MOS devices with the kit cells and 118 HBTs, 76 of them in
-   the output mux. CI runs the first 40 ns, and lock_typical waits on signoff/pending for a smaller
-   loop.
+   The plan costed the whole loop at 4 to 5 CPU minutes per 100 ns. Once every block was biased and
+   switching it cost 36 to 57 ms a time step at tt at about 500 steps a ns, and the first 400 ns lock
+   run took 4549 CPU s with ``xtrtol=7``. Three changes bring it inside the bench's hour. d_cosim
+   drops ngspice's trtol to 1 for the whole circuit, and ``.options xtrtol=7`` puts back the default
+   (the steps then sit at the 2.5 ps limit, about 400 a ns). Every device costs about 15 us per
+   Newton iteration. Leaving out lockdet's two kit flip-flops (68 MOS) cut a 6 ns slice of the loop
+   by 14 percent, so they gave way to 11-device samplers. The logic's reset synchronisers and RESET's wait for the
+   reference took the first 111 ns, so the bench's wrapper loads ACQUIRE at 16 ns.
 
 Pump enable transient
    In a 150 ns run of the whole transistor loop at tt (``benches/loop.py --stop 150e-9``, schematic,
@@ -307,4 +310,26 @@ Pump enable transient
    closure, which then locked with a 3 ps static error. The pump sank current for tens of ns after
    en rose while its gated cascode nodes and their decoupling settled. The cascode gates now carry
    no decoupling of their own and the enable passes are wide, so they settle with the bias lines.
-   That change has not been rerun in the whole loop, so the item stays open.
+   In the lock run at tt with this pump (``benches/loop.py``, schematic) Vctrl rises with the first
+   UP pulse after the enable. The only dip left is the preset switch's own charge, which takes
+   Vctrl from 0.608 V to 0.575 V for about a nanosecond as the switch opens.
+
+Mid-run aim of the reference
+   The first loop bench stopped at 100 ns, read fb's phase and moved the reference by altering its
+   pulse delay. The old waveform was low and the new one high at that instant, so the source stepped
+   a full vdd in no time, and the behavioural closure stopped there with "Too many iterations
+   without convergence". fb runs free until the pump is enabled, and nothing before that depends on
+   the reference, so a first 16 ns run of the same deck now reads fb's phase and the reference is
+   placed before the main run starts.
+
+Aim half an edge out
+   The first aimed runs came out 168 ps, not 200 ps, ahead of fb. A pulse source's delay marks the
+   start of its edge, which crosses vdd/2 half an edge (25 ps) later. The aim now takes that off.
+
+Behavioural fb against the receiver
+   Over the last four reference cycles of equal runs at tt, the behavioural closure sits 23.3 ps
+   from lock with fb late, where the transistor loop sits 4.0 ps from lock with fb early
+   (``make loop-behavioural`` and the loop bench, schematic). The
+   fb receiver's low threshold is set for the TSPC's 88 ps edge, and the behavioural fb's edge is
+   another shape. The behavioural fb must pass through the real last TSPC stage and its loads
+   before the settling runs stand in for the transistor loop at slow and fast.

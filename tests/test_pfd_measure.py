@@ -3,6 +3,7 @@ import re
 import numpy as np
 import pytest
 
+from benches import pfd_run
 from benches.pfd_run import (CLEAN, DECK, DUTY_CYCLES, EDGE, PERIOD, PROBES, Runner, balance, check_deck, falling_edges,
                              flag_search, ref4_timing, reference, with_reference)
 from model.measure import WaveformError, rising_edges
@@ -378,3 +379,35 @@ def test_ref4_timing_refuses_missing_edges():
     del waves["v(clk_fb_d)"]
     with pytest.raises(KeyError):
         ref4_timing(waves, cycles, VDD / 2)
+
+
+# Figures that the bench's rows hold
+def row_figures(late_margin=230.0, early_margin=180.0, late_flag=250.0, early_flag=205.0,
+                setups=(1.75, 1.65), holds=(2.2, 2.3)):
+    return {"late_margin_ps": late_margin, "early_margin_ps": early_margin,
+            "late_flag_ps": late_flag, "early_flag_ps": early_flag,
+            "ref4_setup_ns_40": setups[0], "ref4_setup_ns_60": setups[1],
+            "ref4_hold_ns_40": holds[0], "ref4_hold_ns_60": holds[1]}
+
+
+def test_worst_takes_the_smaller_margin_and_the_larger_flag():
+    assert pfd_run.worst(row_figures()) == {"margin_ps": 180.0, "flag_ps": 250.0, "ref4_margin_ns": 1.65}
+    swapped = row_figures(late_margin=180.0, early_margin=230.0, late_flag=205.0, early_flag=250.0,
+                          setups=(1.65, 1.75))
+    assert pfd_run.worst(swapped) == {"margin_ps": 180.0, "flag_ps": 250.0, "ref4_margin_ns": 1.65}
+
+
+def test_worst_ref4_margin_may_be_a_hold():
+    assert pfd_run.worst(row_figures(holds=(1.2, 2.3)))["ref4_margin_ns"] == 1.2
+    assert pfd_run.worst(row_figures(holds=(2.3, 1.1)))["ref4_margin_ns"] == 1.1
+
+
+@pytest.mark.parametrize("name", ["late_margin_ps", "early_flag_ps", "ref4_hold_ns_60"])
+def test_worst_refuses_a_missing_or_unmeasured_figure(name):
+    figures = row_figures()
+    figures[name] = float("nan")
+    with pytest.raises(WaveformError):
+        pfd_run.worst(figures)
+    del figures[name]
+    with pytest.raises(WaveformError):
+        pfd_run.worst(figures)

@@ -52,4 +52,16 @@ module suclor_ctrl_probe (
     end
 `endif
 
+`ifdef LOCK_LOAD_AT_PS
+    // The run is too short for 64 in-window cycles, so at LOCK_LOAD_AT_PS the bench loads the
+    // count with 63. The logic then takes LOCKED, and opens the gate, only if the next clk_log
+    // cycle is in-window by its own rule; an out-of-window cycle clears the count as usual.
+    initial begin
+        #(`LOCK_LOAD_AT_PS);
+        force core.inwin_count = 7'd63;
+        #1;
+        release core.inwin_count;
+    end
+`endif
+
 endmodule
