@@ -31,7 +31,7 @@ PRESET_BAND = 8
 # The sequencer is loaded into ACQUIRE here, and pump_en rises on the next clk_log edge
 ACQUIRE_AT = 16e-9
 
-# The reference is aimed at fb's edge here, about when the preset switch opens
+# The reference is aimed at fb's edge here, inside the clk_log cycle in which the pump is enabled
 AIM_AT = ACQUIRE_AT + 12e-9
 
 # The in-window count is loaded with 63 here, so that lock and the output gate can follow in the run
@@ -226,7 +226,8 @@ def aim(time, fb, vdd, target=AIM_AT):
 
 
 def simulate(folder, corner, stop, behavioural, vdd, xtrtol=7):
-    """Start, aim and run the loop. Returns the waveforms and the CPU seconds of every ngspice run."""
+    """Start, aim and run the loop. Returns the waveforms, the CPU seconds of every ngspice run and
+    fb's period before the enable."""
     folder.mkdir(parents=True, exist_ok=True)
     cells_path = netlist(folder)
     compile_logic(folder)

@@ -83,9 +83,12 @@ and the bench sets `.options xtrtol=7` to keep the default. Run both ways on the
 detection, the figures moved by 1.6 ps of hold (42.7 against 44.3 ps) and 0.8 ps of mean error,
 and power not at all (`benches/loop.py` with and without `--xtrtol 0`, by hand, schematic). The
 steps then sit at the 2.5 ps limit, about 400 a ns, at about 16 ms a step. The loop bench's start
-point, first 16 ns run and 262 ns main run took 1779 CPU s in the sign-off run of a clean clone (`.ci/run`).
+point, first 16 ns run and 262 ns main run took 1725 CPU s in the sign-off run of a clean clone (`.ci/run`).
 
-A clean clone's `.ci/run` took @CITIME@ on this 8-core machine.
+A clean clone's `.ci/run` of commit d38c828 took 1785 s on this 8-core machine: installing the Python
+packages, 107 pytest cases in 1 s, and the sign-off run (1756 s), where the loop bench at tt set the
+time and the pfd bench ran beside it at its three corners (613 to 637 CPU s each). The CI aims at 30
+minutes, and the loop bench alone takes most of that.
 
 ## Sign-off
 
