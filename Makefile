@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl sizing pytest signoff test loop-tt loop-behavioural loop-trtol pfd clean
+.PHONY: all setup rtl sizing pytest signoff test loop-tt loop-behavioural loop-trtol pfd pump crossings clean
 
 all: rtl
 
@@ -44,7 +44,7 @@ test: pytest signoff
 loop-tt: setup rtl
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/suclor.toml loop --corner tt
 
-# The same lock run with behavioural oscillator and dividers, by hand
+# The substitute runs alone at tt: the behavioural settling run and the ten transistor cycles, by hand
 loop-behavioural: setup rtl
 	SIGNOFF_DIR=$(CURDIR)/build/loop/tt_behavioural $(VENV)/bin/python benches/loop.py --corner tt --behavioural
 
@@ -55,6 +55,15 @@ loop-trtol: setup rtl
 # The PFD bench at tt, slow and fast in turn, by hand (about 12 CPU minutes a corner)
 pfd: setup
 	$(VENV)/bin/python benches/pfd_run.py tt slow fast
+
+# The pump bench at tt, slow and fast in turn, by hand
+pump: setup
+	$(VENV)/bin/python benches/pump_run.py tt slow fast
+
+# Each block's shortest bench at the crossings of the specification's ranges, by hand; the
+# results are recorded in doc/crossings.rst
+crossings: setup
+	$(VENV)/bin/python benches/crossings.py
 
 clean:
 	rm -rf build

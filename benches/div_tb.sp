@@ -1,13 +1,11 @@
-CML divider chain: div4g at 8.0 GHz, div2g on i4, ckdummy on q4
+CML divider chain: div4g at 8.0 GHz, div2g on i4, ckdummy on q4, ls on i2, lsdummy on q2, outmux on all four
 .include header.spice
-.include blocks/div4g.sp
-.include blocks/div2g.sp
-.include blocks/ckdummy.sp
+*CELLS*
 
 * stimulus
 * The bias block is stood in for by ideal sources of 100 uA (67 uA at slow, 145 uA at fast),
 * picked here from vcc. The clock is a sine behind 50 ohm per side, ckswing peak to peak per side.
-.param fclk=8.0g ckcm=1.65 ckswing=0.25 dummy=1
+.param fclk=8.0g ckcm=1.65 ckswing=0.25 dummy=1 lscopy=1 mode=0
 .param ib={vcc < 2.45 ? 67u : (vcc > 2.55 ? 145u : 100u)}
 .param ckamp={ckswing/2}
 
@@ -20,10 +18,17 @@ vcc4 vcc_div4 0 {vcc}
 vcc2 vcc_div2 0 {vcc}
 vccd vcc_dummy 0 {vcc}
 vccl vcc_load 0 {vcc}
+vccs vcc_ls 0 {vcc}
+vdds vdd_ls 0 {vdd}
+vccsd vcc_lsdummy 0 {vcc}
+vddl vdd_load 0 {vdd}
+vccm vcc_mux 0 {vcc}
 
 ib4 0 ib_div4 {ib}
 ib2 0 ib_div2 {ib}
 ibd 0 ib_dummy {ib}
+ibl 0 ib_ls {ib}
+ibm 0 ib_mux {ib}
 
 * dividers
 xdiv4 ck_p ck_n i4_p i4_n q4_p q4_n ib_div4 vcc_div4 0 div4g
@@ -41,22 +46,38 @@ xdummy quiet quiet ib_dummy vcc_dummy 0 ckdummy
 .endif
 vquiet quiet 0 1.5
 
-* loads: outmux and its wire on every output, and ls on i2
-* ls stands in as 30 fF and an npn pair with a 200 uA tail.
-cl_i4p i4_p 0 40f
-cl_i4n i4_n 0 40f
-cl_q4p q4_p 0 40f
-cl_q4n q4_n 0 40f
-cl_i2p i2_p 0 70f
-cl_i2n i2_n 0 70f
-cl_q2p q2_p 0 40f
-cl_q2n q2_n 0 40f
-xql_p vcc_load i2_p ls_tail 0 npn13G2 Nx=1
-xql_n vcc_load i2_n ls_tail 0 npn13G2 Nx=1
-il ls_tail 0 200u
+* level shifter on i2, with the first feedback-divider stage and its wire as load
+* lsdummy copies its input stage on q2 (lscopy=1), or sits on a quiet node (0).
+xls i2_p i2_n clk_2g ib_ls vcc_ls vdd_ls 0 ls
+xtspc clk_2g fb1 fb1_b vdd_load 0 tspc
+cw_clk clk_2g 0 10f
+.if (lscopy == 1)
+xlsdummy q2_p q2_n ib_ls vcc_lsdummy 0 lsdummy
+.else
+xlsdummy quiet quiet ib_ls vcc_lsdummy 0 lsdummy
+.endif
+
+* output multiplexer on all four, gate open, in 4G (mode=0) or 2G (mode=1), 100 fF a side
+* Its latches hang two clock pairs on i2 and three on q2, so it loads them unequally.
+vmode mode 0 {mode*vdd}
+vgate gate 0 {vdd}
+xmux i4_p i4_n q4_p q4_n i2_p i2_n q2_p q2_n mode gate i_p i_n q_p q_n ib_mux vcc_mux vdd_load 0 outmux
+cl_ip i_p 0 100f
+cl_in i_n 0 100f
+cl_qp q_p 0 100f
+cl_qn q_n 0 100f
+
+* route to ls and lsdummy
+cw_ls_p i2_p 0 5f
+cw_ls_n i2_n 0 5f
+cw_lsdummy_p q2_p 0 5f
+cw_lsdummy_n q2_n 0 5f
 
 .option method=trap
 .control
+* Newton and its stepping fall into NaN in the kit's HBT and resistor models with the multiplexer
+* in, so the operating point comes from a 2 ns transient from zero instead.
+optran 0 0 0 5p 2n 0
 tran 2.5p 12n 0 2.5p
 
 let i4 = v(i4_p) - v(i4_n)
@@ -68,31 +89,10 @@ let q4cm = (v(q4_p) + v(q4_n)) / 2
 let i2cm = (v(i2_p) + v(i2_n)) / 2
 let q2cm = (v(q2_p) + v(q2_n)) / 2
 
-* timing at 4 GHz, over eight output periods
-* iq4_deg is the delay from a rising zero crossing of i4 to the next one of q4, so 90 means Q
-* lags I by a quarter period and 270 would mean Q leads.
-meas tran i4_rise1 when i4=0 rise=1 td=8n
-meas tran i4_rise9 when i4=0 rise=9 td=8n
-meas tran i4_fall1 when i4=0 fall=1 td=i4_rise1
-meas tran q4_rise1 when q4=0 rise=1 td=i4_rise1
-meas tran q4_fall1 when q4=0 fall=1 td=q4_rise1
-let period4 = (i4_rise9 - i4_rise1) / 8
-let freq4_ghz = 1e-9 / period4
-let iq4_deg = 360 * (q4_rise1 - i4_rise1) / period4
-let duty_i4_pct = 100 * (i4_fall1 - i4_rise1) / period4
-let duty_q4_pct = 100 * (q4_fall1 - q4_rise1) / period4
-
-* timing at 2 GHz, over four output periods
-meas tran i2_rise1 when i2=0 rise=1 td=8n
-meas tran i2_rise5 when i2=0 rise=5 td=8n
-meas tran i2_fall1 when i2=0 fall=1 td=i2_rise1
-meas tran q2_rise1 when q2=0 rise=1 td=i2_rise1
-meas tran q2_fall1 when q2=0 fall=1 td=q2_rise1
-let period2 = (i2_rise5 - i2_rise1) / 4
-let freq2_ghz = 1e-9 / period2
-let iq2_deg = 360 * (q2_rise1 - i2_rise1) / period2
-let duty_i2_pct = 100 * (i2_fall1 - i2_rise1) / period2
-let duty_q2_pct = 100 * (q2_fall1 - q2_rise1) / period2
+* waveforms for the timing figures (benches/div_run.py)
+set wr_singlescale
+set wr_vecnames
+wrdata div_wave.txt i4 q4 i2 q2
 
 * swing per side and common mode
 meas tran i4p_max max v(i4_p) from=8n to=12n
@@ -116,14 +116,12 @@ let swing_q2 = q2p_max - q2p_min
 meas tran icc_div4 avg i(vcc4) from=8n to=12n
 meas tran icc_div2 avg i(vcc2) from=8n to=12n
 meas tran icc_dummy avg i(vccd) from=8n to=12n
+meas tran icc_lsdummy avg i(vccsd) from=8n to=12n
 let vcc_value = v(vcc_div4)[0]
 let power_div4_mw = -1e3 * icc_div4 * vcc_value
 let power_div2_mw = -1e3 * icc_div2 * vcc_value
 let power_dummy_mw = -1e3 * icc_dummy * vcc_value
-
-* start-up from the operating point, first edge past 0.2 V differential
-meas tran start_i4 when i4=0.2 rise=1
-meas tran start_i2 when i2=0.2 rise=1
+let power_lsdummy_mw = -1e3 * icc_lsdummy * vcc_value
 
 * base-collector forward bias of every switching HBT after the first nanosecond
 * The output followers are left out, since their collectors sit at vcc.
@@ -183,9 +181,16 @@ let vbc = v(xdummy.kn) - v(xdummy.kc)
 meas tran vbc_dummy_qs_ct max vbc from=1n to=12n
 let vbc = v(xdummy.kp) - v(xdummy.kc)
 meas tran vbc_dummy_qs_ch max vbc from=1n to=12n
+let vbc = v(i2_p) - v(xls.a_n)
+meas tran vbc_ls_q_p max vbc from=1n to=12n
+let vbc = v(i2_n) - v(xls.a_p)
+meas tran vbc_ls_q_n max vbc from=1n to=12n
+let vbc = v(q2_p) - v(xlsdummy.a_n)
+meas tran vbc_lsdummy_q_p max vbc from=1n to=12n
+let vbc = v(q2_n) - v(xlsdummy.a_p)
+meas tran vbc_lsdummy_q_n max vbc from=1n to=12n
 
-print freq4_ghz iq4_deg duty_i4_pct duty_q4_pct freq2_ghz iq2_deg duty_i2_pct duty_q2_pct
 print swing_i4 swing_q4 swing_i2 swing_q2 cm_i4 cm_q4 cm_i2 cm_q2
-print power_div4_mw power_div2_mw power_dummy_mw start_i4 start_i2
+print power_div4_mw power_div2_mw power_dummy_mw power_lsdummy_mw
 .endc
 .end

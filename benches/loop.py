@@ -1,21 +1,27 @@
-"""Loop bench: the whole Suclor loop in transistors with the supervisor in d_cosim."""
+"""Loop bench: the whole Suclor loop in transistors with the supervisor in d_cosim, and the
+settling and ten-cycle runs that stand in for it at every corner."""
 
 import argparse
+import multiprocessing
 import os
 import re
 import resource
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.spice import ROOT, STDCELL, SimulationError, run  # noqa: E402
+from benches.spice import ROOT, STDCELL, SimulationError, corners, run  # noqa: E402
 from benches.cosim.smoke import PROBE, compile_rtl, read_vcd  # noqa: E402
-from model.measure import WaveformError, average_power, hold_error, phase_errors, read_wrdata, rising_edges  # noqa: E402
+from benches.vco_sweep import deck as oscillator_deck, measures as oscillator_measures  # noqa: E402
+from model.measure import (WaveformError, average_power, chain_delay, crossings, cycle_means,  # noqa: E402
+                           cycles_per_period, fall_time, falling_edges, hold_error, phase_errors,
+                           read_wrdata, rising_edges, worst_count)
 
 REF_PERIOD = 4e-9
 CLK_LOG_PERIOD = 16e-9
@@ -50,6 +56,35 @@ COMMON_PROBES = ["v(ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(pump_en_a)", "v(pre
                  "i(vdd)", "i(vcc)"]
 OSC_PROBES = ["v(xtop.xclocks.osc_p)", "v(xtop.xclocks.osc_n)"]
 
+# Ten-cycle runs started in lock. ngspice stops at SHORT_AIM, reads fb's phase and places the
+# reference, which is held low until then, so nothing before the stop depends on it. The logic is
+# loaded into LOCKED at LOCKED_AT, once the reference runs, and the pump comes on at the next clk_log
+# edge. The run ends SHORT_CYCLES reference cycles after the first reference edge with the pump on.
+SHORT_AIM = 10e-9
+LOCKED_AT = SHORT_AIM + 5e-9
+SHORT_CYCLES = 10
+SHORT_OFFSET = 50e-12
+SHORT_GUARD = LOCKED_AT + CLK_LOG_PERIOD + (SHORT_CYCLES + 2) * REF_PERIOD
+PATH_PROBES = ["v(xtop.xclocks.i4_p)", "v(xtop.xclocks.i4_n)", "v(xtop.xclocks.i2_p)", "v(xtop.xclocks.i2_n)",
+               "v(xtop.xclocks.clk_2g)", "v(xtop.xclocks.xfbdiv.qb2)", "v(xtop.xclocks.xfbdiv.qb4)"]
+SHORT_PROBES = ["v(ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(xtop.xlf.mid)", "v(pump_en_a)", "v(preset_a)",
+                *OSC_PROBES, *PATH_PROBES]
+
+# Oscillator fits: the band nearest the target at the preset, and its frequency at three voltages
+TARGET = 8.0e9
+BANDS = 16
+FIT_VOLTAGES = (0.5, 0.6, 0.7)
+
+# The settling run starts at the preset, where the band nearest 8.0 GHz can leave some 50 MHz to
+# pull in on top of the 200 ps step, so it runs longer than the lock run. At slow band 4 left
+# 47 MHz and held 92 ps over the last 32 cycles of a 262 ns run, but settled under 50 ps 148 ns
+# after the enable (behavioural, schematic).
+SETTLING_STOP = 500e-9
+
+# A first run of the ten-cycle deck stops here, before the reference starts, and gives the
+# oscillator's frequency in the loop over its last 24 cycles
+CALIBRATION_RUN = 6.5e-9
+
 
 def probes(behavioural):
     return COMMON_PROBES if behavioural else COMMON_PROBES + OSC_PROBES
@@ -70,10 +105,15 @@ def netlist(folder):
     return path
 
 
-def compile_logic(folder):
-    """The logic in its probe wrapper with the bench's two loads, dumping to ctrl_probe.vcd."""
-    loads = {"ACQUIRE_AT_PS": round(ACQUIRE_AT * 1e12), "LOCK_LOAD_AT_PS": round(LOCK_LOAD_AT * 1e12)}
+def compile_logic(folder, loads=None):
+    """The logic in its probe wrapper with the bench's loads, dumping to ctrl_probe.vcd."""
+    if loads is None:
+        loads = {"ACQUIRE_AT_PS": round(ACQUIRE_AT * 1e12), "LOCK_LOAD_AT_PS": round(LOCK_LOAD_AT * 1e12)}
     return compile_rtl(folder / "suclor_ctrl.vvp", PROBE, defines=loads)
+
+
+def children_cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 def preamble(title, cells_path, parents):
@@ -81,17 +121,19 @@ def preamble(title, cells_path, parents):
             *(f".include {path}" for path in parents)]
 
 
-def deck(cells_path, stop, behavioural, ref_delay, band=PRESET_BAND, start=None, xtrtol=7):
+def deck(cells_path, stop, behavioural, ref_delay, band=PRESET_BAND, start=None, xtrtol=7, saved=None,
+         control=("run",), parameters=None):
     step = "10p" if behavioural else "2.5p"
     cosim = (ROOT / "benches" / "cosim" / "ctrl.inc").read_text().replace("@VVP@", "./suclor_ctrl.vvp")
     parents = BEHAVIOURAL if behavioural else PARENTS
     bits = [(band >> index) & 1 for index in range(4)]
-    saved = probes(behavioural)
+    saved = saved or probes(behavioural)
     # d_cosim drops ngspice's trtol to 1 for the whole circuit; xtrtol puts back the default of 7
     tolerance = f" xtrtol={xtrtol}" if xtrtol else ""
     lines = [
         *preamble("* Suclor whole loop", cells_path, parents),
         cosim,
+        *(f".param {name}={value:.6g}" for name, value in (parameters or {}).items()),
         "",
         "* supplies",
         "vdd vdd 0 {vdd}",
@@ -129,7 +171,7 @@ def deck(cells_path, stop, behavioural, ref_delay, band=PRESET_BAND, start=None,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "run",
+        *control,
         f"wrdata waves.txt {' '.join(saved)}",
         ".endc",
         ".end",
@@ -179,30 +221,41 @@ def start_deck(cells_path, band=PRESET_BAND):
 
 SKIPPED = ("0", "vdd", "vcc", "bandgap", "vctrl", "ib_cp", "fb", "clk_log")
 BENCH_NODES = ("iref", "i_p", "i_n", "q_p", "q_n")
+BANK_BIT = re.compile(r"^b([0-3])$")
 
 
-def starting_point(log):
-    """.ic lines for the loop from the starting operating point, named as in the loop's deck."""
+def starting_point(log, vctrl=None, band=None, capacitor=None):
+    """.ic lines for the loop from the starting operating point, named as in the loop's deck.
+
+    Vctrl and C1 start at the preset, or at vctrl when given, and C1 at capacitor when that is
+    given too. When band is given the bank's code lines start at that band. No DC current flows in
+    the bank, so its other nodes are the same in every band.
+    """
     lines = []
-    preset = None
-    for name, value in re.findall(r"(?m)^(\S+) = (\S+)$", log):
-        if name == "vpre":
-            preset = value
+    values = dict(re.findall(r"(?m)^(\S+) = (\S+)$", log))
+    if "vpre" not in values or "vdd" not in values:
+        raise WaveformError("the starting operating point printed no vpre or vdd")
+    for name, value in values.items():
         # Device-inner nodes (cap_cmim's plate behind 55 mOhm, thermal and substrate nodes) are left
         # to the transient's operating point, since holding them stops the first time step.
         if "#" in name or name.startswith(("@", "xclocks.xfbdiv")) or name in SKIPPED:
             continue
         if re.search(r"\.(1|t|dt|s1)$", name):
             continue
+        bit = BANK_BIT.match(name)
+        if band is not None and bit:
+            value = values["vdd"] if (band >> int(bit.group(1))) & 1 else "0"
         full = name if name in BENCH_NODES else "xtop." + name
         if full in KICK:
             value = f"{float(value) + KICK[full]:.6g}"
         lines.append(f".ic v({full})={value}")
-    if len(lines) < 20 or preset is None:
-        raise WaveformError("the starting operating point printed too few node voltages, or no vpre")
+    if len(lines) < 20:
+        raise WaveformError("the starting operating point printed too few node voltages")
 
     # Vctrl and C1 start at the bias block's preset, where the preset switch holds them
-    lines.append(f".ic v(xtop.vctrl)={preset} v(xtop.xlf.mid)={preset}")
+    held = values["vpre"] if vctrl is None else f"{vctrl:.5f}"
+    plate = held if capacitor is None else f"{capacitor:.5f}"
+    lines.append(f".ic v(xtop.vctrl)={held} v(xtop.xlf.mid)={plate}")
     return lines
 
 
@@ -225,14 +278,14 @@ def aim(time, fb, vdd, target=AIM_AT):
     return (delay if delay > 0.2e-9 else delay + REF_PERIOD), period
 
 
-def simulate(folder, corner, stop, behavioural, vdd, xtrtol=7):
+def simulate(folder, corner, stop, behavioural, vdd, xtrtol=7, parameters=None, start=None):
     """Start, aim and run the loop. Returns the waveforms, the CPU seconds of every ngspice run and
     fb's period before the enable."""
     folder.mkdir(parents=True, exist_ok=True)
     cells_path = netlist(folder)
     compile_logic(folder)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    start = []
+    before = children_cpu()
+    start = start or []
     if not behavioural:
         log = run(start_deck(cells_path), folder / "start", corner, minutes=10, netlist=cells_path)
         start = starting_point(log)
@@ -241,15 +294,15 @@ def simulate(folder, corner, stop, behavioural, vdd, xtrtol=7):
     first = folder / "aim"
     first.mkdir(exist_ok=True)
     compile_logic(first)
-    run(deck(cells_path, ACQUIRE_AT, behavioural, 1e-9, start=start, xtrtol=xtrtol), first, corner,
-        minutes=10, netlist=cells_path)
+    run(deck(cells_path, ACQUIRE_AT, behavioural, 1e-9, start=start, xtrtol=xtrtol, parameters=parameters), first,
+        corner, minutes=10, netlist=cells_path)
     early = read_wrdata(first / "waves.txt", ["v(xtop.fb)"])
     delay, period = aim(early["time"], early["v(xtop.fb)"], vdd)
 
     minutes = float(os.environ.get("LOOP_MINUTES", 50))
-    run(deck(cells_path, stop, behavioural, delay, start=start, xtrtol=xtrtol), folder, corner,
-        minutes=minutes, netlist=cells_path)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    run(deck(cells_path, stop, behavioural, delay, start=start, xtrtol=xtrtol, parameters=parameters), folder,
+        corner, minutes=minutes, netlist=cells_path)
+    cpu = children_cpu() - before
     return read_wrdata(folder / "waves.txt", probes(behavioural)), cpu, period
 
 
@@ -295,51 +348,430 @@ def in_lock(waves, vdd, start, stop):
     return figures
 
 
-def measure(waves, vdd, vcc, enable):
-    """Hold, static error and power over the last HOLD_CYCLES reference cycles, and the step at the enable."""
+def settling(waves, vdd, enable):
+    """Hold and mean error over the last HOLD_CYCLES reference cycles, and the step from the enable on.
+
+    Also returns each reference edge after the enable with its phase error, for the model.
+    """
     time = waves["time"]
     ref = rising_edges(time, waves["v(ref)"], vdd / 2)
     fb = rising_edges(time, waves["v(xtop.fb)"], vdd / 2)
     hold, errors = hold_error(ref, fb, HOLD_CYCLES, REF_PERIOD)
-    start, stop = ref[-HOLD_CYCLES - 1], ref[-1]
-    power = average_power(time, [(vdd, -waves["i(vdd)"]), (vcc, -waves["i(vcc)"])], start, stop)
-
     after = ref[ref > enable]
     if after.size < HOLD_CYCLES:
         raise WaveformError("fewer than 32 reference cycles after the pump was enabled")
     steps = phase_errors(after, fb)
     outside = np.nonzero(np.abs(steps) >= HOLD_LIMIT)[0]
     settled = float(after[outside[-1] + 1] - enable) if outside.size else 0.0
-    return {"tr_hold_ps": hold * 1e12, "power_mw": power * 1e3, "initial_error_ps": float(steps[0]) * 1e12,
-            "static_error_ps": float(np.mean(errors)) * 1e12, "end_error_ps": float(np.mean(errors[-4:])) * 1e12,
-            "settle_ns": settled * 1e9,
-            "vctrl_end_v": float(waves["v(xtop.vctrl)"][-1]), "pump_enable_ns": enable * 1e9,
+    figures = {"hold_ps": hold * 1e12, "initial_error_ps": float(steps[0]) * 1e12,
+               "static_error_ps": float(np.mean(errors)) * 1e12, "end_error_ps": float(np.mean(errors[-4:])) * 1e12,
+               "settle_ns": settled * 1e9, "vctrl_end_v": float(waves["v(xtop.vctrl)"][-1])}
+    return figures, after, steps
+
+
+def measure(waves, vdd, vcc, enable):
+    """Hold, static error and power over the last HOLD_CYCLES reference cycles, and the step at the enable."""
+    time = waves["time"]
+    ref = rising_edges(time, waves["v(ref)"], vdd / 2)
+    start, stop = ref[-HOLD_CYCLES - 1], ref[-1]
+    power = average_power(time, [(vdd, -waves["i(vdd)"]), (vcc, -waves["i(vcc)"])], start, stop)
+    settled, _, _ = settling(waves, vdd, enable)
+    return {"tr_hold_ps": settled["hold_ps"], "power_mw": power * 1e3, "initial_error_ps": settled["initial_error_ps"],
+            "static_error_ps": settled["static_error_ps"], "end_error_ps": settled["end_error_ps"],
+            "settle_ns": settled["settle_ns"], "vctrl_end_v": settled["vctrl_end_v"], "pump_enable_ns": enable * 1e9,
             **in_lock(waves, vdd, start, stop)}
+
+
+def lock_run(folder, corner, stop, vdd, vcc, xtrtol):
+    """The whole transistor loop from the preset with the reference 200 ps ahead (lock_typical, power).
+
+    Returns its figures, and each reference edge after the enable with its phase error.
+    """
+    waves, cpu, period = simulate(folder, corner, stop, False, vdd, xtrtol)
+    enable = first_rise(waves["time"], waves["v(pump_en_a)"], vdd / 2, "pump_en")
+    figures = measure(waves, vdd, vcc, enable) | {"start_offset_ppm": (REF_PERIOD / period - 1) * 1e6, "cpu_s": cpu}
+    low, high = divider_count(waves, vdd, enable)
+    figures.update(osc_per_fb_min=low, osc_per_fb_max=high)
+    # the logic's own count of in-window cycles, before the bench loads it
+    counts = read_vcd(folder / "ctrl_probe.vcd", ["inwin_count"])["inwin_count"]
+    figures["inwin_count_max"] = max(value for at, value in counts if at < LOCK_LOAD_AT * 1e9)
+    _, edges, errors = settling(waves, vdd, enable)
+    return figures, {"edges": edges - enable, "errors": errors,
+                     "step": float(errors[0]), "offset_ppm": (REF_PERIOD / period - 1) * 1e6}
+
+
+# Oscillator fits
+
+def nearest_band(frequency_at, target=TARGET, bands=BANDS):
+    """The band whose frequency lies nearest target, found as the band search does.
+
+    A higher code adds bank capacitance, so the frequency falls as the code rises. A binary search
+    finds the first band at or under target, and its faster neighbour is tried as well.
+    """
+    low, high = 0, bands - 1
+    while low < high:
+        middle = (low + high) // 2
+        if frequency_at(middle) > target:
+            low = middle + 1
+        else:
+            high = middle
+    candidates = [low, low - 1] if low > 0 else [low]
+    return min(candidates, key=lambda band: abs(frequency_at(band) - target))
+
+
+def quadratic(voltages, frequencies, centre=PRESET):
+    """Frequency, slope and curvature at centre, from three or more points."""
+    if len(voltages) < 3 or len(set(voltages)) != len(voltages):
+        raise ValueError("a quadratic fit needs three different voltages")
+    curve, slope, frequency = np.polyfit(np.asarray(voltages) - centre, frequencies, 2)
+    return float(frequency), float(slope), float(curve)
+
+
+def lock_voltage(fit, target=TARGET, centre=PRESET, window=(0.3, 0.9)):
+    """Control voltage at which the fitted oscillator runs at target."""
+    frequency, slope, curve = fit
+    if abs(curve) * 0.09 < 1e-3 * abs(slope):
+        roots = [(target - frequency) / slope]
+    else:
+        roots = np.roots([curve, slope, frequency - target])
+        roots = [float(root.real) for root in roots if abs(root.imag) < 1e-12]
+    if not roots:
+        raise WaveformError("the fitted band never reaches the target")
+    voltage = centre + min(roots, key=abs)
+    if not window[0] <= voltage <= window[1]:
+        raise WaveformError(f"the fitted band reaches the target at {voltage:.3f} V, outside the control window")
+    return voltage
+
+
+def fit_oscillator(folder, corner, cells_path):
+    """The band nearest 8.0 GHz at the preset and its frequency against Vctrl, from the vco bench."""
+    found = {}
+
+    def measured_at(band, vctrl=PRESET):
+        if (band, vctrl) not in found:
+            text = oscillator_deck(band, vctrl, 10)
+            if ".include blocks/vco.sp" not in text:
+                raise ValueError("the vco bench no longer includes blocks/vco.sp, so its cells can't be swapped")
+            text = text.replace(".include blocks/vco.sp", f'.include "{cells_path}"')
+            log = run(text, folder / "vco", corner, netlist=cells_path)
+            found[band, vctrl] = oscillator_measures(log)["f_ghz"] * 1e9
+        return found[band, vctrl]
+
+    band = nearest_band(measured_at)
+    fit = quadratic(FIT_VOLTAGES, [measured_at(band, vctrl) for vctrl in FIT_VOLTAGES])
+    return band, fit
+
+
+def slope_at(fit, vctrl, centre=PRESET):
+    _, slope, curve = fit
+    return slope + 2 * curve * (vctrl - centre)
+
+
+def frequency_at(fit, vctrl, centre=PRESET):
+    frequency, slope, curve = fit
+    return frequency + slope * (vctrl - centre) + curve * (vctrl - centre) ** 2
+
+
+def echoed(log, name):
+    found = re.findall(rf"(?m)^{name} = (\S+)$", log)
+    if not found:
+        raise WaveformError(f"ngspice printed no {name}")
+    return float(found[-1])
+
+
+# Ten-cycle runs
+
+def short_control(vdd, offset):
+    """Control lines of a ten-cycle run: aim the reference at SHORT_AIM, wait for the pump, stop after ten cycles.
+
+    The reference is placed `offset` ahead of the first fb edge after the stop, from fb's last edge
+    and the oscillator's period over the last 24 cycles. It was held low until then and stays low
+    until its first edge, so the alteration steps nothing.
+    """
+    half = vdd / 2
+    window = SHORT_AIM - 3.3e-9
+    osc = "v(xtop.xclocks.osc_p)=v(xtop.xclocks.osc_n)"
+    return [
+        f"stop when time > {SHORT_AIM:.4e}",
+        "run",
+        f"meas tran fb_last when v(xtop.fb)={half:g} rise=last",
+        f"meas tran osc_first when {osc} rise=1 from={window:.4e}",
+        f"meas tran osc_last when {osc} rise=25 from={window:.4e}",
+        "let fb_period = 32*(osc_last - osc_first)/24",
+        f"let fb_next = fb_last + fb_period*ceil(({SHORT_AIM + 0.5e-9:.4e} - fb_last)/fb_period)",
+        f"let ref_start = fb_next - {offset:.4e} - {REF_EDGE / 2:.4e}",
+        "echo aim_fb_period = $&fb_period",
+        "echo aim_ref_start = $&ref_start",
+        f"alter @vref[pulse] = [ 0 {vdd:g} $&ref_start {REF_EDGE:.4e} {REF_EDGE:.4e} 1.95e-09 {REF_PERIOD:.4e} ]",
+        "delete all",
+        f"stop when v(pump_en_a) > {half:g}",
+        "resume",
+        "let enable = time[length(time) - 1]",
+        f"let first_edge = ref_start + {REF_EDGE / 2:.4e} + {REF_PERIOD:.4e}*ceil((enable - ref_start - {REF_EDGE / 2:.4e})/{REF_PERIOD:.4e})",
+        f"let end = first_edge + {SHORT_CYCLES * REF_PERIOD + 0.3e-9:.4e}",
+        "echo short_end = $&end",
+        "delete all",
+        "stop when time > $&end",
+        "resume",
+    ]
+
+
+def loop_from_lock(folder, corner, cells_path, start, band, stop, control, saved):
+    """The whole transistor loop from a starting point with Vctrl at its lock value, the logic held
+    until LOCKED_AT and the bank at `band`. Returns the log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    compile_logic(folder, {"LOCKED_AT_PS": round(LOCKED_AT * 1e12), "BANK_HELD": f"4'd{band}"})
+    return run(deck(cells_path, stop, False, 1e-6, band=band, start=start, saved=saved, control=control), folder,
+               corner, minutes=30, netlist=cells_path)
+
+
+def calibration_control():
+    osc = "v(xtop.xclocks.osc_p)=v(xtop.xclocks.osc_n)"
+    window = CALIBRATION_RUN - 3.3e-9
+    return ["run", f"meas tran osc_first when {osc} rise=1 from={window:.4e}",
+            f"meas tran osc_last when {osc} rise=25 from={window:.4e}",
+            f"meas tran vctrl_mean avg v(xtop.vctrl) from={window:.4e}",
+            f"meas tran plate_mean avg v(xtop.xlf.mid) from={window:.4e}",
+            "let osc_hz = 24/(osc_last - osc_first)", "echo calibration_hz = $&osc_hz",
+            "echo calibration_vctrl = $&vctrl_mean", "echo calibration_plate = $&plate_mean"]
+
+
+def short_run(folder, corner, cells_path, start, band, vdd, offset):
+    """Ten reference cycles of the whole transistor loop started in lock, the reference `offset` ahead of fb."""
+    before = children_cpu()
+    log = loop_from_lock(folder, corner, cells_path, start, band, SHORT_GUARD, short_control(vdd, offset),
+                         SHORT_PROBES)
+    waves = read_wrdata(folder / "waves.txt", SHORT_PROBES)
+    return waves, echoed(log, "aim_fb_period"), children_cpu() - before
+
+
+def short_cycles(waves, vdd):
+    """Reference edges of a ten-cycle run: the last one before the enable, then SHORT_CYCLES + 1 after it."""
+    time = waves["time"]
+    enable = first_rise(time, waves["v(pump_en_a)"], vdd / 2, "pump_en")
+    ref = rising_edges(time, waves["v(ref)"], vdd / 2)
+    before, after = ref[ref < enable], ref[ref > enable]
+    if before.size == 0 or after.size < SHORT_CYCLES + 1:
+        raise WaveformError(f"the run holds {after.size} reference edges after the enable, {SHORT_CYCLES + 1} needed")
+    return np.concatenate([before[-1:], after[:SHORT_CYCLES + 1]]), enable
+
+
+def short_figures(waves, vdd):
+    """Vctrl's move over the ten cycles, each fb period's oscillator count, and the phase errors."""
+    time = waves["time"]
+    edges, enable = short_cycles(waves, vdd)
+    levels = cycle_means(time, waves["v(xtop.vctrl)"], edges)
+    plate = cycle_means(time, waves["v(xtop.xlf.mid)"], edges)
+    fb = rising_edges(time, waves["v(xtop.fb)"], vdd / 2)
+    osc = rising_edges(time, waves["v(xtop.xclocks.osc_p)"] - waves["v(xtop.xclocks.osc_n)"], 0.0)
+    periods = fb[(fb > edges[0] - REF_PERIOD / 2) & (fb < edges[-1] + REF_PERIOD / 2)]
+    return {"move": float(levels[-1] - levels[0]), "plate_move": float(plate[-1] - plate[0]),
+            "counts": cycles_per_period(osc, periods), "errors": phase_errors(edges[1:], fb), "enable": enable,
+            "start_v": float(levels[0])}
+
+
+def correction(lock_move, offset_move, slope, fb_late=True):
+    """Vctrl's move caused by the offset, in the direction that corrects it (positive when right).
+
+    A late fb needs a faster oscillator, so Vctrl must move with the sign of KVCO, and against it
+    for an early fb. The in-lock run starts from the same point, so its own move is taken off.
+    """
+    if slope == 0:
+        raise ValueError("KVCO is zero, so no direction corrects the phase")
+    direction = np.sign(slope) * (1 if fb_late else -1)
+    return float(direction * (offset_move - lock_move))
+
+
+def path_fit(waves, vdd, after):
+    """Delay from the oscillator's edge to qb4's falling edge through the transistor chain, and qb4's fall time."""
+    time, half = waves["time"], vdd / 2
+    qb4 = waves["v(xtop.xclocks.xfbdiv.qb4)"]
+    stages = [
+        falling_edges(time, waves["v(xtop.xclocks.xfbdiv.qb2)"], half),
+        falling_edges(time, waves["v(xtop.xclocks.clk_2g)"], half),
+        crossings(time, waves["v(xtop.xclocks.i2_p)"] - waves["v(xtop.xclocks.i2_n)"], 0.0),
+        crossings(time, waves["v(xtop.xclocks.i4_p)"] - waves["v(xtop.xclocks.i4_n)"], 0.0),
+        crossings(time, waves["v(xtop.xclocks.osc_p)"] - waves["v(xtop.xclocks.osc_n)"], 0.0),
+    ]
+    edges = falling_edges(time, qb4, half)
+    edges = edges[edges > after]
+    if edges.size < 2:
+        raise WaveformError("fewer than two qb4 edges to fit the divider chain's delay")
+    delay = float(np.median([chain_delay(edge, stages) for edge in edges]))
+    fall = fall_time(time, qb4, 0.1 * vdd, 0.9 * vdd, after)
+    return delay, fall
+
+
+def qb4_gain(fall, divided=TARGET / 16):
+    """tanh gain of the behavioural qb4 that gives a 10 to 90 % fall time of `fall`."""
+    return 2 * np.arctanh(0.8) / (2 * np.pi * divided * fall)
+
+
+# Substitute runs
+
+def lock_point(folder, corner, cells_path):
+    """Band, oscillator fit and the starting point of the ten-cycle runs at their lock value."""
+    band, fit = fit_oscillator(folder / "fit", corner, cells_path)
+    guess = lock_voltage(fit)
+    # Newton finds the starting point at the logic's SEARCH_START band but not at every other band
+    # (band 5 at slow), so it is solved there at every corner and the code lines are set to the band.
+    operating_point = run(start_deck(cells_path), folder / "start", corner, minutes=10, netlist=cells_path)
+
+    # The vco bench's frequency is a few MHz off the loop's (7.993 against 7.999 GHz for band 8
+    # near 0.60 V at tt, schematic), so the lock value comes from a first run of the ten-cycle deck.
+    # As the oscillator starts, the varactors' charge lifts Vctrl over C1 (13 mV at tt and 2 mV at
+    # slow, whole loop, schematic), and it then relaxes through R. The ten-cycle runs start Vctrl that much under C1, so that it
+    # settles at once where the oscillator runs at 8.0 GHz.
+    log = loop_from_lock(folder / "calibration", corner, cells_path,
+                         starting_point(operating_point, vctrl=guess, band=band), band, CALIBRATION_RUN,
+                         calibration_control(), [*OSC_PROBES, "v(xtop.vctrl)", "v(xtop.xlf.mid)"])
+    measured, running, plate = (echoed(log, f"calibration_{name}") for name in ("hz", "vctrl", "plate"))
+    slope = slope_at(fit, running)
+    locked = running - (measured - TARGET) / slope
+    lift = running - plate
+    return {"band": band, "fit": fit, "measured": measured, "running": running, "slope": slope, "locked": locked,
+            "start": starting_point(operating_point, vctrl=locked - lift, band=band, capacitor=locked),
+            "preset": starting_point(operating_point)[-1]}
+
+
+def ten_cycles(results, vdd, slope):
+    """fb_count and correction_mv from the in-lock and offset runs, with the figures behind them."""
+    runs = {name: short_figures(result[0], vdd) for name, result in results.items()}
+    figures = {"fb_count": worst_count(runs["lock"]["counts"] + runs["offset"]["counts"], 32),
+               "correction_mv": correction(runs["lock"]["move"], runs["offset"]["move"], slope) * 1e3,
+               "offset_c1_move_mv": runs["offset"]["plate_move"] * np.sign(slope) * 1e3,
+               "lock_c1_move_mv": runs["lock"]["plate_move"] * 1e3,
+               "lock_error_ps": float(np.max(np.abs(runs["lock"]["errors"]))) * 1e12,
+               "offset_error_end_ps": float(runs["offset"]["errors"][-1]) * 1e12,
+               "short_start_ppm": (REF_PERIOD / results["lock"][1] - 1) * 1e6,
+               "short_cpu_s": sum(result[2] for result in results.values())}
+    return figures, runs
+
+
+def behavioural_run(folder, corner, vdd, point, path):
+    """Settling run with the behavioural oscillator and dividers, from the preset with a 200 ps step."""
+    delay, fall = path
+    parameters = {"osc_f0": point["measured"], "osc_v0": point["running"], "osc_slope": point["slope"],
+                  "osc_curve": point["fit"][2], "path_delay": delay, "qb4_edge": qb4_gain(fall)}
+    # Vctrl and C1 start at the preset as in the transistor run. Left to the operating point, where
+    # the preset switch is still open, they started at 0.66 V at slow, and C1 was still some 40 mV
+    # high when the pump came on, which cost a 270 ps overshoot.
+    waves, _, period = simulate(folder, corner, SETTLING_STOP, True, vdd, parameters=parameters,
+                                start=[point["preset"]])
+    enable = first_rise(waves["time"], waves["v(pump_en_a)"], vdd / 2, "pump_en")
+    settled, edges, errors = settling(waves, vdd, enable)
+    figures = {f"beh_{name}": value for name, value in settled.items()}
+    figures["beh_start_offset_ppm"] = (REF_PERIOD / period - 1) * 1e6
+    return figures, {"edges": edges - enable, "errors": errors, "step": float(errors[0]),
+                     "offset_ppm": (REF_PERIOD / period - 1) * 1e6}
+
+
+def substitute_runs(folder, corner, vdd, parallel):
+    """Oscillator fits, the ten-cycle runs on transistors and the behavioural settling run at one corner."""
+    folder.mkdir(parents=True, exist_ok=True)
+    cells_path = netlist(folder)
+    before = children_cpu()
+    point = lock_point(folder, corner, cells_path)
+    figures = {"band": point["band"], "kvco_mhz_per_v": point["slope"] / 1e6,
+               "vco_bench_ghz": frequency_at(point["fit"], point["running"]) / 1e9,
+               "loop_osc_ghz": point["measured"] / 1e9, "vctrl_lock_v": point["locked"]}
+
+    # Ten cycles in lock and from the offset, from the same starting point. Alone, the two runs go
+    # side by side as two ngspice runs; beside the lock run at tt they go one after the other.
+    jobs = {"lock": 0.0, "offset": SHORT_OFFSET}
+    arguments = {name: (folder / name, corner, cells_path, point["start"], point["band"], vdd, offset)
+                 for name, offset in jobs.items()}
+    if parallel:
+        with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("fork")) as pool:
+            futures = {name: pool.submit(short_run, *arguments[name]) for name in jobs}
+            results = {name: future.result() for name, future in futures.items()}
+    else:
+        results = {name: short_run(*arguments[name]) for name in jobs}
+    short, runs = ten_cycles(results, vdd, point["slope"])
+    figures.update(short)
+
+    # behavioural settling run, with the divider chain fitted to the in-lock run
+    path = path_fit(results["lock"][0], vdd, runs["lock"]["enable"])
+    figures.update(path_delay_ps=path[0] * 1e12, qb4_fall_ps=path[1] * 1e12)
+    settled, response = behavioural_run(folder / "behavioural", corner, vdd, point, path)
+    figures.update(settled)
+    figures["substitute_cpu_s"] = children_cpu() - before
+    return figures, response
+
+
+# Model against transistors
+
+def model_parameters(corner, folder):
+    """The loop model and its parameters at the corner from its block benches, or None where the
+    model is not in the project, or fails, which leaves model_match unmeasured."""
+    try:
+        from model import loop as model_loop, parameters
+    except ImportError:
+        print("loop: no loop model in the project, so model_err_pct is not printed", file=sys.stderr)
+        return None
+    try:
+        return model_loop, parameters.measure(corner, folder)
+    except Exception as error:  # the model's own failure must not hide the loop's figures
+        print(f"loop: the model's parameters failed: {error!r}", file=sys.stderr)
+        return None
+
+
+def model_error(model, response):
+    """Largest difference between the model's and a run's phase error after the same step, as a
+    percentage of the step. response holds each reference edge after the enable with its phase
+    error, the step (the first of them) and fb's offset before the enable (positive: fb fast)."""
+    model_loop, parameters = model
+    edges, errors = np.asarray(response["edges"], float), np.asarray(response["errors"], float)
+    step = float(response["step"])
+    if edges.size < 2 or edges.size != errors.size or step == 0:
+        raise WaveformError("the run's step response is empty or has no step")
+    predicted = model_loop.phase_step_error(parameters, edges - edges[0], step, response["offset_ppm"])
+    return float(np.max(np.abs(predicted - errors)) / abs(step) * 100)
+
+
+def model_figures(model, response):
+    if model is None:
+        return {}
+    try:
+        return {"model_err_pct": model_error(model, response)}
+    except Exception as error:  # as in model_parameters
+        print(f"loop: the model's step response failed: {error!r}", file=sys.stderr)
+        return {}
 
 
 def main():
     parser = argparse.ArgumentParser(description="Whole-loop transistor bench")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--stop", type=float, default=ACQUIRE_AT + CLK_LOG_PERIOD + LOCK_RUN)
-    parser.add_argument("--behavioural", action="store_true", help="behavioural oscillator and dividers")
+    parser.add_argument("--behavioural", action="store_true",
+                        help="the substitute runs alone, without the whole transistor lock run at tt")
     parser.add_argument("--xtrtol", type=float, default=7, help="0 leaves d_cosim's trtol of 1")
+    parser.add_argument("--no-model", action="store_true", help="leave out the model's block benches and model_err_pct")
     options = parser.parse_args()
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / options.corner)
-    vdd, vcc = float(os.environ.get("SIGNOFF_VDD", 1.2)), float(os.environ.get("SIGNOFF_VCC", 2.5))
-    if options.corner != "tt":
-        # Only the typical corner's whole loop is built so far; the settling runs at slow and fast come with the model.
-        print(f"loop: no run at {options.corner}", file=sys.stderr)
-        return 0
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / options.corner).resolve()
+    # signoff gives the corner's supplies; by hand they come from the locked corners
+    entry = corners()[options.corner]
+    vdd = float(os.environ.get("SIGNOFF_VDD", entry["vdd"]))
+    vcc = float(os.environ.get("SIGNOFF_VCC", entry["params"]["vcc"]))
+    whole = options.corner == "tt" and not options.behavioural
     try:
-        waves, cpu, period = simulate(folder, options.corner, options.stop, options.behavioural, vdd, options.xtrtol)
-        enable = first_rise(waves["time"], waves["v(pump_en_a)"], vdd / 2, "pump_en")
-        figures = measure(waves, vdd, vcc, enable) | {"start_offset_ppm": (REF_PERIOD / period - 1) * 1e6, "cpu_s": cpu}
-        if not options.behavioural:
-            low, high = divider_count(waves, vdd, enable)
-            figures.update(osc_per_fb_min=low, osc_per_fb_max=high)
-        # the logic's own count of in-window cycles, before the bench loads it
-        counts = read_vcd(folder / "ctrl_probe.vcd", ["inwin_count"])["inwin_count"]
-        figures["inwin_count_max"] = max(value for at, value in counts if at < LOCK_LOAD_AT * 1e9)
+        if whole:
+            # The lock run takes most of the bench's time, so it runs in a second process beside the
+            # substitute runs and the model's block benches, which go one after the other. No more
+            # than two ngspice runs are ever under way.
+            with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as pool:
+                future = pool.submit(lock_run, folder, options.corner, options.stop, vdd, vcc, options.xtrtol)
+                substitute, _ = substitute_runs(folder / "substitute", options.corner, vdd, parallel=False)
+                model = None if options.no_model else model_parameters(options.corner, folder / "model")
+                figures, response = future.result()
+            figures["hold_ps"] = figures["tr_hold_ps"]
+        else:
+            substitute, response = substitute_runs(folder / "substitute", options.corner, vdd, parallel=True)
+            model = None if options.no_model else model_parameters(options.corner, folder / "model")
+            figures = {"hold_ps": substitute["beh_hold_ps"]} if options.corner != "tt" else {}
+        figures.update(substitute)
+        np.savez(folder / "step_response.npz", **response)
+        figures.update(model_figures(model, response))
     except (SimulationError, WaveformError, ValueError, subprocess.CalledProcessError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

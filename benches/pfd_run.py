@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.spice import SimulationError, corners, run  # noqa: E402
+from benches.spice import cell_netlist as spice_cells  # noqa: E402
 from model.measure import WaveformError, read_wrdata, rising_edges  # noqa: E402
 
 DECK = ROOT / "benches" / "pfd_tb.sp"
@@ -285,14 +286,7 @@ def worst(figures):
 
 
 def cell_netlist(folder):
-    """The bench's cells as signoff gives them, or straight from blocks/ when run by hand."""
-    given = os.environ.get("SIGNOFF_NETLIST")
-    if given:
-        return Path(given)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "cells.spice"
-    path.write_text("\n".join((ROOT / "blocks" / f"{cell}.sp").read_text() for cell in CELLS))
-    return path
+    return spice_cells(folder, CELLS)
 
 
 def main():

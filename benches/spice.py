@@ -81,6 +81,18 @@ def run(deck, folder, corner="tt", minutes=30, netlist=None):
     return log
 
 
+def cell_netlist(folder, cells):
+    """The bench's cells as signoff gives them, or straight from blocks/ when run by hand."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cells.spice"
+    path.write_text("\n".join((ROOT / "blocks" / f"{cell}.sp").read_text() for cell in cells))
+    return path
+
+
 def with_parameters(text, parameters):
     """Deck text with the values of some of its .param lines replaced."""
     for name, value in parameters.items():

@@ -9,6 +9,10 @@
 * xfbr adds the rest as a delay that holds over the corners. Only the rising edges are balanced,
 * because the PFD and refdiv act on those alone. The static offset is -1.3 to +1.0 ps (pfd_run.py,
 * tt, slow and fast, schematic).
+* That offset is where up and dn are equally wide. The pump's up current starts about 40 ps after
+* dn's, so the net charge into its output at 0.60 V crosses zero only when fb is 18.0, 26.8 and
+* 11.9 ps late (pfd_run.py's balance cycles with the pump's output current, tt, slow and fast,
+* schematic).
 
 * ref receiver
 * ref_b also clocks refdiv, whose TSPC stages toggle on its falling edge, so refdiv divides on

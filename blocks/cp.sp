@@ -17,7 +17,8 @@ xup_buf_n up_e up_n vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=
 * An inverter and an always-on pass gate give complements with matched delay, after
 * "Study and Design of a Low-Power Phase-Locked Loop for ISM Applications", section 4.2.
 xup_inv_p up_inv up_e vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9 ad=3.72p as=3.72p pd=23.72u ps=23.72u
-xup_inv_n up_inv up_e vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+* NMOS doubled, since up_inv also turns on the kick driver's PMOS
+xup_inv_n up_inv up_e vss vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
 xup_pass_n up_e vdd up_pass vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
 xup_pass_p up_e vss up_pass vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
 * each driver is strong on the edge that turns the source on
@@ -52,16 +53,48 @@ xsnk_off sink_gate dn_onb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.3
 xsnk_on_n sink_gate dn_on sink_bias vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 xsnk_on_p sink_gate dn_onb sink_bias vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
-* Kick capacitors carry most of each gate swing, so the switches only trim the last few mV and the
-* bias lines see little charge. They are tuned so a 150 ps up pulse and a 150 ps dn pulse carry
-* the same charge (69.2 and 68.8 fC, cp_tb, tt).
-xsrc_kick up_onb source_gate cap_cmim w=10.2u l=10.2u
-xsnk_kick dn_on sink_gate cap_cmim w=4.6u l=4.6u
+* kick rails
+* The kick drivers swing between vdd and source_kick, and between sink_kick and vss, so each gate
+* step follows its bias line over process, supply and temperature. Kicks of a fixed share of vdd
+* overshot the bias at slow, where a locked up pulse then carried 1.40 times its DC charge rate
+* (pump_fit, slow, schematic). Each rail is a diode copy of its bias line at the same 100 uA, and
+* the gate charge goes into the rail's decoupling rather than into the bias lines.
+* The kick capacitors pass a little less than the whole step, so each diode is narrower or longer
+* than a true copy and its rail sits that much further from its supply.
+xkick_pref source_kick source_kick vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xkick_ncopy_casc source_kick ibias kick_ncopy_mid vss sg13_lv_nmos w=16u l=0.3u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+xkick_ncopy kick_ncopy_mid sink_bias vss vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+xkick_nref sink_kick sink_kick vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xkick_pcopy_casc sink_kick source_casc_bias kick_pcopy_mid vdd sg13_lv_pmos w=40u l=0.2u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
+xkick_pcopy kick_pcopy_mid source_bias vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u
+* rail decoupling, about 3.5 and 2.4 pF
+xc_source_kick vdd source_kick cap_cmim w=48u l=48u
+xc_sink_kick sink_kick vss cap_cmim w=40u l=40u
 
-* The mid kicks step each cascode source by about 0.25 V when the gate switches, which cuts the
-* cascode off at once. Without them the cascode drains its source node into out for nanoseconds.
+* kick drivers, in parallel with up_onb and dn_on
+* Pulling down to a rail near mid-supply, the NMOS has only about 0.55 V of gate drive. The PMOS
+* beside it sits in its own well, tied to up_kick, which keeps its threshold low near the end of
+* the swing and makes it the main pull-down.
+xup_kick_p up_kick up_pass vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+xup_kick_n up_kick up_pass source_kick vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
+xup_kick_h source_kick up_inv up_kick up_kick sg13_lv_pmos w=64u l=0.13u ng=32 ad=12.16p as=12.76p pd=76.16u ps=80.76u
+* an NMOS pull-up, since a PMOS from a 0.5 V rail would barely turn on
+xdn_kick_p sink_kick dn_pass dn_kick vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+xdn_kick_n dn_kick dn_inv vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+
+* kick capacitors
+* They carry most of each gate's swing, so the switches only trim the last few mV. The source
+* kick is sized at slow for a pulsed gain near 1 at the locked width.
+xsrc_kick up_kick source_gate cap_cmim w=24u l=24u
+xsnk_kick dn_kick sink_gate cap_cmim w=12u l=12u
+
+* The mid kicks step each cascode source when the gate switches, which cuts the cascode off at
+* once. Without them the cascode drains its source node into out for nanoseconds. The sink's is
+* the larger because the up current starts later than dn's, so cutting dn's tail harder brings the
+* two locked charges closer. Balancing them with a smaller source kick instead left a long up tail
+* that raised the spur from -74 to -54 dBc (pump bench, tt, schematic).
 xsrc_mid_kick up_on source_mid cap_cmim w=6.5u l=6.5u
-xsnk_mid_kick dn_onb sink_mid cap_cmim w=6u l=6u
+xsnk_mid_kick dn_onb sink_mid cap_cmim w=9u l=9u
 
 * switched source and sink
 * Only the lower gates switch. The cascode gates hold still while en is high, so no switched gate

@@ -47,8 +47,9 @@ xct emit vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, 13 % more swing in vco_tb at tt
 
 * varactors, three groups with gates 0.35 V apart
 * Together they hold KVCO at 260 to 282 MHz/V from 0.30 to 0.90 V in band 8 (vco_sweep
-* bands, tt). The taps follow vcc and shift the curve by about 0.1 V at slow and fast,
-* where the band nearest 8 GHz still reaches 62 MHz either way of 0.60 V.
+* bands, tt). The taps follow vcc and shift the curve by about 0.1 V at slow and fast. At
+* slow the bands nearest 8 GHz reach 61 MHz up and 70 MHz down from 0.60 V (vco bench,
+* schematic), short of the search residual plus the 25 MHz drift from -40 to 125 C.
 * After a Vctrl step the last 17 % of the gate voltage follows through 2.0k x (200 fF +
 * Cvar), about 0.5 ns. A smaller resistor would load the tank more.
 xcva1 tank_p gate_pa cap_cmim w=11.5u l=11.5u $ 200 fF, passes 0.8 to 0.9 of the swing, which flattens each curve
@@ -73,32 +74,36 @@ xvc1 vctrl gate_pc vctrl vss sg13_hv_nmos w=21u l=0.5u ng=5 rfmode=1 ad=4.62p as
 xvc2 vctrl gate_nc vctrl vss sg13_hv_nmos w=21u l=0.5u ng=5 rfmode=1 ad=4.62p as=4.62p pd=27.4u ps=27.4u
 
 * fixed tank capacitance
-xctr tank_p tank_n cap_cmim w=13.91u l=13.91u $ trimmed so code 1000 runs at 8.00 GHz at 0.60 V (vco_tb, tt)
+xctr tank_p tank_n cap_cmim w=14.26u l=14.26u $ trimmed so code 1000 runs at 7.994 GHz at 0.60 V (vco bench deck, tt, 25 C, schematic)
 
 * bank
-* The unit is sized for the fast corner, where code 1111 at 0.30 V must still run below
-* 7.80 GHz with every capacitor 10 % small. Off switches sit at 0.30 V, so the swing that
-* the unit capacitor passes keeps them off and their junctions within 0.1 V of forward bias.
-xcb0p tank_p x0p cap_cmim w=4.86u l=4.86u $ 35.5 fF, 95 MHz steps on average (vco_sweep bands, tt)
-xcb0n tank_n x0n cap_cmim w=4.86u l=4.86u
+* The unit is set between two corners. At fast, code 1111 at 0.30 V must run below 7.80 GHz
+* with every capacitor 10 % small (7.755 GHz at -40 C), and at slow the 0.35 to 0.85 V window
+* must overlap adjacent bands by 30 % (45 %, both from the vco bench, schematic). In the tank
+* the upper bits weighed 2.04, 4.11 and 8.24 times b0 at equal area ratios, which widened every
+* carry step, so b0 and b1 are 3 % and 1 % larger than a binary ratio to b2 and b3.
+* Off switches sit at 0.30 V, so the swing that the unit capacitor passes keeps them off and
+* their junctions within 0.1 V of forward bias.
+xcb0p tank_p x0p cap_cmim w=4.68u l=4.68u $ 33.6 fF, steps of 67 to 105 MHz and 80 near 8 GHz (vco bench, tt, schematic)
+xcb0n tank_n x0n cap_cmim w=4.68u l=4.68u
 xrx0p x0p nbank vss rhigh w=0.5u l=30u $ 98k
 xrx0n x0n nbank vss rhigh w=0.5u l=30u
-xsw0 x0p b0 x0n vss sg13_lv_nmos w=20u l=0.13u ng=7 ad=4.229p as=4.229p pd=25.82u ps=25.82u $ 0.56 um per fF of unit
+xsw0 x0p b0 x0n vss sg13_lv_nmos w=20u l=0.13u ng=7 ad=4.229p as=4.229p pd=25.82u ps=25.82u $ 0.6 um per fF of unit
 
-xcb1p tank_p x1p cap_cmim w=6.88u l=6.88u
-xcb1n tank_n x1n cap_cmim w=6.88u l=6.88u
+xcb1p tank_p x1p cap_cmim w=6.56u l=6.56u
+xcb1n tank_n x1n cap_cmim w=6.56u l=6.56u
 xrx1p x1p nbank vss rhigh w=0.5u l=30u
 xrx1n x1n nbank vss rhigh w=0.5u l=30u
 xsw1 x1p b1 x1n vss sg13_lv_nmos w=40u l=0.13u ng=15 ad=8p as=8p pd=48.67u ps=48.67u
 
-xcb2p tank_p x2p cap_cmim w=9.73u l=9.73u
-xcb2n tank_n x2n cap_cmim w=9.73u l=9.73u
+xcb2p tank_p x2p cap_cmim w=9.24u l=9.24u
+xcb2n tank_n x2n cap_cmim w=9.24u l=9.24u
 xrx2p x2p nbank vss rhigh w=0.5u l=30u
 xrx2n x2n nbank vss rhigh w=0.5u l=30u
 xsw2 x2p b2 x2n vss sg13_lv_nmos w=80u l=0.13u ng=31 ad=15.59p as=15.59p pd=94.66u ps=94.66u
 
-xcb3p tank_p x3p cap_cmim w=13.76u l=13.76u
-xcb3n tank_n x3n cap_cmim w=13.76u l=13.76u
+xcb3p tank_p x3p cap_cmim w=13.05u l=13.05u
+xcb3n tank_n x3n cap_cmim w=13.05u l=13.05u
 xrx3p x3p nbank vss rhigh w=0.5u l=30u
 xrx3n x3n nbank vss rhigh w=0.5u l=30u
 xsw3 x3p b3 x3n vss sg13_lv_nmos w=160u l=0.13u ng=61 ad=30.79p as=30.79p pd=186.1u ps=186.1u

@@ -10,7 +10,10 @@ starting point) added R3-1 to R3-7. The first whole transistor loop was then rev
 its lock run and reading its netlists and benches, which gave FL-1 to FL-7. A fresh review of the
 revision that repairs them (clock receivers, the reference divider's clock edge, the lock
 detector's replica timing and samplers, and the loop bench's start and aim), given only the
-specification and the changed plan, added R4-1 to R4-7. The figures in the failing cases are the
+specification and the changed plan, added R4-1 to R4-7. A review of the revision that completes the
+supervisor, changes the pump's kicks and adds lsdummy and the corner benches, again given only the
+specification and the changed plan, added R5-1 to R5-7 and five open questions, which are worked
+through as R5-8 to R5-12. The figures in the failing cases are the
 reviewers' hand calculations or their reruns; the figures in the fixes name the run that made them. The table gives the fix we carry and
 the test or run that covers each finding. Where the covering part is not built yet, the row says
 which part will build it, and the item stands on ``signoff/pending``.
@@ -196,15 +199,22 @@ which part will build it, and the item stands on ``signoff/pending``.
        ``clkrx``, so it divides on the rising edge. ref4 changes 1.65 to 1.82 ns ahead of the
        sampling edge at 40 and 60 percent duty at tt, slow and fast (``benches/pfd_run.py``,
        schematic). The logic's benches must still place ref4 at that delay.
-     - Row ``ref4_margin`` of the ``pfd`` bench in CI at every corner. The logic bench's placement
-       of ref4 comes with the cocotb bench (``suclor:spec:logic_bench`` on ``signoff/pending``).
+     - Row ``ref4_margin`` of the ``pfd`` bench in CI at every corner; the logic bench's cases
+       ``duty_40`` and ``duty_60`` at each corner's parameters, with ref4 placed 1.65 to 1.82 ns ahead
+       of the sampling edge.
    * - FL-2
      - The pump's pulsed gain at slow is up to 1.43 times its DC gain, which takes the phase margin
        to 44 to 47 degrees there.
      - breaks phase_margin at slow
-     - Not fixed yet. The kicks must follow the bias, and each side's pulsed charge must be carried
-       into the model per corner.
-     - ``pump_pulsed_gain`` on ``signoff/pending``, for the pump bench and the model bench.
+     - The kick drivers now swing between vdd and ``source_kick`` and between ``sink_kick`` and vss,
+       diode copies of the bias lines, so each side's extra charge per second of pulse over DC is
+       1.02 and 1.07 at tt, 1.15 and 1.08 at slow, 1.05 and 1.06 at fast (pump bench, schematic).
+       The loop's gain is the PFD and pump's small-signal charge per second of phase error, 1.38 to
+       1.45 times Icp from a nudge of fb about lock, because a locked pulse ends while the current
+       still overshoots (R5-2). The model carries that gain, and the filter was re-sized for it
+       (R5-1).
+     - ``gain_up`` and ``gain_dn`` of the pump bench and ``phase_gain``, ``ugb`` and
+       ``phase_margin`` of the model bench at every corner, in CI.
    * - FL-3
      - The 400 ns lock run took 4549 CPU s even with ``xtrtol=7``, past the loop bench's 60 minutes.
      - breaks lock_typical, power
@@ -232,10 +242,11 @@ which part will build it, and the item stands on ``signoff/pending``.
      - The circuit half is fixed. Each tap copies the PFD's reset path at half width and adds an
        rhigh and cap_cmim delay, so the sample comes 181 to 234 ps after a locked pulse ends and a
        flag sets at 203 to 259 ps of phase error, at tt, slow and fast (``benches/pfd_run.py``,
-       schematic). The logic's half, leaving LOCKED only after two consecutive out-of-window cycles,
-       is not built yet.
+       schematic). LOCKED now returns to ACQUIRE only after two consecutive out-of-window clk_log
+       cycles; a lost reference still goes straight to HOLD, and three missing edges still drop lock.
      - Rows ``lockdet_margin`` and ``lockdet_flag`` of the ``pfd`` bench at every corner and row
-       ``lock_quiet`` of the loop bench at tt, in CI; ``locked_exit`` on ``signoff/pending``.
+       ``lock_quiet`` of the loop bench at tt, in CI; the Icarus checks of ``tests/cases/ctrl_tb.sv``
+       and the logic bench's case ``isolated_flag_in_locked`` at every corner's parameters.
    * - FL-6
      - The loop bench re-aimed the reference at 100 ns by stepping its source a full vdd, and the
        behavioural closure stopped there without convergence. Its probes named transistor-only nodes.
@@ -244,22 +255,27 @@ which part will build it, and the item stands on ``signoff/pending``.
        reference, so a first 16 ns run of the same deck reads fb's phase, and the reference is placed
        before the main run. Each deck has its own probes. The behavioural closure now runs to the
        end (``make loop-behavioural``).
-     - The loop bench at tt in CI; the settling runs at slow and fast are
-       ``suclor:spec:lock_corners`` on ``signoff/pending``.
+     - The loop bench at tt in CI, and its settling runs at tt, slow and fast (``hold_ps``).
    * - FL-7
      - The level shifter loads i2 and not q2, so I/Q at 2.0 GHz is 84 to 87 degrees.
      - costs the training mode
-     - Not fixed yet. A copy of the shifter's input goes on q2.
-     - ``iq_2g`` on ``signoff/pending``, for the div bench.
+     - ``lsdummy``, a copy of the shifter's input stage on q2, is in the clock chain. The 84 to 87
+       degrees came from the div bench's stand-in for ls; with the real ls, lsdummy and the real
+       outmux as loads the 2.0 GHz spacing is 90.58, 90.75 and 90.42 degrees at tt, slow and fast
+       (div bench, schematic). The 0.4 to 0.75 degrees left come from outmux, which hangs two latch
+       clock pairs on i2 and three on q2.
+     - Row ``iq2_spacing`` of the ``div`` bench at every corner in CI.
    * - R4-1
      - The receivers add about 96 ps to the fb path at tt and 133 ps at slow. With the dividers,
        shifter and TSPC ripple the loop delay is 0.6 ns at tt and 0.8 to 0.95 ns at slow, past the
        plan's 0.4 ns, and the phase margin at slow with KVCO high falls to 49.7 to 50.0 degrees at
        C1/C2 = 12.
      - breaks phase_margin at slow
-     - Size C2 for C1/C2 = 13 (R3-1), which gives 50.6 to 51.0 degrees at slow in the reviewer's
-       calculation, and carry the measured fb-path delay at each corner in the model.
-     - ``suclor:spec:phase_margin`` on ``signoff/pending``, for the model bench.
+     - The model bench measures the loop delay from the oscillator through the dividers, shifter,
+       TSPC, receiver and PFD to the pump's charge: 0.97, 1.36 and 0.70 ns at tt, slow and fast. With
+       it, and the small-signal pump gain of R5-2, the filter is now R 5.45 kOhm, C1 20.7 pF and C2
+       1.02 pF drawn (C1/C2 13 at tt and 12 at slow and fast with vctrl's own capacitance).
+     - Rows ``ugb`` and ``phase_margin`` of the model bench at every corner in CI.
    * - R4-2
      - If band 8 sat 37 MHz from 8.0 GHz at the 0.60 V preset, the lock run would be a phase step and
        a frequency step at once, and a model fed only the phase step would miss model_match.
@@ -296,16 +312,113 @@ which part will build it, and the item stands on ``signoff/pending``.
      - fb's receiver is tuned for the TSPC's edge, so a behavioural fb with another edge shifts the
        static error, and lock_corners could be judged on a loop that the transistors do not have.
      - risks lock_corners
-     - Confirmed: over the last four reference cycles of equal runs at tt the behavioural closure
-       sits 23.3 ps from lock (fb late) and the transistor loop 4.0 ps (fb early), by
-       ``make loop-behavioural`` and the loop bench (schematic). Drive the behavioural fb through the
-       real last TSPC stage and its loads before the settling runs serve lock_corners.
-     - ``suclor:spec:lock_corners`` on ``signoff/pending``.
+     - The behavioural fb now drives the real last three TSPC stages, so fb reaches the receiver
+       with the TSPC's own edge. At tt the behavioural settling run holds 17.64 ps against the
+       transistor loop's 17.49 ps over the last 32 cycles and settles under 50 ps at the same
+       63.6 ns. It ends 17.4 ps from lock with fb late, where the pump's charge balances (18.0 ps
+       at tt, ``charge_offset`` on ``signoff/pending``), while the transistor run ends 1.4 ps from
+       lock, still on the slow tail of its step response (loop bench, schematic and behavioural).
+     - ``hold_ps`` of the loop bench at tt, slow and fast in CI, with ``beh_hold_ps`` at tt beside
+       the transistor figure.
    * - R4-7
      - A loop railed 3.2 to 4.0 MHz short drifts 1.6 to 2.0 ps a cycle and stays inside the 203 to 259
        ps window for 256 cycles, so it can raise lock, and open the gate, for a few clk_log cycles
        before ACQUIRE gives up.
      - risks logic_bench, cold_start
-     - Not built yet. Add a cal_fail case 3 to 4 MHz past the end band's reach to the logic bench
-       and count a drop from LOCKED toward ACQUIRE's give-up.
-     - ``band_search`` and ``suclor:spec:logic_bench`` on ``signoff/pending``.
+     - ACQUIRE's give-up counts only time spent in ACQUIRE, and the retry is cleared only after 256
+       clk_log cycles in LOCKED (R5-5). In the loop model a loop railed 3 to 5 MHz short stays in
+       window for at most 170 reference cycles at tt and 216 at slow, against the 256 that lock
+       needs, and ends in cal_fail.
+     - The logic bench's ``railed_*`` cases at every corner's parameters.
+   * - R5-1
+     - The plan's 50.8 degrees at slow left out Icp times R's 3 percent, most of the loop delay (fb to
+       DN alone is 342 ps at slow) and the varactor lag. With the plan's 0.4 ns scaled to slow the
+       margin is 50.0 degrees, and the first model bench gave 44.1 at slow and 48.9 at fast.
+     - breaks phase_margin
+     - The model carries every term per corner from its own runs: KVCO and lag of the lock band, the
+       small-signal pump gain, R, C1 and C2 with vctrl's capacitance, and the measured delay. The
+       filter was re-sized with it (R4-1): 4.52, 4.78 and 5.37 MHz and 54.9, 51.4 and 51.3 degrees
+       at tt, slow and fast (model bench, schematic blocks).
+     - Rows ``ugb`` and ``phase_margin`` of the model bench at every corner in CI.
+   * - R5-2
+     - Pulsed charge over DC charge is not the loop gain. A current that ramps for 60 ps gives 0.81
+       against a small-signal gain of 1.00, and a fixed kick reads high, so the model's margin is
+       wrong in both directions.
+     - breaks ugb, phase_margin
+     - Confirmed on the schematic: the charge that a 15 ps nudge of fb adds is 1.38, 1.43 and 1.45
+       times Icp per second at tt, slow and fast, against pulsed gains of 1.02 to 1.15. The model
+       takes that small-signal gain (``phase_gain``); the pulsed gains stay for the time-domain model
+       and the pump bench.
+     - ``phase_gain`` of the model bench at every corner; ``test_loop_gain_follows_the_small_signal_phase_gain``.
+   * - R5-3
+     - Over ten cycles at slow, a loop with 1.35 times the gain and 1.0 ns of delay (43.5 degrees)
+       differs from the model (50.3 degrees) by 18.6 percent of a 50 ps step, inside model_match's 20
+       percent.
+     - risks phase_margin at slow
+     - Not built. The model's gain and delay are measured on transistor blocks at each corner
+       (R5-1, R5-2), and model_match compares the 500 ns settling run and the tt lock run, not only
+       ten cycles. Holding the ten-cycle run's charge per cycle, KVCO and delay to the model within
+       5 percent is open.
+     - ``model_gain_check`` on ``signoff/pending``.
+   * - R5-4
+     - The settling runs at slow and fast started from 0.60 V with the band nearest 8.0 GHz, which
+       at slow sits 47 MHz away at the preset, so a 262 ns run had not settled (92.4 ps of hold).
+     - breaks lock_corners
+     - The settling run now stops at 500 ns and starts Vctrl and C1 at the preset from the corner's
+       starting point; the band is found by the bench's own search at the preset.
+     - ``hold_ps`` of the loop bench at slow and fast in CI.
+   * - R5-5
+     - The retry flag was cleared only by rst_n, so two drifts of the lock point past the pump's
+       reach, hours apart, ended in a permanent FAIL.
+     - breaks lock in service
+     - The retry is cleared once LOCKED has lasted 256 clk_log cycles, so cal_fail means two
+       time-outs in a row. Clearing it on entry to LOCKED would let a railed loop that grazes lock
+       retry for ever.
+     - The Icarus retune checks and ``short_lock_keeps_retry``; ``retune_twice`` in the logic bench
+       at every corner's parameters.
+   * - R5-6
+     - The plan's CPU figures were 2.5 times too low, and a 312 ns tt run alone takes 40 minutes.
+     - misses CI's 30-minute aim
+     - The tt lock run stops at 262 ns and runs beside the substitute runs in a second process. CI
+       still takes longer than 30 minutes, because signoff starts the loop bench after the
+       oscillator and model benches; the README gives the time.
+     - The CI time in the README.
+   * - R5-7
+     - KVCO of 250 MHz/V plus or minus 10 percent allows 230 MHz/V, which reaches 57.5 MHz in
+       0.25 V, short of the reach rule.
+     - risks the reach rule
+     - Confirmed in another form: the bands the search can keep for 8.0 GHz reach 57 to 70 MHz in
+       0.25 V against a residual of 51 to 62 MHz plus 22 to 25 MHz of drift (vco bench,
+       schematic). Not fixed.
+     - ``reach_margin_mhz`` of the vco bench; ``temperature_drift`` on ``signoff/pending``.
+   * - R5-8
+     - "Exactly one ref4 edge" per clk_log cycle did not say rising edges only.
+     - costs clarity
+     - The logic counts rising edges only, and the datasheet says so.
+     - ``locked_cycles_hold_one_rising_edge`` (Icarus) and ``one_edge_per_locked_cycle`` (logic
+       bench).
+   * - R5-9
+     - If band 15 or band 0 were the LSB trial's result, the neighbour could wrap to the other end.
+     - risks logic_bench
+     - Does not occur: the LSB trial is odd, and band 15 reading fast is kept without a neighbour.
+     - ``wrap_high``, ``wrap_low`` and the ``end_*`` cases.
+   * - R5-10
+     - One missing reference edge in LOCKED might bring a second out-of-window cycle and drop lock.
+     - risks the gate in service
+     - In the loop model the flag and any empty ref4 cycle fall in one clk_log cycle, and the
+       transient peaks at 114 to 125 ps (123 ps at slow with KVCO 10 percent high). The model now
+       ignores the PFD's inputs during its 120 ps reset, without which it slipped a cycle.
+     - ``missing_edge_in_locked`` at every corner's parameters.
+   * - R5-11
+     - Vctrl is not held at the rail in HOLD, because C2 shares charge with C1 once the pump is off.
+     - costs relock time
+     - The loop model shares the charge; Vctrl holds at 0.32 to 0.38 V and relock takes 1.44 to 1.48
+       microseconds.
+     - ``relock`` of the model bench at every corner.
+   * - R5-12
+     - Settling of the oscillator within 16 clk_log cycles after a band change, and clk_log's
+       latency in the logic's flow, are not tested on transistors.
+     - risks cold_start
+     - Not built. The oscillator's band settling comes with a transient of the bank; clk_log's
+       latency comes with the logic's flow.
+     - ``band_settling`` and ``suclor:spec:logic_setup`` on ``signoff/pending``.

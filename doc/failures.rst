@@ -26,6 +26,62 @@ A double-edge case that tested a missing edge
    planted bug that accepted any edge count passed. The case now uses a notch and a pulse, so the
    synchroniser reads high, low, high, low.
 
+Window results missed by the testbench
+   The first search record read count_done on clk_log's falling edge and listed only two of five
+   windows. count_done lasts from a clk_fb falling edge until the one after the sequencer drops
+   its request, which can fall between two clk_log falling edges. The testbench now reads it on
+   clk_log's rising edge, where the sequencer reads it.
+
+Count judged on the half-cycle path
+   The first search compared fb_count, a clk_fb register, with the target and with the LSB
+   trial's count in the same clk_log cycle, which put two 10-bit compares on the 2 ns path from
+   clk_fb's falling edge to clk_log's rising edge. The count is now captured on one clk_log edge
+   and judged on the next, at one clk_log cycle a window (538 cycles for the search, 8.61 us,
+   from 533).
+
+End-band threshold set by the phase
+   The cases 90 MHz beyond an end band read 5 to 6 counts short, so a threshold of 6 counts
+   passed them. Cases at 2 and at 1 count short were added, and the capture stage then moved the
+   reference phase so that a true count of 510.09 read 511 and the case flipped. The threshold
+   cases now set the ref4 period so that the end band's count is an exact integer (514, 513, 510
+   and 511), which the counter reads whatever the phase.
+
+Slow-reference case after the LOCKED exit change
+   The case that slows the reference by 3 % counted lock in its first cycles as a failure. With
+   two out-of-window cycles needed to leave LOCKED, lock stays up for two cycles after the step.
+   The case now waits for the drop to ACQUIRE and then checks that lock never returns.
+
+Preset made combinational, then restored
+   To close the preset on the clk_log edge that stops the pump after a time-out, preset became
+   the OR of its clk_log request and the clk_fb register. The loop bench's ten-cycle runs force
+   and release preset, and a released OR would show the clk_fb register, still high, for about
+   2 ns. preset is a clk_fb register again, and on a time-out the pump is off for about 2 ns
+   before the preset closes.
+
+Retry cleared only by rst_n
+   ACQUIRE's retry flag was set by the first time-out and cleared only by rst_n, so two drifts of
+   the lock point past the pump's reach, hours apart, ended in a permanent FAIL although each
+   new search would have recovered. The flag is now cleared once LOCKED has lasted 256 clk_log
+   cycles, so cal_fail means two time-outs in a row. Clearing it on entry to LOCKED was not taken,
+   because a railed loop that passes through lock would then retry for ever. To stay in window
+   for 64 + 256 cycles a railed loop must sit within about 0.6 MHz of its reach.
+   ``retune_twice`` in the logic bench and the retune checks of the Icarus testbench fail
+   without the fix (cal_fail on the second move).
+
+Missing reference edge slipped a whole cycle in the model
+   With one reference edge removed, the loop model's PFD held DN until the next reference edge
+   and then started a new DN pulse on the fb edge just after it, so the loop slipped a cycle.
+   The phase error stayed near 4 ns for about 100 reference periods and lock dropped after every
+   missing edge (1.56 us unlocked at tt, in ``missing_edge_in_locked`` with the reset pulse set
+   to 1 fs, loop model). The transistor PFD ignores its inputs during its reset
+   pulse, so that fb edge is lost and the loop keeps its cycle. The model now ignores both PFD
+   inputs for 120 ps after each UP/DN pair (the short end of the PFD's budget). With that the
+   transient peaks at 125 ps at tt and 114 ps at slow (loop model, corner parameters).
+
+Queue in a format string
+   Icarus 13 stops at run time on ``$sformatf("%p", queue)``. The testbench builds the string
+   itself.
+
 Sizing sweeps
 -------------
 
@@ -57,10 +113,40 @@ I/Q skew from the second divider
    Without ``ckdummy`` on q4, I/Q at 4 GHz is 86.9 degrees at tt (``benches/div_tb.sp``,
    schematic), from div2g's clock input on i4 alone. With the dummy it is 89.8 degrees.
 
-I/Q at 2 GHz
-   The level shifter loads i2 and not q2, so the 2 GHz I/Q spacing is 84 to 87 degrees in
-   ``benches/div_tb.sp``. No row holds it, and a copy of the shifter's input on q2 would mend it.
-   It is open.
+I/Q at 2 GHz from a stand-in load
+   The 84 to 87 degrees at 2 GHz came from the div bench's stand-in for ls, 30 fF and an npn pair
+   with a 200 uA ideal tail on i2 next to 40 fF on every output (85.7, 84.4 and 86.8 degrees at tt,
+   slow and fast). With the real ls on i2, its first TSPC stage as load and nothing on q2, the
+   same bench reads 89.3, 89.0 and 89.5 degrees. The bench now carries the real ls, and lsdummy
+   (ls's input pair, emitter resistor, loads and tail, the tail gate on ls's own bias diode) on
+   q2, which gives 90.06, 90.09 and 90.04 degrees with the 40 fF stand-ins (``benches/div_tb.sp``,
+   schematic). Copying ls's coupling cap, inverter and buffer gates onto the copy's a_p as well
+   moved it by under 0.1 degree, so they are left out.
+
+Unequal clock loads in the output multiplexer
+   outmux hangs two latch clock pairs on i2 (ma, mb) and three on q2 (si, ga, gi), so with the
+   real outmux in place of the 40 fF stand-ins q2 is the heavier side. In 2G mode the div bench
+   reads 89.86, 89.71 and 89.92 degrees at tt, slow and fast without lsdummy, and 90.58, 90.75 and
+   90.42 with it: the outmux asymmetry had been cancelling most of ls's load. A copy of
+   clocks.sp with the lsdummy line, with the oscillator, outmux and an open feedback divider,
+   agrees (89.85 to 90.56 at tt, 89.72 to 90.72 at slow, 89.93 to 90.46 at fast, 2G mode,
+   schematic). A copy of outmux with a copy of gi's clock pair and tail on ki2 brings the bench
+   to 90.15 degrees at tt and 90.16 at slow with lsdummy. It is open, since outmux is not
+   changed for it yet.
+
+Operating point with the output multiplexer
+   With outmux in the div bench, Newton, gmin and source stepping went to NaN in the kit's HBT
+   and resistor models at tt (4G mode with lsdummy), while the neighbouring cases converged.
+   Nodesets on the bias pins and the latch outputs did not help. The bench now takes its
+   operating point from a 2 ns transient from zero (``optran 0 0 0 5p 2n 0``), which converges
+   in every case run, and the start-up figures, which only meant something from a DC point,
+   were dropped. The no-clock runs still show that the chain starts by itself.
+
+Bias stand-ins at the crossings
+   The benches pick their ideal bias current from vcc (67, 100 or 145 uA), which is right at the
+   three corners only. At slow and cold the bias block gives 103.5 uA, not 67, and at fast and hot
+   91.1 uA (``benches/bias_tb.sp``, schematic). The crossing runs take each block's current from
+   the bias bench at the same crossing.
 
 Oscillator
 ----------
@@ -114,6 +200,33 @@ Frequency against the time step
    Trapezoidal phase error moves the frequency by about 1.8 MHz times (h / 1 ps) squared. There is
    no circuit fix. Band 8 is trimmed between the 1 ps and 2.5 ps results, and the loop bench keeps
    2.5 ps as its largest step.
+
+Bank carries at the slow corner
+   At slow the pump's 0.35 to 0.85 V window gave band 7 about 126 MHz of tuning, and the step
+   from band 7 to band 8 was 100 MHz, so the two overlapped by 22 percent (vco bench, slow, -40
+   and 125 C, schematic). Every carry step was 3 to 9 MHz larger than its neighbours, because
+   b1 to b3 weighed 2.04, 4.11 and 8.24 times b0 in the tank. The bank is 10 percent smaller, b0
+   is 3 percent and b1 1 percent larger than that, and the fixed capacitor was trimmed back to
+   keep band 8 at 7.994 GHz at 0.60 V (tt, 25 C). The smallest overlap at slow is now 45 percent.
+
+Operating point at fast and 125 C
+   Bands 8 to 13 at fast and 125 C found no operating point with the bias block in the deck, and
+   which bands failed moved with gmin and rshunt. The bench retries such a run with gmin 1e-10,
+   1e-11, rshunt 1e12 and gmin 1e-9 in that order.
+
+Reach against drift (open)
+   Warming from -40 to 125 C lowers every band by 21 to 30 MHz at 0.60 V. The bands that the
+   search can keep for 8.0 GHz reach 66 MHz at tt, 61 at slow and 57 at fast within 0.25 V of
+   0.60 V, against a search residual of 56, 62 and 51 MHz plus a drift of 22, 25 and 24 MHz
+   (vco bench, -40 and 125 C, schematic). The margin is -8 to -12 MHz at tt, -25 at slow and
+   -11 to -17 at fast. The taps follow vcc, so slow runs short upward and fast downward. Closing
+   it takes 18 to 43 percent more KVCO, which moves the loop's bandwidth unless Icp falls with it,
+   or taps from a vcc-free reference and less drift, so it is not fixed in the oscillator alone.
+
+Stepped plateaus
+   A run that steps Vctrl through the window reads up to 0.8 MHz under separate runs held at each
+   voltage, which we put down to the bias string restoring the varactor taps over tens of ns. The
+   drift is taken from runs held at 0.60 V at both ends.
 
 Level shifter and output multiplexer
 ------------------------------------
@@ -229,6 +342,26 @@ Kit flip-flops in the lock detector
    always takes a low, and the flags stay under 2.5 mV (``pfd_run.py``, tt, slow and fast,
    schematic). lockdet has 48 MOS devices.
 
+Width balance read as charge balance
+   The ``pfd`` bench finds its static offset where up and dn are equally wide. Equal widths stand
+   for equal charge only when both sides of the pump start and stop together. The new pump's up
+   current starts about 40 ps after dn's, and the bench's offset did not move (-1.3 ps at tt) while
+   the charge crossed zero with fb 18.0 ps late. A receiver change that centres the charge shows up
+   in the bench as an offset of -18 to -26 ps. The receivers are left as they were until the bench
+   measures charge.
+
+Weaker ref output stage
+   Taking ``xref2p`` from 3.0 to 2.0 um to move the offset made things worse, with the charge zero
+   at +21.1 ps instead of +18.0 and the width zero at +2.1 ps (balance cycles with the pump
+   current, tt). A slower ref path needs fb later still. Up needs the head start, so the fb path
+   must be the slower one and the fix is in the fb receiver's first stage and ``xfbr``.
+
+Threshold against a fixed delay
+   Narrowing ``xfb1n`` from 1.0 to 0.65 um alone moved the charge zero by 19.3 ps at tt, 31.2 ps at
+   slow and 13.5 ps at fast, because the part of the delay that follows fb's edge comes back.
+   The pump's share also grows at slow, so the threshold is the right knob, but it overshot there
+   (-4.5 ps). A shorter ``xfbr`` (3.65 to 3.0 um) then moved every corner by about 2 to 3 ps.
+
 Pump, filter and bias
 ---------------------
 
@@ -265,11 +398,64 @@ Filter resistor length
    9.9 kOhm of rsil computed from 7 Ohm/sq simulated as 9.74 kOhm at 25 C. The length (1450 um)
    was set from simulation.
 
+Pulsed gain of the first pump
+   The kick capacitors stepped the switch gates by a fixed share of vdd while the bias that they
+   should land on moved with temperature, so a 150 to 250 ps pulse at slow carried up to 1.43
+   times its DC current (``benches/cp_tb.sp``, schematic). The kick drivers now swing between vdd
+   and ``source_kick`` and between ``sink_kick`` and vss, two diode copies of the bias lines at
+   100 uA each, and the kick capacitors are larger (24 and 12 um). With the PFD driving the pump,
+   each side's extra charge per second of pulse over its DC current went from 1.32 and 1.01 to
+   1.02 and 1.07 at tt, from 1.40 and 1.11 to 1.10 and 1.09 at slow, and from 1.15 and 1.06 to
+   1.04 and 1.07 at fast (``model/pump_fit.py``, schematic). The rails cost 200 uA from vdd. The
+   small-signal gain that the loop sees is larger again, see "Small-signal gain of the PFD and
+   pump" below.
+
 Open in the pump
-   With en low the pump leaks 19.4 nA at slow (125 C) against the plan's 1 nA, pulsed current runs
-   up to 43 percent above DC at slow between 150 and 250 ps pulses, and the DC mismatch at slow is
-   4.65 percent against 5 (``benches/cp_tb.sp``, schematic). The loop model must take Icp from the
-   pulsed measurement.
+   With en low the pump leaks 19.4 nA at slow (125 C) against the plan's 1 nA, and the DC
+   mismatch at slow is 4.65 percent against 5 (``benches/cp_tb.sp``, schematic). Up's current
+   starts about 40 ps after dn's, so up and dn carry equal charge with fb 18.0, 26.8 and 11.9 ps
+   late at tt, slow and fast, while the pfd bench, which balances the pulse widths, reads -1.3,
+   +0.5 and +1.0 ps (balance cycles of ``benches/pfd_tb.sp`` with the pump's output current, out
+   held at 0.60 V, schematic). An fb receiver that centres the charge (first stage NMOS 0.65 um,
+   rppd 3.0 um) puts the charge zero at +0.9, -1.5 and +0.4 ps and keeps the lock detector and
+   ref4 rows, but it goes in only together with a pfd bench that balances charge.
+
+Kick rail drive
+   The first rail-referenced drivers pulled the source kick down through an NMOS whose source sat
+   on ``source_kick`` near 0.65 V, so it had about 0.55 V of gate drive. The gate reached the bias
+   about 200 ps late and the pass gate finished the swing from ``source_bias``, which rose 40 mV
+   during each pulse. Pulsed gain fell to 0.56 at tt (a scratch bench of ideal 150 and 250 ps pulse
+trains, schematic). A PMOS in its own well tied to ``up_kick``
+   is now the main pull-down, and ``up_inv`` has a stronger NMOS to drive it.
+
+Kick ratio
+   A rail at exactly the bias still left the gate 30 to 60 mV short at tt (the same scratch bench), because the kick capacitor
+   passes a little less than the whole step and the gate node, with the kick capacitor on it,
+   then takes that charge from the soft bias line. Each rail diode is narrower or longer than a
+   true copy, so that the rail sits beyond the bias by about the share that the capacitor loses.
+
+Up charge behind dn
+   Without the old overshoot the up current starts about 40 ps after dn's, because the source
+   device must first recharge ``source_mid``. Locked pulses then carried 22 fC less up than dn
+   charge at tt, 38 ps of static offset (pump_fit, tt). A lower ``source_kick`` rail (a 0.16 um diode)
+   balanced them to 4.5 ps but put the up gain back at 1.20 at tt and 1.25 at slow (pump_fit). A smaller
+   source mid kick (3 um) balanced them to 12 ps with gains near 1.1, but its long up tail raised
+   the reference spur from -74 to -54 dBc (pump bench, tt). The sink mid kick is now the larger (9 um), which cuts
+   dn's tail, and the source mid kick stays at 6.5 um. The static offset that is left is given in
+   the table above.
+
+Dn held from the operating point
+   fb sits high at the operating point, so the PFD raised dn within 0.1 ns and held it until the
+   first reference edge. Into the filter that would have pumped picocoulombs before the first
+   measured cycle. The reference in the pump decks now starts high and falls at 0.5 ns, and the
+   warm-up cycles begin at fb's edge near 5 ns.
+
+Gain against the other pulse
+   A phase error of 100 ps lengthens one pulse by about 86 ps and shortens the other by about
+   26 ps (pump_fit, tt). Reading the extra charge against one pulse's own change alone put the up
+   gain of the old pump at 1.64 instead of 1.32. The fit now solves the three cycles for both sides
+   together, and reports the charge per second of phase error apart (``phase_gain_up`` and
+   ``phase_gain_dn``, 1.1 to 1.3), which is what the loop sees.
 
 Loop bench
 ----------
@@ -333,3 +519,224 @@ Behavioural fb against the receiver
    fb receiver's low threshold is set for the TSPC's 88 ps edge, and the behavioural fb's edge is
    another shape. The behavioural fb must pass through the real last TSPC stage and its loads
    before the settling runs stand in for the transistor loop at slow and fast.
+
+Starting point away from band 8
+   The starting operating point of the bias block and the clock chain failed at slow with band 5
+   (gmin and source stepping failed, and the HBT's temperature function received NaN), while band 8
+   at slow, band 12 at fast and band 8 at tt all solve in 2 to 6 CPU s. The starting point is now
+   solved at band 8 at every corner. No DC current flows in the bank, so only its code lines
+   differ between bands, and the .ic sets them to the run's band.
+
+Bank nodes left out of the .ic
+   A first fix left the bank's code lines and switch nodes to the transient's operating point,
+   where the logic's outputs still read 0, so every switch started off. b3 then took about 4 ns to
+   reach vdd and the oscillator ran 8.04 GHz instead of 8.007 GHz over the first 5 ns (whole loop,
+   tt, schematic). The code lines now start at the band's levels.
+
+Clock chain alone runs slow
+   The bias block and the clock chain run alone from the starting point, with Vctrl from a source
+   at 0.60 V, gave 7.971 GHz for band 8 at tt, and 7.978 GHz with the loop filter on Vctrl, while
+   the whole loop runs at 7.999 GHz near 0.60 V (schematic). The cause was not found. The lock
+   value of Vctrl is now taken from a 6.5 ns run of the ten-cycle deck itself.
+
+Vctrl lifted at the oscillator's start
+   With the preset switch open and the pump off, Vctrl rose from 0.625 to 0.638 V within 1 ns of
+   the start while C1 stayed at 0.625 V, and then relaxed through R (whole loop, tt, schematic).
+   The varactors' charge moves with the oscillator's amplitude. The ten-cycle runs start Vctrl under
+   C1 by the lift that the calibration run measures, so that Vctrl settles where the oscillator
+   runs at 8.0 GHz.
+
+Second operating point in one run
+   An ngspice run that printed the starting operating point and then ran a transient failed at
+   slow in the transient's operating point (timestep too small), although the first one had
+   converged. The transient now runs in its own deck from the printed node voltages.
+
+Behavioural filter left to the operating point
+   The behavioural settling run at slow held 199 ps over its last 32 cycles, with a 270 ps
+   overshoot and a tail of some 100 ns (``benches/loop.py --corner slow``, behavioural). It had no
+   .ic, and at its operating point the preset switch is still open, so Vctrl and C1 started at
+   0.66 V. The preset then pulled Vctrl to 0.60 V, but C1 behind R stayed about 40 mV high when the
+   pump came on, which is a frequency step on top of the phase step. The behavioural run now starts
+   Vctrl and C1 at the preset from the corner's starting point, as the transistor run does, and
+   held 21.4 ps at slow with the oscillator of the time.
+
+Pump enable in the ten-cycle runs
+   With the preset already open, Vctrl still fell 30 mV within 1.5 ns of pump_en rising and came
+   back over some 30 ns, while C1 moved 2 mV (in-lock run at slow, schematic). The phase error
+   stayed within 11.4 ps, but Vctrl's own move over the ten cycles reads 41 mV. correction_mv is
+   therefore taken against the in-lock run from the same starting point, and C1's move is printed
+   beside it.
+
+Settling run too short at slow
+   Once the oscillator's bands moved, the band nearest 8.0 GHz at slow was band 4, which runs
+   47 MHz high at the 0.60 V preset in the loop. The behavioural settling run then held 92.4 ps
+   over the last 32 cycles of its 262 ns, still pulling in (``benches/loop.py --corner slow``,
+   behavioural). Run to 500 ns, the same loop settled under 50 ps 148 ns after the enable and held
+   12.0 ps. The settling run now stops at 500 ns.
+
+Logic bench and loop model
+--------------------------
+
+Railed case that never railed
+   With the target 20 MHz past band 15 (1.3 counts of the 128-period window), the search read
+   two counts short at the low end and raised cal_fail at 6.7 us, so the case passed without the
+   loop ever entering ACQUIRE and the time-out it was written for never ran. The railed targets
+   now sit 12 MHz (0.8 counts) past the end band, the varactor window is cut to leave the stated
+   shortfall, and a railed case fails unless ACQUIRE was entered.
+
+Residual limit a quarter of a count
+   The worst-residual case took one count as f_ref/16/128 times N (3.9 MHz) and printed an
+   allowed residual of 40.6 MHz at tt. ref4 is f_ref/4 and the window is 128 ref4 periods, so a
+   count is f_ref/(4*128) times N, 15.6 MHz, and the limit is half a band step plus that
+   (52.3 MHz at tt, 56.1 MHz at slow, loop model with the plan's values).
+
+Charge test on a dead reference
+   The first filter test stopped the reference after one edge, so DN stayed high and the pump
+   railed Vctrl to 0 V before the check. The test now turns the pump off after the one pulse and
+   checks that C1 and C2 share its charge.
+
+Noise model
+-----------
+
+Kicks in eight bunches
+   The first impulse-sensitivity run spaced its 48 kicks 12.618 nominal cycles apart. Against the
+   simulated period of 124.94 ps that advanced each kick by almost exactly 5/8 of a cycle, so the
+   kicks fell in eight phase groups (``osc_isf.sp``, tt, schematic). The spacing is now 12 + 1/48
+   cycles, so the kicks walk through the cycle in order whatever the period.
+
+Noise parts counted as devices
+   ngspice prints each device's noise and then its parts (ic, ib, rb, thermal and so on) under
+   names that extend the device's. The first summary kept the parts as devices too, which read the
+   tank noise high and put the oscillator at -109.0 instead of -112.0 dBc/Hz at 1 MHz
+   (``osc_frozen.sp``, tt, schematic, before the varactor term was added). The test on known names
+   caught it, and a name that extends a kept name by an underscore is now dropped.
+
+Root densities
+   Without ``set sqrnoise`` ngspice prints noise spectra in V/sqrt(Hz) and its per-device summary
+   the same way. Every noise deck sets it, so all densities are V²/Hz or A²/Hz.
+
+Divider chain operating point
+   The level shifter with the five TSPC stages of fbdiv behind it found no operating point (gmin
+   and source stepping failed, and the HBT self-heating got NaN), while either part alone did.
+   The chain run starts from ``uic`` and takes its edges after 10 ns.
+
+A held node that a source drives
+   Holding every node of the chain through 1 MH also held the node of the .noise input source,
+   which closed a loop of sources and gave a singular matrix at the first bias point. Nodes that a
+   voltage source drives are left out of the holds.
+
+Pump flicker noise
+   With both halves on, the pump's output noise current has its 1/f corner near 10 MHz
+   (1.2e-17 A²/Hz at 1 kHz, 3e-22 A²/Hz white, ``cp_noise.sp``, tt, schematic), from the short
+   switched source and sink. Gated by the 160 ps reset pulse it is still the largest source, 211
+   of 286 fs at the I output (model estimate, tt, with the plan's loop values). It is open.
+   Longer devices in the switched source and sink would lower it, at a cost in switching speed.
+
+Oscillator phase noise short of its aim
+   The oscillator comes out at -110.9 dBc/Hz at 1 MHz (model curve, -111.4 from its Leeson fit,
+   tt, schematic) against an aim of -112, and at -106.6 at slow, where the tank swings 0.49 V
+   against 0.71 V at tt (``benches/noise/phase_noise.py``, band 5, schematic). In the tank the pair's collector and base noise is 60
+   percent of the white noise current over the cycle, and the varactor gates' own noise adds a
+   direct frequency modulation that is about -118 dBc/Hz at 1 MHz. The loop suppresses it in band,
+   so it gives only about 50 fs of jitter. It is open.
+
+Crossings
+---------
+
+Output multiplexer base-collector bias
+   outmux's largest forward Vbc is 0.305 to 0.326 V at the four crossings, against the 0.3 V
+   that the CML blocks are held to (``benches/crossings.py``, schematic). It is not new there:
+   ``benches/outmux_run.py`` gives 0.305 V at tt (xqmc_dp), 0.319 V at slow (xqqs_4) and 0.299 V at
+   fast. With ss devices the worst is the select switch under an output pair during a mode
+   change, and with ff devices the data pair of the 400 uA latches mc and sq at a gate change. The
+   shortest pulse (46.1 to 47.9 percent) and the swing (at least 326 mV) hold. A lower latch swing
+   or select level moves the glitch margins, so it is listed, not changed.
+
+PFD pulse at fast and hot
+   At fast_hot (ff, 1.14 V, 125 C) the locked up pulse peaks at 1.026 V, 90.0 percent of vdd, in
+   the PFD bench's zero-offset cycle. With the pump's previous input stage as load it peaked at
+   1.025 V, the bench found no 90 percent crossing for up's rise time, and it stopped. Open in
+   the PFD.
+
+Lock detector window at the crossings
+   lockdet's margin is an rhigh and MIM delay whose spread stays small at the corners only because
+   rhigh's fall from 25 to 125 C cancels its wcs sheet resistance. At slow_cold the sample comes
+   365 ps after a locked pulse ends and no error up to 400 ps sets a flag. At fast_hot the margin
+   is 87 ps, under the 150 ps row. At ff_wcs a flag needs 338 ps (late) and 330 ps (early), over
+   the 300 ps row. Open in lockdet.
+
+Pump at the crossings
+   A 150 ps up pulse delivers 2.2 fC at slow_cold against 21.9 fC for dn, and an up and dn pair
+   nets -20.1 fC (-29.7 fC at ss_bcs), which a locked loop would offset by about 37 ps (52 ps).
+   The DC mismatch is 5.4 and 5.1 percent there, and the off leakage 89 nA at fast_hot
+   (``benches/cp_tb.sp``, schematic). At tt, slow and fast the pair nets -10.6, -14.5 and
+   -6.0 fC, so the crossings widen a miss that is already there. Open in the pump.
+
+Crossing runs that stop on a missing flag
+   pfd_run.py's worst() stops when no offset in the scan sets a flag, which threw away every other
+   figure at slow_cold. crossings.py takes such a flag as inf, a miss, and keeps the rest.
+
+Model bench
+-----------
+
+No operating point with the output multiplexer in
+   The feedback chain deck (``benches/model/fbpath_tb.sp``: the top's clock chain without the
+   oscillator, phase detection, pump and filter) found its operating point at tt, but at slow and
+   fast Newton and every stepping fell into NaN in the kit's HBT and resistor models, and
+   ``optran`` stopped with too small a time step. Without the multiplexer the same deck solves in
+   about a second. ``model/delays.py`` now solves the deck without the multiplexer first and gives
+   every node of that point to the whole deck as a ``.nodeset``; held as ``.ic`` instead, the
+   first time point failed at fast. The chain run then converges at tt, slow and fast.
+
+Operating point tests that ignored ``.ic``
+   An ``.op`` deck made to find the failing block gave misleading answers, because ``.ic`` only
+   acts on a transient's operating point and the deck relies on ``.ic v(clk_2g)=0``. The tests
+   were rerun as 10 ps transients.
+
+Pump turn-on taken from an isolated pulse
+   The first pump timing took the start of the charge of a lone dn pulse (ref 330 ps late). The
+   pump's current was still rising 330 ps after fb_rx, and reached its plateau only about 450 ps
+   after it (pfd deck, tt, schematic), so the fit refused it. In lock the pulses are about 160 ps
+   long and never reach the plateau either, so an isolated pulse is the wrong case anyway. The
+   bench now nudges fb 15 ps late and 15 ps early in two locked cycles and takes the centroid of
+   the charge that the difference moves. At tt it lies 382 ps after fb_rx's edge.
+
+Control window with one side open
+   The window search asked each side of the pump to fall 5 % below its preset current at both
+   ends of the sweep, but the source holds its current down to 0.05 V, so the first tt run of the
+   model bench failed. Each end of the window is now set by the side that falls away there, and
+   the search still fails when neither side does.
+
+vctrl far from the lock point in the filter's AC run
+   The AC deck first held vctrl through 1 GOhm, so the operating point was set by the leakage
+   into vctrl: 0.87 V at slow and 0.82 V at fast instead of the lock point (0.45 and 0.50 V), and
+   C2 read 1.21 and 0.86 pF. Through 10 MOhm vctrl still sat 0.17 V high at slow, about 17 nA of
+   leakage. The deck now holds vctrl at the lock point that vco_fit gives through 100 kOhm, and
+   the fit subtracts its 10 uS. C2 then reads 1.13 pF at slow and 0.95 pF at fast, and the phase
+   margin at fast moved from 49.98 to 48.91 degrees (model bench, schematic).
+
+Lumped filter fit at slow
+   With vctrl at 0.45 V at slow the lumped filter fits vctrl's impedance to 7.5 % up to 30 MHz and
+   9 % up to 100 MHz, and the fitted C2 moves from 1.16 to 1.06 pF between fits that stop at 10
+   and at 100 MHz. The fit stops at 30 MHz, five times the unity-gain frequency, with a 10 %
+   tolerance.
+
+Small-signal gain of the PFD and pump
+   The first model bench took each side's pulsed charge over DC charge as the pump's gain and
+   gave 5.94, 6.04 and 6.69 MHz with 51.5, 44.1 and 48.9 degrees at tt, slow and fast (model
+   bench, first cut of the filter). A nudge of fb by 15 ps either way about lock moves 1.38, 1.43
+   and 1.45 times Icp per second of phase error, because a locked pulse ends while the pump's
+   current still overshoots, so the extra charge of a small error comes at the high current. The
+   model now takes that small-signal gain, which put the first filter at 38.8 degrees at slow.
+   The filter was re-sized with the measured gain and loop delay: R from 9.9 to 5.45 kOhm, C1
+   from 10.1 to 20.7 pF and the drawn C2 from 0.34 to 1.02 pF, which gives 54.9, 51.4 and 51.3
+   degrees at 4.52, 4.78 and 5.37 MHz (model bench, schematic blocks). The loop settles more
+   slowly, under 50 ps 63.6 ns after the enable against 35.6 before (loop bench, tt).
+
+Model against the transistors after a step
+   With the small-signal gain the model's phase error after the loop bench's step differs from
+   the transistor runs by 25.1, 28.3 and 17.0 percent of the step at tt, slow and fast (loop
+   bench). A 200 ps step is answered first with the pulsed gain, 1.02 to 1.15 times Icp, and only
+   near lock with the small-signal gain, so a linear model with one gain cannot follow both. It
+   is open.
+

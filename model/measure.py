@@ -80,3 +80,74 @@ def average_power(time, supplies, start, stop):
         drawn = np.interp(grid, time, np.asarray(current, float))
         total += float(np.trapezoid(drawn, grid)) * volts
     return total / (stop - start)
+
+
+def falling_edges(time, value, threshold):
+    """Times at which value crosses threshold going down, interpolated linearly."""
+    return rising_edges(time, -np.asarray(value, float), -threshold)
+
+
+def crossings(time, value, threshold):
+    """Every crossing of threshold, up or down, in time order."""
+    return np.sort(np.concatenate([rising_edges(time, value, threshold), falling_edges(time, value, threshold)]))
+
+
+def cycle_means(time, value, edges):
+    """Mean of value over each interval between consecutive edges, by trapezoidal integration."""
+    time, value, edges = np.asarray(time, float), np.asarray(value, float), np.asarray(edges, float)
+    if edges.size < 2 or edges[0] < time[0] or edges[-1] > time[-1]:
+        raise WaveformError("the cycles to average lie outside the run, or there are fewer than two edges")
+    means = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate([[start], time[inside], [stop]])
+        level = np.interp(grid, time, value)
+        means.append(float(np.trapezoid(level, grid)) / (stop - start))
+    return np.array(means)
+
+
+def cycles_per_period(fast_edges, slow_edges):
+    """Number of fast edges in each period of the slow clock, from one slow edge up to the next."""
+    fast_edges, slow_edges = np.asarray(fast_edges, float), np.asarray(slow_edges, float)
+    if slow_edges.size < 2:
+        raise WaveformError("fewer than two edges of the divided clock")
+    if fast_edges.size == 0 or fast_edges[0] > slow_edges[0] or fast_edges[-1] < slow_edges[-1]:
+        raise WaveformError("the oscillator's edges do not cover the divided clock's periods")
+    return [int(np.count_nonzero((fast_edges >= start) & (fast_edges < stop)))
+            for start, stop in zip(slow_edges[:-1], slow_edges[1:])]
+
+
+def worst_count(counts, ratio):
+    """The count farthest from ratio, the first one on a tie."""
+    if len(counts) == 0:
+        raise WaveformError("no divider periods to count")
+    return max(counts, key=lambda count: abs(count - ratio))
+
+
+def chain_delay(edge, stages):
+    """Delay from a chain's input edge to `edge` at its output.
+
+    stages lists each stage's input edges from the last stage back to the first, and each stage
+    is taken to switch on the latest input edge before its own output edge.
+    """
+    start = float(edge)
+    for inputs in stages:
+        inputs = np.asarray(inputs, float)
+        before = inputs[inputs < start]
+        if before.size == 0:
+            raise WaveformError("a stage of the chain has no input edge before its output edge")
+        start = float(before[-1])
+    return float(edge) - start
+
+
+def fall_time(time, value, low, high, after):
+    """10 to 90 % time of the first falling edge between high and low after `after`."""
+    upper = falling_edges(time, value, high)
+    upper = upper[upper > after]
+    if upper.size == 0:
+        raise WaveformError("no falling edge after the given time")
+    lower = falling_edges(time, value, low)
+    lower = lower[lower > upper[0]]
+    if lower.size == 0:
+        raise WaveformError("a falling edge does not reach the low level")
+    return float(lower[0] - upper[0])

@@ -166,3 +166,228 @@ def test_end_error_is_the_last_four_cycles():
     figures = measure(data, 1.2, 2.5, 100e-9)
     assert figures["end_error_ps"] == pytest.approx(-6, abs=0.5)
     assert figures["static_error_ps"] == pytest.approx((28 * 12 - 4 * 6) / 32, abs=0.5)
+
+
+# Measurements added for the ten-cycle and settling runs
+
+from benches.loop import (SHORT_CYCLES, correction, lock_voltage, model_error, nearest_band, path_fit,  # noqa: E402
+                          qb4_gain, quadratic, short_figures, starting_point)
+from model.measure import (chain_delay, crossings, cycle_means, cycles_per_period, fall_time,  # noqa: E402
+                           falling_edges, worst_count)
+
+
+def test_falling_edges_and_crossings_of_a_known_clock():
+    time = np.arange(0, 20e-9, 1e-12)
+    wave = clock(time, 1e-9, edge=20e-12)
+    assert falling_edges(time, wave, 0.6)[:4] == pytest.approx(3e-9 + 10e-12 + 4e-9 * np.arange(4), abs=0.5e-12)
+    assert crossings(time, wave, 0.6)[:3] == pytest.approx([1.01e-9, 3.01e-9, 5.01e-9], abs=0.5e-12)
+
+
+def test_cycle_means_of_a_step():
+    time = np.arange(0, 10e-9, 1e-12)
+    value = np.where(time < 5e-9, 0.6, 0.7)
+    assert cycle_means(time, value, [1e-9, 3e-9, 7e-9]) == pytest.approx([0.6, 0.65], abs=1e-4)
+    with pytest.raises(WaveformError):
+        cycle_means(time, value, [1e-9, 12e-9])
+    with pytest.raises(WaveformError):
+        cycle_means(time, value, [1e-9])
+
+
+def oscillator_edges(count, period=125e-12):
+    return 0.01e-9 + period * np.arange(count)
+
+
+def test_cycles_per_period_counts_32_and_catches_31():
+    fast = oscillator_edges(400)
+    assert cycles_per_period(fast, fast[[0, 32, 64]] + 1e-12) == [32, 32]
+    assert cycles_per_period(fast, fast[[0, 31, 63]] + 1e-12) == [31, 32]
+    assert cycles_per_period(fast, fast[[0, 32, 63]] + 1e-12) == [32, 31]
+    with pytest.raises(WaveformError):
+        cycles_per_period(fast, [1e-9])
+    with pytest.raises(WaveformError):
+        cycles_per_period(fast[:10], fast[[0, 32]])
+
+
+def test_worst_count_in_both_orders():
+    assert worst_count([32, 32, 32], 32) == 32
+    assert worst_count([32, 31, 32], 32) == 31
+    assert worst_count([31, 34], 32) == 34
+    assert worst_count([34, 31], 32) == 34
+    assert worst_count([16, 32], 32) == 16
+    with pytest.raises(WaveformError):
+        worst_count([], 32)
+
+
+def test_chain_delay_walks_back_each_stage():
+    output = 10e-9
+    stages = [[9.0e-9, 9.85e-9], [9.7e-9, 9.78e-9, 9.9e-9], [9.6e-9, 9.75e-9]]
+    assert chain_delay(output, stages) == pytest.approx(0.25e-9)
+    with pytest.raises(WaveformError):
+        chain_delay(output, [[10.5e-9]])
+
+
+def test_fall_time_of_a_ramp():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    wave = 1.2 * np.clip(1 - (time - 1e-9) / 100e-12, 0, 1)
+    assert fall_time(time, wave, 0.12, 1.08, 0.5e-9) == pytest.approx(80e-12, abs=1e-12)
+    with pytest.raises(WaveformError):
+        fall_time(time, wave, 0.12, 1.08, 1.5e-9)
+
+
+def test_qb4_gain_gives_the_fall_time():
+    time = np.arange(0, 4e-9, 0.1e-12)
+    gain = qb4_gain(60e-12)
+    wave = 0.6 * (1 + np.tanh(gain * np.sin(2 * np.pi * 500e6 * time)))
+    assert fall_time(time, wave, 0.12, 1.08, 0) == pytest.approx(60e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("target, expected", [(8.00e9, 8), (8.04e9, 8), (8.06e9, 7), (7.53e9, 13), (7.0e9, 15), (9.0e9, 0)])
+def test_nearest_band_as_the_search(target, expected):
+    asked = []
+
+    def frequency_at(band):
+        asked.append(band)
+        return 8.0e9 + (8 - band) * 0.1e9
+
+    assert nearest_band(frequency_at, target) == expected
+    assert len(set(asked)) <= 6
+
+
+def test_quadratic_and_lock_voltage():
+    voltages = [0.5, 0.6, 0.7]
+    frequencies = [7.9e9 + 250e6 * (v - 0.6) - 30e6 * (v - 0.6) ** 2 for v in voltages]
+    fit = quadratic(voltages, frequencies)
+    assert fit == pytest.approx((7.9e9, 250e6, -30e6), rel=1e-6)
+    voltage = lock_voltage(fit, 7.95e9)
+    assert voltage == pytest.approx(0.8, abs=0.01)
+    assert 7.9e9 + 250e6 * (voltage - 0.6) - 30e6 * (voltage - 0.6) ** 2 == pytest.approx(7.95e9, rel=1e-9)
+    with pytest.raises(WaveformError):
+        lock_voltage(fit, 8.3e9)
+    with pytest.raises(ValueError):
+        quadratic([0.5, 0.5, 0.7], frequencies)
+
+
+def test_correction_sign_rule():
+    # KVCO positive: a late fb must raise Vctrl
+    assert correction(0.001, 0.011, 260e6) == pytest.approx(0.010)
+    assert correction(0.011, 0.001, 260e6) == pytest.approx(-0.010)
+    # KVCO negative: the same move is the wrong way
+    assert correction(0.001, 0.011, -260e6) == pytest.approx(-0.010)
+    # an early fb must lower it
+    assert correction(0.001, 0.011, 260e6, fb_late=False) == pytest.approx(-0.010)
+    with pytest.raises(ValueError):
+        correction(0.0, 0.01, 0.0)
+
+
+def short_waves(lag=0.0, move=0.0, ratio=32, enable=16.6e-9, stop=62e-9):
+    time = np.arange(0, stop, 1e-12)
+    ref = np.where(time > 10e-9, clock(time, 0.5e-9, edge=50e-12), 0.0)
+    period = 4e-9 * ratio / 32
+    fb = clock(time - lag, 0.5e-9, period=period, edge=80e-12)
+    osc = np.sin(2 * np.pi * (time - 0.5e-9 - 40e-12 - lag) / 125e-12 + 0.3)
+    vctrl = 0.6 + move * np.clip((time - enable) / (stop - enable), 0, 1)
+    return {"time": time, "v(ref)": ref, "v(xtop.fb)": fb, "v(xtop.vctrl)": vctrl, "v(xtop.xlf.mid)": vctrl - 0.01,
+            "v(pump_en_a)": step(time, enable), "v(xtop.xclocks.osc_p)": osc / 2, "v(xtop.xclocks.osc_n)": -osc / 2}
+
+
+def test_short_figures_of_a_known_run():
+    figures = short_figures(short_waves(lag=20e-12, move=0.02), 1.2)
+    assert figures["enable"] == pytest.approx(16.6e-9, abs=0.01e-9)
+    assert len(figures["errors"]) == SHORT_CYCLES + 1
+    # fb's 80 ps edge crosses half way 15 ps after the reference's 50 ps edge
+    assert figures["errors"] == pytest.approx(35e-12, abs=0.5e-12)
+    assert short_figures(short_waves(lag=-60e-12), 1.2)["errors"] == pytest.approx(-45e-12, abs=0.5e-12)
+    assert set(figures["counts"]) == {32}
+    # the first mean covers the cycle before the first edge after the enable, the last the tenth cycle
+    assert 0.0 < figures["move"] < 0.02
+    assert figures["plate_move"] == pytest.approx(figures["move"])
+    assert figures["start_v"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_short_figures_fail_on_a_short_run():
+    with pytest.raises(WaveformError):
+        short_figures(short_waves(stop=50e-9), 1.2)
+
+
+def chain_waves(delays, stop=20e-9):
+    """Divider chain whose stages switch the given delays after their inputs: i4, i2, clk_2g, qb2, qb4.
+
+    Each wave has 20 ps edges, so it crosses half way 10 ps after its clock delay.
+    """
+    time = np.arange(0, stop, 0.5e-12)
+    waves = {"time": time}
+    edge = 0.11e-9
+    for name, period in (("osc", 125e-12), ("i4", 250e-12), ("i2", 500e-12)):
+        if name != "osc":
+            edge += delays.pop(0)
+        wave = clock(time, edge - 10e-12, period=period, edge=20e-12) - 0.6
+        waves[f"v(xtop.xclocks.{name}_p)"], waves[f"v(xtop.xclocks.{name}_n)"] = wave / 2, -wave / 2
+    for name, period in (("clk_2g", 500e-12), ("xfbdiv.qb2", 1e-9), ("xfbdiv.qb4", 2e-9)):
+        edge += delays.pop(0)
+        waves[f"v(xtop.xclocks.{name})"] = clock(time, edge - period / 2 - 10e-12, period=period, edge=20e-12)
+    return waves
+
+
+def test_path_fit_of_a_known_chain():
+    waves = chain_waves([30e-12, 45e-12, 150e-12, 100e-12, 95e-12])
+    delay, fall = path_fit(waves, 1.2, 5e-9)
+    assert delay == pytest.approx(420e-12, abs=1e-12)
+    assert fall == pytest.approx(16e-12, abs=1e-12)
+
+
+OPERATING_POINT = "\n".join([f"n{index} = 0.{index}" for index in range(25)]
+                            + ["vpre = 0.601", "vdd = 1.2", "b0 = 0", "b1 = 0", "b2 = 0", "b3 = 1.2",
+                               "xclocks.xosc.xvco.base_p = 1.97", "xclocks.xosc.xvco.base_n = 1.97"])
+
+
+def test_starting_point_sets_the_band_and_vctrl():
+    lines = starting_point(OPERATING_POINT)
+    assert ".ic v(xtop.b3)=1.2" in lines and ".ic v(xtop.b0)=0" in lines
+    assert lines[-1] == ".ic v(xtop.vctrl)=0.601 v(xtop.xlf.mid)=0.601"
+    assert ".ic v(xtop.xclocks.xosc.xvco.base_p)=1.972" in lines
+    lines = starting_point(OPERATING_POINT, vctrl=0.59, band=5, capacitor=0.6)
+    assert ".ic v(xtop.b0)=1.2" in lines and ".ic v(xtop.b2)=1.2" in lines
+    assert ".ic v(xtop.b1)=0" in lines and ".ic v(xtop.b3)=0" in lines
+    assert lines[-1] == ".ic v(xtop.vctrl)=0.59000 v(xtop.xlf.mid)=0.60000"
+    with pytest.raises(WaveformError):
+        starting_point("vdd = 1.2\nn1 = 0.1")
+
+
+def test_path_fit_fails_without_qb4_edges():
+    waves = chain_waves([30e-12, 45e-12, 150e-12, 100e-12, 95e-12])
+    waves["v(xtop.xclocks.xfbdiv.qb4)"] = np.full(waves["time"].size, 1.2)
+    with pytest.raises(WaveformError):
+        path_fit(waves, 1.2, 5e-9)
+
+
+class DecayModel:
+    """Stands in for the loop model: the step decays with a 30 ns time constant, and an offset adds
+    a ramp, so a swapped sign shows."""
+
+    @staticmethod
+    def phase_step_error(parameters, t, step_s, offset_ppm=0.0):
+        return step_s * np.exp(-np.asarray(t) / 30e-9) - offset_ppm * 1e-6 * np.asarray(t)
+
+
+def step_response(deviation=0.0, offset_ppm=0.0):
+    edges = 20e-9 + 4e-9 * np.arange(60)
+    t = edges - edges[0]
+    errors = 200e-12 * np.exp(-t / 30e-9) - offset_ppm * 1e-6 * t
+    errors[10] += deviation
+    return {"edges": edges, "errors": errors, "step": float(errors[0]), "offset_ppm": offset_ppm}
+
+
+def test_model_error_of_a_known_difference():
+    model = (DecayModel, {})
+    assert model_error(model, step_response()) == pytest.approx(0, abs=1e-9)
+    assert model_error(model, step_response(deviation=30e-12)) == pytest.approx(15, rel=1e-6)
+    assert model_error(model, step_response(deviation=-30e-12)) == pytest.approx(15, rel=1e-6)
+    assert model_error(model, step_response(offset_ppm=-84)) == pytest.approx(0, abs=1e-9)
+    swapped = step_response(offset_ppm=-84)
+    swapped["offset_ppm"] = 84
+    assert model_error(model, swapped) > 10
+
+
+def test_model_error_refuses_an_empty_response():
+    with pytest.raises(WaveformError):
+        model_error((DecayModel, {}), {"edges": [], "errors": [], "step": 0.0, "offset_ppm": 0.0})

@@ -64,4 +64,32 @@ module suclor_ctrl_probe (
     end
 `endif
 
+`ifdef BANK_HELD
+    // The bank reads SEARCH_START until the override is through its synchroniser, a few clk_log
+    // cycles into the logic's run. Runs that start from another band hold the bank output at
+    // BANK_HELD from reset on, which is the value the override would bring.
+    initial force core.bank = `BANK_HELD;
+`endif
+
+`ifdef LOCKED_AT_PS
+    // Ten-cycle runs started in lock. Until LOCKED_AT_PS the preset is held open and the pump is
+    // off under reset, so Vctrl keeps its lock value from the starting point. At LOCKED_AT_PS the
+    // reset synchronisers read released and the sequencer reads LOCKED. pump_en rises on the next
+    // clk_log edge, and the preset is let go after that edge, when preset_request is already low.
+    initial begin
+        force core.preset = 1'b0;
+        #(`LOCKED_AT_PS);
+        force core.fb_reset_sync = 2'b11;
+        force core.log_reset_sync = 2'b11;
+        force core.current = core.LOCKED;
+        #1;
+        release core.fb_reset_sync;
+        release core.log_reset_sync;
+        release core.current;
+        @(posedge clk_log);
+        #1;
+        release core.preset;
+    end
+`endif
+
 endmodule

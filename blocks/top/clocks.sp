@@ -11,8 +11,9 @@ xdiv4 osc_p osc_n i4_p i4_n q4_p q4_n ib_div4 vcc vss div4g
 xdiv2 i4_p i4_n i2_p i2_n q2_p q2_n ib_div2 vcc vss div2g
 xdummy q4_p q4_n ib_dummy vcc vss ckdummy
 
-* feedback path
+* feedback path; the shifter's input is copied on q2 so I and Q carry equal loads
 xls i2_p i2_n clk_2g ib_ls vcc vdd vss ls
+xlsdummy q2_p q2_n ib_ls vcc vss lsdummy
 xfbdiv clk_2g fb clk_log vdd vss fbdiv
 
 * outputs

@@ -1,0 +1,103 @@
+"""The model bench: the corner's loop parameters from its block benches, then the loop model's
+bandwidth and margin, the jitter estimate and the cold start and relock of the closed loop."""
+
+import argparse
+import json
+import os
+import resource
+import sys
+import traceback
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import loop, parameters  # noqa: E402
+
+PRINTED = ("f_ref_hz", "n", "band", "kvco_hz_v", "vctrl_min_v", "vctrl_max_v", "lag_s", "icp_a", "gain_up", "gain_dn",
+           "r_ohm", "c1_f", "c2_f", "delay_s", "ref4_lead_s", "flag_s", "vctrl_lock_v", "pump_on_s", "phase_gain",
+           "delay_chain_s", "delay_pump_s")
+
+
+def cpu_seconds():
+    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def failed(step, error):
+    print(f"model: {step} failed: {error}", file=sys.stderr)
+    traceback.print_exc(file=sys.stderr)
+
+
+def jitter(corner_parameters, folder):
+    from model import noise
+
+    sources = noise.sources(corner_parameters["corner"], folder / "noise", corner_parameters)
+    return noise.jitter_fs(corner_parameters, sources)
+
+
+def closed_loop(corner_parameters, folder):
+    from model.cold_start import cold_start_and_relock
+
+    return cold_start_and_relock(corner_parameters, folder / "cold_start")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    options = parser.parse_args()
+    corner = os.environ.get("SIGNOFF_CORNER") or options.corner
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model_work" / corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    ok = True
+
+    # block measurements at the corner
+    try:
+        corner_parameters = parameters.measure(corner, folder)
+    except Exception as error:
+        failed("the corner's block measurements", error)
+        report("cpu_s", cpu_seconds())
+        return 1
+    (folder / "parameters.json").write_text(json.dumps(corner_parameters, indent=1) + "\n")
+    for name in PRINTED:
+        report(name, corner_parameters[name])
+    for code, frequency in enumerate(corner_parameters["bands_hz"]):
+        report(f"band{code:02d}_ghz", frequency / 1e9)
+
+    # loop model
+    try:
+        ugb, margin = loop.ugb_and_pm(corner_parameters)
+        report("ugb_mhz", ugb)
+        report("pm_deg", margin)
+    except Exception as error:
+        failed("the loop model", error)
+        ok = False
+
+    try:
+        shares = jitter(corner_parameters, folder)
+        report("jitter_fs", shares["total"])
+        for name, value in shares.items():
+            if name != "total":
+                report(f"jitter_{name}_fs", value)
+    except Exception as error:
+        failed("the jitter estimate", error)
+        ok = False
+
+    try:
+        times = closed_loop(corner_parameters, folder)
+        report("coldstart_us", times["coldstart_us"])
+        report("relock_us", times["relock_us"])
+    except Exception as error:
+        failed("the closed loop", error)
+        ok = False
+
+    report("cpu_s", cpu_seconds())
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

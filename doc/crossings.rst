@@ -1,0 +1,215 @@
+Crossings
+=========
+
+CI runs every bench at tt, slow and fast, where process, supplies and temperature move together:
+slow is ss with wcs passives at 1.14 V, vcc 2.375 V and 125 °C, and fast is ff with bcs passives
+at 1.26 V, vcc 2.625 V and −40 °C. The specification's ranges also let them move apart, so each
+block's shortest bench is run once more at four crossings, outside CI, by ``make crossings``
+(``benches/crossings.py``). Every figure here is from the schematic.
+
+=========  =====  =====  ===================  ======  =======  ===========
+Crossing   MOS    HBT    Resistors and caps   vdd     vcc      Temperature
+=========  =====  =====  ===================  ======  =======  ===========
+slow_cold  ss     wcs    wcs                  1.14 V  2.375 V  −40 °C
+fast_hot   ff     bcs    bcs                  1.14 V  2.375 V  125 °C
+ss_bcs     ss     wcs    bcs                  1.20 V  2.50 V   25 °C
+ff_wcs     ff     bcs    wcs                  1.20 V  2.50 V   25 °C
+=========  =====  =====  ===================  ======  =======  ===========
+
+A crossing is written as a header in the layout of ``benches/spice.py`` (model sections, .temp,
+vdd and vcc), and each bench runs on it as it runs at a corner. The HBT section goes with
+the MOS devices, so "ss devices" means ss MOS and wcs HBTs.
+
+How the benches are run
+-----------------------
+
+Several benches stand in an ideal current for the bias block and pick it from vcc (67, 100 or
+145 µA). That is right at the three corners, where vcc and the resistor corner move together, but
+not at a crossing. At slow_cold, for example, the bias block gives every CML block 103.5 µA,
+while the pick from vcc would give 67 µA. The script therefore runs the bias bench first and hands
+each of those benches the current that the bias block gives its block at the same crossing.
+
+==========  ==============================  ==========================================================
+Bench       Blocks                          What runs at each crossing
+==========  ==============================  ==========================================================
+bias        bias                            ``benches/bias_tb.sp``: currents, Icp·R, vpre, start-up
+div         div4g, div2g, ckdummy, lsdummy  ``benches/div_run.py``: 12 ns in 4G mode and in 2G mode
+ls          ls                              ``benches/ls_tb.sp``: 12 ns at 2 GHz into a TSPC stage
+tspc        tspc, clkrx, fbdiv, refdiv      ``benches/tspc_tb.sp``: 3 GHz, 0.1 GHz, fbdiv and refdiv
+pfd         pfd, lockdet, clkrx             ``benches/pfd_run.py``: offset, lock detector, ref4 timing
+outmux      outmux                          ``benches/outmux_run.py``: every mode and gate change
+cp          cp, lf                          ``benches/cp_tb.sp``: DC window, pulses, filter
+vco         vco                             ``benches/vco_tb.sp``: band 15 at the window's low end,
+                                            band 0 at its high end and band 8 at 0.60 V
+==========  ==============================  ==========================================================
+
+The pump's window is 0.35 to 0.85 V at vdd 1.14 V and 0.30 to 0.90 V at 1.20 V, as in the pump
+bench, and the oscillator's points follow it.
+
+Aims
+----
+
+Each figure is held to the aim of the row that the block feeds, or to the bench's own rule where
+no row reaches the block.
+
+======  ==================  =================================================================================
+Bench   Figure              Aim from
+======  ==================  =================================================================================
+bias    icp_r_ratio         Icp times R within 3 % (design review DR-1)
+bias    vpre_v              preset at 0.60 V within 15 mV (DR-3)
+bias    startup_ns          Icp within 5 % inside the bench's 1 us ramp
+div     freq4_ghz           divides by 2
+div     freq2_ghz           divides by 4
+div     iq4_spacing_deg     iq_spacing row
+div     duty_i4_pct         iq_duty row
+div     duty_q4_pct         iq_duty row
+div     iq2_spacing_deg     iq_spacing row, held in training mode
+div     duty_i2_pct         iq_duty row, held in training mode
+div     duty_q2_pct         iq_duty row, held in training mode
+div     vbc_worst_v         switching HBTs under 0.3 V forward Vbc
+ls      freq_ghz            follows i2
+ls      tspc_ghz            first TSPC stage divides
+ls      out_max             CMOS high above 90 % of vdd
+ls      out_min             CMOS low under 10 % of vdd
+ls      tail_min            tail NMOS headroom, as ls is sized
+ls      tail_max            lv MOS rating
+ls      vbc_worst           switching HBTs under 0.3 V forward Vbc
+tspc    high_ratio          TSPC divides at 3 GHz
+tspc    low_ratio           TSPC divides at 0.1 GHz
+tspc    fb_ratio            fbdiv divides by 8
+tspc    log_ratio           clk_log is fb divided by 4
+tspc    ref4_ratio          refdiv divides by 4
+tspc    high_q_max          q reaches vdd at 3 GHz
+tspc    high_q_min          q reaches ground at 3 GHz
+pfd     static_offset_ps    pfd_offset row
+pfd     margin_ps           lockdet_margin row
+pfd     flag_ps             lockdet_flag row
+pfd     ref4_margin_ns      ref4_margin row
+outmux  shortest_pulse_pct  glitch row
+outmux  swing_i_mv          swing per side (block budget)
+outmux  swing_q_mv          swing per side (block budget)
+outmux  vbc_max             switching HBTs under 0.3 V forward Vbc
+outmux  lv_over_limit       lv MOS rating
+cp      mismatch_pct        up against down over the window (DR-11)
+cp      leak_na             off leakage (block budget)
+cp      q_both_150ps_fc     net charge of a 150 ps up and dn pair, 10 ps of offset at 0.5 mA (pfd_offset row)
+cp      c1_over_c2          C2 from C1/13 to C1/12 with the parasitics (block budget)
+vco     f_low_ghz           osc_low row
+vco     f_high_ghz          osc_high row
+======  ==================  =================================================================================
+
+Results
+-------
+
+A missed aim is marked in the table, and each bench's CPU time at each crossing is in its
+last row.
+
+======  ==================  ================  ===============  ==============  ===============  ===============
+Bench   Figure              Aim               slow_cold        fast_hot        ss_bcs           ff_wcs
+======  ==================  ================  ===============  ==============  ===============  ===============
+bias    icp_r_ratio         0.97 to 1.03      0.9953           1.017           0.9965           1.012
+bias    vpre_v              0.585 to 0.615    0.5967           0.5995          0.5974           0.5976
+bias    startup_ns          at most 1000      399.8            197.4           239.8            243.6
+bias    CPU s                                 5                5               5                5
+div     freq4_ghz           3.999 to 4.001    4                4               4                4
+div     freq2_ghz           1.999 to 2.001    2                2               2                2
+div     iq4_spacing_deg     87 to 93          89.73            89.71           89.67            89.82
+div     duty_i4_pct         47 to 53          50.01            50              50               50.01
+div     duty_q4_pct         47 to 53          50               50              50               50
+div     iq2_spacing_deg     87 to 93          90.63            90.53           90.56            90.58
+div     duty_i2_pct         47 to 53          50.03            50.02           50.02            50.03
+div     duty_q2_pct         47 to 53          50.02            50.02           50.01            50.02
+div     vbc_worst_v         at most 0.3       0.2579           0.2938          0.2665           0.2943
+div     CPU s                                 60               48              46               47
+ls      freq_ghz            1.999 to 2.001    2                2               2                2
+ls      tspc_ghz            0.999 to 1.001    1                1               1                0.9998
+ls      out_max             at least 0.9 vdd  1.206            1.179           1.26             1.248
+ls      out_min             at most 0.1 vdd   -0.05035         -0.03009        -0.04421         -0.03524
+ls      tail_min            at least 0.35     0.4773           0.6182          0.52             0.5254
+ls      tail_max            at most 1.32      0.5595           0.6928          0.6005           0.6031
+ls      vbc_worst           at most 0.3       -0.1645          -0.08417        -0.2706          -0.2153
+ls      CPU s                                 5                5               5                5
+tspc    high_ratio          1.99 to 2.01      2.002            2               2.001            2
+tspc    low_ratio           1.99 to 2.01      2                2.002           2                2
+tspc    fb_ratio            7.96 to 8.04      7.999            7.999           7.999            8.001
+tspc    log_ratio           31.8 to 32.2      32               32              32               32
+tspc    ref4_ratio          3.98 to 4.02      4                4               4                4
+tspc    high_q_max          at least 0.9 vdd  1.189            1.168           1.245            1.236
+tspc    high_q_min          at most 0.1 vdd   -0.0436          -0.02795        -0.04071         -0.03395
+tspc    CPU s                                 51               51              59               61
+pfd     static_offset_ps    -10 to 10         -3.614           3.55            0.206            -0.9522
+pfd     margin_ps           at least 150      365.2            86.72 (misses)  152.1            284.9
+pfd     flag_ps             at most 300       inf (misses)     104.5           167.2            338.2 (misses)
+pfd     ref4_margin_ns      at least 1.5      1.655            1.779           1.692            1.794
+pfd     CPU s                                 513              508             443              450
+outmux  shortest_pulse_pct  at least 40       47.9             46.17           46.11            47.52
+outmux  swing_i_mv          at least 300      325.5            351             342.6            365.6
+outmux  swing_q_mv          at least 300      325.8            352.3           340.9            365.9
+outmux  vbc_max             at most 0.3       0.3054 (misses)  0.322 (misses)  0.3257 (misses)  0.3198 (misses)
+outmux  lv_over_limit       at most 0         0                0               0                0
+outmux  CPU s                                 131              157             140              172
+cp      mismatch_pct        at most 5         5.433 (misses)   3.775           5.134 (misses)   3.949
+cp      leak_na             at most 1         0.01632          89.07 (misses)  0.03108          1.741 (misses)
+cp      q_both_150ps_fc     -5 to 5           -20.1 (misses)   -0.9498         -29.66 (misses)  -2.442
+cp      c1_over_c2          12 to 13          13.15 (misses)   11.85 (misses)  11.76 (misses)   13.27 (misses)
+cp      CPU s                                 73               74              66               66
+vco     f_low_ghz           at most 7.8       7.158            7.764           7.761            7.118
+vco     f_high_ghz          at least 8.2      8.538            9.153           9.16             8.541
+vco     CPU s                                 10               10              9                9
+======  ==================  ================  ===============  ==============  ===============  ===============
+
+Misses
+------
+
+Output multiplexer base-collector bias
+   outmux's largest forward Vbc is 0.305 to 0.326 V at the crossings, against the 0.3 V that the
+   CML blocks are held to. It is not new there: ``benches/outmux_run.py`` gives 0.305 V at tt,
+   0.319 V at slow and 0.299 V at fast (schematic). With ss devices the worst is the select switch
+   under an output pair (qis_4, qqs_4) during a mode change, and with ff devices the data pair of
+   the 400 µA latches mc and sq at a gate change. The shortest pulse and the swing hold at every
+   crossing. A lower latch swing or select level would move the margins that outmux's glitch
+   figures rest on, so it is listed here rather than changed.
+
+PFD pulse at fast and hot
+   At fast_hot the locked up pulse peaks at 1.026 V in the PFD bench's zero-offset cycle, 90.0 %
+   of the 1.14 V supply, and over the balance cycles (−30 to +30 ps) at 0.99 to 1.04 V. The
+   two-input NOR was sized to reach 92 % of vdd at the three corners. The bench's 10 to 90 % rise
+   time of up rests on that last millivolt: an earlier run at this crossing, with the pump's
+   previous input stage as load, peaked at 1.025 V and the bench stopped. It is open in the PFD.
+
+Lock detector window
+   lockdet's margin past the end of a locked pulse is an rhigh and MIM delay. Its spread stays
+   small at the corners because rhigh's fall from 25 to 125 °C cancels most of its wcs sheet
+   resistance, and at a crossing nothing cancels it. At slow_cold the sample comes 365 ps after
+   the end of a locked pulse, and no phase error up to the 400 ps of the scan sets a flag
+   (lockdet_flag asks for at most 300 ps). At fast_hot the delay is short, and the sample comes
+   only 87 ps after the pulse end, against the 150 ps of lockdet_margin. At ff_wcs the long delay
+   meets fast gates, and a flag needs 338 ps of error on the late side and 330 ps on the early side (the late flag is also not monotonic over the fine scan). At ss_bcs the margin is 152 ps, 2 ps above its floor. It
+   is open in lockdet.
+
+Pump
+   At the crossings with ss devices the pump's two sides part in short pulses. At slow_cold a
+   150 ps up pulse delivers 2.2 fC against 21.9 fC for dn, and an up and dn pair together nets
+   −20.1 fC (−29.7 fC at ss_bcs). A locked loop would move its phase by about 37 ps (52 ps at
+   ss_bcs) to cancel that, against the 10 ps of pfd_offset. The DC mismatch over the window is
+   5.4 % at slow_cold and 5.1 % at ss_bcs, and the off leakage is 89 nA at fast_hot and 1.7 nA
+   at ff_wcs. C1/C2 with the parasitics at vctrl moves with the MIM corner against the pump's
+   own output capacitance, from 11.8 to 13.3. None of these is new at the crossings: the same bench at tt, slow and fast gives −10.6, −14.5 and −6.0 fC for the pair, 3.9, 4.6 and 3.8 % of mismatch, 0.19, 19.4 and 0.33 nA of leakage and a C1/C2 of 12.5, 13.2 and 11.8 (``benches/cp_tb.sp``, schematic). It is open in the pump.
+
+Oscillator
+   The oscillator covers 7.80 to 8.20 GHz at every crossing, from 7.12 to 8.54 GHz at ff_wcs and
+   from 7.76 to 9.16 GHz at ss_bcs. Band 8 at the 0.60 V preset moves with the MIM corner, from
+   7.69 GHz (ff_wcs) to 8.34 GHz (ss_bcs), which the band search takes up.
+
+The run
+-------
+
+The figures come from ``benches/crossings.py``, the script behind ``make crossings``, with two
+ngspice runs at a time. It keeps each run's figures in ``build/crossings/CROSSING/BENCH/result.json``
+and prints the tables above with ``--table``. The benches were run in turn (bias, then div, ls and
+tspc, then outmux, then cp, vco and pfd), the pump, oscillator and PFD benches last, on the blocks
+as they stand in this tree. Together the runs took about 55 CPU minutes, most of it in the PFD
+bench.
+
+The outmux and pump misses are already there at the corners, so the crossings widen them rather
+than open them. The lock detector's window and the PFD's pulse height are new at the crossings.

@@ -1,0 +1,141 @@
+"""Loop parameters of one corner, measured from the block benches at that corner."""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import delays  # noqa: E402
+
+F_REF = 250e6
+N = 32
+BANDS = 16
+
+# control window: where each side of the pump keeps within 5 % of its current at the preset
+PRESET = 0.60
+WINDOW_STEP = 0.05
+WINDOW_TOLERANCE = 0.05
+
+KEYS = ("corner", "f_ref_hz", "n", "bands_hz", "band", "kvco_hz_v", "vctrl_min_v", "vctrl_max_v", "lag_s", "icp_a",
+        "gain_up", "gain_dn", "phase_gain", "r_ohm", "c1_f", "c2_f", "delay_s", "ref4_lead_s", "flag_s", "source")
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def check(parameters):
+    """Every key there and every figure finite and of the right sign; returns the dict."""
+    missing = [key for key in KEYS if key not in parameters]
+    if missing:
+        raise ParameterError(f"the corner parameters lack {', '.join(missing)}")
+    bands = parameters["bands_hz"]
+    if len(bands) != BANDS or not all(isinstance(value, (int, float)) and value > 0 for value in bands):
+        raise ParameterError(f"bands_hz must hold {BANDS} positive frequencies")
+    if parameters["band"] not in range(BANDS):
+        raise ParameterError(f"no band {parameters['band']}")
+    for key in KEYS:
+        if key in ("corner", "bands_hz", "band", "source"):
+            continue
+        value = parameters[key]
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ParameterError(f"{key} is {value!r}")
+    if not parameters["vctrl_min_v"] < parameters["vctrl_max_v"]:
+        raise ParameterError("the control window is empty")
+    return parameters
+
+
+def window_edges(voltages, up, dn, centre=PRESET, tolerance=WINDOW_TOLERANCE):
+    """Lowest and highest voltage around centre over which both currents stay within tolerance of
+    their value at centre, interpolated between the points of a sweep. A side that holds to the end
+    of the sweep sets no edge there, but each end needs one side that falls away."""
+    voltages = np.asarray(voltages, float)
+    order = np.argsort(voltages)
+    voltages = voltages[order]
+    if voltages.size < 3 or np.any(np.diff(voltages) <= 0) or not np.any(np.isclose(voltages, centre)):
+        raise ParameterError(f"the window sweep needs distinct points that include {centre} V")
+    middle = int(np.argmin(abs(voltages - centre)))
+    edges = {-1: [], 1: []}
+    for name, current in (("up", up), ("dn", dn)):
+        current = np.abs(np.asarray(current, float)[order])
+        if current.size != voltages.size or not np.all(np.isfinite(current)) or current[middle] <= 0:
+            raise ParameterError(f"the {name} currents of the window sweep are missing or zero")
+        error = abs(current / current[middle] - 1) - tolerance
+        for direction in (-1, 1):
+            index = middle
+            while 0 <= index + direction < voltages.size and error[index + direction] <= 0:
+                index += direction
+            outside = index + direction
+            if 0 <= outside < voltages.size:
+                fraction = error[index] / (error[index] - error[outside])
+                edges[direction].append(voltages[index] + fraction * (voltages[outside] - voltages[index]))
+    if not edges[-1] or not edges[1]:
+        raise ParameterError(f"both currents stay within {tolerance:.0%} to an end of the sweep")
+    return max(edges[-1]), min(edges[1])
+
+
+def control_window(corner, folder):
+    """The pump's control window from its DC currents, swept from 0.05 V to vdd less 0.05 V."""
+    from benches.spice import corners
+    from model import pump_fit
+
+    vdd = corners()[corner]["vdd"]
+    runner = pump_fit.Runner(corner, folder)
+    voltages = np.round(np.arange(WINDOW_STEP, vdd - WINDOW_STEP + 1e-9, WINDOW_STEP), 3)
+    currents = [runner.dc(float(voltage)) for voltage in voltages]
+    return window_edges(voltages, [up for up, _ in currents], [dn for _, dn in currents]), runner.cpu
+
+
+def measure(corner, folder):
+    """The corner parameters dict, every figure from a simulation at this corner."""
+    from model import pump_fit, vco_fit
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = delays.cell_netlist(folder)
+
+    bands = vco_fit.band_table(corner, folder / "vco")
+    oscillator = vco_fit.lock_band(corner, folder / "vco")
+    pump = pump_fit.pulsed_gain(corner, folder / "pump")
+    window, _ = control_window(corner, folder / "window")
+    path = delays.loop_delay(corner, folder / "delays", netlist)
+    loop_filter = delays.filter_values(corner, folder / "delays", netlist, oscillator["band"],
+                                       oscillator["vctrl_lock_v"])
+
+    parameters = {
+        "corner": corner,
+        "f_ref_hz": F_REF,
+        "n": N,
+        "bands_hz": [float(value) for value in bands],
+        "band": int(oscillator["band"]),
+        "kvco_hz_v": float(oscillator["kvco_hz_v"]),
+        "vctrl_min_v": float(window[0]),
+        "vctrl_max_v": float(window[1]),
+        "lag_s": float(oscillator["lag_s"]),
+        "icp_a": float(pump["icp_a"]),
+        "gain_up": float(pump["gain_up"]),
+        "gain_dn": float(pump["gain_dn"]),
+        "r_ohm": loop_filter["r_ohm"],
+        "c1_f": loop_filter["c1_f"],
+        "c2_f": loop_filter["c2_f"],
+        "delay_s": path["delay_s"],
+        "ref4_lead_s": path["ref4_lead_s"],
+        "flag_s": max(path["flag_late_s"], path["flag_early_s"]),
+        "vctrl_lock_v": float(oscillator["vctrl_lock_v"]),
+        "pump_on_s": (float(pump["up_width_s"]) + float(pump["dn_width_s"])) / 2,
+        "phase_gain": path["nudge_charge_c"] / path["nudge_s"] / float(pump["icp_a"]),
+        "delay_chain_s": path["chain_s"],
+        "delay_pump_s": path["pump_delay_s"],
+        "source": (f"schematic at {corner}: bands, KVCO and lag from model/vco_fit.py; Icp and pulsed gains "
+                   f"from model/pump_fit.py; loop delay from benches/model/fbpath_tb.sp and the pfd deck's "
+                   f"scan; R, C1 and C2 from benches/model/vctrl_ac.sp; ref4 lead and flags from the same scan"),
+    }
+    details = {"oscillator": oscillator, "pump": pump, "delays": path, "filter": loop_filter}
+    (folder / "details.json").write_text(json.dumps(details, indent=1, default=float))
+    return check(parameters)

@@ -1,0 +1,359 @@
+"""Event-driven time-domain model of the Suclor loop, with the clocks that the supervisor sees."""
+
+import heapq
+import math
+from dataclasses import dataclass, field
+
+PRESET_V = 0.60
+CLK_LOG_DELAY_S = 150e-12
+
+# PFD reset pulse, the short end of the PFD's 120 to 200 ps budget
+PFD_RESET_S = 120e-12
+SIMPSON_STEPS = 16
+
+
+@dataclass
+class Reference:
+    """Rising edges of the 250 MHz reference.
+
+    Edges keep their cadence through a gap, so a reference that returns comes back on its old
+    grid. Phase and frequency can be changed while the loop runs and act on the next edge.
+    The PFD and refdiv act on rising edges alone, so duty is only carried for the record.
+    """
+
+    f_hz: float = 250e6
+    phase_s: float = 0.0
+    duty: float = 0.5
+    late_s: float = 0.0
+    gaps: list = field(default_factory=list)
+
+    def __post_init__(self):
+        self.period_s = 1.0 / self.f_hz
+        self.next_s = self.late_s + self.phase_s
+        while self.next_s < 0.0:
+            self.next_s += self.period_s
+
+    def add_gap(self, start_s, stop_s):
+        self.gaps.append((start_s, stop_s))
+
+    def step_phase(self, delta_s):
+        self.next_s += delta_s
+
+    def set_frequency(self, f_hz):
+        self.f_hz = f_hz
+        self.period_s = 1.0 / f_hz
+
+    def present(self, time_s):
+        if time_s < self.late_s:
+            return False
+        return not any(start <= time_s < stop for start, stop in self.gaps)
+
+    def pop(self):
+        time_s = self.next_s
+        self.next_s += self.period_s
+        return time_s, self.present(time_s)
+
+
+class Loop:
+    """Oscillator, feedback divider, PFD, pump, preset switch, filter and lock detector.
+
+    Between events the pump current is constant, so the filter, the varactor lag and the
+    oscillator phase are integrated in closed form. ``advance`` returns the next edge that the
+    supervisor sees, as (time, signal, value) with signal one of clk_fb, clk_log, ref4, late
+    and early. ``set_controls`` takes the supervisor's bank, pump_en and preset at the current
+    time.
+
+    The PFD ignores both inputs for its reset pulse after each UP/DN pair, as the transistor PFD
+    does. Without that, a single missing reference edge leaves DN high until the next reference
+    edge, the fb edge just after it starts a new DN pulse, and the loop slips a whole cycle.
+    """
+
+    def __init__(self, parameters, reference=None, vctrl_v=PRESET_V, bank=8, rails_v=(0.0, 1.2),
+                 phase_cycles=0.0):
+        self.p = dict(parameters)
+        self.reference = reference or Reference(f_hz=self.p["f_ref_hz"])
+        self.n = int(self.p["n"])
+        self.bands = [float(f) for f in self.p["bands_hz"]]
+        self.kvco = float(self.p["kvco_hz_v"])
+        self.window = (float(self.p["vctrl_min_v"]), float(self.p["vctrl_max_v"]))
+        self.lag = max(float(self.p["lag_s"]), 1e-15)
+        self.icp = float(self.p["icp_a"])
+        self.gain_up = float(self.p["gain_up"])
+        self.gain_dn = float(self.p["gain_dn"])
+        self.r = float(self.p["r_ohm"])
+        self.c1 = float(self.p["c1_f"])
+        self.c2 = float(self.p["c2_f"])
+        self.delay = float(self.p["delay_s"])
+        self.ref4_lead = float(self.p["ref4_lead_s"])
+        self.flag = float(self.p["flag_s"])
+        self.reset_s = float(self.p.get("pfd_reset_s", PFD_RESET_S))
+        self.rails = rails_v
+
+        # loop state
+        self.time = 0.0
+        self.v1 = vctrl_v
+        self.v2 = vctrl_v
+        self.u = vctrl_v
+        self.to_crossing = self.n / 2 * (1.0 - (phase_cycles % 1.0))
+        self.next_half = 0
+        self.bank = bank
+        self.pump_en = False
+        self.preset = True
+
+        # PFD, dividers and lock detector
+        self.up = False
+        self.dn = False
+        self.pulse_start = 0.0
+        self.blind_until = -1.0
+        self.fb_count = 0
+        self.ref_count = 0
+        self.ref4 = 0
+        self.clk_log = 0
+        self.late_sampled = False
+        self.early_sampled = False
+        self.forced = {"late": 0, "early": 0}
+        self.shown = {"late": 0, "early": 0}
+        self.errors = []
+        self.pump_charge = [0.0, 0.0]
+
+        self.queue = []
+        self.sequence = 0
+        self._segment()
+
+    # control inputs
+    def set_controls(self, bank, pump_en, preset):
+        bank, pump_en, preset = int(bank), bool(pump_en), bool(preset)
+        if (bank, pump_en, preset) != (self.bank, self.pump_en, self.preset):
+            self.bank, self.pump_en, self.preset = bank, pump_en, preset
+            self._segment()
+
+    def force_flag(self, name, start_s, stop_s):
+        self._schedule(start_s, "force", (name, 1))
+        self._schedule(stop_s, "force", (name, -1))
+
+    # oscillator and filter
+    def frequency(self, u=None):
+        u = self.u if u is None else u
+        u = min(max(u, self.window[0]), self.window[1])
+        return self.bands[self.bank] + self.kvco * (u - PRESET_V)
+
+    def vctrl(self):
+        return self.v2
+
+    def pump_current(self):
+        if not self.pump_en:
+            return 0.0
+        return self.icp * (self.gain_up * self.up - self.gain_dn * self.dn)
+
+    def _segment(self):
+        """Coefficients of v2(t) = a + b*t + c*exp(-t/tau) and of the lag from the current state."""
+        current = self.pump_current()
+        total = self.c1 + self.c2
+        low, high = self.rails
+        fixed = None
+        if self.preset:
+            fixed = PRESET_V
+        elif self.v2 <= low and current < 0.0:
+            fixed = low
+        elif self.v2 >= high and current > 0.0:
+            fixed = high
+
+        if fixed is not None:
+            self.fixed = fixed
+            self.tau = self.r * self.c1
+            self.a, self.b, self.c = fixed, 0.0, 0.0
+        else:
+            self.fixed = None
+            self.tau = self.r * self.c1 * self.c2 / total
+            d_end = current * self.r * self.c1 / total
+            d_now = self.v2 - self.v1
+            charge = self.c1 * self.v1 + self.c2 * self.v2
+            self.d_end = d_end
+            self.a = (charge + self.c1 * d_end) / total
+            self.b = current / total
+            self.c = self.c1 * (d_now - d_end) / total
+
+        tau, lag = self.tau, self.lag
+        if abs(tau - lag) < 1e-3 * lag:
+            tau = lag * 1.001
+        self.lag_d = self.c * tau / (tau - lag) if self.c else 0.0
+        self.lag_tau = tau
+        self.lag_k = self.u - self.a + self.b * lag - self.lag_d
+
+    def _u_at(self, h):
+        lag = self.lag
+        return (self.a + self.b * (h - lag) + self.lag_d * math.exp(-h / self.lag_tau)
+                + self.lag_k * math.exp(-h / lag))
+
+    def _u_integral(self, h):
+        lag, tau = self.lag, self.lag_tau
+        return (self.a * h + self.b * (h * h / 2 - lag * h)
+                + self.lag_d * tau * -math.expm1(-h / tau)
+                + self.lag_k * lag * -math.expm1(-h / lag))
+
+    def _cycles(self, h):
+        """Oscillator cycles over the next h seconds."""
+        low, high = self.window
+        u_end = self._u_at(h)
+        if low <= self.u <= high and low <= u_end <= high:
+            base = self.bands[self.bank] - self.kvco * PRESET_V
+            return base * h + self.kvco * self._u_integral(h)
+        if (self.u <= low and u_end <= low) or (self.u >= high and u_end >= high):
+            return self.frequency(self.u) * h
+
+        # the control crosses a window end inside the step: Simpson on the clipped frequency
+        steps = SIMPSON_STEPS
+        width = h / steps
+        total = self.frequency(self.u) + self.frequency(u_end)
+        for i in range(1, steps):
+            total += (4 if i % 2 else 2) * self.frequency(self._u_at(i * width))
+        return total * width / 3
+
+    def _move(self, h):
+        if h <= 0.0:
+            return
+        self.to_crossing -= self._cycles(h)
+        u_end = self._u_at(h)
+        if self.fixed is not None:
+            self.v2 = self.fixed
+            self.v1 = self.fixed + (self.v1 - self.fixed) * math.exp(-h / self.tau)
+        else:
+            v2 = self.a + self.b * h + self.c * math.exp(-h / self.tau)
+            d = self.d_end + (self.v2 - self.v1 - self.d_end) * math.exp(-h / self.tau)
+            self.v1 = v2 - d
+            self.v2 = min(max(v2, self.rails[0]), self.rails[1])
+        self.u = u_end
+        self.time += h
+        self.pump_charge[0] += self.icp * self.gain_up * h * (self.pump_en and self.up)
+        self.pump_charge[1] += self.icp * self.gain_dn * h * (self.pump_en and self.dn)
+        self._segment()
+
+    def _crossing(self, horizon):
+        """Time of the next fb half-period crossing before horizon, or None."""
+        need = self.to_crossing
+        if self._cycles(horizon) < need:
+            return None
+        h = min(need / self.frequency(), horizon)
+        for _ in range(30):
+            miss = self._cycles(h) - need
+            step = miss / self.frequency(self._u_at(h))
+            h = min(max(h - step, 0.0), horizon)
+            if abs(step) < 1e-17:
+                break
+        return h
+
+    # events
+    def _schedule(self, time_s, kind, value=None):
+        self.sequence += 1
+        heapq.heappush(self.queue, (time_s, self.sequence, kind, value))
+
+    def _flag_change(self, name):
+        sampled = self.late_sampled if name == "late" else self.early_sampled
+        value = int(sampled or self.forced[name] > 0)
+        if value != self.shown[name]:
+            self.shown[name] = value
+            return (self.time, name, value)
+        return None
+
+    def _ref_edge(self):
+        if self.time < self.blind_until:
+            pass
+        elif self.dn:
+            self.errors.append((self.time, self.pulse_start - self.time))
+            self.dn = False
+            self.blind_until = self.time + self.reset_s
+        else:
+            self.up = True
+            self.pulse_start = self.time
+        self._schedule(self.time + self.flag, "late_sample")
+        self.ref_count += 1
+        if self.ref_count % 2 == 0:
+            shift = self.reference.period_s / 2 - self.ref4_lead
+            self._schedule(self.time + shift, "ref4")
+        self._segment()
+
+    def _fb_edge(self, value):
+        if not value:
+            return (self.time, "clk_fb", 0)
+        if self.time < self.blind_until:
+            pass
+        elif self.up:
+            self.errors.append((self.time, self.time - self.pulse_start))
+            self.up = False
+            self.blind_until = self.time + self.reset_s
+        else:
+            self.dn = True
+            self.pulse_start = self.time
+        self._schedule(self.time + self.flag, "early_sample")
+        if self.fb_count % 4 in (0, 2):
+            self._schedule(self.time + CLK_LOG_DELAY_S, "clk_log", int(self.fb_count % 4 == 0))
+        self.fb_count += 1
+        self._segment()
+        return (self.time, "clk_fb", 1)
+
+    def advance(self):
+        """Run to the next edge that the supervisor sees and return it."""
+        while True:
+            horizon = self.reference.next_s
+            if self.queue and self.queue[0][0] < horizon:
+                horizon = self.queue[0][0]
+            step = self._crossing(horizon - self.time)
+            if step is not None and self.time + step < horizon:
+                self._move(step)
+                self.to_crossing = self.n / 2
+                self._schedule(self.time + self.delay, "fb", int(self.next_half == 0))
+                self.next_half ^= 1
+                continue
+
+            self._move(horizon - self.time)
+            self.time = horizon
+            if self.queue and self.queue[0][0] <= horizon:
+                _, _, kind, value = heapq.heappop(self.queue)
+            else:
+                _, here = self.reference.pop()
+                if here:
+                    self._ref_edge()
+                continue
+
+            if kind == "fb":
+                return self._fb_edge(value)
+            if kind == "clk_log":
+                self.clk_log = value
+                return (self.time, "clk_log", value)
+            if kind == "ref4":
+                self.ref4 ^= 1
+                return (self.time, "ref4", self.ref4)
+            if kind == "late_sample":
+                self.late_sampled = self.up
+                change = self._flag_change("late")
+            elif kind == "early_sample":
+                self.early_sampled = self.dn
+                change = self._flag_change("early")
+            else:
+                name, count = value
+                self.forced[name] += count
+                change = self._flag_change(name)
+            if change:
+                return change
+
+    def run_until(self, stop_s, controls=None):
+        """Run without a supervisor, with fixed controls, and return the edges seen."""
+        if controls:
+            self.set_controls(*controls)
+        edges = []
+        while self.time < stop_s:
+            edges.append(self.advance())
+        return edges
+
+    def phase_error(self):
+        """fb minus reference at the last PFD pulse, positive when fb is late."""
+        return self.errors[-1][1] if self.errors else None
+
+
+def locked_loop(parameters, **options):
+    """A loop with the pump on and the reference on fb's grid at the pump, at vctrl 0.60 V."""
+    loop = Loop(parameters, **options)
+    loop.set_controls(parameters["band"], True, False)
+    loop.reference.set_frequency(loop.frequency() / loop.n)
+    loop.reference.next_s = loop.to_crossing / loop.frequency() + loop.delay
+    return loop

@@ -1,0 +1,64 @@
+"""Writes tests/cases/corner_{tt,slow,fast}.json, the loop parameters that the logic bench runs at."""
+
+import json
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+SOURCE = ("design values of the plan (bank steps, KVCO, pump, filter, loop delay, ref4 lead, "
+          "lockdet flag and the short end of the PFD's reset pulse), with the varactor lag from "
+          "vco_sweep.py step at tt (schematic); not measured at this corner, to be replaced by "
+          "the model bench's measurements")
+
+# Step per bank code, control window and fb-path delay at each corner. The plan gives no
+# fast figures for the step or the delay, so fast takes tt's.
+CORNERS = {
+    "tt": {"step_hz": 73.3e6, "window_v": (0.30, 0.90), "delay_s": 0.60e-9},
+    "slow": {"step_hz": 81.0e6, "window_v": (0.35, 0.85), "delay_s": 0.95e-9},
+    "fast": {"step_hz": 73.3e6, "window_v": (0.30, 0.90), "delay_s": 0.60e-9},
+}
+
+
+def corner(name):
+    setting = CORNERS[name]
+
+    # Code 8 runs at 8.0 GHz at 0.60 V and a set bit adds bank capacitance, so the
+    # frequency falls as the code rises.
+    bands = [8.0e9 + (8 - code) * setting["step_hz"] for code in range(16)]
+    band = min(range(16), key=lambda code: abs(bands[code] - 8.0e9))
+    c1 = 10.1e-12
+    return {
+        "generated_by": "tests/cases/make_corners.py",
+        "corner": name,
+        "f_ref_hz": 250e6,
+        "n": 32,
+        "bands_hz": [round(f) for f in bands],
+        "band": band,
+        "kvco_hz_v": 250e6,
+        "vctrl_min_v": setting["window_v"][0],
+        "vctrl_max_v": setting["window_v"][1],
+        "lag_s": 0.1e-9,
+        "icp_a": 0.5e-3,
+        "gain_up": 1.0,
+        "gain_dn": 1.0,
+        "phase_gain": 1.0,
+        "r_ohm": 9.9e3,
+        "c1_f": c1,
+        "c2_f": c1 / 13,
+        "delay_s": setting["delay_s"],
+        "ref4_lead_s": 1.75e-9,
+        "flag_s": 250e-12,
+        "pfd_reset_s": 120e-12,
+        "source": SOURCE,
+    }
+
+
+def main():
+    for name in CORNERS:
+        path = HERE / f"corner_{name}.json"
+        path.write_text(json.dumps(corner(name), indent=2) + "\n")
+        print(f"wrote {path.name}")
+
+
+if __name__ == "__main__":
+    main()

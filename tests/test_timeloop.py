@@ -1,0 +1,178 @@
+"""Known answers and closed-loop behaviour of the time-domain loop model."""
+
+import json
+from pathlib import Path
+
+import pytest
+
+from model.timeloop import Loop, Reference, locked_loop
+
+CORNER = Path(__file__).resolve().parent / "cases" / "corner_tt.json"
+
+
+@pytest.fixture
+def parameters():
+    return json.loads(CORNER.read_text())
+
+
+def rising(edges, name):
+    return [time for time, signal, value in edges if signal == name and value == 1]
+
+
+def test_frequency_from_band_and_vctrl(parameters):
+    parameters["lag_s"] = 1e-12
+    loop = Loop(parameters, reference=Reference(late_s=1.0), vctrl_v=0.70, bank=5)
+    loop.set_controls(5, False, False)
+    edges = rising(loop.run_until(400e-9), "clk_fb")
+    period = (edges[-1] - edges[10]) / (len(edges) - 11)
+    expected = parameters["bands_hz"][5] + 0.10 * 250e6
+    assert period == pytest.approx(32 / expected, rel=1e-9)
+    assert loop.frequency() == pytest.approx(expected)
+
+    # bank code 5 is above 8.0 GHz because a set bit adds capacitance
+    assert parameters["bands_hz"][5] > parameters["bands_hz"][8] == 8.0e9
+
+
+def test_frequency_clipped_at_window_ends(parameters):
+    loop = Loop(parameters, vctrl_v=1.1, bank=8)
+    assert loop.frequency() == pytest.approx(8.0e9 + 0.30 * 250e6)
+    assert loop.frequency(0.1) == pytest.approx(8.0e9 - 0.30 * 250e6)
+
+
+def test_first_fb_edge_carries_the_loop_delay(parameters):
+    loop = Loop(parameters, reference=Reference(late_s=1.0))
+    edges = loop.run_until(10e-9)
+    first = rising(edges, "clk_fb")[0]
+    assert first == pytest.approx(16 / 8.0e9 + parameters["delay_s"], abs=1e-15)
+    falls = [time for time, signal, value in edges if signal == "clk_fb" and value == 0]
+    assert falls[0] - first == pytest.approx(2e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("offset_s, side", [(100e-12, "up"), (-100e-12, "dn")])
+def test_pump_charge_per_pulse(parameters, offset_s, side):
+    parameters.update(gain_up=1.2, gain_dn=0.8)
+    loop = locked_loop(parameters)
+    loop.reference.step_phase(-offset_s)
+    charge_before = loop.c1 * loop.v1 + loop.c2 * loop.v2
+    loop.run_until(loop.reference.next_s + 1e-9)
+    up, dn = loop.pump_charge
+    gain = 1.2 if side == "up" else 0.8
+    pulse = 0.5e-3 * gain * 100e-12
+    assert (up if side == "up" else dn) == pytest.approx(pulse, rel=1e-6)
+    assert (dn if side == "up" else up) == 0.0
+    moved = loop.c1 * loop.v1 + loop.c2 * loop.v2 - charge_before
+    assert moved == pytest.approx(pulse if side == "up" else -pulse, rel=1e-6)
+    assert loop.phase_error() == pytest.approx(offset_s, abs=1e-15)
+
+
+def test_filter_shares_charge_between_capacitors(parameters):
+    loop = locked_loop(parameters)
+    loop.reference.step_phase(-200e-12)
+    loop.run_until(loop.reference.next_s + 1e-9)
+    loop.set_controls(8, False, False)
+    loop.run_until(loop.time + 2e-6)
+    charge = 0.5e-3 * 200e-12
+    assert loop.v1 == pytest.approx(0.60 + charge / (loop.c1 + loop.c2), abs=1e-7)
+    assert loop.v2 == pytest.approx(loop.v1, abs=1e-9)
+
+
+def test_varactor_lag_is_a_first_order_pole(parameters):
+    loop = Loop(parameters, vctrl_v=0.60)
+    loop.set_controls(8, False, False)
+    loop.u = 0.50
+    loop._segment()
+    lag = parameters["lag_s"]
+    assert loop._u_at(lag) == pytest.approx(0.60 - 0.10 / 2.718281828, abs=1e-6)
+    assert loop._u_at(5 * lag) == pytest.approx(0.60 - 0.10 * 0.006738, abs=1e-6)
+
+
+def test_preset_ties_vctrl(parameters):
+    loop = Loop(parameters, vctrl_v=0.9)
+    loop.set_controls(8, True, True)
+    loop.run_until(100e-9)
+    assert loop.vctrl() == 0.60
+
+
+def test_locked_loop_holds(parameters):
+    loop = locked_loop(parameters)
+    edges = loop.run_until(4e-6)
+    assert max(abs(error) for _, error in loop.errors) < 0.1e-12
+    assert not [edge for edge in edges if edge[1] in ("late", "early")]
+
+
+def settle(parameters, step_s, run_s=1.5e-6):
+    loop = locked_loop(parameters)
+    loop.reference.step_phase(step_s)
+    start = loop.time
+    edges = loop.run_until(start + run_s)
+    errors = [(time - start, error) for time, error in loop.errors if time > start]
+    return loop, errors, edges
+
+
+def test_phase_step_settles(parameters):
+    loop, errors, edges = settle(parameters, 200e-12)
+    assert errors[0][1] == pytest.approx(-200e-12, abs=1e-13)
+    assert max(abs(error) for time, error in errors if time > 400e-9) < 10e-12
+    assert max(error for _, error in errors) < 100e-12
+    assert not [edge for edge in edges if edge[1] in ("late", "early")]
+
+
+@pytest.mark.parametrize("step_s, flag", [(300e-12, "early"), (-300e-12, "late")])
+def test_wide_error_sets_the_right_flag(parameters, step_s, flag):
+    _, _, edges = settle(parameters, step_s, run_s=200e-9)
+    raised = {signal for _, signal, value in edges if signal in ("late", "early") and value}
+    assert raised == {flag}
+
+
+def test_wrong_sign_kvco_caught(parameters):
+    parameters["kvco_hz_v"] = -parameters["kvco_hz_v"]
+    loop, errors, edges = settle(parameters, 50e-12, run_s=2e-6)
+    assert max(abs(error) for _, error in errors) > 1e-9
+    assert loop.vctrl() in (0.0, 1.2)
+    assert [edge for edge in edges if edge[1] in ("late", "early")]
+
+
+def test_railed_vctrl_shares_charge_when_the_pump_stops(parameters):
+    loop = locked_loop(parameters)
+    loop.reference.add_gap(0.0, 1.0)
+    loop.run_until(40e-9)
+    assert loop.vctrl() == 0.0
+    held = loop.c1 * loop.v1 / (loop.c1 + loop.c2)
+    assert held > 0.3
+    loop.set_controls(8, False, False)
+    loop.run_until(loop.time + 1e-6)
+    assert loop.vctrl() == pytest.approx(held, abs=1e-6)
+    assert loop.v1 == pytest.approx(held, abs=1e-6)
+
+
+def miss_one_edge(parameters, run_s):
+    loop = locked_loop(parameters)
+    loop.run_until(1e-6)
+    period = loop.reference.period_s
+    edge = loop.reference.next_s + 4 * period
+    loop.reference.add_gap(edge - period / 2, edge + period / 2)
+    dn_before = loop.pump_charge[1]
+    loop.run_until(edge + period + 0.5e-9)
+    dn_pulse = loop.pump_charge[1] - dn_before
+    loop.run_until(edge + run_s)
+    errors = [(time - edge, error) for time, error in loop.errors if time > edge]
+    return period, dn_pulse, errors
+
+
+def test_missing_reference_edge_costs_one_dn_pulse(parameters):
+    period, dn_pulse, errors = miss_one_edge(parameters, 2e-6)
+
+    # DN runs from the unmatched fb edge to the next reference edge, then the PFD's reset
+    # swallows the fb edge that follows and the loop keeps its cycle
+    assert errors[0][0] == pytest.approx(period, abs=1e-12)
+    assert errors[0][1] == pytest.approx(-period, abs=1e-12)
+    assert dn_pulse == pytest.approx(0.5e-3 * period, rel=1e-3)
+    transient = [error for _, error in errors[1:]]
+    assert 100e-12 < max(transient) < 150e-12
+    assert min(transient) > -20e-12
+
+
+def test_pfd_without_reset_pulse_slips_a_cycle(parameters):
+    parameters["pfd_reset_s"] = 1e-15
+    _, _, errors = miss_one_edge(parameters, 0.2e-6)
+    assert errors[1][1] < -3e-9

@@ -27,69 +27,76 @@ divides on the rising edge that the PFD locks.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). The loop figures come from the
-loop bench, `benches/loop.py`, at tt; the PFD figures from the `pfd` bench, `benches/pfd_run.py`, at
-each corner. Both run in `signoff run signoff/suclor.toml`, and the figures below were printed by
-the sign-off run of a clean clone (`.ci/run`). The other block figures come from each block's own bench, named in the table.
+Every figure below is from the schematic (no block is drawn yet) or from the loop model fed by
+schematic runs at the same corner, as the last column says. All of them were printed by
+`signoff run signoff/suclor.toml` in the sign-off run of a clean clone (`.ci/run`), and each names
+its bench. The model's figures are estimates from block simulations; its jitter is an estimate
+from simulated sensitivities and device noise, never the jitter of a noiseless run.
 
-| Figure | Value | Run | Source |
-|---|---|---|---|
-| largest phase error, last 32 reference cycles (lock_typical, at most 50 ps) | 19.1 ps | loop bench, tt | schematic |
-| power, locked in 4.0 GHz mode with the gate open, 100 fF a side (power, at most 60 mW) | 45.96 mW | loop bench, tt | schematic |
-| phase step when the pump is enabled, reference ahead | 198.6 ps | loop bench, tt | schematic |
-| phase error under 50 ps | from 35.6 ns after the enable | loop bench, tt | schematic |
-| mean phase error, last 32 and last 4 reference cycles | -9.0 and -4.0 ps (fb early) | loop bench, tt | schematic |
-| oscillator cycles per fb period after the enable | 32 in every period | loop bench, tt | schematic |
-| fb before the enable, band 8 at the preset | -84 ppm from 250 MHz | loop bench, tt | schematic |
-| lock and gate | both high from 112.4 ns on, no lock detector flag and I at 4.0 GHz in the last 32 cycles | loop bench, tt | schematic |
-| PFD static offset, tt, slow and fast | -1.3, +0.5 and +1.0 ps | pfd bench | schematic |
-| ref pin to UP and fb pin to DN, tt | 244 and 245 ps | pfd bench | schematic |
-| locked UP and DN width, tt | 160 and 159 ps | pfd bench | schematic |
-| lock detector sample after a locked pulse ends, setup counted, tt, slow and fast | 233, 206 and 181 ps | pfd bench | schematic |
-| smallest phase error that sets a flag, tt, slow and fast | 254, 252 and 204 ps | pfd bench | schematic |
-| ref4 change to clk_fb's sampling edge, 40 and 60 % duty, tt, slow and fast | 1.75, 1.65 and 1.82 ns | pfd bench | schematic |
-| band 8 at Vctrl 0.60 V | 7.993 GHz | `benches/vco_sweep.py point`, tt | schematic |
-| KVCO at 0.60 V, band 8 | 260 MHz/V | `benches/vco_sweep.py point`, tt | schematic |
-| oscillator power | 11.3 mW | `benches/vco_tb.sp`, tt | schematic |
-| I/Q spacing at 4.0 GHz, with ckdummy | 89.8 deg | `benches/div_tb.sp`, tt | schematic |
-| div4g and div2g power | 8.9 and 5.4 mW | `benches/div_tb.sp`, tt | schematic |
-| outmux shortest pulse on gate and mode changes | 47.4 % (36.5 % at slow) | `benches/outmux_run.py`, tt and slow | schematic |
+| Figure (row and limit) | tt | slow | fast | Bench | Source |
+|---|---|---|---|---|---|
+| largest phase error, last 32 reference cycles of the whole transistor loop (lock_typical, at most 50 ps) | 17.49 ps | | | loop | schematic |
+| the same after the settling run (lock_corners, at most 50 ps) | 17.49 ps | 13.06 ps | 12.54 ps | loop | schematic at tt, behavioural oscillator and dividers at slow and fast |
+| power, locked in 4.0 GHz mode, gate open, 100 fF a side (power, at most 60 mW) | 46.91 mW | | | loop | schematic |
+| oscillator cycles per fb period, ten cycles started in lock (fb_count, 32) | 32 | 32 | 32 | loop | schematic |
+| Vctrl moved the right way in ten cycles from a 50 ps offset (correction, at least 0.5 mV) | 25.73 mV | 23.67 mV | 25.69 mV | loop | schematic |
+| model against the transistors after the same step (model_match, at most 20 %) | 25.11 % | 28.26 % | 16.95 % | loop | model and schematic, unmet |
+| lowest and highest frequency over bands, -40 and 125 C (osc_low, osc_high) | 7.407 to 8.845 GHz | 7.132 to 8.538 GHz | 7.738 to 9.165 GHz | vco | schematic |
+| smallest overlap of adjacent bands (band_overlap, at least 30 %) | 94.5 % | 45.0 % | 103.9 % | vco | schematic |
+| unity-gain bandwidth (ugb, 4 to 8 MHz) | 4.52 MHz | 4.78 MHz | 5.37 MHz | model | model |
+| phase margin with Tref/2 and the measured delay (phase_margin, at least 50 deg) | 54.9 deg | 51.4 deg | 51.3 deg | model | model |
+| integrated jitter at I, 10 kHz to 100 MHz (jitter, at most 1500 fs) | 222 fs | 343 fs | 171 fs | model | model, estimate |
+| cold start to lock, and relock after a 2 us loss (cold_start, relock) | 10.30 and 1.44 us | 10.17 and 1.48 us | 10.03 and 1.62 us | model | model with the logic in Icarus |
+| reference spur at I (ref_spur, at most -42 dBc) | -78.9 dBc | -61.9 dBc | -79.0 dBc | pump | schematic with KVCO from its own run |
+| pump's pulsed gain over DC, up and dn | 1.02 and 1.07 | 1.15 and 1.08 | 1.05 and 1.06 | pump | schematic |
+| PFD and pump small-signal gain over Icp | 1.38 | 1.43 | 1.45 | model | schematic |
+| loop delay from the oscillator to the pump's charge | 0.97 ns | 1.36 ns | 0.70 ns | model | schematic |
+| KVCO of the band that holds 8.0 GHz (band) | 258 MHz/V (8) | 290 MHz/V (4) | 280 MHz/V (12) | model | schematic |
+| I/Q spacing at 2.0 GHz, training mode (iq2_spacing, 87 to 93 deg) | 90.58 deg | 90.75 deg | 90.42 deg | div | schematic |
+| I/Q spacing at 4.0 GHz, with ckdummy | 89.75 deg | 89.62 deg | 89.82 deg | div | schematic |
+| PFD static offset, equal widths (pfd_offset, within 10 ps) | -1.3 ps | +0.5 ps | +1.0 ps | pfd | schematic |
+| lock detector sample after a locked pulse ends (lockdet_margin, at least 150 ps) | 233 ps | 206 ps | 181 ps | pfd | schematic |
+| smallest phase error that sets a flag (lockdet_flag, at most 300 ps) | 254 ps | 252 ps | 204 ps | pfd | schematic |
+| ref4 change to clk_fb's sampling edge, 40 and 60 % duty (ref4_margin, at least 1.5 ns) | 1.75 ns | 1.65 ns | 1.82 ns | pfd | schematic |
+| logic bench failures and outputs unknown after reset (logic_bench, logic_reset) | 0 and 0 | | | logic | model with the logic in Icarus |
 
-The loop bench starts the whole transistor loop from band 8 (bank_ovr_en) and the bias block's
-0.60 V preset. To keep the run short, the bench's Icarus wrapper loads the logic into ACQUIRE at
-16 ns, so pump_en rises on the next clk_log edge and preset opens a clk_fb fall later. fb runs free
-until then and nothing before the enable depends on the reference, so a first 16 ns run of the same
-deck reads fb's phase, and the reference is placed 200 ps ahead of fb for the main run. The run is
-too short for 64 in-window cycles, so at 100 ns the wrapper loads the in-window count with 63. The
-logic then takes LOCKED by its own rule on the next in-window clk_log cycle and opens the output
-gate, and power is taken over the last 32 reference cycles with the outputs switching. The run
-stops at 262 ns. The mean error over the last 32 cycles still carries the slow tail of the step
-response (the filter's R times C1 is about 100 ns), which is why it is larger than the error at the
-end of the run and than the PFD's own offset.
+The whole transistor loop at tt starts from band 8 (bank_ovr_en) and the bias block's 0.60 V
+preset. To keep the run short, the bench's Icarus wrapper loads the logic into ACQUIRE at 16 ns, so
+pump_en rises on the next clk_log edge (16.65 ns). A first 16 ns run of the same deck reads fb's
+phase, and the reference is placed 200 ps ahead of fb for the main run (a 198.6 ps step). The run
+is too short for 64 in-window cycles, so at 100 ns the wrapper loads the in-window count with 63;
+the logic then takes LOCKED by its own rule and opens the output gate (112.4 ns), and power is
+taken over the last 32 reference cycles with the outputs switching. The error stays under 50 ps
+from 63.6 ns after the enable, and the run ends 1.4 ps from lock at 262 ns. At slow and fast the
+settling run uses a behavioural oscillator and dividers fitted at that corner, whose fb passes
+through the real last three TSPC stages and the receivers, and runs to 500 ns because the band
+nearest 8.0 GHz at slow sits 47 MHz away at the preset. The ten-cycle runs start the whole
+transistor loop in lock with the logic loaded into LOCKED. `doc/plots/lock_transient.png` shows the
+tt lock transient, `doc/plots/vco_tuning.png` the tuning curves and `doc/plots/phase_noise.png` the
+phase noise by source; each plot's script names the run it was drawn from.
 
-The same bench with a behavioural oscillator and ideal dividers around the transistor PFD, pump,
-filter, bias, lock detector and the logic (`make loop-behavioural`, by hand) holds 35.7 ps over its
-last 32 cycles and ends 23.3 ps from lock with fb late. Its fb edge is not the TSPC's, for which the
-fb receiver is set, so it does not yet stand in for the transistor loop at slow and fast (see
-`signoff/pending`).
-
-Every other row of the specification is open and listed, with its reason, in `signoff/pending`.
+Rows not met or not built are listed, with their reasons, in `signoff/pending`. Of the rows built
+here, model_match is unmet: the model takes the small-signal gain of the PFD and pump, and a 200 ps
+step is answered first with the smaller pulsed gain. The vco bench also shows that the bands the
+search can keep for 8.0 GHz reach 57 to 70 MHz within 0.25 V of the preset, short of the search's
+residual plus the drift from -40 to 125 C (`temperature_drift` on the pending list).
 
 ## Run time
 
-The whole transistor loop holds about 350 MOS devices (with the kit cells between the logic and the
-blocks) and 120 HBTs. With d_cosim in the circuit, ngspice drops its trtol to 1 for every device,
-and the bench sets `.options xtrtol=7` to keep the default. Run both ways on the first-cut phase
-detection, the figures moved by 1.6 ps of hold (42.7 against 44.3 ps) and 0.8 ps of mean error,
-and power not at all (`benches/loop.py` with and without `--xtrtol 0`, by hand, schematic). The
-steps then sit at the 2.5 ps limit, about 400 a ns, at about 16 ms a step. The loop bench's start
-point, first 16 ns run and 262 ns main run took 1725 CPU s in the sign-off run of a clean clone (`.ci/run`).
+The whole transistor loop holds about 350 MOS devices and 120 HBTs. With d_cosim in the circuit,
+ngspice drops its trtol to 1 for every device, and the bench sets `.options xtrtol=7` to keep the
+default. Run both ways on the first-cut phase detection, the figures moved by 1.6 ps of hold and
+0.8 ps of mean error, and power not at all (`make loop-trtol`, by hand, schematic). The loop
+bench's tt lock run took 1142 CPU s. Beside it, in a second process, the substitute runs (fits,
+the two ten-cycle runs and the settling run) took 820 CPU s and were followed by the model's block
+runs for model_match. At slow and fast the substitute runs took 969 and 1034 CPU s, with the two
+ten-cycle runs side by side.
 
-A clean clone's `.ci/run` of commit d38c828 took 1785 s on this 8-core machine: installing the Python
-packages, 107 pytest cases in 1 s, and the sign-off run (1756 s), where the loop bench at tt set the
-time and the pfd bench ran beside it at its three corners (613 to 637 CPU s each). The CI aims at 30
-minutes, and the loop bench alone takes most of that.
+The sign-off run of this tree on this 8-core machine spent 1791 s on its benches. signoff starts
+the loop bench after the oscillator, model and pump benches, so the loop bench at tt sets the end.
+The CI aims at 30 minutes and stops hard at 120.
 
+## Sign-off
 ## Sign-off
 
 Suclor needs the `signoff` command, which judges every row of the specification from the project's
@@ -106,9 +113,11 @@ Python packages are installed into `build/venv` from `requirements.txt`.
 | `make signoff` | the main job: builds the logic and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | the tests: pytest, then `signoff run` on each configuration, then prints `signoff/pending` |
 | `make loop-tt` | the loop bench alone at the typical corner, while designing |
-| `make loop-behavioural` | the same run with behavioural oscillator and dividers, by hand |
+| `make loop-behavioural` | the loop bench's substitute runs alone (behavioural settling run and the ten transistor cycles), by hand |
 | `make loop-trtol` | the lock run without `xtrtol=7`, to compare, by hand |
 | `make pfd` | the PFD bench at tt, slow and fast, by hand |
+| `make pump` | the pump bench at tt, slow and fast, by hand |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, by hand (results in `doc/crossings.rst`) |
 | `make sizing` | remakes the gm/ID, HBT and CML tables in `sizing/tables/` |
 
 CI runs `.ci/run`, which checks the tools and calls `make test`.
@@ -120,8 +129,8 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 | `blocks/`, `blocks/top/` | leaf subcircuits, and the parents osc, clocks, fbdiv, refdiv and suclor |
 | `rtl/` | the supervisor logic |
 | `benches/` | ngspice decks and bench scripts, the loop bench in `benches/loop.py` |
-| `model/` | waveform measurements (the loop model comes later) |
+| `model/` | waveform measurements, the block fits, the phase-domain loop model (`loop.py`), the noise model, and the event-driven loop model that the cocotb bench closes around the logic |
 | `sizing/` | sweeps and tables that the sizes are taken from |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest, with test inputs in `tests/cases/` |
-| `doc/` | design review, design failures |
+| `tests/` | pytest and the cocotb bench (`tests/cocotb/`), with test inputs in `tests/cases/` |
+| `doc/` | datasheet (register map so far), design review, design failures, crossings, plots |
