@@ -379,9 +379,9 @@ which part will build it, and the item stands on ``signoff/pending``.
    * - R5-6
      - The plan's CPU figures were 2.5 times too low, and a 312 ns tt run alone takes 40 minutes.
      - misses CI's 30-minute aim
-     - The tt lock run stops at 262 ns and runs beside the substitute runs in a second process. CI
-       still takes longer than 30 minutes, because signoff starts the loop bench after the
-       oscillator and model benches; the README gives the time.
+     - The tt lock run stops at 262 ns and runs beside the substitute runs in a second process, and
+       the substitute runs at slow and fast run their two ten-cycle runs side by side. A clean
+       clone's ``.ci/run`` took 1553 s (commit 7a49b88), and the loop bench's lock run 1042 CPU s.
      - The CI time in the README.
    * - R5-7
      - KVCO of 250 MHz/V plus or minus 10 percent allows 230 MHz/V, which reaches 57.5 MHz in

@@ -737,6 +737,11 @@ Model against the transistors after a step
    With the small-signal gain the model's phase error after the loop bench's step differs from
    the transistor runs by 25.1, 28.3 and 17.0 percent of the step at tt, slow and fast (loop
    bench). A 200 ps step is answered first with the pulsed gain, 1.02 to 1.15 times Icp, and only
-   near lock with the small-signal gain, so a linear model with one gain cannot follow both. It
-   is open.
+   near lock with the small-signal gain, so a linear model with one gain cannot follow both. The
+   same comparison recomputed from that run's saved step responses and the model bench's
+   parameters, with the gain alone changed, gives 14.8, 24.6 and 17.8 percent at tt, slow and
+   fast with the pulsed gain (1.05, 1.09 and 1.06), and 17.8, 21.3 and 14.2 percent with 1.2
+   (by hand, outside CI), so no single gain meets the row at slow, where the run also starts
+   5743 ppm off frequency. The model needs the pump's charge against phase error over the whole
+   step, not one slope. It is open.
 

@@ -87,14 +87,15 @@ The whole transistor loop holds about 350 MOS devices and 120 HBTs. With d_cosim
 ngspice drops its trtol to 1 for every device, and the bench sets `.options xtrtol=7` to keep the
 default. Run both ways on the first-cut phase detection, the figures moved by 1.6 ps of hold and
 0.8 ps of mean error, and power not at all (`make loop-trtol`, by hand, schematic). The loop
-bench's tt lock run took 1142 CPU s. Beside it, in a second process, the substitute runs (fits,
-the two ten-cycle runs and the settling run) took 820 CPU s and were followed by the model's block
-runs for model_match. At slow and fast the substitute runs took 969 and 1034 CPU s, with the two
-ten-cycle runs side by side.
+bench's tt lock run took 1042 CPU s in the sign-off run of a clean clone of commit 7a49b88
+(`.ci/run`). Beside it, in a second process, the substitute runs (fits, the two ten-cycle runs and
+the settling run) took 713 CPU s and were followed by the model's block runs for model_match. At
+slow and fast the substitute runs took 820 and 827 CPU s, with the two ten-cycle runs side by side.
 
-The sign-off run of this tree on this 8-core machine spent 1791 s on its benches. signoff starts
-the loop bench after the oscillator, model and pump benches, so the loop bench at tt sets the end.
-The CI aims at 30 minutes and stops hard at 120.
+That `.ci/run` took 1553 s on this 8-core machine: installing the Python packages, 331 pytest cases
+in 7 s, and the sign-off run, whose benches took 1529 s. signoff starts the loop bench after the
+oscillator, model and pump benches, so the loop bench at tt sets the end. The CI aims at 30 minutes
+and stops hard at 120.
 
 ## Sign-off
 ## Sign-off
