@@ -19,7 +19,6 @@ from benches.spice import MODELS, SimulationError, run  # noqa: E402
 from model.measure import WaveformError  # noqa: E402
 
 BUILD = ROOT / "build" / "crossings"
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
 
 # Slow and cold, fast and hot at the low supplies, and each passive corner against the opposite
 # devices at the typical temperature and supplies. HBTs go with the MOS devices.
@@ -115,16 +114,7 @@ def use_crossing(name, folder):
 
 def figures_of(log, names=()):
     """`name = value` lines of a log, the first of each name, with every named one a number."""
-    found = {}
-    for name, text in FIGURE.findall(log):
-        if name not in found:
-            try:
-                found[name] = float(text)
-            except ValueError:
-                found[name] = float("nan")
-    missing = [name for name in names if not np.isfinite(found.get(name, np.nan))]
-    if missing:
-        raise WaveformError(f"no number for {', '.join(missing)}")
+    found = div_run.deck_figures(log, names)
     return {name: value for name, value in found.items() if np.isfinite(value)}
 
 
