@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import div_run, outmux_run, pfd_run, vco_sweep  # noqa: E402
 from benches.spice import MODELS, SimulationError, run  # noqa: E402
-from model.measure import WaveformError  # noqa: E402
+from benches.measure import WaveformError  # noqa: E402
 
 BUILD = ROOT / "build" / "crossings"
 

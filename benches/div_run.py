@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.spice import SimulationError, run, with_parameters  # noqa: E402
 from benches.spice import cell_netlist as spice_cells  # noqa: E402
-from model.measure import WaveformError, read_wrdata, rising_edges  # noqa: E402
+from benches.measure import WaveformError, read_wrdata, rising_edges  # noqa: E402
 
 DECK = ROOT / "benches" / "div_tb.sp"
 CELLS = ["div4g", "div2g", "ckdummy", "ls", "lsdummy", "tspc", "outmux"]

@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.outmux_pulses import crossings, pulse_shares  # noqa: E402
 from benches.spice import STDCELL, SimulationError, cell_netlist, run  # noqa: E402
-from model.measure import WaveformError, read_wrdata  # noqa: E402
+from benches.measure import WaveformError, read_wrdata  # noqa: E402
 
 DECK = ROOT / "benches" / "glitch_tb.sp"
 CELLS = ["vco", "div4g", "div2g", "ckdummy", "ls", "lsdummy", "tspc", "outmux"]

@@ -19,9 +19,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.spice import ROOT, STDCELL, SimulationError, corners, run  # noqa: E402
 from benches.cosim.smoke import PROBE, compile_rtl, read_vcd  # noqa: E402
 from benches.vco_sweep import deck as oscillator_deck, measures as oscillator_measures  # noqa: E402
-from model.measure import (WaveformError, average_power, chain_delay, crossings, cycle_means,  # noqa: E402
-                           cycles_per_period, fall_time, falling_edges, hold_error, phase_errors,
-                           read_wrdata, rising_edges, worst_count)
+from benches.measure import (WaveformError, average_power, chain_delay, crossings, cycle_means,  # noqa: E402
+                             cycles_per_period, fall_time, falling_edges, hold_error, phase_errors,
+                             read_wrdata, rising_edges, worst_count)
 
 REF_PERIOD = 4e-9
 CLK_LOG_PERIOD = 16e-9
@@ -785,7 +785,8 @@ def model_parameters(corner, folder):
     """The loop model and its parameters at the corner from its block benches, or None where the
     model is not in the project, or fails, which leaves model_match unmeasured."""
     try:
-        from model import loop as model_loop, parameters
+        from benches import parameters
+        from model import loop as model_loop
     except ImportError:
         print("loop: no loop model in the project, so model_err_pct is not printed", file=sys.stderr)
         return None

@@ -12,7 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import loop, parameters  # noqa: E402
+from benches import parameters  # noqa: E402
+from model import loop  # noqa: E402
 
 PRINTED = ("f_ref_hz", "n", "band", "kvco_hz_v", "vctrl_min_v", "vctrl_max_v", "lag_s", "icp_a", "gain_up", "gain_dn",
            "r_ohm", "c1_f", "c2_f", "delay_s", "ref4_lead_s", "flag_s", "vctrl_lock_v", "pump_on_s", "phase_gain",

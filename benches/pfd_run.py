@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.spice import SimulationError, corners, run  # noqa: E402
 from benches.spice import cell_netlist as spice_cells  # noqa: E402
-from model.measure import WaveformError, read_wrdata, rising_edges  # noqa: E402
+from benches.measure import WaveformError, read_wrdata, rising_edges  # noqa: E402
 
 DECK = ROOT / "benches" / "pfd_tb.sp"
 CELLS = ["tspc", "clkrx", "pfd", "lockdet", "cp"]

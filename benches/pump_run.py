@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.spice import SimulationError  # noqa: E402
-from model import pump_fit  # noqa: E402
-from model.measure import WaveformError  # noqa: E402
+from benches import pump_fit  # noqa: E402
+from benches.measure import WaveformError  # noqa: E402
 
 CELLS = pump_fit.CELLS + ["vco"]
 BUILD = ROOT / "build" / "pump"
@@ -106,7 +106,7 @@ def measure(corner, folder):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     # oscillator gain and lock point at this corner
-    from model.vco_fit import lock_band
+    from benches.vco_fit import lock_band
     lock = lock_band(corner, folder / "vco")
     kvco, vctrl = float(lock["kvco_hz_v"]), float(lock["vctrl_lock_v"])
     if not (np.isfinite(kvco) and kvco > 0 and 0.2 < vctrl < 1.0):

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.div_run import timing  # noqa: E402
 from benches.spice import SimulationError, run, with_parameters  # noqa: E402
-from model.measure import WaveformError, read_wrdata  # noqa: E402
+from benches.measure import WaveformError, read_wrdata  # noqa: E402
 
 DECK = ROOT / "benches" / "quad_tb.sp"
 CLOCKS = ROOT / "blocks" / "top" / "clocks.sp"

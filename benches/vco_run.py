@@ -13,9 +13,9 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches.spice import SimulationError, corners  # noqa: E402
-from model.measure import WaveformError  # noqa: E402
-from model.vco_fit import (BANDS, PRESET, FitError, Runner, candidates, corner_header, coverage,  # noqa: E402
-                           drifts, header_temperature, overlaps, reach_margin, reaches, residuals)
+from benches.measure import WaveformError  # noqa: E402
+from benches.vco_fit import (BANDS, PRESET, FitError, Runner, candidates, corner_header, coverage,  # noqa: E402
+                             drifts, header_temperature, overlaps, reach_margin, reaches, residuals)
 
 BUILD = ROOT / "build" / "vco_work"
 ENDS = (-40.0, 125.0)

@@ -408,7 +408,7 @@ Pulsed gain of the first pump
    100 uA each, and the kick capacitors are larger (24 and 12 um). With the PFD driving the pump,
    each side's extra charge per second of pulse over its DC current went from 1.32 and 1.01 to
    1.02 and 1.07 at tt, from 1.40 and 1.11 to 1.10 and 1.09 at slow, and from 1.15 and 1.06 to
-   1.04 and 1.07 at fast (``model/pump_fit.py``, schematic). The rails cost 200 uA from vdd. The
+   1.04 and 1.07 at fast (``benches/pump_fit.py``, schematic). The rails cost 200 uA from vdd. The
    small-signal gain that the loop sees is larger again, see "Small-signal gain of the PFD and
    pump" below.
 
@@ -694,7 +694,7 @@ No operating point with the output multiplexer in
    oscillator, phase detection, pump and filter) found its operating point at tt, but at slow and
    fast Newton and every stepping fell into NaN in the kit's HBT and resistor models, and
    ``optran`` stopped with too small a time step. Without the multiplexer the same deck solves in
-   about a second. ``model/delays.py`` now solves the deck without the multiplexer first and gives
+   about a second. ``benches/delays.py`` now solves the deck without the multiplexer first and gives
    every node of that point to the whole deck as a ``.nodeset``; held as ``.ic`` instead, the
    first time point failed at fast. The chain run then converges at tt, slow and fast.
 

@@ -586,7 +586,7 @@ def locked_band(corner, folder):
     if corner.get("band") is not None:
         return int(corner["band"])
     try:
-        from model.vco_fit import lock_band
+        from benches.vco_fit import lock_band
     except ImportError:
         return 8
     found = lock_band(corner, folder)

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from model.delays import (CHAIN_DECK, DelayError, check_chain_deck, chain_delays, fit_filter, flag_threshold,
-                          charge_centroid, read_impedance, ref4_lead)
-from model.measure import WaveformError
+from benches.delays import (CHAIN_DECK, DelayError, check_chain_deck, chain_delays, fit_filter, flag_threshold,
+                            charge_centroid, read_impedance, ref4_lead)
+from benches.measure import WaveformError
 
 VDD = 1.2
 STEP = 0.25e-12

@@ -3,7 +3,7 @@ import pytest
 
 from benches import crossings
 from benches.div_run import DECK_FIGURES, by_mode, deck_figures, measure, timing, worst_vbc
-from model.measure import WaveformError
+from benches.measure import WaveformError
 
 STEP = 0.5e-12
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches.loop import AIM_AT, HOLD_CYCLES, REF_EDGE, STEP_ERROR, aim, divider_count, in_lock, measure
-from model.measure import WaveformError
+from benches.measure import WaveformError
 
 
 def clock(time, delay, period=4e-9, high=1.2, edge=30e-12):
@@ -172,8 +172,8 @@ def test_end_error_is_the_last_four_cycles():
 
 from benches.loop import (SHORT_CYCLES, correction, lock_voltage, model_error, nearest_band, path_fit,  # noqa: E402
                           qb4_gain, quadratic, short_figures, starting_point)
-from model.measure import (chain_delay, crossings, cycle_means, cycles_per_period, fall_time,  # noqa: E402
-                           falling_edges, worst_count)
+from benches.measure import (chain_delay, crossings, cycle_means, cycles_per_period, fall_time,  # noqa: E402
+                             falling_edges, worst_count)
 
 
 def test_falling_edges_and_crossings_of_a_known_clock():

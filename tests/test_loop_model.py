@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model.loop import LoopParameters, noise_transfers, open_loop, phase_step_error, ugb_and_pm
-from model.parameters import ParameterError, check, window_edges
+from benches.parameters import ParameterError, check, window_edges
 
 PLAN = dict(corner="tt", f_ref_hz=250e6, n=32, kvco_hz_v=250e6, lag_s=0.0, icp_a=0.5e-3, gain_up=1.0, phase_gain=1.0,
             gain_dn=1.0, r_ohm=9.9e3, c1_f=10.1e-12, c2_f=0.85e-12, delay_s=0.0, source="test")

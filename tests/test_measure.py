@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.measure import WaveformError, average_power, hold_error, phase_errors, read_wrdata, rising_edges
+from benches.measure import WaveformError, average_power, hold_error, phase_errors, read_wrdata, rising_edges
 
 
 def square(time, period, delay, high=1.2, edge=20e-12):

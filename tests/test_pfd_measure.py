@@ -6,7 +6,7 @@ import pytest
 from benches import pfd_run
 from benches.pfd_run import (CLEAN, DECK, DUTY_CYCLES, EDGE, PERIOD, PROBES, Runner, balance, check_deck, falling_edges,
                              flag_search, ref4_timing, reference, with_reference)
-from model.measure import WaveformError, rising_edges
+from benches.measure import WaveformError, rising_edges
 
 VDD = 1.2
 

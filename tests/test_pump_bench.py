@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches.pump_run import cycle_samples, detrend, harmonics, ripple_figures, spurs_dbc
-from model.measure import WaveformError
+from benches.measure import WaveformError
 
 PERIOD = 4e-9
 TIME = np.linspace(0, 10 * PERIOD, 40001)

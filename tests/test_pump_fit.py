@@ -1,10 +1,10 @@
 import numpy as np
 import pytest
 
-from model import pump_fit
-from model.measure import WaveformError
-from model.pump_fit import (FitError, cycle_charges, dc_currents, gain_figures, pulse_width, side_gains,
-                            zero_offset)
+from benches import pump_fit
+from benches.measure import WaveformError
+from benches.pump_fit import (FitError, cycle_charges, dc_currents, gain_figures, pulse_width, side_gains,
+                              zero_offset)
 
 
 def pulse(time, start, width, level, edge=20e-12):

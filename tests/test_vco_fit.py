@@ -2,10 +2,10 @@ import numpy as np
 import pytest
 
 from benches import vco_run
-from model import vco_fit
-from model.measure import WaveformError
-from model.vco_fit import (FitError, closest_band, corner_header, coverage, crossing, differential_edges, drifts,
-                           header_temperature, lag_fit, overlaps, reach_margin, reaches, schedule, window_frequency)
+from benches import vco_fit
+from benches.measure import WaveformError
+from benches.vco_fit import (FitError, closest_band, corner_header, coverage, crossing, differential_edges, drifts,
+                             header_temperature, lag_fit, overlaps, reach_margin, reaches, schedule, window_frequency)
 
 POINTS = [0.30, 0.35, 0.40, 0.50, 0.60, 0.70, 0.80, 0.85, 0.90]
 

@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from model.measure import phase_errors, read_wrdata, rising_edges  # noqa: E402
+from benches.measure import phase_errors, read_wrdata, rising_edges  # noqa: E402
 
 
 def lock_transient(waves, vdd):

@@ -9,7 +9,7 @@ import numpy as np
 
 from benches import spice
 from benches.spice import corners, run
-from model.measure import WaveformError, read_wrdata, rising_edges
+from benches.measure import WaveformError, read_wrdata, rising_edges
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "pump"

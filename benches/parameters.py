@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import delays  # noqa: E402
+from benches import delays  # noqa: E402
 
 F_REF = 250e6
 N = 32
@@ -83,7 +83,7 @@ def window_edges(voltages, up, dn, centre=PRESET, tolerance=WINDOW_TOLERANCE):
 def control_window(corner, folder):
     """The pump's control window from its DC currents, swept from 0.05 V to vdd less 0.05 V."""
     from benches.spice import corners
-    from model import pump_fit
+    from benches import pump_fit
 
     vdd = corners()[corner]["vdd"]
     runner = pump_fit.Runner(corner, folder)
@@ -94,7 +94,7 @@ def control_window(corner, folder):
 
 def measure(corner, folder):
     """The corner parameters dict, every figure from a simulation at this corner."""
-    from model import pump_fit, vco_fit
+    from benches import pump_fit, vco_fit
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -132,8 +132,8 @@ def measure(corner, folder):
         "phase_gain": path["nudge_charge_c"] / path["nudge_s"] / float(pump["icp_a"]),
         "delay_chain_s": path["chain_s"],
         "delay_pump_s": path["pump_delay_s"],
-        "source": (f"schematic at {corner}: bands, KVCO and lag from model/vco_fit.py; Icp and pulsed gains "
-                   f"from model/pump_fit.py; loop delay from benches/model/fbpath_tb.sp and the pfd deck's "
+        "source": (f"schematic at {corner}: bands, KVCO and lag from benches/vco_fit.py; Icp and pulsed gains "
+                   f"from benches/pump_fit.py; loop delay from benches/model/fbpath_tb.sp and the pfd deck's "
                    f"scan; R, C1 and C2 from benches/model/vctrl_ac.sp; ref4 lead and flags from the same scan"),
     }
     details = {"oscillator": oscillator, "pump": pump, "delays": path, "filter": loop_filter}

@@ -16,7 +16,7 @@ if str(ROOT) not in sys.path:
 from benches import pfd_run  # noqa: E402
 from benches import spice  # noqa: E402
 from benches.spice import corners, run, with_parameters  # noqa: E402
-from model.measure import WaveformError, read_wrdata, rising_edges  # noqa: E402
+from benches.measure import WaveformError, read_wrdata, rising_edges  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 CHAIN_DECK = DECKS / "fbpath_tb.sp"

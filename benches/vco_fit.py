@@ -9,7 +9,7 @@ import numpy as np
 
 from benches.spice import SimulationError, header, run
 from benches.spice import cell_netlist as spice_cells
-from model.measure import WaveformError, read_wrdata, rising_edges
+from benches.measure import WaveformError, read_wrdata, rising_edges
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["vco", "bias"]
