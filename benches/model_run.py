@@ -35,9 +35,10 @@ def failed(step, error):
 
 
 def jitter(corner_parameters, folder):
+    from benches import noise_sources
     from model import noise
 
-    sources = noise.sources(corner_parameters["corner"], folder / "noise", corner_parameters)
+    sources = noise_sources.sources(corner_parameters["corner"], folder / "noise", corner_parameters)
     return noise.jitter_fs(corner_parameters, sources)
 
 

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from benches import noise_sources
 from model import noise
 
 
@@ -21,14 +22,14 @@ def sine_isf(sign=1.0, frequency=8e9, count=48):
     """ISF of an ideal LC tank from kicks on its sine. A charge Δq on v = A sin θ moves the phase
     by (Δq / C A) cos θ, so Γ(x) = cos 2πx with q_max = C A."""
     period = 1 / frequency
-    kicks = noise.kick_times(count, period, start=2e-9)
+    kicks = noise_sources.kick_times(count, period, start=2e-9)
     charge, q_max = 10e-15, 0.4e-12
     jumps = []
     for kick in kicks:
         theta = 2 * np.pi * kick * frequency + sum(jumps)
         jumps.append(sign * np.cos(theta) * charge / q_max)
     time, wave = kicked_sine(frequency, kicks, jumps, kicks[-1] + 14 * period)
-    crossings = noise.zero_crossings(time, wave)
+    crossings = noise_sources.zero_crossings(time, wave)
     rising = crossings[np.cos(2 * np.pi * frequency * crossings) > 0]
     steps = noise.phase_steps(crossings, kicks, period)
     phases = noise.kick_phases(rising, kicks)
@@ -214,27 +215,27 @@ def test_missing_or_garbled_sources_fail(monkeypatch):
 def test_device_totals_drop_parts():
     values = {"onoise_rb0": 2.0, "onoise_rb0_thermal": 2.0, "onoise_q.x.xq1.qnpn": 5.0,
               "onoise_q.x.xq1.qnpn_ic": 3.0, "onoise_q.x.xq1.qnpn_ib": 2.0, "onoise_spectrum": 7.0}
-    assert noise.device_totals(values) == {"rb0": 2.0, "q.x.xq1.qnpn": 5.0}
+    assert noise_sources.device_totals(values) == {"rb0": 2.0, "q.x.xq1.qnpn": 5.0}
 
 
 def test_printed_table_and_blocks():
     log = ("point on\nIndex   frequency   onoise_spectrum\n0\t1.0e+03\t2.0e-20\n1\t1.0e+04\t1.0e-20\n"
            "2\t1.0e+05\t5.0e-21\npoint 3\nonoise_total = 4.0e-06\n")
-    frequency, value = noise.printed_table(log, "point on")
+    frequency, value = noise_sources.printed_table(log, "point on")
     assert frequency.tolist() == [1e3, 1e4, 1e5]
     assert value[0] == pytest.approx(2e-20)
-    assert noise.printed_blocks(log, "point")["3"]["onoise_total"] == pytest.approx(4e-6)
+    assert noise_sources.printed_blocks(log, "point")["3"]["onoise_total"] == pytest.approx(4e-6)
     with pytest.raises(noise.NoiseError):
-        noise.printed_table(log.replace("5.0e-21", "nan"), "point on")
+        noise_sources.printed_table(log.replace("5.0e-21", "nan"), "point on")
     with pytest.raises(noise.NoiseError):
-        noise.printed_table(log, "point off")
+        noise_sources.printed_table(log, "point off")
 
 
 def test_crossing_directions_and_slopes():
     time = np.linspace(0, 1e-9, 1001)
     wave = 0.6 + 0.6 * np.sin(2 * np.pi * 2e9 * time)
-    rising, rising_slopes = noise.crossing_times(time, wave, 0.6, 1)
-    falling, falling_slopes = noise.crossing_times(time, wave, 0.6, -1)
+    rising, rising_slopes = noise_sources.crossing_times(time, wave, 0.6, 1)
+    falling, falling_slopes = noise_sources.crossing_times(time, wave, 0.6, -1)
     assert falling[0] == pytest.approx(0.25e-9, abs=1e-13)
     assert rising[0] == pytest.approx(0.5e-9, abs=1e-13)
     assert np.all(rising_slopes > 0) and np.all(falling_slopes < 0)
@@ -245,10 +246,10 @@ def test_read_waves_refuses_a_garbled_file(tmp_path):
     path = tmp_path / "tran.txt"
     path.write_text("time v(a)\n0 1\n1e-12 nan\n2e-12 1\n")
     with pytest.raises(noise.NoiseError):
-        noise.read_waves(path)
+        noise_sources.read_waves(path)
     path.write_text("time v(a)\n")
     with pytest.raises(noise.NoiseError):
-        noise.read_waves(path)
+        noise_sources.read_waves(path)
 
 
 # causal edges of the divider chain
@@ -257,7 +258,7 @@ def chain_waves(stop):
     """Every node of fb's path as a 250 MHz square wave, each 20 ps after the one before."""
     time = np.arange(0, stop, 1e-12)
     waves = {}
-    for index, (name, direction) in enumerate(noise.FB_PATH + ((noise.OUTPUT_NODE, 1),)):
+    for index, (name, direction) in enumerate(noise_sources.FB_PATH + ((noise_sources.OUTPUT_NODE, 1),)):
         delay = 0.3e-9 + 20e-12 * index
         high = np.mod(time - delay, 4e-9) < 2e-9
         level = np.where(high if direction > 0 else ~high, 1.2, 0.0)
@@ -271,8 +272,8 @@ def chain_waves(stop):
 
 def test_causal_edges_skip_an_fb_edge_whose_receiver_falls_after_the_run():
     time, waves = chain_waves(16.48e-9)
-    fb_index = [name for name, _ in noise.FB_PATH].index("v(fb)")
+    fb_index = [name for name, _ in noise_sources.FB_PATH].index("v(fb)")
     last_fb = 0.3e-9 + 20e-12 * fb_index + 12e-9
-    edges = noise.causal_edges(time, waves, 1.2)
+    edges = noise_sources.causal_edges(time, waves, 1.2)
     assert edges["v(fb)"][0] == pytest.approx(last_fb, abs=2e-12)
     assert edges["v(fb_rx)"][0] > edges["v(fb)"][0]

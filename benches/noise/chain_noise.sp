@@ -3,7 +3,7 @@ Suclor divider chain from the oscillator's outputs to the fb receiver, for edge 
 *CELLS*
 .include blocks/top/fbdiv.sp
 
-* run settings (model/noise.py rewrites this line)
+* run settings (benches/noise_sources.py rewrites this line)
 .param ckcm=1.54 ckamp=0.32 tstop=14n
 
 .param ib={vcc < 2.45 ? 67u : (vcc > 2.55 ? 145u : 100u)}

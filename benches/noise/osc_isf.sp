@@ -4,7 +4,7 @@ Suclor oscillator with small charge kicks across the tank and into the tail node
 .include blocks/top/coil.sp
 .include blocks/top/osc.sp
 
-* run settings (model/noise.py rewrites this line and the two kick sources)
+* run settings (benches/noise_sources.py rewrites this line and the two kick sources)
 .param code=8 vctrl_dc=0.60 tstop=80n
 
 * ibias as the bias block scales it: 100 uA tt, 67 uA slow, 145 uA fast

@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from benches import noise_sources  # noqa: E402
 from model import noise  # noqa: E402
 
 CELLS = ("vco", "cp", "lf", "div4g", "div2g", "ckdummy", "ls", "tspc", "clkrx")
@@ -71,7 +72,7 @@ def main():
         if not os.environ.get("SIGNOFF_NETLIST"):
             os.environ["SIGNOFF_NETLIST"] = str(cells_file(folder))
         os.environ.pop("SIGNOFF_HEADER", None)
-        sources = noise.noise_sources(parameters, folder)
+        sources = noise_sources.noise_sources(parameters, folder)
         folder.mkdir(parents=True, exist_ok=True)
         saved.write_text(json.dumps(sources, indent=1) + "\n")
 

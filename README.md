@@ -182,8 +182,8 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 | `blocks/`, `blocks/top/` | leaf subcircuits, and the parents osc, clocks, fbdiv, refdiv and suclor |
 | `layout/` | the drawing script of the 4.0 GHz divider and the script of its picture |
 | `rtl/` | the supervisor logic |
-| `benches/` | ngspice decks and bench scripts, the loop bench in `benches/loop.py` |
-| `model/` | waveform measurements, the block fits, the phase-domain loop model (`loop.py`), the noise model, and the event-driven loop model that the cocotb bench closes around the logic |
+| `benches/` | ngspice decks and bench scripts, the loop bench in `benches/loop.py`, and the waveform measurements, block fits and noise runs that the model and loop benches take the corner's figures from |
+| `model/` | the phase-domain loop model (`loop.py`), the noise model, the event-driven loop model that the cocotb bench closes around the logic, and the cold start and relock around it (`cold_start.py`) |
 | `sizing/` | sweeps and tables that the sizes are taken from |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `flow/` | the OpenROAD flow's settings and SDC for the supervisor |
