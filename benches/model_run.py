@@ -69,6 +69,8 @@ def main():
         report(name, corner_parameters[name])
     for code, frequency in enumerate(corner_parameters["bands_hz"]):
         report(f"band{code:02d}_ghz", frequency / 1e9)
+    for voltage, frequency in zip(corner_parameters["tuning_v"], corner_parameters["tuning_hz"]):
+        report(f"tuning_{round(voltage * 1000):04d}mv_ghz", frequency / 1e9)
 
     # loop model
     try:

@@ -22,8 +22,13 @@ PRESET = 0.60
 WINDOW_STEP = 0.05
 WINDOW_TOLERANCE = 0.05
 
+# the lock band's tuning curve at 0.60 V against its own preset run
+TUNING_MATCH = 5e6
+
 KEYS = ("corner", "f_ref_hz", "n", "bands_hz", "band", "kvco_hz_v", "vctrl_min_v", "vctrl_max_v", "lag_s", "icp_a",
-        "gain_up", "gain_dn", "phase_gain", "r_ohm", "c1_f", "c2_f", "delay_s", "ref4_lead_s", "flag_s", "source")
+        "gain_up", "gain_dn", "phase_gain", "r_ohm", "c1_f", "c2_f", "delay_s", "ref4_lead_s", "flag_s", "tuning_v",
+        "tuning_hz", "source")
+LISTS = ("bands_hz", "tuning_v", "tuning_hz")
 
 
 class ParameterError(ValueError):
@@ -41,14 +46,36 @@ def check(parameters):
     if parameters["band"] not in range(BANDS):
         raise ParameterError(f"no band {parameters['band']}")
     for key in KEYS:
-        if key in ("corner", "bands_hz", "band", "source"):
+        if key in ("corner", "band", "source", *LISTS):
             continue
         value = parameters[key]
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise ParameterError(f"{key} is {value!r}")
     if not parameters["vctrl_min_v"] < parameters["vctrl_max_v"]:
         raise ParameterError("the control window is empty")
+    check_tuning(parameters["tuning_v"], parameters["tuning_hz"], bands[parameters["band"]])
     return parameters
+
+
+def check_tuning(voltages, frequencies, preset_hz, match=TUNING_MATCH):
+    """The lock band's curve: finite, rising in voltage and in frequency, through 0.60 V within
+    match of the band's preset frequency."""
+    for name, values in (("tuning_v", voltages), ("tuning_hz", frequencies)):
+        if not isinstance(values, (list, tuple)) or not all(
+                isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise ParameterError(f"{name} must be a list of finite numbers")
+    if len(voltages) != len(frequencies) or len(voltages) < 3:
+        raise ParameterError(f"the tuning curve has {len(voltages)} voltages and {len(frequencies)} frequencies")
+    if np.any(np.diff(voltages) <= 0):
+        raise ParameterError("tuning_v does not rise")
+    if np.any(np.diff(frequencies) <= 0):
+        raise ParameterError("the tuning curve does not rise with Vctrl")
+    if not voltages[0] <= PRESET <= voltages[-1]:
+        raise ParameterError(f"the tuning curve does not reach {PRESET} V")
+    at_preset = float(np.interp(PRESET, voltages, frequencies))
+    if abs(at_preset - preset_hz) > match:
+        raise ParameterError(f"the tuning curve runs at {at_preset / 1e9:.4f} GHz at {PRESET} V and the band at "
+                             f"{preset_hz / 1e9:.4f} GHz")
 
 
 def window_edges(voltages, up, dn, centre=PRESET, tolerance=WINDOW_TOLERANCE):
@@ -101,7 +128,7 @@ def measure(corner, folder):
     netlist = delays.cell_netlist(folder)
 
     bands = vco_fit.band_table(corner, folder / "vco")
-    oscillator = vco_fit.lock_band(corner, folder / "vco")
+    oscillator = vco_fit.lock_band(corner, folder / "vco", bands=bands)
     pump = pump_fit.pulsed_gain(corner, folder / "pump")
     window, _ = control_window(corner, folder / "window")
     path = delays.loop_delay(corner, folder / "delays", netlist)
@@ -132,9 +159,12 @@ def measure(corner, folder):
         "phase_gain": path["nudge_charge_c"] / path["nudge_s"] / float(pump["icp_a"]),
         "delay_chain_s": path["chain_s"],
         "delay_pump_s": path["pump_delay_s"],
-        "source": (f"schematic at {corner}: bands, KVCO and lag from benches/vco_fit.py; Icp and pulsed gains "
-                   f"from benches/pump_fit.py; loop delay from benches/model/fbpath_tb.sp and the pfd deck's "
-                   f"scan; R, C1 and C2 from benches/model/vctrl_ac.sp; ref4 lead and flags from the same scan"),
+        "tuning_v": [float(value) for value in oscillator["tuning_v"]],
+        "tuning_hz": [float(value) for value in oscillator["tuning_hz"]],
+        "source": (f"schematic at {corner}: bands, KVCO, lag and the lock band's tuning curve from "
+                   f"benches/vco_fit.py; Icp and pulsed gains from benches/pump_fit.py; loop delay from "
+                   f"benches/model/fbpath_tb.sp and the pfd deck's scan; R, C1 and C2 from "
+                   f"benches/model/vctrl_ac.sp; ref4 lead and flags from the same scan"),
     }
     details = {"oscillator": oscillator, "pump": pump, "delays": path, "filter": loop_filter}
     (folder / "details.json").write_text(json.dumps(details, indent=1, default=float))

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.spice import SimulationError, header, run
+from benches.spice import SimulationError, corners, header, run
 from benches.spice import cell_netlist as spice_cells
 from benches.measure import WaveformError, read_wrdata, rising_edges
 
@@ -17,6 +17,11 @@ PARENTS = [ROOT / "blocks" / "top" / "coil.sp", ROOT / "blocks" / "top" / "osc.s
 BANDS = 16
 PRESET = 0.60
 TARGET = 8.0e9
+
+# lock band's tuning curve: 50 mV steps over the pump's widest window, 0.1 V steps out to the rails
+WINDOW = (0.30, 0.90)
+WINDOW_STEP = 0.05
+OUTER_STEP = 0.10
 
 # time steps
 # Trapezoidal phase error reads every band slightly low at 2.5 ps (50 steps a cycle), by the same
@@ -65,6 +70,13 @@ def header_temperature(text):
     if len(found) != 1:
         raise FitError(f"the corner header has {len(found)} .temp lines, one expected")
     return float(found[0])
+
+
+def corner_vdd(corner):
+    """vdd as signoff sets it for this corner, or from the locked corners by hand."""
+    if os.environ.get("SIGNOFF_CORNER") == corner and os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    return float(corners()[corner]["vdd"])
 
 
 def corner_header(corner, temp=None):
@@ -229,6 +241,21 @@ class Runner:
 
 
 # arithmetic on the tables
+
+def tuning_points(vdd, window=WINDOW, step=WINDOW_STEP, outer=OUTER_STEP):
+    """Control voltages of the lock band's curve, from 0 V to vdd."""
+    if not window[1] < vdd:
+        raise FitError(f"vdd {vdd} V does not clear the window's top {window[1]} V")
+    below = np.arange(0.0, window[0] - outer / 2, outer)
+    inside = np.arange(window[0], window[1] + step / 2, step)
+    above = np.arange(window[1] + outer, vdd - outer / 5, outer)
+    return [float(point) for point in np.round(np.concatenate([below, inside, above, [vdd]]), 3)]
+
+
+def window_curve(curve, window=WINDOW):
+    """The points of a tuning curve inside window."""
+    return {voltage: value for voltage, value in curve.items() if window[0] - 1e-9 <= voltage <= window[1] + 1e-9}
+
 
 def check_table(table, voltages=None):
     """table maps each band code to {vctrl: frequency}. Every band must hold the same finite points."""
@@ -401,20 +428,21 @@ def band_table(corner, folder, temp=None):
 
 def lock_band(corner, folder, target_hz=TARGET, temp=None, bands=None):
     """The band nearest target_hz at 0.60 V, its KVCO (Hz/V) and Vctrl where it runs at target_hz,
-    and the control port's lag (s). bands, if given, is band_table's result at the same corner and
-    temperature, which saves its 16 runs."""
+    the control port's lag (s), and its frequency from 0 V to vdd (tuning_v, tuning_hz). bands, if
+    given, is band_table's result at the same corner and temperature, which saves its 16 runs."""
     runner = Runner(corner, folder, temp)
     if bands is None:
         presets = [runner.curve(code, [PRESET], name=f"preset{code:02d}")[0][PRESET] for code in range(BANDS)]
     else:
         presets = [float(value) for value in bands]
     band = closest_band(presets, target_hz)
-    voltages = np.round(np.arange(0.30, 0.9001, 0.05), 2)
-    curve, _ = runner.curve(band, voltages, name="lock_curve")
-    vctrl, kvco = crossing(curve, target_hz)
+    curve, _ = runner.curve(band, tuning_points(corner_vdd(corner)), name="lock_curve")
+    vctrl, kvco = crossing(window_curve(curve), target_hz)
     stepped = runner.step_crossings(band, vctrl, LAG_MV)
     flat = runner.step_crossings(band, vctrl, 0.0)
     shift, lag = lag_fit(stepped, flat, LAG_AT + 5e-12)
     if not 0.5 < shift / (kvco * LAG_MV / 1e3) < 1.5:
         raise FitError(f"the step moved {shift / 1e6:.2f} MHz against {kvco * LAG_MV / 1e9:.2f} MHz from the curve")
-    return dict(band=band, f_preset_hz=float(presets[band]), kvco_hz_v=kvco, lag_s=lag, vctrl_lock_v=vctrl)
+    voltages = sorted(curve)
+    return dict(band=band, f_preset_hz=float(presets[band]), kvco_hz_v=kvco, lag_s=lag, vctrl_lock_v=vctrl,
+                tuning_v=voltages, tuning_hz=[curve[voltage] for voltage in voltages])

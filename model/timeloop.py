@@ -1,5 +1,6 @@
 """Event-driven time-domain model of the Suclor loop, with the clocks that the supervisor sees."""
 
+import bisect
 import heapq
 import math
 from dataclasses import dataclass, field
@@ -9,7 +10,103 @@ CLK_LOG_DELAY_S = 150e-12
 
 # PFD reset pulse, the short end of the PFD's 120 to 200 ps budget
 PFD_RESET_S = 120e-12
-SIMPSON_STEPS = 16
+
+# oscillator cycles left to the numerical part of a step, and how far it may halve its panels
+DEPARTURE_TOLERANCE = 1e-6
+SIMPSON_DEPTH = 24
+
+
+class Tuning:
+    """The lock band's frequency against the control voltage, less its value at 0.60 V.
+
+    The curve runs straight between its points and stays flat beyond its ends. limits, a (low,
+    high) pair, cuts it flat at those voltages as well.
+    """
+
+    def __init__(self, voltages, frequencies, limits=None):
+        voltages = [float(value) for value in voltages]
+        frequencies = [float(value) for value in frequencies]
+        if len(voltages) < 2 or len(voltages) != len(frequencies):
+            raise ValueError(f"a tuning curve needs two or more points, not {len(voltages)} and {len(frequencies)}")
+        if not all(math.isfinite(value) for value in voltages + frequencies):
+            raise ValueError("the tuning curve holds a value that is not finite")
+        if any(later <= earlier for earlier, later in zip(voltages, voltages[1:])):
+            raise ValueError("the tuning curve's voltages must rise")
+        centre = interpolate(voltages, frequencies, PRESET_V)
+        if limits is not None:
+            low, high = max(float(limits[0]), voltages[0]), min(float(limits[1]), voltages[-1])
+            if not low < high:
+                raise ValueError(f"tuning limits {limits} leave nothing of the curve")
+            inner = [voltage for voltage in voltages if low < voltage < high]
+            frequencies = [interpolate(voltages, frequencies, voltage) for voltage in [low, *inner, high]]
+            voltages = [low, *inner, high]
+        self.voltages = voltages
+        self.offsets = [frequency - centre for frequency in frequencies]
+        self.slopes = [(f1 - f0) / (v1 - v0) for v0, v1, f0, f1
+                       in zip(voltages, voltages[1:], self.offsets, self.offsets[1:])]
+
+    def __call__(self, u):
+        if u <= self.voltages[0]:
+            return self.offsets[0]
+        if u >= self.voltages[-1]:
+            return self.offsets[-1]
+        index = bisect.bisect_right(self.voltages, u) - 1
+        return self.offsets[index] + self.slopes[index] * (u - self.voltages[index])
+
+    def piece(self, low, high):
+        """The straight piece that holds low to high whole, or None. Piece -1 lies below the first
+        point and the last piece above the last point."""
+        index = bisect.bisect_right(self.voltages, low) - 1
+        top = self.voltages[index + 1] if index + 1 < len(self.voltages) else math.inf
+        return index if high <= top else None
+
+    def line(self, index):
+        """Offset at 0 V and slope of a piece's straight line."""
+        if index < 0:
+            return self.offsets[0], 0.0
+        if index >= len(self.slopes):
+            return self.offsets[-1], 0.0
+        return self.offsets[index] - self.slopes[index] * self.voltages[index], self.slopes[index]
+
+    def voltage(self, offset):
+        """Lowest voltage at which the curve reaches offset, on a rising curve."""
+        if not self.offsets[0] <= offset <= self.offsets[-1]:
+            raise ValueError(f"the curve does not reach {offset / 1e6:.1f} MHz from 0.60 V")
+        for index, slope in enumerate(self.slopes):
+            if self.offsets[index + 1] >= offset and slope > 0:
+                return self.voltages[index] + (offset - self.offsets[index]) / slope
+        return self.voltages[-1]
+
+
+def interpolate(voltages, frequencies, u):
+    """Straight between the points, flat beyond the ends."""
+    if u <= voltages[0]:
+        return frequencies[0]
+    if u >= voltages[-1]:
+        return frequencies[-1]
+    index = bisect.bisect_right(voltages, u) - 1
+    share = (u - voltages[index]) / (voltages[index + 1] - voltages[index])
+    return frequencies[index] + share * (frequencies[index + 1] - frequencies[index])
+
+
+def adaptive_simpson(function, start, stop, tolerance, depth=SIMPSON_DEPTH):
+    """Integral of function from start to stop, each half refined until Simpson's rule agrees with
+    itself on the two halves within tolerance."""
+    middle = (start + stop) / 2
+    ends = function(start), function(middle), function(stop)
+    whole = (stop - start) / 6 * (ends[0] + 4 * ends[1] + ends[2])
+    return _refine(function, start, stop, *ends, whole, tolerance, depth)
+
+
+def _refine(function, start, stop, at_start, at_middle, at_stop, whole, tolerance, depth):
+    middle = (start + stop) / 2
+    at_left, at_right = function((start + middle) / 2), function((middle + stop) / 2)
+    left = (middle - start) / 6 * (at_start + 4 * at_left + at_middle)
+    right = (stop - middle) / 6 * (at_middle + 4 * at_right + at_stop)
+    if depth <= 0 or abs(left + right - whole) <= 15 * tolerance:
+        return left + right + (left + right - whole) / 15
+    return (_refine(function, start, middle, at_start, at_left, at_middle, left, tolerance / 2, depth - 1)
+            + _refine(function, middle, stop, at_middle, at_right, at_stop, right, tolerance / 2, depth - 1))
 
 
 @dataclass
@@ -57,25 +154,24 @@ class Reference:
 class Loop:
     """Oscillator, feedback divider, PFD, pump, preset switch, filter and lock detector.
 
-    Between events the pump current is constant, so the filter, the varactor lag and the
-    oscillator phase are integrated in closed form. ``advance`` returns the next edge that the
-    supervisor sees, as (time, signal, value) with signal one of clk_fb, clk_log, ref4, late
-    and early. ``set_controls`` takes the supervisor's bank, pump_en and preset at the current
-    time.
+    Between events the pump current is constant, so the filter and the varactor lag are
+    integrated in closed form, and so is the oscillator's phase along each straight piece of the
+    lock band's tuning curve (tuning_v, tuning_hz), which every band follows from its own 0.60 V
+    frequency out to the rails. ``advance`` returns the next edge that the supervisor sees, as
+    (time, signal, value) with signal one of clk_fb, clk_log, ref4, late and early.
+    ``set_controls`` takes the supervisor's bank, pump_en and preset at the current time.
 
     The PFD ignores both inputs for its reset pulse after each UP/DN pair, as the transistor PFD
     does. Without that, a single missing reference edge leaves DN high until the next reference
     edge, the fb edge just after it starts a new DN pulse, and the loop slips a whole cycle.
     """
 
-    def __init__(self, parameters, reference=None, vctrl_v=PRESET_V, bank=8, rails_v=(0.0, 1.2),
-                 phase_cycles=0.0):
+    def __init__(self, parameters, reference=None, vctrl_v=PRESET_V, bank=8, rails_v=None, phase_cycles=0.0):
         self.p = dict(parameters)
         self.reference = reference or Reference(f_hz=self.p["f_ref_hz"])
         self.n = int(self.p["n"])
         self.bands = [float(f) for f in self.p["bands_hz"]]
-        self.kvco = float(self.p["kvco_hz_v"])
-        self.window = (float(self.p["vctrl_min_v"]), float(self.p["vctrl_max_v"]))
+        self.tuning = Tuning(self.p["tuning_v"], self.p["tuning_hz"], self.p.get("tuning_limits_v"))
         self.lag = max(float(self.p["lag_s"]), 1e-15)
         self.icp = float(self.p["icp_a"])
         self.gain_up = float(self.p["gain_up"])
@@ -87,7 +183,7 @@ class Loop:
         self.ref4_lead = float(self.p["ref4_lead_s"])
         self.flag = float(self.p["flag_s"])
         self.reset_s = float(self.p.get("pfd_reset_s", PFD_RESET_S))
-        self.rails = rails_v
+        self.rails = rails_v or (float(self.p["tuning_v"][0]), float(self.p["tuning_v"][-1]))
 
         # loop state
         self.time = 0.0
@@ -133,9 +229,7 @@ class Loop:
 
     # oscillator and filter
     def frequency(self, u=None):
-        u = self.u if u is None else u
-        u = min(max(u, self.window[0]), self.window[1])
-        return self.bands[self.bank] + self.kvco * (u - PRESET_V)
+        return self.bands[self.bank] + self.tuning(self.u if u is None else u)
 
     def vctrl(self):
         return self.v2
@@ -191,23 +285,49 @@ class Loop:
                 + self.lag_d * tau * -math.expm1(-h / tau)
                 + self.lag_k * lag * -math.expm1(-h / lag))
 
-    def _cycles(self, h):
-        """Oscillator cycles over the next h seconds."""
-        low, high = self.window
-        u_end = self._u_at(h)
-        if low <= self.u <= high and low <= u_end <= high:
-            base = self.bands[self.bank] - self.kvco * PRESET_V
-            return base * h + self.kvco * self._u_integral(h)
-        if (self.u <= low and u_end <= low) or (self.u >= high and u_end >= high):
-            return self.frequency(self.u) * h
+    def _u_bounds(self, h):
+        """Lowest and highest control over the next h seconds. Each term of u(t) is monotonic, so
+        its values at the two ends bound it."""
+        start = self.a - self.b * self.lag
+        terms = ((start, start + self.b * h), (self.lag_d, self.lag_d * math.exp(-h / self.lag_tau)),
+                 (self.lag_k, self.lag_k * math.exp(-h / self.lag)))
+        return sum(min(term) for term in terms), sum(max(term) for term in terms)
 
-        # the control crosses a window end inside the step: Simpson on the clipped frequency
-        steps = SIMPSON_STEPS
-        width = h / steps
-        total = self.frequency(self.u) + self.frequency(u_end)
-        for i in range(1, steps):
-            total += (4 if i % 2 else 2) * self.frequency(self._u_at(i * width))
-        return total * width / 3
+    def _cycles(self, h):
+        """Oscillator cycles over the next h seconds.
+
+        The straight piece of the tuning curve where the step starts is integrated in closed form.
+        When the control can leave that piece within the step, the curve's departure from the
+        piece's line is added numerically.
+        """
+        low, high = self._u_bounds(h)
+        piece = self.tuning.piece(low, high)
+        inside = piece is not None
+        if not inside:
+            piece = self.tuning.piece(self.u, self.u)
+        offset, slope = self.tuning.line(piece)
+        cycles = (self.bands[self.bank] + offset) * h + slope * self._u_integral(h)
+        if inside:
+            return cycles
+        return cycles + self._departure(h, offset, slope)
+
+    def _departure(self, h, offset, slope):
+        """Cycles that the curve adds over the line offset + slope*u in the next h seconds.
+
+        The panels double in width from one lag, so the lag's fast start is sampled finely.
+        """
+        def gap(t):
+            u = self._u_at(t)
+            return self.tuning(u) - offset - slope * u
+
+        edges = [0.0]
+        width = self.lag
+        while edges[-1] + width < h:
+            edges.append(edges[-1] + width)
+            width *= 2
+        edges.append(h)
+        return sum(adaptive_simpson(gap, start, stop, DEPARTURE_TOLERANCE * (stop - start) / h)
+                   for start, stop in zip(edges, edges[1:]))
 
     def _move(self, h):
         if h <= 0.0:

@@ -212,9 +212,13 @@ def test_window_with_a_missing_current_fails():
         window_edges(voltages, up, dn)
 
 
+TUNING_V = [0.0, 0.2, 0.3, 0.6, 0.9, 1.0, 1.2]
+
+
 def corner_dict():
     return dict(PLAN, bands_hz=[8.0e9 + (8 - code) * 73e6 for code in range(16)], band=8, vctrl_min_v=0.3,
-                vctrl_max_v=0.9, ref4_lead_s=1.75e-9, flag_s=250e-12, delay_s=0.9e-9, lag_s=20e-12)
+                vctrl_max_v=0.9, ref4_lead_s=1.75e-9, flag_s=250e-12, delay_s=0.9e-9, lag_s=20e-12,
+                tuning_v=list(TUNING_V), tuning_hz=[8.002e9 + 250e6 * (v - 0.6) for v in TUNING_V])
 
 
 def test_corner_dict_checked():
@@ -227,3 +231,26 @@ def test_corner_dict_checked():
     del missing["ref4_lead_s"]
     with pytest.raises(ParameterError):
         check(missing)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("tuning_v", [0.0, 0.2, 0.3, 0.6, 0.9, 0.9, 1.2]),
+    ("tuning_v", [1.2, 1.0, 0.9, 0.6, 0.3, 0.2, 0.0]),
+    ("tuning_v", TUNING_V[:-1]),
+    ("tuning_v", [0.7, 0.8, 0.9, 1.0, 1.1, 1.15, 1.2]),
+    ("tuning_hz", [8.002e9 - 250e6 * (v - 0.6) for v in TUNING_V]),
+    ("tuning_hz", [8.002e9 + 250e6 * (v - 0.6) for v in TUNING_V[:3]] + [8.0e9, float("nan"), 8.1e9, 8.2e9]),
+    ("tuning_hz", [8.008e9 + 250e6 * (v - 0.6) for v in TUNING_V]),
+    ("tuning_hz", [7.994e9 + 250e6 * (v - 0.6) for v in TUNING_V]),
+    ("tuning_hz", "8e9"),
+])
+def test_garbled_tuning_curve_fails(key, value):
+    with pytest.raises(ParameterError):
+        check(dict(corner_dict(), **{key: value}))
+
+
+def test_tuning_curve_must_meet_the_lock_band():
+    # 2 MHz off band 8 passes; the same curve against band 7, 73 MHz away, does not
+    check(corner_dict())
+    with pytest.raises(ParameterError):
+        check(dict(corner_dict(), band=7))

@@ -1,11 +1,13 @@
 """Known answers and closed-loop behaviour of the time-domain loop model."""
 
 import json
+import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from model.timeloop import Loop, Reference, locked_loop
+from model.timeloop import Loop, Reference, Tuning, locked_loop
 
 CORNER = Path(__file__).resolve().parent / "cases" / "corner_tt.json"
 
@@ -33,10 +35,107 @@ def test_frequency_from_band_and_vctrl(parameters):
     assert parameters["bands_hz"][5] > parameters["bands_hz"][8] == 8.0e9
 
 
-def test_frequency_clipped_at_window_ends(parameters):
+def test_frequency_follows_the_curve_to_the_rails(parameters):
+    # the tt file's curve: 250 MHz/V from 0.30 to 0.90 V and a third of that out to the rails
     loop = Loop(parameters, vctrl_v=1.1, bank=8)
-    assert loop.frequency() == pytest.approx(8.0e9 + 0.30 * 250e6)
-    assert loop.frequency(0.1) == pytest.approx(8.0e9 - 0.30 * 250e6)
+    assert loop.rails == (0.0, 1.2)
+    assert loop.frequency() == pytest.approx(8.0e9 + 0.30 * 250e6 + 0.20 * 250e6 / 3, abs=1)
+    assert loop.frequency(0.1) == pytest.approx(8.0e9 - 0.30 * 250e6 - 0.20 * 250e6 / 3, abs=1)
+    assert loop.frequency(1.5) == pytest.approx(8.1e9, abs=1)
+    assert loop.frequency(-0.2) == pytest.approx(7.9e9, abs=1)
+    loop.set_controls(5, False, False)
+    assert loop.frequency(0.45) == pytest.approx(parameters["bands_hz"][5] - 0.15 * 250e6, abs=1)
+
+
+def test_tuning_limits_cut_the_reach_but_not_vctrl(parameters):
+    parameters["tuning_limits_v"] = [0.0, 0.65]
+    loop = Loop(parameters, bank=8)
+    assert loop.frequency(0.64) == pytest.approx(8.0e9 + 0.04 * 250e6, abs=1)
+    assert loop.frequency(0.9) == pytest.approx(8.0e9 + 0.05 * 250e6, abs=1)
+    assert loop.frequency(0.1) == pytest.approx(8.0e9 - 0.30 * 250e6 - 0.20 * 250e6 / 3, abs=1)
+    assert loop.rails == (0.0, 1.2)
+
+
+def test_tuning_curve_known_answers():
+    tuning = Tuning([0.0, 0.3, 0.9, 1.2], [7.9e9, 7.95e9, 8.1e9, 8.12e9])
+    assert tuning(0.6) == pytest.approx(0.0, abs=1e-3)
+    assert tuning(0.3) == pytest.approx(-75e6)
+    assert tuning(0.15) == pytest.approx(-100e6)
+    assert tuning(2.0) == pytest.approx(95e6)
+    assert tuning.voltage(-100e6) == pytest.approx(0.15)
+    assert tuning.voltage(60e6) == pytest.approx(0.84)
+    with pytest.raises(ValueError):
+        tuning.voltage(200e6)
+    limited = Tuning([0.0, 0.3, 0.9, 1.2], [7.9e9, 7.95e9, 8.1e9, 8.12e9], limits=(0.5, 0.7))
+    assert limited(0.65) == pytest.approx(12.5e6)
+    assert limited(1.0) == pytest.approx(25e6) and limited(0.0) == pytest.approx(-25e6)
+
+    # the straight piece that holds a span, with the flat ends as pieces of their own
+    assert tuning.piece(0.31, 0.89) == 1 and tuning.piece(0.29, 0.31) is None
+    assert tuning.piece(-1.0, -0.5) == -1 and tuning.piece(1.3, 2.0) == 3
+    assert tuning.line(1) == pytest.approx((7.95e9 - 8.025e9 - 0.3 * 250e6, 250e6))
+    assert tuning.line(3) == (pytest.approx(95e6), 0.0)
+
+
+@pytest.mark.parametrize("voltages, frequencies", [
+    ([0.0, 0.6, 0.6, 1.2], [7.9e9, 8.0e9, 8.0e9, 8.1e9]),
+    ([0.0, 0.6, 1.2], [7.9e9, 8.0e9]),
+    ([0.0, 0.6, 1.2], [7.9e9, float("nan"), 8.1e9]),
+    ([0.6], [8.0e9]),
+])
+def test_garbled_tuning_curve_fails(voltages, frequencies):
+    with pytest.raises(ValueError):
+        Tuning(voltages, frequencies)
+
+
+def test_loop_needs_a_tuning_curve(parameters):
+    del parameters["tuning_hz"]
+    with pytest.raises(KeyError):
+        Loop(parameters)
+
+
+def bent_curve(parameters):
+    """A measured-looking curve: 0.1 V points with the slope falling away from 0.60 V."""
+    voltages = [round(0.1 * index, 1) for index in range(13)]
+    parameters["tuning_v"] = voltages
+    parameters["tuning_hz"] = [8.0e9 + 300e6 * math.tanh((v - 0.6) / 0.45) * 0.45 for v in voltages]
+    return parameters
+
+
+def fine_cycles(loop, h, steps=40000):
+    """Cycles over the next h seconds by the trapezoidal rule on a fine grid."""
+    times = np.linspace(0.0, h, steps + 1)
+    frequency = np.array([loop.frequency(loop._u_at(t)) for t in times])
+    return float(np.trapezoid(frequency, times))
+
+
+@pytest.mark.parametrize("lag_s", [100e-12, 5e-12])
+@pytest.mark.parametrize("start_v, pump, h", [
+    (0.6, "up", 4e-9), (0.6, "dn", 4e-9), (0.33, "dn", 2e-9), (0.05, "up", 4e-9), (1.15, "up", 3e-9),
+    (0.95, "none", 4e-9), (0.45, "preset", 1e-9)])
+def test_cycles_match_a_fine_integral(parameters, lag_s, start_v, pump, h):
+    parameters = bent_curve(parameters)
+    parameters["lag_s"] = lag_s
+    loop = Loop(parameters, vctrl_v=start_v)
+    loop.set_controls(8, pump != "none", pump == "preset")
+    loop.up, loop.dn = pump == "up", pump == "dn"
+    # the varactor side starts 80 mV behind, so the lag's fast term is large
+    loop.u = start_v - 0.08
+    loop._segment()
+    expected = fine_cycles(loop, h)
+    assert loop._cycles(h) == pytest.approx(expected, abs=1e-4)
+    assert loop._cycles(h / 7) == pytest.approx(fine_cycles(loop, h / 7), abs=1e-4)
+
+
+def test_cycles_inside_one_piece_are_closed_form(parameters):
+    loop = Loop(parameters, vctrl_v=0.62)
+    loop.set_controls(8, False, False)
+    loop.u = 0.61
+    loop._segment()
+    assert loop.tuning.piece(*loop._u_bounds(4e-9)) is not None
+    expected = 4e-9 * (8.0e9 - 250e6 * 0.6) + 250e6 * loop._u_integral(4e-9)
+    assert loop._cycles(4e-9) == pytest.approx(expected, rel=1e-15)
+    assert loop._cycles(4e-9) == pytest.approx(fine_cycles(loop, 4e-9), abs=1e-5)
 
 
 def test_first_fb_edge_carries_the_loop_delay(parameters):
@@ -125,7 +224,8 @@ def test_wide_error_sets_the_right_flag(parameters, step_s, flag):
 
 
 def test_wrong_sign_kvco_caught(parameters):
-    parameters["kvco_hz_v"] = -parameters["kvco_hz_v"]
+    preset = parameters["bands_hz"][8]
+    parameters["tuning_hz"] = [2 * preset - frequency for frequency in parameters["tuning_hz"]]
     loop, errors, edges = settle(parameters, 50e-12, run_s=2e-6)
     assert max(abs(error) for _, error in errors) > 1e-9
     assert loop.vctrl() in (0.0, 1.2)
@@ -137,6 +237,8 @@ def test_railed_vctrl_shares_charge_when_the_pump_stops(parameters):
     loop.reference.add_gap(0.0, 1.0)
     loop.run_until(40e-9)
     assert loop.vctrl() == 0.0
+    # the oscillator follows Vctrl past the pump's window down to the rail
+    assert loop.frequency() == pytest.approx(7.9e9, abs=1e3)
     held = loop.c1 * loop.v1 / (loop.c1 + loop.c2)
     assert held > 0.3
     loop.set_controls(8, False, False)

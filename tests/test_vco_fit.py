@@ -259,3 +259,32 @@ def test_given_netlist_must_hold_the_cells(tmp_path, monkeypatch):
         vco_fit.cell_netlist(tmp_path)
     cells.write_text(".subckt vco a b\n.ends\n.SUBCKT bias a b\n.ends\n")
     assert vco_fit.cell_netlist(tmp_path) == cells
+
+
+def test_tuning_points_run_from_0_v_to_vdd():
+    points = vco_fit.tuning_points(1.2)
+    assert points[0] == 0.0 and points[-1] == 1.2
+    assert points == sorted(set(points))
+    assert [0.0, 0.1, 0.2, 0.3, 0.35] == points[:5] and [0.85, 0.9, 1.0, 1.1, 1.2] == points[-5:]
+    assert np.allclose(np.diff(points[3:16]), 0.05)
+    # slow's vdd sits 40 mV past the last 0.1 V point and is added as its own point
+    assert vco_fit.tuning_points(1.14)[-3:] == [1.0, 1.1, 1.14]
+    assert vco_fit.tuning_points(1.26)[-3:] == [1.1, 1.2, 1.26]
+    with pytest.raises(FitError):
+        vco_fit.tuning_points(0.85)
+
+
+def test_window_curve_keeps_the_window_alone():
+    curve = {v: 8e9 + 250e6 * (v - 0.6) for v in vco_fit.tuning_points(1.2)}
+    inside = vco_fit.window_curve(curve)
+    assert min(inside) == 0.3 and max(inside) == 0.9 and len(inside) == 13
+    assert crossing(inside, 8.0e9) == pytest.approx((0.6, 250e6), rel=1e-6)
+
+
+def test_corner_vdd(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert vco_fit.corner_vdd("slow") == 1.14
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.1")
+    assert vco_fit.corner_vdd("slow") == 1.1
+    assert vco_fit.corner_vdd("tt") == 1.2

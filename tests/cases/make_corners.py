@@ -1,14 +1,22 @@
 """Writes tests/cases/corner_{tt,slow,fast}.json, the loop parameters that the logic bench runs at."""
 
 import json
+import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+LIMITS = HERE.parents[1] / "signoff" / "suclor.limits.toml"
 
 SOURCE = ("design values of the plan (bank steps, KVCO, pump, filter, loop delay, ref4 lead, "
           "lockdet flag and the short end of the PFD's reset pulse), with the varactor lag from "
-          "vco_sweep.py step at tt (schematic); not measured at this corner, to be replaced by "
-          "the model bench's measurements")
+          "vco_sweep.py step at tt (schematic); the tuning curve runs at the design KVCO inside the "
+          "control window and at a third of it from there out to 0 V and the corner's vdd, a plain "
+          "stand-in for the varactors beyond the window; not measured at this corner, to be replaced "
+          "by the model bench's measurements")
+
+KVCO = 250e6
+OUTSIDE_SHARE = 1 / 3
+TUNING_STEP = 0.05
 
 # Step per bank code, control window and fb-path delay at each corner. The plan gives no
 # fast figures for the step or the delay, so fast takes tt's.
@@ -19,14 +27,29 @@ CORNERS = {
 }
 
 
+def tuning(preset_hz, window, vdd):
+    """Voltages from 0 V to vdd and the frequency at each, through preset_hz at 0.60 V."""
+    count = int(vdd / TUNING_STEP + 1e-6)
+    voltages = [round(index * TUNING_STEP, 3) for index in range(count + 1)]
+    if voltages[-1] < vdd:
+        voltages.append(vdd)
+    frequencies = []
+    for voltage in voltages:
+        inside = min(max(voltage, window[0]), window[1])
+        frequencies.append(round(preset_hz + KVCO * (inside - 0.60) + OUTSIDE_SHARE * KVCO * (voltage - inside)))
+    return voltages, frequencies
+
+
 def corner(name):
     setting = CORNERS[name]
+    vdd = {entry["name"]: entry["vdd"] for entry in tomllib.loads(LIMITS.read_text())["corner"]}[name]
 
     # Code 8 runs at 8.0 GHz at 0.60 V and a set bit adds bank capacitance, so the
     # frequency falls as the code rises.
     bands = [8.0e9 + (8 - code) * setting["step_hz"] for code in range(16)]
     band = min(range(16), key=lambda code: abs(bands[code] - 8.0e9))
     c1 = 10.1e-12
+    voltages, frequencies = tuning(bands[band], setting["window_v"], vdd)
     return {
         "generated_by": "tests/cases/make_corners.py",
         "corner": name,
@@ -34,7 +57,7 @@ def corner(name):
         "n": 32,
         "bands_hz": [round(f) for f in bands],
         "band": band,
-        "kvco_hz_v": 250e6,
+        "kvco_hz_v": KVCO,
         "vctrl_min_v": setting["window_v"][0],
         "vctrl_max_v": setting["window_v"][1],
         "lag_s": 0.1e-9,
@@ -49,6 +72,8 @@ def corner(name):
         "ref4_lead_s": 1.75e-9,
         "flag_s": 250e-12,
         "pfd_reset_s": 120e-12,
+        "tuning_v": voltages,
+        "tuning_hz": frequencies,
         "source": SOURCE,
     }
 

@@ -14,7 +14,7 @@ from cocotb.utils import get_sim_time
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from model.timeloop import Loop, Reference  # noqa: E402
+from model.timeloop import Loop, Reference, Tuning  # noqa: E402
 
 RESET, SEARCH, ACQUIRE, LOCKED, HOLD = range(5)
 
@@ -277,14 +277,17 @@ def short_reach(end, short_hz, beyond_hz=12e6):
     """An end band that reaches only beyond_hz - short_hz past its 0.60 V frequency.
 
     12 MHz is 0.8 counts of the 128-period window, so even with a count of error the search
-    keeps the end band without cal_fail and the loop rails in ACQUIRE.
+    keeps the end band without cal_fail and the loop rails in ACQUIRE. The oscillator's reach is
+    cut with tuning_limits_v, which the model alone knows, so Vctrl still runs to the rail.
     """
     parameters = dict(PARAMETERS)
-    reach_v = (beyond_hz - short_hz) / parameters["kvco_hz_v"]
+    tuning = Tuning(parameters["tuning_v"], parameters["tuning_hz"])
+    rails = parameters["tuning_v"][0], parameters["tuning_v"][-1]
+    reach_hz = beyond_hz - short_hz
     if end == "high":
-        parameters["vctrl_max_v"] = 0.60 + reach_v
+        parameters["tuning_limits_v"] = [rails[0], tuning.voltage(reach_hz)]
         return parameters, parameters["bands_hz"][0] + beyond_hz
-    parameters["vctrl_min_v"] = 0.60 - reach_v
+    parameters["tuning_limits_v"] = [tuning.voltage(-reach_hz), rails[1]]
     return parameters, parameters["bands_hz"][-1] - beyond_hz
 
 
@@ -403,13 +406,19 @@ async def retune_twice(dut, name):
         report(bench, failures, {})
         return
 
-    # Each target sits a quarter step from a band, more than a band's reach from the last one.
-    # A move takes the time-out, a search and a lock, so it must lock within the time-out and
-    # the cold-start row.
+    # Each target sits a quarter step from a band, beyond the reach at the rail of the band it
+    # leaves. The oscillator tunes on past the pump's window, and at tt band 8 reaches 100 MHz
+    # up at 1.2 V (tests/cases/corner_tt.json), so 1.25 steps would leave the loop locked. A move
+    # takes the time-out, a search and a lock, so it must lock within the time-out and the
+    # cold-start row.
     step = bench.p["bands_hz"][7] - bench.p["bands_hz"][8]
+    reach = Tuning(bench.p["tuning_v"], bench.p["tuning_hz"])(bench.p["tuning_v"][-1])
     figures = {}
-    for move, steps in enumerate((1.25, 2.75), 1):
+    for move, steps in enumerate((1.75, 3.75), 1):
         target = 8.0e9 + steps * step
+        leaving = bench.last().bank
+        if target <= bench.p["bands_hz"][leaving] + reach:
+            failures.append(f"move {move}: band {leaving} reaches {target / 1e9:.4f} GHz, so no retune is needed")
         start = bench.now()
         bench.reference.set_frequency(target / bench.p["n"])
         bench.target_hz = target
