@@ -67,8 +67,18 @@ SHORT_OFFSET = 50e-12
 SHORT_GUARD = LOCKED_AT + CLK_LOG_PERIOD + (SHORT_CYCLES + 2) * REF_PERIOD
 PATH_PROBES = ["v(xtop.xclocks.i4_p)", "v(xtop.xclocks.i4_n)", "v(xtop.xclocks.i2_p)", "v(xtop.xclocks.i2_n)",
                "v(xtop.xclocks.clk_2g)", "v(xtop.xclocks.xfbdiv.qb2)", "v(xtop.xclocks.xfbdiv.qb4)"]
-SHORT_PROBES = ["v(ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(xtop.xlf.mid)", "v(pump_en_a)", "v(preset_a)",
-                *OSC_PROBES, *PATH_PROBES]
+SHORT_PROBES = ["v(ref)", "v(xtop.fb)", "v(xtop.fb_rx)", "v(xtop.vctrl)", "v(xtop.xlf.mid)", "v(pump_en_a)",
+                "v(preset_a)", *OSC_PROBES, *PATH_PROBES]
+
+# Loop gains from the ten-cycle runs. The filter's charge is read over the 1.4 ns before the enable,
+# while the pump is off, and from 2 ns to 0.5 ns before the last reference edge, which takes in the
+# ten pulses and at least 2 ns after each. The pump gives back part of a pulse's charge over the
+# rest of the cycle, so a shorter wait would read high. The pump's charge is followed from 0.2 ns
+# before each fb_rx edge to 1.5 ns after it, as the model bench's PFD scan does.
+CHARGE_BEFORE_ENABLE = (1.5e-9, 0.1e-9)
+CHARGE_BEFORE_EDGE = (2.0e-9, 0.5e-9)
+PUMP_SPAN = (-0.2e-9, 1.5e-9)
+KVCO_SPREAD = 2e-3
 
 # Oscillator fits: the band nearest the target at the preset, and its frequency at three voltages
 TARGET = 8.0e9
@@ -647,7 +657,7 @@ def short_figures(waves, vdd):
     periods = fb[(fb > edges[0] - REF_PERIOD / 2) & (fb < edges[-1] + REF_PERIOD / 2)]
     return {"move": float(levels[-1] - levels[0]), "plate_move": float(plate[-1] - plate[0]),
             "counts": cycles_per_period(osc, periods), "errors": phase_errors(edges[1:], fb), "enable": enable,
-            "start_v": float(levels[0])}
+            "start_v": float(levels[0]), "edges": edges}
 
 
 def correction(lock_move, offset_move, slope, fb_late=True):
@@ -747,7 +757,10 @@ def behavioural_run(folder, corner, vdd, point, path):
 
 
 def substitute_runs(folder, corner, vdd, parallel):
-    """Oscillator fits, the ten-cycle runs on transistors and the behavioural settling run at one corner."""
+    """Oscillator fits, the ten-cycle runs on transistors and the behavioural settling run at one corner.
+
+    Returns the figures, the settling run's step response and the ten-cycle runs' waveforms.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     cells_path = netlist(folder)
     before = children_cpu()
@@ -776,7 +789,7 @@ def substitute_runs(folder, corner, vdd, parallel):
     settled, response = behavioural_run(folder / "behavioural", corner, vdd, point, path)
     figures.update(settled)
     figures["substitute_cpu_s"] = children_cpu() - before
-    return figures, response
+    return figures, response, {name: result[0] for name, result in results.items()}
 
 
 # Model against transistors
@@ -788,7 +801,8 @@ def model_parameters(corner, folder):
         from benches import parameters
         from model import loop as model_loop
     except ImportError:
-        print("loop: no loop model in the project, so model_err_pct is not printed", file=sys.stderr)
+        print("loop: no loop model in the project, so model_err_pct and gain_check_pct are not printed",
+              file=sys.stderr)
         return None
     try:
         return model_loop, parameters.measure(corner, folder)
@@ -820,6 +834,175 @@ def model_figures(model, response):
         return {}
 
 
+# Loop gains of the ten-cycle runs against the model's parameters
+
+def filter_charge(waves, c1, c2, start, stop):
+    """Mean charge on the filter over [start, stop], C1 v(mid) plus C2 v(vctrl)."""
+    time = waves["time"]
+    bounds = [start, stop]
+    return float(c1 * cycle_means(time, waves["v(xtop.xlf.mid)"], bounds)[0]
+                 + c2 * cycle_means(time, waves["v(xtop.vctrl)"], bounds)[0])
+
+
+def offset_charge(waves, runs, c1, c2, cycles=SHORT_CYCLES):
+    """Charge per reference cycle that the offset adds to the filter, and the mean phase error that
+    adds it, both as the offset run less the in-lock run over the first `cycles` pulses."""
+    moved = {}
+    for name in ("lock", "offset"):
+        run, edges = runs[name], runs[name]["edges"]
+        if len(edges) < cycles + 2 or len(run["errors"]) < cycles:
+            raise WaveformError(f"the {name} run holds fewer than {cycles} pump pulses")
+        before = filter_charge(waves[name], c1, c2, run["enable"] - CHARGE_BEFORE_ENABLE[0],
+                               run["enable"] - CHARGE_BEFORE_ENABLE[1])
+        last = edges[cycles + 1]
+        after = filter_charge(waves[name], c1, c2, last - CHARGE_BEFORE_EDGE[0], last - CHARGE_BEFORE_EDGE[1])
+        moved[name] = after - before
+    error = np.mean(np.asarray(runs["offset"]["errors"][:cycles]) - np.asarray(runs["lock"]["errors"][:cycles]))
+    if not abs(error) > 1e-12:
+        raise WaveformError("the two runs' phase errors do not differ, so no charge can be laid to the offset")
+    return (moved["offset"] - moved["lock"]) / cycles, float(error)
+
+
+def mean_frequencies(edges, bounds):
+    """A clock's mean frequency between consecutive bounds, from its rising edges."""
+    edges, bounds = np.asarray(edges, float), np.asarray(bounds, float)
+    if bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise WaveformError("the intervals to measure need two or more rising bounds")
+    if edges.size < 2 or edges[0] > bounds[0] or edges[-1] < bounds[-1]:
+        raise WaveformError("the oscillator's edges do not cover the intervals")
+    cycles = np.interp(bounds, edges, np.arange(edges.size))
+    return np.diff(cycles) / np.diff(bounds)
+
+
+def loop_kvco(waves, runs, lag=0.0, spread=KVCO_SPREAD):
+    """KVCO from each reference cycle's mean oscillator frequency against its mean Vctrl in both
+    runs. Vctrl is averaged one varactor lag earlier, where the frequency follows it from."""
+    voltages, frequencies = [], []
+    for name in ("lock", "offset"):
+        time, edges = waves[name]["time"], np.asarray(runs[name]["edges"], float)
+        osc = rising_edges(time, waves[name]["v(xtop.xclocks.osc_p)"] - waves[name]["v(xtop.xclocks.osc_n)"], 0.0)
+        frequencies.extend(mean_frequencies(osc, edges))
+        voltages.extend(cycle_means(time, waves[name]["v(xtop.vctrl)"], edges - lag))
+    voltages, frequencies = np.asarray(voltages), np.asarray(frequencies)
+    if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(frequencies))):
+        raise WaveformError("a cycle's Vctrl or frequency is not finite")
+    if np.ptp(voltages) < spread:
+        raise WaveformError(f"Vctrl spans {np.ptp(voltages) * 1e3:.2f} mV over the cycles, too little to fit KVCO")
+    return float(np.polyfit(voltages, frequencies, 1)[0])
+
+
+def fb_rx_chain(waves, vdd, after):
+    """Delay from the oscillator's edge to fb_rx's rising edge, stage by stage as the model bench's
+    feedback chain run traces it, the median over the fb_rx edges after `after`."""
+    time, half = waves["time"], vdd / 2
+    stages = [
+        rising_edges(time, waves["v(xtop.fb)"], half),
+        falling_edges(time, waves["v(xtop.xclocks.clk_2g)"], half),
+        rising_edges(time, waves["v(xtop.xclocks.i2_p)"] - waves["v(xtop.xclocks.i2_n)"], 0.0),
+        crossings(time, waves["v(xtop.xclocks.i4_p)"] - waves["v(xtop.xclocks.i4_n)"], 0.0),
+        crossings(time, waves["v(xtop.xclocks.osc_p)"] - waves["v(xtop.xclocks.osc_n)"], 0.0),
+    ]
+    edges = rising_edges(time, waves["v(xtop.fb_rx)"], half)
+    edges = edges[edges > after]
+    if edges.size < 2:
+        raise WaveformError("fewer than two fb_rx edges to trace the divider chain")
+    return float(np.median([chain_delay(edge, stages) for edge in edges]))
+
+
+def pump_moments(waves, edge, c2, r, span=PUMP_SPAN):
+    """Charge into the filter and its first moment about `edge` over span around it, from the
+    filter's nodes. The pump's current is C2 dv(vctrl)/dt plus (vctrl - mid)/R, and C2's part is
+    taken by parts, so no waveform is differentiated."""
+    time = waves["time"]
+    after = np.linspace(span[0], span[1], 4001)
+    if edge + after[0] < time[0] or edge + after[-1] > time[-1]:
+        raise WaveformError("the run does not cover the pump's charge after an fb_rx edge")
+    vctrl = np.interp(edge + after, time, waves["v(xtop.vctrl)"])
+    resistor = (vctrl - np.interp(edge + after, time, waves["v(xtop.xlf.mid)"])) / r
+    charge = c2 * (vctrl[-1] - vctrl[0]) + np.trapezoid(resistor, after)
+    moment = (c2 * (after[-1] * vctrl[-1] - after[0] * vctrl[0] - np.trapezoid(vctrl, after))
+              + np.trapezoid(after * resistor, after))
+    return float(charge), float(moment)
+
+
+def pump_centroid(waves, runs, vdd, c2, r, cycles=SHORT_CYCLES):
+    """Delay from fb_rx's edge to the centroid of the charge that the offset adds, over the first
+    `cycles` pulses, each run timed from its own fb_rx edges.
+
+    The added charge flows while the reference leads fb_rx by between the in-lock run's error and
+    the offset run's, so it is centred half their sum ahead of fb_rx. The model bench nudges fb
+    by the same amount either way, which centres it on fb_rx, so that half sum is added back.
+    """
+    fb_rx = {}
+    for name in ("lock", "offset"):
+        edges = rising_edges(waves[name]["time"], waves[name]["v(xtop.fb_rx)"], vdd / 2)
+        found = [edges[(edges > ref - 1e-9)][:1] for ref in runs[name]["edges"][1:cycles + 1]]
+        if any(edge.size == 0 for edge in found):
+            raise WaveformError(f"the {name} run lacks an fb_rx edge after a reference edge")
+        fb_rx[name] = [float(edge[0]) for edge in found]
+    charge = moment = weighted = 0.0
+    centres = (np.asarray(runs["offset"]["errors"][:cycles]) + np.asarray(runs["lock"]["errors"][:cycles])) / 2
+    for index in range(cycles):
+        offset = pump_moments(waves["offset"], fb_rx["offset"][index], c2, r)
+        lock = pump_moments(waves["lock"], fb_rx["lock"][index], c2, r)
+        added = offset[0] - lock[0]
+        charge += added
+        moment += offset[1] - lock[1]
+        weighted += added * centres[index]
+    if not abs(charge) > 0:
+        raise WaveformError("the offset added no charge around fb_rx")
+    return (moment + weighted) / charge
+
+
+def relative_error(measured, model):
+    """measured over model, less one, in percent."""
+    if not (np.isfinite(measured) and np.isfinite(model)) or model == 0:
+        raise ValueError(f"cannot compare {measured!r} with the model's {model!r}")
+    return float((measured / model - 1) * 100)
+
+
+def worst_error(errors):
+    """The largest relative error in size, in percent."""
+    if not errors:
+        raise ValueError("no relative errors to judge")
+    return float(max(abs(value) for value in errors.values()))
+
+
+def gain_check(parameters, waves, vdd):
+    """Charge per cycle from the offset, KVCO and loop delay as the ten-cycle runs show them,
+    each against the model's parameter at the corner."""
+    runs = {name: short_figures(waves[name], vdd) for name in ("lock", "offset")}
+    c1, c2, r = (float(parameters[name]) for name in ("c1_f", "c2_f", "r_ohm"))
+    charge, error = offset_charge(waves, runs, c1, c2)
+    expected = float(parameters["icp_a"]) * float(parameters["phase_gain"]) * error
+    kvco = loop_kvco(waves, runs, float(parameters["lag_s"]))
+    chain = fb_rx_chain(waves["lock"], vdd, runs["lock"]["enable"])
+    pump = pump_centroid(waves, runs, vdd, c2, r)
+    errors = {"charge": relative_error(charge, expected),
+              "kvco": relative_error(kvco, float(parameters["kvco_hz_v"])),
+              "delay": relative_error(chain + pump, float(parameters["delay_s"]))}
+    return {"gain_error_ps": error * 1e12, "gain_charge_fc": charge * 1e15, "gain_charge_model_fc": expected * 1e15,
+            "gain_charge_err_pct": errors["charge"],
+            "gain_kvco_mhz_per_v": kvco / 1e6, "gain_kvco_model_mhz_per_v": float(parameters["kvco_hz_v"]) / 1e6,
+            "gain_kvco_err_pct": errors["kvco"],
+            "gain_chain_ps": chain * 1e12, "gain_chain_model_ps": float(parameters["delay_chain_s"]) * 1e12,
+            "gain_chain_err_pct": relative_error(chain, float(parameters["delay_chain_s"])),
+            "gain_pump_ps": pump * 1e12, "gain_pump_model_ps": float(parameters["delay_pump_s"]) * 1e12,
+            "gain_delay_ps": (chain + pump) * 1e12, "gain_delay_model_ps": float(parameters["delay_s"]) * 1e12,
+            "gain_delay_err_pct": errors["delay"],
+            "gain_check_pct": worst_error(errors)}
+
+
+def gain_figures(model, waves, vdd):
+    if model is None:
+        return {}
+    try:
+        return gain_check(model[1], waves, vdd)
+    except Exception as error:  # as in model_parameters
+        print(f"loop: the gain check failed: {error!r}", file=sys.stderr)
+        return {}
+
+
 def main():
     parser = argparse.ArgumentParser(description="Whole-loop transistor bench")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -827,7 +1010,8 @@ def main():
     parser.add_argument("--behavioural", action="store_true",
                         help="the substitute runs alone, without the whole transistor lock run at tt")
     parser.add_argument("--xtrtol", type=float, default=7, help="0 leaves d_cosim's trtol of 1")
-    parser.add_argument("--no-model", action="store_true", help="leave out the model's block benches and model_err_pct")
+    parser.add_argument("--no-model", action="store_true",
+                        help="leave out the model's block benches, model_err_pct and the gain check")
     options = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / options.corner).resolve()
     # signoff gives the corner's supplies; by hand they come from the locked corners
@@ -842,17 +1026,18 @@ def main():
             # than two ngspice runs are ever under way.
             with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as pool:
                 future = pool.submit(lock_run, folder, options.corner, options.stop, vdd, vcc, options.xtrtol)
-                substitute, _ = substitute_runs(folder / "substitute", options.corner, vdd, parallel=False)
+                substitute, _, short = substitute_runs(folder / "substitute", options.corner, vdd, parallel=False)
                 model = None if options.no_model else model_parameters(options.corner, folder / "model")
                 figures, response = future.result()
             figures["hold_ps"] = figures["tr_hold_ps"]
         else:
-            substitute, response = substitute_runs(folder / "substitute", options.corner, vdd, parallel=True)
+            substitute, response, short = substitute_runs(folder / "substitute", options.corner, vdd, parallel=True)
             model = None if options.no_model else model_parameters(options.corner, folder / "model")
             figures = {"hold_ps": substitute["beh_hold_ps"]} if options.corner != "tt" else {}
         figures.update(substitute)
         np.savez(folder / "step_response.npz", **response)
         figures.update(model_figures(model, response))
+        figures.update(gain_figures(model, short, vdd))
     except (SimulationError, WaveformError, ValueError, subprocess.CalledProcessError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

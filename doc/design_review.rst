@@ -359,11 +359,15 @@ which part will build it, and the item stands on ``signoff/pending``.
        differs from the model (50.3 degrees) by 18.6 percent of a 50 ps step, inside model_match's 20
        percent.
      - risks phase_margin at slow
-     - Not built. The model's gain and delay are measured on transistor blocks at each corner
-       (R5-1, R5-2), and model_match compares the 500 ns settling run and the tt lock run, not only
-       ten cycles. Holding the ten-cycle run's charge per cycle, KVCO and delay to the model within
-       5 percent is open.
-     - ``model_gain_check`` on ``signoff/pending``.
+     - Built. The loop bench reads three gains from the two ten-cycle runs at every corner and holds
+       each to the model's parameter within 5 percent: the charge per cycle that the 50 ps offset
+       adds (C1 v(mid) plus C2 v(vctrl)), KVCO (each cycle's oscillator frequency against Vctrl) and
+       the loop delay (oscillator edge to fb_rx, plus the centroid of the added charge from the
+       filter's nodes). At slow KVCO is 2.0 percent and the delay 3.7 percent off, and the charge is
+       23.2 percent short (loop bench by hand, schematic). That net charge is Icp times the pulsed
+       gain. ``phase_gain`` counts the charge up to 1.5 ns after fb_rx, and the offset's charge
+       read that way falls by a quarter over the rest of the cycle.
+     - Row ``model_gain_check`` of the loop bench, unmet and on ``signoff/pending``.
    * - R5-4
      - The settling runs at slow and fast started from 0.60 V with the band nearest 8.0 GHz, which
        at slow sits 47 MHz away at the preset, so a 262 ns run had not settled (92.4 ps of hold).

@@ -405,3 +405,237 @@ def test_model_error_of_a_known_difference():
 def test_model_error_refuses_an_empty_response():
     with pytest.raises(WaveformError):
         model_error((DecayModel, {}), {"edges": [], "errors": [], "step": 0.0, "offset_ppm": 0.0})
+
+
+# Loop gains of the ten-cycle runs
+
+from benches.loop import (fb_rx_chain, gain_check, gain_figures, loop_kvco, mean_frequencies,  # noqa: E402
+                          offset_charge, pump_centroid, relative_error, worst_error)
+
+# the synthetic loop: filter, pump, oscillator and the divider chain's stage delays
+C1, C2, R = 20.7e-12, 1.6e-12, 5.45e3
+PUMP_A = 0.7e-3
+KVCO = 260e6
+LAG = 30e-12
+PUMP_DELAY = 0.35e-9
+MISMATCH_C = 2e-15
+STAGES = {"div4g": 40e-12, "div2g": 60e-12, "ls": 150e-12, "tspc": 300e-12, "clkrx": 90e-12}
+ENABLE = 16.6e-9
+
+
+def gain_run(error, kvco=KVCO, pump_a=PUMP_A, stop=66e-9, resolution=1e-12):
+    """Ten-cycle run with fb late by error(k) at reference edge k (in seconds), open loop.
+
+    Each reference edge after the enable puts error(k) times pump_a into the filter, spread over
+    the error and PUMP_DELAY after fb_rx's edge, and MISMATCH_C more 0.3 ns after fb_rx in every
+    run. The oscillator follows Vctrl through LAG with kvco, and each stage of the divider chain
+    switches its STAGES delay after the edge that drives it.
+    """
+    time = np.arange(0, stop, resolution)
+    chain = sum(STAGES.values())
+    to_fb = chain - STAGES["clkrx"]
+    lag_steps = round(LAG / resolution)
+    vctrl, mid = np.full(time.size, 0.6), np.full(time.size, 0.6)
+    phase = np.zeros(time.size)
+    phase[0] = -5.3
+    pulses, ref_edges, count = [], [], 0
+    for index in range(1, time.size):
+        t = time[index - 1]
+        current = sum(amplitude for start, end, amplitude in pulses if start <= t < end)
+        through_r = (vctrl[index - 1] - mid[index - 1]) / R
+        vctrl[index] = vctrl[index - 1] + resolution * (current - through_r) / C2
+        mid[index] = mid[index - 1] + resolution * through_r / C1
+        frequency = 8.0e9 + kvco * (vctrl[max(index - 1 - lag_steps, 0)] - 0.6)
+        phase[index] = phase[index - 1] + frequency * resolution
+        if np.floor(phase[index] / 32) > np.floor(phase[index - 1] / 32):
+            turn = 32 * np.floor(phase[index] / 32)
+            crossed = t + resolution * (turn - phase[index - 1]) / (phase[index] - phase[index - 1])
+            fb_rx = crossed + chain
+            reference = crossed + to_fb - error(count)
+            if reference > 10.5e-9:
+                ref_edges.append(reference)
+            if reference > ENABLE:
+                shift = error(count)
+                sign = 1 if shift > 0 else -1
+                pulses.append((fb_rx + PUMP_DELAY + min(-shift, 0), fb_rx + PUMP_DELAY + max(-shift, 0), sign * pump_a))
+                pulses.append((fb_rx + 0.3e-9, fb_rx + 0.35e-9, MISMATCH_C / 50e-12))
+            count += 1
+
+    def delayed(seconds):
+        return np.interp(time - seconds, time, phase)
+
+    edge = lambda at: np.clip((time - at + 25e-12) / 50e-12, 0, 1)  # noqa: E731
+    ref = sum(1.2 * (edge(at) - edge(at + 2e-9)) for at in ref_edges)
+    switch = lambda value: 0.6 + 0.6 * np.tanh(20 * value)  # noqa: E731
+    osc = np.sin(2 * np.pi * phase)
+    i4 = np.sin(np.pi * delayed(STAGES["div4g"]))
+    i2 = np.sin(np.pi * delayed(STAGES["div4g"] + STAGES["div2g"]) / 2)
+    clk_2g = switch(-np.sin(np.pi * delayed(STAGES["div4g"] + STAGES["div2g"] + STAGES["ls"]) / 2))
+    fb = switch(np.sin(2 * np.pi * delayed(to_fb) / 32))
+    fb_rx = switch(np.sin(2 * np.pi * delayed(chain) / 32))
+    return {"time": time, "v(ref)": ref, "v(xtop.fb)": fb, "v(xtop.fb_rx)": fb_rx, "v(xtop.vctrl)": vctrl,
+            "v(xtop.xlf.mid)": mid, "v(pump_en_a)": step(time, ENABLE), "v(preset_a)": np.zeros(time.size),
+            "v(xtop.xclocks.osc_p)": osc / 2, "v(xtop.xclocks.osc_n)": -osc / 2,
+            "v(xtop.xclocks.i4_p)": i4 / 2, "v(xtop.xclocks.i4_n)": -i4 / 2,
+            "v(xtop.xclocks.i2_p)": i2 / 2, "v(xtop.xclocks.i2_n)": -i2 / 2, "v(xtop.xclocks.clk_2g)": clk_2g}
+
+
+def offset_error(index):
+    return 50e-12 * 0.97 ** index
+
+
+def lock_error(index):
+    return -3e-12
+
+
+@pytest.fixture(scope="module")
+def gain_waves():
+    return {"lock": gain_run(lock_error), "offset": gain_run(offset_error)}
+
+
+def gain_runs(waves):
+    return {name: short_figures(waves[name], 1.2) for name in waves}
+
+
+MODEL = {"c1_f": C1, "c2_f": C2, "r_ohm": R, "icp_a": 0.5e-3, "phase_gain": PUMP_A / 0.5e-3, "lag_s": LAG,
+         "kvco_hz_v": KVCO, "delay_chain_s": sum(STAGES.values()), "delay_pump_s": PUMP_DELAY,
+         "delay_s": sum(STAGES.values()) + PUMP_DELAY}
+
+
+def test_synthetic_runs_read_their_errors(gain_waves):
+    runs = gain_runs(gain_waves)
+    errors = np.asarray(runs["offset"]["errors"])
+    assert errors[1:] / errors[:-1] == pytest.approx(0.97, abs=0.005)
+    assert 40e-12 < errors[0] < 50e-12
+    assert runs["lock"]["errors"] == pytest.approx(-3e-12, abs=0.2e-12)
+    assert set(runs["offset"]["counts"]) == {32}
+
+
+def test_offset_charge_known_answer(gain_waves):
+    runs = gain_runs(gain_waves)
+    charge, error = offset_charge(gain_waves, runs, C1, C2)
+    expected_error = np.mean(np.asarray(runs["offset"]["errors"][:10]) + 3e-12)
+    assert error == pytest.approx(expected_error, rel=1e-6)
+    assert 40e-12 < error < 50e-12
+    assert charge == pytest.approx(PUMP_A * error, rel=0.005)
+
+
+def test_offset_charge_sign_and_capacitors(gain_waves):
+    runs = gain_runs(gain_waves)
+    charge, _ = offset_charge(gain_waves, runs, C1, C2)
+    # runs the other way round read the same gain, a plate read at twice C1 does not
+    swapped, error = offset_charge({"lock": gain_waves["offset"], "offset": gain_waves["lock"]},
+                                   {"lock": runs["offset"], "offset": runs["lock"]}, C1, C2)
+    assert swapped / error == pytest.approx(charge / offset_charge(gain_waves, runs, C1, C2)[1], rel=1e-9)
+    assert offset_charge(gain_waves, runs, 2 * C1, C2)[0] > 1.5 * charge
+
+
+def test_offset_charge_needs_an_offset(gain_waves):
+    runs = gain_runs(gain_waves)
+    with pytest.raises(WaveformError):
+        offset_charge({"lock": gain_waves["lock"], "offset": gain_waves["lock"]},
+                      {"lock": runs["lock"], "offset": runs["lock"]}, C1, C2)
+    short = dict(runs["offset"], edges=runs["offset"]["edges"][:8])
+    with pytest.raises(WaveformError):
+        offset_charge(gain_waves, {"lock": runs["lock"], "offset": short}, C1, C2)
+
+
+def test_mean_frequencies():
+    edges = 0.01e-9 + 125e-12 * np.arange(200)
+    assert mean_frequencies(edges, [1e-9, 5e-9, 13e-9]) == pytest.approx([8e9, 8e9], rel=1e-9)
+    # 8 GHz up to 9.885 ns, 10 GHz after it
+    faster = np.concatenate([edges[:80], edges[79] + 100e-12 * np.arange(1, 120)])
+    found = mean_frequencies(faster, [1e-9, 5e-9, 10e-9, 15e-9, 20e-9])
+    assert found[[0, 2, 3]] == pytest.approx([8e9, 10e9, 10e9], rel=1e-9)
+    assert found[1] == pytest.approx((39.08 + 1.15) / 5e-9, rel=1e-6)
+    with pytest.raises(WaveformError):
+        mean_frequencies(edges, [1e-9, 30e-9])
+    with pytest.raises(WaveformError):
+        mean_frequencies(edges, [5e-9, 1e-9])
+
+
+def test_loop_kvco_known_answer(gain_waves):
+    runs = gain_runs(gain_waves)
+    assert loop_kvco(gain_waves, runs, LAG) == pytest.approx(KVCO, rel=0.005)
+    falling = gain_run(offset_error, kvco=-KVCO)
+    flipped = {"lock": gain_waves["lock"], "offset": falling}
+    assert loop_kvco(flipped, gain_runs(flipped), LAG) == pytest.approx(-KVCO, rel=0.01)
+
+
+def test_loop_kvco_needs_vctrl_to_move(gain_waves):
+    runs = gain_runs(gain_waves)
+    still = {"lock": gain_waves["lock"], "offset": gain_waves["lock"]}
+    with pytest.raises(WaveformError):
+        loop_kvco(still, {"lock": runs["lock"], "offset": runs["lock"]}, LAG)
+    garbled = dict(gain_waves["offset"], **{"v(xtop.vctrl)": np.full(gain_waves["offset"]["time"].size, np.nan)})
+    with pytest.raises(WaveformError):
+        loop_kvco({"lock": gain_waves["lock"], "offset": garbled}, runs, LAG)
+
+
+def test_fb_rx_chain_known_answer(gain_waves):
+    chain = fb_rx_chain(gain_waves["lock"], 1.2, ENABLE)
+    assert chain == pytest.approx(sum(STAGES.values()), abs=1e-12)
+    garbled = dict(gain_waves["lock"], **{"v(xtop.fb_rx)": np.full(gain_waves["lock"]["time"].size, 1.2)})
+    with pytest.raises(WaveformError):
+        fb_rx_chain(garbled, 1.2, ENABLE)
+
+
+def test_pump_centroid_known_answer(gain_waves):
+    runs = gain_runs(gain_waves)
+    assert pump_centroid(gain_waves, runs, 1.2, C2, R) == pytest.approx(PUMP_DELAY, abs=3e-12)
+    # the current through R is part of the pump's, so reading it at twice R moves the centroid
+    assert abs(pump_centroid(gain_waves, runs, 1.2, C2, 2 * R) - PUMP_DELAY) > 30e-12
+
+
+def test_pump_centroid_needs_fb_rx_and_a_charge(gain_waves):
+    runs = gain_runs(gain_waves)
+    stopped = dict(gain_waves["offset"], **{"v(xtop.fb_rx)": np.zeros(gain_waves["offset"]["time"].size)})
+    with pytest.raises(WaveformError):
+        pump_centroid({"lock": gain_waves["lock"], "offset": stopped}, runs, 1.2, C2, R)
+    with pytest.raises(WaveformError):
+        pump_centroid({"lock": gain_waves["lock"], "offset": gain_waves["lock"]},
+                      {"lock": runs["lock"], "offset": runs["lock"]}, 1.2, C2, R)
+
+
+def test_relative_and_worst_error():
+    assert relative_error(105, 100) == pytest.approx(5)
+    assert relative_error(-100, 100) == pytest.approx(-200)
+    assert worst_error({"charge": 1.0, "kvco": -7.0, "delay": 3.0}) == 7.0
+    assert worst_error({"charge": -7.0, "kvco": 1.0, "delay": 3.0}) == 7.0
+    assert worst_error({"charge": 1.0, "kvco": 3.0, "delay": -7.0}) == 7.0
+    with pytest.raises(ValueError):
+        relative_error(1.0, 0.0)
+    with pytest.raises(ValueError):
+        relative_error(float("nan"), 1.0)
+    with pytest.raises(ValueError):
+        worst_error({})
+
+
+def test_gain_check_of_a_known_loop(gain_waves):
+    figures = gain_check(MODEL, gain_waves, 1.2)
+    for name in ("charge", "kvco", "chain", "delay"):
+        assert abs(figures[f"gain_{name}_err_pct"]) < 1, name
+    assert figures["gain_check_pct"] < 1
+    assert figures["gain_charge_fc"] == pytest.approx(PUMP_A * figures["gain_error_ps"] * 1e-12 * 1e15, rel=0.005)
+
+
+@pytest.mark.parametrize("name, value, figure", [("icp_a", 1e-3, "charge"), ("kvco_hz_v", 130e6, "kvco"),
+                                                 ("delay_s", 2 * MODEL["delay_s"], "delay")])
+def test_gain_check_catches_a_factor_of_two(gain_waves, name, value, figure):
+    figures = gain_check(dict(MODEL, **{name: value}), gain_waves, 1.2)
+    assert figures["gain_check_pct"] > 45
+    assert figures["gain_check_pct"] == pytest.approx(abs(figures[f"gain_{figure}_err_pct"]))
+
+
+def test_gain_check_fails_on_missing_inputs(gain_waves, capsys):
+    parameters = dict(MODEL)
+    del parameters["phase_gain"]
+    with pytest.raises(KeyError):
+        gain_check(parameters, gain_waves, 1.2)
+    waves = {"lock": {key: value for key, value in gain_waves["lock"].items() if key != "v(xtop.fb_rx)"},
+             "offset": gain_waves["offset"]}
+    with pytest.raises(KeyError):
+        gain_check(MODEL, waves, 1.2)
+    assert gain_figures((None, MODEL), waves, 1.2) == {}
+    assert "gain check failed" in capsys.readouterr().err
+    assert gain_figures(None, gain_waves, 1.2) == {}
