@@ -174,5 +174,15 @@ let iupp = ($qu250 - $qu150)*10
 let idnp = ($qd250 - $qd150)*10
 echo "i_up_pulsed_ua = $&iupp"
 echo "i_dn_pulsed_ua = $&idnp"
+
+* turn-on: six locked pairs of 400 ps, then up alone with dn rising 1.2 ns later, a locked pair,
+* and dn alone the same way (waves for benches/crossings.py)
+alter @ven[pwl] = [ 0 $vddval 1 $vddval ]
+alter @vup[pwl] = [ 0 0 2n 0 2.03n $vddval 2.4n $vddval 2.43n 0 6n 0 6.03n $vddval 6.4n $vddval 6.43n 0 10n 0 10.03n $vddval 10.4n $vddval 10.43n 0 14n 0 14.03n $vddval 14.4n $vddval 14.43n 0 18n 0 18.03n $vddval 18.4n $vddval 18.43n 0 22n 0 22.03n $vddval 22.4n $vddval 22.43n 0 26n 0 26.03n $vddval 27.6n $vddval 27.63n 0 30n 0 30.03n $vddval 30.4n $vddval 30.43n 0 35.2n 0 35.23n $vddval 35.6n $vddval 35.63n 0 ]
+alter @vdn[pwl] = [ 0 0 2n 0 2.03n $vddval 2.4n $vddval 2.43n 0 6n 0 6.03n $vddval 6.4n $vddval 6.43n 0 10n 0 10.03n $vddval 10.4n $vddval 10.43n 0 14n 0 14.03n $vddval 14.4n $vddval 14.43n 0 18n 0 18.03n $vddval 18.4n $vddval 18.43n 0 22n 0 22.03n $vddval 22.4n $vddval 22.43n 0 27.2n 0 27.23n $vddval 27.6n $vddval 27.63n 0 30n 0 30.03n $vddval 30.4n $vddval 30.43n 0 34n 0 34.03n $vddval 35.6n $vddval 35.63n 0 ]
+tran 1p 37n 0 3p
+set wr_singlescale
+set wr_vecnames
+wrdata turnon.txt v(up) v(dn) i(vmeas)
 .endc
 .end

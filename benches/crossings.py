@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches import div_run, outmux_run, pfd_run, vco_sweep  # noqa: E402
 from benches.spice import MODELS, SimulationError, run  # noqa: E402
-from model.measure import WaveformError  # noqa: E402
+from model import pump_fit  # noqa: E402
+from model.measure import WaveformError, read_wrdata  # noqa: E402
 
 BUILD = ROOT / "build" / "crossings"
 
@@ -29,7 +30,7 @@ CROSSINGS = {
     "ff_wcs": {"process": "ff", "vdd": 1.20, "vcc": 2.50, "temp": 25, "res": "wcs", "cap": "wcs", "hbt": "bcs"},
 }
 
-BENCHES = ["bias", "div", "ls", "tspc", "pfd", "outmux", "cp", "vco"]
+BENCHES = ["bias", "div", "ls", "tspc", "pfd", "outmux", "cp", "pump", "vco"]
 
 
 class ShareOfVdd(float):
@@ -83,6 +84,8 @@ AIMS = [
     ("cp", "leak_na", None, 1, "off leakage (block budget)"),
     ("cp", "q_both_150ps_fc", -5, 5, "net charge of a 150 ps up and dn pair, 10 ps of offset at 0.5 mA (pfd_offset row)"),
     ("cp", "c1_over_c2", 12, 13, "C2 from C1/13 to C1/12 with the parasitics (block budget)"),
+    ("pump", "gain_match", 0.90, 1.10, "pump_gain_match row"),
+    ("pump", "charge_offset_ps", -10, 10, "charge_offset row"),
     ("vco", "f_low_ghz", None, 7.80, "osc_low row"),
     ("vco", "f_high_ghz", 8.20, None, "osc_high row"),
 ]
@@ -207,12 +210,45 @@ def outmux_bench(name, folder, currents):
     return figures
 
 
+# the long pulses of cp_tb's turn-on run, each ended by the other pin 1.2 ns after it rises
+CP_LONG_UP = 25.9e-9
+CP_LONG_DN = 33.9e-9
+
+
+def cp_turn_on(path, vdd, i_up, i_dn):
+    """Each side's turn-on in cp_tb's run of ideal pulses, against its DC current at 0.60 V."""
+    waves = read_wrdata(path, ["v(up)", "v(dn)", "i(vmeas)"])
+    figures = {}
+    for side, pin, other, sign, dc, start in (("up", "v(up)", "v(dn)", 1, i_up, CP_LONG_UP),
+                                              ("dn", "v(dn)", "v(up)", -1, i_dn, CP_LONG_DN)):
+        found = pump_fit.turn_on(waves["time"], sign * waves["i(vmeas)"], waves[pin], waves[other], vdd / 2, dc, start)
+        figures[f"turn_on_{side}_ps"] = found["turn_on_s"] * 1e12
+        figures[f"turn_on_peak_{side}"] = found["peak"]
+        figures[f"pulsed_level_{side}"] = found["level"]
+    return figures
+
+
 def cp_bench(name, folder, currents):
     log = run((ROOT / "benches" / "cp_tb.sp").read_text(), folder, name)
     figures = figures_of(log, ["mismatch_pct", "leak_na", "c1_over_c2", "i_up_0v60_ua", "i_dn_0v60_ua",
                                "i_up_pulsed_ua", "i_dn_pulsed_ua"])
     figures["up_pulsed_over_dc"] = figures["i_up_pulsed_ua"] / figures["i_up_0v60_ua"]
     figures["dn_pulsed_over_dc"] = figures["i_dn_pulsed_ua"] / figures["i_dn_0v60_ua"]
+    figures.update(cp_turn_on(folder / "turnon.txt", CROSSINGS[name]["vdd"], figures["i_up_0v60_ua"] * 1e-6,
+                              figures["i_dn_0v60_ua"] * 1e-6))
+    return figures
+
+
+def pump_bench(name, folder, currents):
+    """The pump bench's gains about lock with the PFD driving the pump, out held at the 0.60 V preset
+    since the oscillator is not run here."""
+    runner = pump_fit.Runner(name, folder, cells_file(folder, pump_fit.CELLS), CROSSINGS[name]["vdd"])
+    gains = pump_fit.pulsed_gain(name, folder, 0.60, runner)
+    found = pump_fit.lock_figures(name, folder, 0.60, runner, gains)
+    found.pop("cpu_s")
+    figures = {key: value for key, value in found.items() if not key.endswith(("_s", "_c"))}
+    figures.update({key[:-2] + "_ps": value * 1e12 for key, value in found.items() if key.endswith("_s")})
+    figures.update(gain_up=gains["gain_up"], gain_dn=gains["gain_dn"], locked_charge_fc=found["locked_charge_c"] * 1e15)
     return figures
 
 
@@ -231,7 +267,7 @@ def vco_bench(name, folder, currents):
 
 
 RUNNERS = {"bias": bias_bench, "div": div_bench, "ls": ls_bench, "tspc": tspc_bench, "pfd": pfd_bench,
-           "outmux": outmux_bench, "cp": cp_bench, "vco": vco_bench}
+           "outmux": outmux_bench, "cp": cp_bench, "pump": pump_bench, "vco": vco_bench}
 
 
 def judge(bench, figures, crossing):

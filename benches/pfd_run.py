@@ -24,7 +24,7 @@ PERIOD = 4e-9
 EDGE = 50e-12
 WARM_UP = 3
 PROBES = ["v(ref)", "v(fb)", "v(ref_rx)", "v(fb_rx)", "v(up)", "v(dn)", "v(late)", "v(early)", "v(ref4_d)",
-          "v(clk_fb_d)", "v(xlockdet.ref_sample)", "v(xlockdet.fb_sample)", "i(vdd)"]
+          "v(clk_fb_d)", "v(xlockdet.ref_sample)", "v(xlockdet.fb_sample)", "i(vdd)", "v(xpfd.rst)"]
 
 # An offset is fb's edge less ref's edge at the top's ref and fb nets, so a positive one is a late
 # fb, which the lock detector flags as late.
@@ -149,6 +149,10 @@ class Runner:
             cycle[f"{name}_fall_time"] = (first(falling_edges(time, wave, low), fall, fall + 0.2e-9)
                                           - first(falling_edges(time, wave, high), rise, fall))
 
+        # reset pulse
+        rst = first(rising_edges(time, waves["v(xpfd.rst)"], half), start, start + 1.2e-9)
+        cycle["reset_pulse"] = first(falling_edges(time, waves["v(xpfd.rst)"], half), rst, rst + 1.5e-9) - rst
+
         # lock detector, read well before the next cycle
         read = max(ref, fb) + 1.8e-9
         window = (time >= start) & (time <= read)
@@ -180,6 +184,7 @@ def balance(cycles, vdd):
         "static_offset_ps": -intercept / slope,
         "up_width_ps": zero["up_fall"] - zero["up_rise"],
         "dn_width_ps": zero["dn_fall"] - zero["dn_rise"],
+        "reset_pulse_ps": zero["reset_pulse"],
         "up_rise_time_ps": zero["up_rise_time"],
         "up_fall_time_ps": zero["up_fall_time"],
         "up_end_ps": zero["up_fall"] - zero["ref"],

@@ -62,7 +62,7 @@ cearly_d early_d 0 5f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata waves.txt v(ref) v(fb) v(ref_rx) v(fb_rx) v(up) v(dn) v(late) v(early) v(ref4_d) v(clk_fb_d) v(xlockdet.ref_sample) v(xlockdet.fb_sample) i(vdd)
+wrdata waves.txt v(ref) v(fb) v(ref_rx) v(fb_rx) v(up) v(dn) v(late) v(early) v(ref4_d) v(clk_fb_d) v(xlockdet.ref_sample) v(xlockdet.fb_sample) i(vdd) v(xpfd.rst)
 quit
 .endc
 .end

@@ -1,4 +1,5 @@
-"""Pump bench: the reference spur at the I output from Vctrl's ripple in lock, and the pump's pulsed gains."""
+"""Pump bench: the reference spur at the I output from Vctrl's ripple in lock, the pump's pulsed and
+small-signal gains, the offset of zero net charge and each side's turn-on."""
 
 import argparse
 import os
@@ -113,12 +114,14 @@ def measure(corner, folder):
         raise ValueError(f"lock_band gave KVCO {kvco} Hz/V at {vctrl} V")
     vco_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-    # pulsed gains and the offset of zero net charge, pump held at the lock point
+    # pulsed gains, then the gains about lock and the offset of zero net charge, pump held at the
+    # lock point
     runner = pump_fit.Runner(corner, folder / "pump", netlist)
     gains = pump_fit.pulsed_gain(corner, folder / "pump", vctrl, runner)
+    lock = pump_fit.lock_figures(corner, folder / "pump", vctrl, runner, gains)
 
     # lock run into the filter at that offset
-    offset = gains["zero_offset_s"]
+    offset = lock["charge_offset_s"]
     waves, fb_times = runner.cycles("lock", gains["fb_first_s"], [offset] * LOCK_CYCLES, vctrl, filtered=True,
                                     warm_up=LOCK_WARM_UP)
     cycles = pump_fit.measure_cycles(waves, fb_times, runner.vdd)
@@ -127,7 +130,15 @@ def measure(corner, folder):
 
     net = [cycle["charge"] for cycle in cycles[-KEPT:]]
     figures.update({
-        "gain_up": gains["gain_up"], "gain_dn": gains["gain_dn"], "kvco_mhz_v": kvco / 1e6,
+        "gain_up": gains["gain_up"], "gain_dn": gains["gain_dn"],
+        "small_gain_up": lock["small_gain_up"], "small_gain_dn": lock["small_gain_dn"],
+        "step_gain_up": lock["step_gain_up"], "step_gain_dn": lock["step_gain_dn"], "gain_match": lock["gain_match"],
+        "charge_offset_ps": lock["charge_offset_s"] * 1e12,
+        "turn_on_up_ps": lock["turn_on_up_s"] * 1e12, "turn_on_dn_ps": lock["turn_on_dn_s"] * 1e12,
+        "turn_on_peak_up": lock["turn_on_up_peak"], "turn_on_peak_dn": lock["turn_on_dn_peak"],
+        "pulsed_level_up": lock["pulsed_level_up"], "pulsed_level_dn": lock["pulsed_level_dn"],
+        "locked_width_up_ps": lock["locked_up_width_s"] * 1e12, "locked_width_dn_ps": lock["locked_dn_width_s"] * 1e12,
+        "kvco_mhz_v": kvco / 1e6,
         "icp_ua": gains["icp_a"] * 1e6, "vctrl_v": vctrl, "offset_ps": float(np.mean([c["offset"] for c in cycles[-KEPT:]])) * 1e12,
         "net_charge_fc": float(np.mean(net)) * 1e15, "up_width_ps": cycles[-1]["up_width"] * 1e12,
         "dn_width_ps": cycles[-1]["dn_width"] * 1e12,

@@ -1,4 +1,5 @@
-"""Pump fits for the loop model and the pump bench: DC currents and each side's pulsed gain."""
+"""Pump fits for the loop model and the pump bench: DC currents, each side's pulsed and small-signal
+gain, the offset of zero net charge and each side's turn-on."""
 
 import os
 import re
@@ -24,6 +25,22 @@ ERROR = 100e-12
 WARM_UP = 3
 # locked, up longer, locked, dn longer, locked
 PATTERN = [0.0, ERROR, 0.0, -ERROR, 0.0]
+
+# gains about lock
+# A 15 ps nudge and a 200 ps step each way about the offset of zero net charge, then one long pulse
+# each way for the turn-on. refdiv's first stage loads ref_b differently on alternate cycles, which
+# moves ref_rx by about 1.7 ps (pump deck, tt, schematic), so every measured cycle and every locked
+# reference cycle sits at the same parity, with a locked cycle between them.
+NUDGE = 15e-12
+STEP = 200e-12
+MEASURED = [0.0, NUDGE, -NUDGE, 0.0, STEP, -STEP, 0.0]
+LONG = 1.2e-9
+# The kick rails and bias lines take about six cycles from the operating point to their pulsed
+# level, and the locked charge moves 5 fC meanwhile (pump deck, tt and slow, schematic).
+LOCK_WARM_UP = 6
+# Settled means within 3 % of the level that the long pulse ends at. Each pulse pumps the bias
+# lines, so that level sits a few percent under the DC current, and it is printed beside.
+SETTLED = 0.03
 
 
 class FitError(ValueError):
@@ -143,6 +160,108 @@ def zero_offset(offsets, charges):
     return float(np.interp(0.0, charges, offsets))
 
 
+def lock_pattern():
+    """Offsets of the gains run about the offset of zero net charge: a locked cycle before each
+    measured one, then the two long pulses."""
+    offsets = []
+    for offset in MEASURED + [LONG, -LONG]:
+        offsets += [0.0, offset]
+    return offsets
+
+
+def parity_cycles(cycles):
+    """The measured cycles of lock_pattern, every second one, checked against MEASURED."""
+    measured = cycles[1:2 * len(MEASURED):2]
+    if len(measured) != len(MEASURED):
+        raise FitError(f"{len(cycles)} cycles hold {len(measured)} measured ones, {len(MEASURED)} expected")
+    return measured
+
+
+def lock_gains(measured, i_up, i_dn):
+    """Small-signal and pulsed gain of each side about the offset of zero net charge, from the
+    cycles of MEASURED in order.
+
+    Each gain is the charge that the nudge or step adds per second of offset over the side's DC
+    current, against the mean of the locked cycles: up from fb late, dn from fb early. The offset
+    of zero net charge is interpolated between the locked cycles and the nudges either side."""
+    if len(measured) != len(MEASURED):
+        raise FitError(f"{len(measured)} cycles measured, {len(MEASURED)} expected")
+    if not (np.isfinite(i_up) and np.isfinite(i_dn) and i_up > 0 and i_dn > 0):
+        raise FitError(f"DC currents {i_up} and {i_dn} A must be positive")
+    for cycle in measured:
+        if not (np.isfinite(cycle.get("offset", np.nan)) and np.isfinite(cycle.get("charge", np.nan))):
+            raise FitError("a measured cycle has no offset or charge")
+    offsets = np.array([cycle["offset"] for cycle in measured])
+    charges = np.array([cycle["charge"] for cycle in measured])
+    locked = np.array(MEASURED) == 0
+    offset, charge = float(np.mean(offsets[locked])), float(np.mean(charges[locked]))
+
+    def gain(nominal, current):
+        index = MEASURED.index(nominal)
+        moved = offsets[index] - offset
+        if np.sign(moved) != np.sign(nominal) or abs(moved) < abs(nominal) / 2:
+            raise FitError(f"the {nominal * 1e12:+.0f} ps cycle sits {moved * 1e12:+.1f} ps from lock")
+        return float((charges[index] - charge) / moved / current)
+
+    found = {"small_gain_up": gain(NUDGE, i_up), "small_gain_dn": gain(-NUDGE, i_dn),
+             "step_gain_up": gain(STEP, i_up), "step_gain_dn": gain(-STEP, i_dn)}
+    ratios = [found["small_gain_up"] / found["step_gain_up"], found["small_gain_dn"] / found["step_gain_dn"]]
+    found["gain_match"] = max(ratios, key=lambda ratio: abs(ratio - 1))
+    nudged = [MEASURED.index(-NUDGE), MEASURED.index(NUDGE)]
+    found["charge_offset_s"] = zero_offset([offsets[nudged[0]], offset, offsets[nudged[1]]],
+                                           [charges[nudged[0]], charge, charges[nudged[1]]])
+    found["locked_offset_s"], found["locked_charge_c"] = offset, charge
+    for side in ("up", "dn"):
+        widths = [cycle.get(f"{side}_width", np.nan) for cycle, nominal in zip(measured, MEASURED) if nominal == 0]
+        found[f"locked_{side}_width_s"] = float(np.mean(widths))
+    return found
+
+
+def turn_on(time, current, pin, other, threshold, dc, start, band=SETTLED):
+    """Turn-on of one side from a long pulse that the other side's pin ends by rising.
+
+    The time from the pin rising through threshold after start to the current's last entry into
+    the band about the level it holds over the last 200 ps of the pulse. Also the peak over that
+    level and the level over dc. The turn-on is nan when the current still moves by more than the
+    band over those 200 ps. current is the side's own current, positive as it flows."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.size < 2 or not (time.size == current.size == np.size(pin) == np.size(other)) or not np.all(np.isfinite(current)):
+        raise WaveformError("the turn-on waveforms are missing, of unequal length or not finite")
+    if not (np.isfinite(dc) and dc > 0):
+        raise WaveformError(f"DC current {dc} A must be positive")
+    rises = rising_edges(time, pin, threshold)
+    rises = rises[rises >= start]
+    if rises.size == 0:
+        raise WaveformError(f"the pin does not rise after {start:.4g} s")
+    ends = rising_edges(time, other, threshold)
+    ends = ends[ends > rises[0]]
+    if ends.size == 0:
+        raise WaveformError(f"the other pin does not rise after {rises[0]:.4g} s")
+    rise, end = float(rises[0]), float(ends[0])
+    if end - rise < 0.5e-9:
+        raise WaveformError(f"the long pulse lasts {(end - rise) * 1e12:.0f} ps")
+    inside = (time > rise) & (time < end)
+    grid = np.concatenate([[rise], time[inside], [end]])
+    value = np.interp(grid, time, current)
+    tail = grid >= end - 0.2e-9
+    level = float(np.mean(value[tail]))
+    if level <= 0:
+        raise WaveformError("the side carries no current in its long pulse")
+    share = value / level
+    found = {"peak": float(np.max(share)), "level": level / dc, "turn_on_s": np.nan}
+    if np.ptp(share[tail]) > band:
+        return found
+    outside = np.nonzero(np.abs(share - 1) > band)[0]
+    if outside.size:
+        last = outside[-1]
+        edge = 1 + band * np.sign(share[last] - 1)
+        fraction = (edge - share[last]) / (share[last + 1] - share[last])
+        found["turn_on_s"] = float(grid[last] + fraction * (grid[last + 1] - grid[last]) - rise)
+    else:
+        found["turn_on_s"] = 0.0
+    return found
+
+
 def dc_currents(log):
     """The up and dn currents that dc.sp prints."""
     found = {}
@@ -159,10 +278,10 @@ def dc_currents(log):
 class Runner:
     """ngspice runs of the phase deck at one corner, with their CPU time."""
 
-    def __init__(self, corner, folder, netlist=None):
+    def __init__(self, corner, folder, netlist=None, vdd=None):
         self.corner, self.folder = corner, Path(folder)
         self.netlist = netlist or cell_netlist(self.folder)
-        self.vdd = corners()[corner]["vdd"]
+        self.vdd = vdd or corners()[corner]["vdd"]
         self.cpu = 0.0
 
     def spice(self, name, deck):
@@ -255,4 +374,30 @@ def pulsed_gain(corner, folder, vctrl=0.60, runner=None):
     waves, fb_times = runner.cycles("gain", fb_first, PATTERN, vctrl)
     figures = gain_figures(measure_cycles(waves, fb_times, runner.vdd), i_up, i_dn)
     figures.update(fb_first_s=fb_first, cpu_s=runner.cpu)
+    return figures
+
+
+def lock_figures(corner, folder, vctrl=0.60, runner=None, seed=None):
+    """Each side's small-signal and pulsed gain, their match, the offset of zero net charge and each
+    side's turn-on, the pump held at vctrl. seed is pulsed_gain's answer at the same vctrl, whose
+    offset of zero net charge is the first guess here."""
+    runner = runner or Runner(corner, folder)
+    seed = seed or pulsed_gain(corner, folder, vctrl, runner)
+    i_up, i_dn = seed["i_up_a"], seed["i_dn_a"]
+    pattern = lock_pattern()
+    offsets = [seed["zero_offset_s"] + offset for offset in pattern]
+    waves, fb_times = runner.cycles("lock_gains", seed["fb_first_s"], offsets, vctrl, warm_up=LOCK_WARM_UP)
+    cycles = measure_cycles(waves, fb_times[:2 * len(MEASURED)], runner.vdd)
+    figures = lock_gains(parity_cycles(cycles), i_up, i_dn)
+
+    # turn-on from the long pulses, each against its own DC current
+    time, current, half = waves["time"], waves["i(vmeas)"], runner.vdd / 2
+    long_up, long_dn = fb_times[pattern.index(LONG)], fb_times[pattern.index(-LONG)]
+    for side, pin, other, sign, dc, start in (("up", "v(up)", "v(dn)", 1, i_up, long_up - LONG - 0.2e-9),
+                                              ("dn", "v(dn)", "v(up)", -1, i_dn, long_dn - 0.2e-9)):
+        found = turn_on(time, sign * current, waves[pin], waves[other], half, dc, start)
+        figures[f"turn_on_{side}_s"] = found["turn_on_s"]
+        figures[f"turn_on_{side}_peak"] = found["peak"]
+        figures[f"pulsed_level_{side}"] = found["level"]
+    figures["cpu_s"] = runner.cpu
     return figures

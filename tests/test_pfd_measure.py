@@ -144,6 +144,7 @@ def pfd_waves(ref, fb, late_high):
         "v(early)": pulse(time, ref + 700e-12, ref + 750e-12, high=0.05 * VDD),
         "v(xlockdet.ref_sample)": VDD - pulse(time, ref + 655e-12, np.inf),
         "v(xlockdet.fb_sample)": VDD - pulse(time, fb + 648e-12, np.inf),
+        "v(xpfd.rst)": pulse(time, max(ref, fb) + 180e-12, max(ref, fb) + 640e-12),
     }
 
 
@@ -154,7 +155,7 @@ def test_measure_of_a_late_fb(tmp_path):
                 "ref_rx": ref + 95e-12, "fb_rx": fb + 103e-12, "up_rise": ref + 244e-12, "dn_rise": fb + 251e-12,
                 "up_fall": fb + 411e-12, "dn_fall": fb + 412e-12, "up_rise_time": 152e-12, "up_fall_time": 67.2e-12,
                 "dn_rise_time": 152e-12, "dn_fall_time": 67.2e-12, "late_sample": ref + 655e-12,
-                "early_sample": fb + 648e-12}
+                "early_sample": fb + 648e-12, "reset_pulse": 460e-12}
     for name, value in expected.items():
         assert cycle[name] == pytest.approx(value, abs=0.05e-12), name
     assert cycle["late_set"] and not cycle["early_set"]
@@ -190,7 +191,7 @@ def balance_cycle(offset, fb_slow=7e-12, late_peak=0.001, early_peak=0.001, at=4
             "ref_rx": ref + 95e-12, "fb_rx": fb + 103e-12, "up_rise": up_rise, "dn_rise": dn_rise,
             "up_fall": fall, "dn_fall": fall, "up_rise_time": 152e-12, "up_fall_time": 67e-12,
             "late_sample": ref + 655e-12, "early_sample": fb + 648e-12, "late_peak": late_peak,
-            "early_peak": early_peak}
+            "early_peak": early_peak, "reset_pulse": 430e-12 + offset}
 
 
 def test_balance_of_a_slow_fb_path():
@@ -199,7 +200,7 @@ def test_balance_of_a_slow_fb_path():
     assert zero["offset"] == 0.4e-12
     expected = {"ref_rise_time_ps": 40, "fb_rise_time_ps": 88, "ref_to_rx_ps": 95, "fb_to_rx_ps": 103,
                 "ref_to_up_ps": 244, "fb_to_dn_ps": 251, "static_offset_ps": -7, "up_width_ps": 167.4,
-                "dn_width_ps": 160, "up_rise_time_ps": 152, "up_fall_time_ps": 67, "up_end_ps": 411.4,
+                "dn_width_ps": 160, "reset_pulse_ps": 430.4, "up_rise_time_ps": 152, "up_fall_time_ps": 67, "up_end_ps": 411.4,
                 "dn_end_ps": 411, "ref_sample_ps": 655, "fb_sample_ps": 648, "lock_flag_peak_mv": 1.2}
     assert figures == pytest.approx(expected, abs=0.01)
 
@@ -228,7 +229,7 @@ def test_balance_flag_peak_is_the_largest_of_both_flags(order):
 
 
 @pytest.mark.parametrize("index, name", [(0, "dn_fall"), (1, "up_rise"), (1, "late_sample"), (1, "fb_rx"),
-                                         (2, "offset")])
+                                         (2, "offset"), (1, "reset_pulse")])
 def test_balance_refuses_a_missing_edge(index, name):
     cycles = [balance_cycle(offset) for offset in (-20e-12, 0.0, 20e-12)]
     cycles[index][name] = np.nan

@@ -133,3 +133,128 @@ def test_dc_currents_from_the_log():
     assert dc_currents("iup = 5.004590e-04\nidn = 5.022930e-04\n") == (5.00459e-4, 5.02293e-4)
     with pytest.raises(FitError):
         dc_currents("iup = 5.0e-04\n")
+
+
+# gains about lock
+
+def lock_cycles(z=3e-12, q0=0.6e-15, i_up=500e-6, i_dn=400e-6, gains=(1.2, 0.9, 1.0, 1.1)):
+    """MEASURED cycles of a pump whose net charge rises with offset at a small-signal and a pulsed
+    rate on each side, with q0 in the locked cycles at offset z."""
+    small_up, small_dn, step_up, step_dn = gains
+    cycles = []
+    for nominal in pump_fit.MEASURED:
+        offset = z + nominal
+        if nominal > pump_fit.NUDGE:
+            rate = step_up * i_up
+        elif nominal > 0:
+            rate = small_up * i_up
+        elif nominal < -pump_fit.NUDGE:
+            rate = step_dn * i_dn
+        else:
+            rate = small_dn * i_dn
+        cycles.append({"offset": offset, "charge": q0 + rate * nominal, "up_width": 400e-12, "dn_width": 410e-12})
+    return cycles
+
+
+def test_known_gains_about_lock():
+    found = pump_fit.lock_gains(lock_cycles(), 500e-6, 400e-6)
+    assert found["small_gain_up"] == pytest.approx(1.2, rel=1e-9)
+    assert found["small_gain_dn"] == pytest.approx(0.9, rel=1e-9)
+    assert found["step_gain_up"] == pytest.approx(1.0, rel=1e-9)
+    assert found["step_gain_dn"] == pytest.approx(1.1, rel=1e-9)
+    # 0.6 fC in lock is taken out by fb early at the dn side's small-signal rate
+    assert found["charge_offset_s"] == pytest.approx(3e-12 - 0.6e-15 / (0.9 * 400e-6), rel=1e-9)
+    assert found["locked_up_width_s"] == pytest.approx(400e-12)
+    assert found["locked_dn_width_s"] == pytest.approx(410e-12)
+
+
+def test_gain_match_is_the_side_farther_from_one_either_way():
+    # up 1.2 over 1.0, dn 0.9 over 1.1 (0.82): up is farther
+    assert pump_fit.lock_gains(lock_cycles(), 500e-6, 400e-6)["gain_match"] == pytest.approx(1.2)
+    # the sides swapped: dn 1.2 over 1.0 is farther
+    found = pump_fit.lock_gains(lock_cycles(gains=(0.9, 1.2, 1.1, 1.0)), 500e-6, 400e-6)
+    assert found["gain_match"] == pytest.approx(1.2)
+    # below one: up 0.85, dn 1.05
+    found = pump_fit.lock_gains(lock_cycles(gains=(0.85, 1.05, 1.0, 1.0)), 500e-6, 400e-6)
+    assert found["gain_match"] == pytest.approx(0.85)
+    found = pump_fit.lock_gains(lock_cycles(gains=(1.05, 0.85, 1.0, 1.0)), 500e-6, 400e-6)
+    assert found["gain_match"] == pytest.approx(0.85)
+
+
+def test_gains_about_lock_catch_a_factor_of_two_and_a_swapped_sign():
+    found = pump_fit.lock_gains(lock_cycles(), 1000e-6, 400e-6)
+    assert found["small_gain_up"] == pytest.approx(0.6)
+    cycles = lock_cycles()
+    up, dn = pump_fit.MEASURED.index(pump_fit.NUDGE), pump_fit.MEASURED.index(-pump_fit.NUDGE)
+    cycles[up], cycles[dn] = cycles[dn], cycles[up]
+    with pytest.raises(FitError):
+        pump_fit.lock_gains(cycles, 500e-6, 400e-6)
+
+
+def test_gains_about_lock_fail_on_bad_input():
+    with pytest.raises(FitError):
+        pump_fit.lock_gains(lock_cycles()[:-1], 500e-6, 400e-6)
+    cycles = lock_cycles()
+    cycles[1]["charge"] = np.nan
+    with pytest.raises(FitError):
+        pump_fit.lock_gains(cycles, 500e-6, 400e-6)
+    with pytest.raises(FitError):
+        pump_fit.lock_gains(lock_cycles(), 0.0, 400e-6)
+    # a zero that the nudges do not bracket
+    with pytest.raises(FitError):
+        pump_fit.lock_gains(lock_cycles(q0=20e-15), 500e-6, 400e-6)
+
+
+def test_lock_pattern_keeps_measured_cycles_at_one_parity():
+    pattern = pump_fit.lock_pattern()
+    assert pattern[0::2] == [0.0] * (len(pattern) // 2)
+    assert pattern[1:2 * len(pump_fit.MEASURED):2] == pump_fit.MEASURED
+    assert pattern[-3:] == [pump_fit.LONG, 0.0, -pump_fit.LONG]
+    cycles = [{"index": index} for index in range(len(pattern))]
+    assert [cycle["index"] for cycle in pump_fit.parity_cycles(cycles)] == list(range(1, 2 * len(pump_fit.MEASURED), 2))
+    with pytest.raises(FitError):
+        pump_fit.parity_cycles(cycles[:5])
+
+
+# turn-on
+
+ON_TIME = np.linspace(0, 3e-9, 30001)
+PIN = np.where((ON_TIME > 0.5e-9) & (ON_TIME < 2.6e-9), 1.2, 0.0)
+OTHER = np.where(ON_TIME > 2.0e-9, 1.2, 0.0)
+
+
+def test_turn_on_of_a_known_rise():
+    # 100 ps of delay and a 50 ps time constant to 95 % of DC: 3 % is reached 100 + 50 ln(1/0.03) ps after the pin
+    current = 0.95e-3 * (1 - np.exp(-np.clip(ON_TIME - 0.6e-9, 0, None) / 50e-12))
+    found = pump_fit.turn_on(ON_TIME, current, PIN, OTHER, 0.6, 1e-3, 0.4e-9)
+    assert found["turn_on_s"] == pytest.approx(100e-12 + 50e-12 * np.log(1 / 0.03), abs=0.2e-12)
+    assert found["level"] == pytest.approx(0.95, rel=1e-6)
+    assert found["peak"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_turn_on_waits_for_an_overshoot():
+    # a 20 % overshoot that decays with 100 ps: it is inside 3 % once 0.2 exp(-t/100 ps) < 0.03
+    after = np.clip(ON_TIME - 0.6e-9, 0, None)
+    current = 1e-3 * np.where(ON_TIME > 0.6e-9, 1 + 0.2 * np.exp(-after / 100e-12), 0.0)
+    found = pump_fit.turn_on(ON_TIME, current, PIN, OTHER, 0.6, 1e-3, 0.4e-9)
+    assert found["turn_on_s"] == pytest.approx(100e-12 + 100e-12 * np.log(0.2 / 0.03), abs=0.5e-12)
+    assert found["peak"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_turn_on_is_nan_while_still_moving():
+    current = 1e-3 * np.clip((ON_TIME - 0.5e-9) / 2e-9, 0, None)
+    assert np.isnan(pump_fit.turn_on(ON_TIME, current, PIN, OTHER, 0.6, 1e-3, 0.4e-9)["turn_on_s"])
+
+
+def test_turn_on_fails_on_missing_or_garbled_input():
+    current = 1e-3 * (ON_TIME > 0.6e-9)
+    with pytest.raises(WaveformError):
+        pump_fit.turn_on(ON_TIME, current, PIN, OTHER * 0, 0.6, 1e-3, 0.4e-9)
+    with pytest.raises(WaveformError):
+        pump_fit.turn_on(ON_TIME, current, PIN, OTHER, 0.6, 1e-3, 2.7e-9)
+    with pytest.raises(WaveformError):
+        pump_fit.turn_on(ON_TIME, current * np.nan, PIN, OTHER, 0.6, 1e-3, 0.4e-9)
+    with pytest.raises(WaveformError):
+        pump_fit.turn_on(ON_TIME, current, PIN, OTHER, 0.6, 0.0, 0.4e-9)
+    with pytest.raises(WaveformError):
+        pump_fit.turn_on(ON_TIME, -current, PIN, OTHER, 0.6, 1e-3, 0.4e-9)
