@@ -7,11 +7,10 @@
 * Equal receivers would leave fb late by an amount that grows with the corner. So the fb
 * receiver's first stage has a low threshold, which takes out the part that follows fb's edge, and
 * xfbr adds the rest as a delay that holds over the corners. Only the rising edges are balanced,
-* because the PFD and refdiv act on those alone. The static offset is -1.3 to +1.0 ps (pfd_run.py,
+* because the PFD and refdiv act on those alone. The static offset is -1.2 to +1.2 ps (pfd_run.py,
 * tt, slow and fast, schematic).
-* That offset is where up and dn are equally wide. The pump's up current starts about 40 ps after
-* dn's, so the net charge into its output at 0.60 V crosses zero only when fb is 18.0, 26.8 and
-* 11.9 ps late (pfd_run.py's balance cycles with the pump's output current, tt, slow and fast,
+* That offset is where up and dn are equally wide. The pump carries equal charge with fb 2.8 ps
+* late at tt and 0.3 and 3.6 ps early at slow and fast, each at its lock voltage (pump bench,
 * schematic).
 
 * ref receiver

@@ -44,12 +44,16 @@ xdn_onb_p dn_onb dn_pass vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.
 xdn_onb_n dn_onb dn_pass vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
 
 * source gate switches
-xsrc_off source_gate up_on vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* The off switches only hold the gates between pulses, since the kicks carry the swing. Wider ones
+* pulled a gate toward its rail at turn-off while the pass switches were still on, which pumped
+* charge into source_bias and sink_bias every pulse and held a locked pump's current 5 to 9 %
+* under its DC value (pump bench, tt, schematic).
+xsrc_off source_gate up_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsrc_on_p source_gate up_onb source_bias vdd sg13_lv_pmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 xsrc_on_n source_gate up_on source_bias vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
 * sink gate switches
-xsnk_off sink_gate dn_onb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsnk_off sink_gate dn_onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsnk_on_n sink_gate dn_on sink_bias vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 xsnk_on_p sink_gate dn_onb sink_bias vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
@@ -90,11 +94,13 @@ xsnk_kick dn_kick sink_gate cap_cmim w=12u l=12u
 
 * The mid kicks step each cascode source when the gate switches, which cuts the cascode off at
 * once. Without them the cascode drains its source node into out for nanoseconds. The sink's is
-* the larger because the up current starts later than dn's, so cutting dn's tail harder brings the
-* two locked charges closer. Balancing them with a smaller source kick instead left a long up tail
-* that raised the spur from -74 to -54 dBc (pump bench, tt, schematic).
-xsrc_mid_kick up_on source_mid cap_cmim w=6.5u l=6.5u
-xsnk_mid_kick dn_onb sink_mid cap_cmim w=9u l=9u
+* the larger, and the two sizes set which side carries more charge for equal widths: each um on
+* the source kick moves the offset of zero net charge about 10 ps toward a later fb, and each um
+* off the sink's about 5 ps (pump bench, tt, schematic). A source kick of 3 um left a long up tail
+* that raised the spur from -74 to -54 dBc, and a sink kick of 9 um overshot dn's current by 5 %
+* at turn-on (the same bench).
+xsrc_mid_kick up_on source_mid cap_cmim w=6.8u l=6.8u
+xsnk_mid_kick dn_onb sink_mid cap_cmim w=7u l=7u
 
 * switched source and sink
 * Only the lower gates switch. The cascode gates hold still while en is high, so no switched gate

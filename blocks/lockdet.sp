@@ -4,8 +4,8 @@
 
 * ref tap
 * r1 to r4 copy the PFD's reset path at about half width (u1 falls, rst rises through its four-high
-* stack, u3 falls, up_block rises), so the tap follows the end of a locked up pulse over process,
-* supply and temperature.
+* stack and the reset delay, u3 falls, up_block rises), so the tap follows the end of a locked up
+* pulse over process, supply and temperature.
 * half of u1's pull-down
 xr1p ref_1 ref vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 xr1n ref_1 ref vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -13,11 +13,18 @@ xr1n ref_1 ref vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1
 xr2p1 ref_s1 vss vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 xr2p2 ref_s2 vss ref_s1 vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 xr2p3 ref_s3 ref_1 ref_s2 vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-xr2p4 ref_2 ref_1 ref_s3 vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xr2p4 ref_2 ref_1 ref_s3 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 xr2n ref_2 ref_1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+* the reset delay, inverters at half width and the same rhigh and MIM, since the RC sets the delay
+xrd1p ref_2b ref_2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xrd1n ref_2b ref_2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrrd ref_2b ref_2c vss rhigh w=0.5u l=2.4u
+xcrd ref_2c vss cap_cmim w=3.65u l=3.65u
+xrd2p ref_2d ref_2c vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xrd2n ref_2d ref_2c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * half of u3's pull-down
-xr3p ref_3 ref_2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xr3n ref_3 ref_2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xr3p ref_3 ref_2d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xr3n ref_3 ref_2d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * half of up_block
 xr4p ref_4 ref_3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=4.08u ps=4.08u
 xr4n ref_4 ref_3 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
@@ -38,10 +45,16 @@ xf1n fb_1 fb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.4
 xf2p1 fb_s1 vss vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 xf2p2 fb_s2 vss fb_s1 vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 xf2p3 fb_s3 fb_1 fb_s2 vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-xf2p4 fb_2 fb_1 fb_s3 vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xf2p4 fb_2 fb_1 fb_s3 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 xf2n fb_2 fb_1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xf3p fb_3 fb_2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xf3n fb_3 fb_2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xfd1p fb_2b fb_2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xfd1n fb_2b fb_2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrfd fb_2b fb_2c vss rhigh w=0.5u l=2.4u
+xcfd fb_2c vss cap_cmim w=3.65u l=3.65u
+xfd2p fb_2d fb_2c vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xfd2n fb_2d fb_2c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xf3p fb_3 fb_2d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xf3n fb_3 fb_2d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xf4p fb_4 fb_3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=4.08u ps=4.08u
 xf4n fb_4 fb_3 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
 xrf fb_4 fb_5 vss rhigh w=0.5u l=4.75u $ about 16 kOhm

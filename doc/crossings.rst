@@ -38,13 +38,16 @@ ls          ls                              ``benches/ls_tb.sp``: 12 ns at 2 GHz
 tspc        tspc, clkrx, fbdiv, refdiv      ``benches/tspc_tb.sp``: 3 GHz, 0.1 GHz, fbdiv and refdiv
 pfd         pfd, lockdet, clkrx             ``benches/pfd_run.py``: offset, lock detector, ref4 timing
 outmux      outmux                          ``benches/outmux_run.py``: every mode and gate change
-cp          cp, lf                          ``benches/cp_tb.sp``: DC window, pulses, filter
+cp          cp, lf                          ``benches/cp_tb.sp``: DC window, pulses, filter, turn-on
+pump        clkrx, pfd, lockdet, cp, bias   ``model/pump_fit.py``: the pump bench's gains about lock,
+                                            out held at 0.60 V
 vco         vco                             ``benches/vco_tb.sp``: band 15 at the window's low end,
                                             band 0 at its high end and band 8 at 0.60 V
 ==========  ==============================  ==========================================================
 
 The pump's window is 0.35 to 0.85 V at vdd 1.14 V and 0.30 to 0.90 V at 1.20 V, as in the pump
-bench, and the oscillator's points follow it.
+bench, and the oscillator's points follow it. The oscillator is not run with the pump, so the pump
+entry holds out at the 0.60 V preset rather than at a lock voltage.
 
 Aims
 ----
@@ -94,6 +97,8 @@ cp      mismatch_pct        up against down over the window (DR-11)
 cp      leak_na             off leakage (block budget)
 cp      q_both_150ps_fc     net charge of a 150 ps up and dn pair, 10 ps of offset at 0.5 mA (pfd_offset row)
 cp      c1_over_c2          C2 from C1/13 to C1/12 with the parasitics (block budget)
+pump    gain_match          pump_gain_match row
+pump    charge_offset_ps    charge_offset row
 vco     f_low_ghz           osc_low row
 vco     f_high_ghz          osc_high row
 ======  ==================  =================================================================================
@@ -110,7 +115,7 @@ Bench   Figure              Aim               slow_cold        fast_hot        s
 bias    icp_r_ratio         0.97 to 1.03      0.9953           1.017           0.9965           1.012
 bias    vpre_v              0.585 to 0.615    0.5967           0.5995          0.5974           0.5976
 bias    startup_ns          at most 1000      399.8            197.4           239.8            243.6
-bias    CPU s                                 5                5               5                5
+bias    CPU s                                 3                3               3                3
 div     freq4_ghz           3.999 to 4.001    4                4               4                4
 div     freq2_ghz           1.999 to 2.001    2                2               2                2
 div     iq4_spacing_deg     87 to 93          89.73            89.71           89.67            89.82
@@ -137,22 +142,25 @@ tspc    ref4_ratio          3.98 to 4.02      4                4               4
 tspc    high_q_max          at least 0.9 vdd  1.189            1.168           1.245            1.236
 tspc    high_q_min          at most 0.1 vdd   -0.0436          -0.02795        -0.04071         -0.03395
 tspc    CPU s                                 51               51              59               61
-pfd     static_offset_ps    -10 to 10         -3.614           3.55            0.206            -0.9522
-pfd     margin_ps           at least 150      365.2            86.72 (misses)  152.1            284.9
-pfd     flag_ps             at most 300       inf (misses)     104.5           167.2            338.2 (misses)
-pfd     ref4_margin_ns      at least 1.5      1.655            1.779           1.692            1.794
-pfd     CPU s                                 513              508             443              450
+pfd     static_offset_ps    -10 to 10         -3.267           3.759           0.3985           -0.7965
+pfd     margin_ps           at least 150      363.3            92.93 (misses)  178.1            284.6
+pfd     flag_ps             at most 300       inf (misses)     131.7           201.3            317.7 (misses)
+pfd     ref4_margin_ns      at least 1.5      1.656            1.779           1.692            1.794
+pfd     CPU s                                 457              431             441              425
 outmux  shortest_pulse_pct  at least 40       47.9             46.17           46.11            47.52
 outmux  swing_i_mv          at least 300      325.5            351             342.6            365.6
 outmux  swing_q_mv          at least 300      325.8            352.3           340.9            365.9
 outmux  vbc_max             at most 0.3       0.3054 (misses)  0.322 (misses)  0.3257 (misses)  0.3198 (misses)
 outmux  lv_over_limit       at most 0         0                0               0                0
 outmux  CPU s                                 131              157             140              172
-cp      mismatch_pct        at most 5         5.433 (misses)   3.775           5.134 (misses)   3.949
-cp      leak_na             at most 1         0.01632          89.07 (misses)  0.03108          1.741 (misses)
-cp      q_both_150ps_fc     -5 to 5           -20.1 (misses)   -0.9498         -29.66 (misses)  -2.442
-cp      c1_over_c2          12 to 13          13.15 (misses)   11.85 (misses)  11.76 (misses)   13.27 (misses)
-cp      CPU s                                 73               74              66               66
+cp      mismatch_pct        at most 5         5.433 (misses)   3.812           5.134 (misses)   3.95
+cp      leak_na             at most 1         0.01632          89.44 (misses)  0.03108          1.741 (misses)
+cp      q_both_150ps_fc     -5 to 5           -21.24 (misses)  -1.389          -29.29 (misses)  -2.885
+cp      c1_over_c2          12 to 13          14.35 (misses)   13.61 (misses)  13.55 (misses)   14.42 (misses)
+cp      CPU s                                 60               59              60               64
+pump    gain_match          0.9 to 1.1        1.02             1.048           1.024            1.039
+pump    charge_offset_ps    -10 to 10         -8.413           3.774           16.28 (misses)   -1.917
+pump    CPU s                                 193              192             194              209
 vco     f_low_ghz           at most 7.8       7.158            7.764           7.761            7.118
 vco     f_high_ghz          at least 8.2      8.538            9.153           9.16             8.541
 vco     CPU s                                 10               10              9                9
@@ -171,30 +179,37 @@ Output multiplexer base-collector bias
    figures rest on, so it is listed here rather than changed.
 
 PFD pulse at fast and hot
-   At fast_hot the locked up pulse peaks at 1.026 V in the PFD bench's zero-offset cycle, 90.0 %
-   of the 1.14 V supply, and over the balance cycles (−30 to +30 ps) at 0.99 to 1.04 V. The
-   two-input NOR was sized to reach 92 % of vdd at the three corners. The bench's 10 to 90 % rise
-   time of up rests on that last millivolt: an earlier run at this crossing, with the pump's
-   previous input stage as load, peaked at 1.025 V and the bench stopped. It is open in the PFD.
+   Before the reset delay the locked up pulse at fast_hot peaked at 1.026 V, 90.0 % of the 1.14 V
+   supply, because it ended while still rising. A locked pulse now lasts 344 ps there and reaches
+   the supply (pfd bench at this crossing, schematic).
 
 Lock detector window
    lockdet's margin past the end of a locked pulse is an rhigh and MIM delay. Its spread stays
    small at the corners because rhigh's fall from 25 to 125 °C cancels most of its wcs sheet
-   resistance, and at a crossing nothing cancels it. At slow_cold the sample comes 365 ps after
+   resistance, and at a crossing nothing cancels it. At slow_cold the sample comes 363 ps after
    the end of a locked pulse, and no phase error up to the 400 ps of the scan sets a flag
    (lockdet_flag asks for at most 300 ps). At fast_hot the delay is short, and the sample comes
-   only 87 ps after the pulse end, against the 150 ps of lockdet_margin. At ff_wcs the long delay
-   meets fast gates, and a flag needs 338 ps of error on the late side and 330 ps on the early side (the late flag is also not monotonic over the fine scan). At ss_bcs the margin is 152 ps, 2 ps above its floor. It
-   is open in lockdet.
+   only 93 ps after the pulse end, against the 150 ps of lockdet_margin. At ff_wcs the long delay
+   meets fast gates, and a flag needs 318 ps of error on either side. At ss_bcs the margin is
+   178 ps. The taps copy the PFD's new reset delay, so these figures moved by only a few ps with
+   it. It is open in lockdet.
 
 Pump
-   At the crossings with ss devices the pump's two sides part in short pulses. At slow_cold a
-   150 ps up pulse delivers 2.2 fC against 21.9 fC for dn, and an up and dn pair together nets
-   −20.1 fC (−29.7 fC at ss_bcs). A locked loop would move its phase by about 37 ps (52 ps at
-   ss_bcs) to cancel that, against the 10 ps of pfd_offset. The DC mismatch over the window is
-   5.4 % at slow_cold and 5.1 % at ss_bcs, and the off leakage is 89 nA at fast_hot and 1.7 nA
-   at ff_wcs. C1/C2 with the parasitics at vctrl moves with the MIM corner against the pump's
-   own output capacitance, from 11.8 to 13.3. None of these is new at the crossings: the same bench at tt, slow and fast gives −10.6, −14.5 and −6.0 fC for the pair, 3.9, 4.6 and 3.8 % of mismatch, 0.19, 19.4 and 0.33 nA of leakage and a C1/C2 of 12.5, 13.2 and 11.8 (``benches/cp_tb.sp``, schematic). It is open in the pump.
+   At the crossings with ss devices the pump's two sides part in short pulses. At slow_cold an up
+   and dn pair of 150 ps from ideal drivers nets −21.2 fC (−29.3 fC at ss_bcs). With the PFD
+   driving the pump and its longer locked pulses, up and dn carry equal charge with fb 8.4 ps early
+   at slow_cold and 16.3 ps late at ss_bcs, against the 10 ps of charge_offset, while the small-
+   signal and pulsed gains still agree within 5 % at every crossing. The kick rails follow the
+   bias, but the share of each kick that reaches the gate does not follow the MOS corner against
+   the MIM corner. A long pulse settles at 85 to 88 % of the DC current at slow_cold and at 105
+   to 107 % at fast_hot, and reaching that level within 3 % takes the slower side (dn) 890 and
+   725 ps there, longer than the 718 and 346 ps that a locked pulse lasts. The DC mismatch over
+   the window is 5.4 % at slow_cold and 5.1 % at ss_bcs, and the off leakage is 89 nA at fast_hot
+   and 1.7 nA at ff_wcs. C1/C2 with the parasitics at vctrl moves with the MIM corner against the
+   pump's own output capacitance, from 13.6 to 14.4. The pair, the mismatch and the leakage are
+   not new at the crossings: at tt, slow and fast the same bench gives −9.7, −14.4 and −4.7 fC for
+   the pair, 3.9, 4.6 and 3.8 % of mismatch and 0.19, 19.4 and 0.33 nA of leakage
+   (``benches/cp_tb.sp``, schematic). It is open in the pump.
 
 Oscillator
    The oscillator covers 7.80 to 8.20 GHz at every crossing, from 7.12 to 8.54 GHz at ff_wcs and
@@ -209,7 +224,11 @@ ngspice runs at a time. It keeps each run's figures in ``build/crossings/CROSSIN
 and prints the tables above with ``--table``. The benches were run in turn (bias, then div, ls and
 tspc, then outmux, then cp, vco and pfd), the pump, oscillator and PFD benches last, on the blocks
 as they stand in this tree. Together the runs took about 55 CPU minutes, most of it in the PFD
-bench.
+bench. After the PFD's reset delay and the pump's new off switches and mid kicks, the bias, pfd,
+cp and pump rows were run again with three runs at a time
+(``benches/crossings.py --benches bias cp pfd pump --jobs 3``), which took about 47 CPU minutes.
+The other blocks did not change.
 
 The outmux and pump misses are already there at the corners, so the crossings widen them rather
-than open them. The lock detector's window and the PFD's pulse height are new at the crossings.
+than open them. The lock detector's window and the pump's charge balance at ss_bcs are new at the
+crossings.

@@ -350,7 +350,8 @@ Width balance read as charge balance
    current starts about 40 ps after dn's, and the bench's offset did not move (-1.3 ps at tt) while
    the charge crossed zero with fb 18.0 ps late. A receiver change that centres the charge shows up
    in the bench as an offset of -18 to -26 ps. The receivers are left as they were until the bench
-   measures charge.
+   measures charge. The pump bench now reads the offset of zero net charge itself, and the balance
+   is made inside the pump, see "Charge balance by the mid kicks".
 
 Weaker ref output stage
    Taking ``xref2p`` from 3.0 to 2.0 um to move the offset made things worse, with the charge zero
@@ -363,6 +364,29 @@ Threshold against a fixed delay
    slow and 13.5 ps at fast, because the part of the delay that follows fb's edge comes back.
    The pump's share also grows at slow, so the threshold is the right knob, but it overshot there
    (-4.5 ps). A shorter ``xfbr`` (3.65 to 3.0 um) then moved every corner by about 2 to 3 ps.
+
+Pulses shorter than the pump's turn-on
+   Locked pulses of 160 ps ended before either side of the pump had settled, so a 15 ps nudge
+   about lock added 1.25 (up) and 1.32 (dn) times Icp per second of offset against 0.98 and 1.10
+   for a 200 ps step (the pump bench's gains about lock with the pump held at 0.60 V, tt,
+   schematic). The slower side's current comes within 3 % of its level 393, 532 and 315 ps after
+   its pin rises at tt, slow and fast. Two inverters with an rhigh and MIM delay between them now stand between
+   rst and the reset inputs of u3 and d3, so a locked pulse lasts 462, 602 and 340 ps and the two
+   gains agree within 7 % (pump bench, tt, slow and fast, schematic). Both taps of lockdet copy
+   the new stages.
+
+Reset delay from a loaded inverter
+   The first reset delay loaded the first inverter with a MIM alone and gave 481, 740 and 327 ps
+   at tt, slow and fast (pump bench, schematic). The width grew 1.5 times from tt to slow where
+   the pump's turn-on grows 1.36 times, and at fast it fell short of up's 373 ps turn-on. With an
+   rhigh and MIM between the inverters the width spreads about as the turn-on does.
+
+Reset kicking the later edge
+   rst's rise couples back into the last edge's u1 or d1 through the stack device next to rst
+   while up or dn is still rising. The later output rose 1 to 2 ps slower within 30 ps of lock and
+   3 to 4 ps slower beyond, so the width difference grew 7 % faster than the offset near lock
+   against 2 % for a 200 ps step (scratch runs of the pump deck, tt, schematic). ``xrp4`` and
+   ``xrp8`` are 0.8 um now. At 1.25 um the two figures were 4 and 1 %.
 
 Pump, filter and bias
 ---------------------
@@ -420,7 +444,8 @@ Open in the pump
    +0.5 and +1.0 ps (balance cycles of ``benches/pfd_tb.sp`` with the pump's output current, out
    held at 0.60 V, schematic). An fb receiver that centres the charge (first stage NMOS 0.65 um,
    rppd 3.0 um) puts the charge zero at +0.9, -1.5 and +0.4 ps and keeps the lock detector and
-   ref4 rows, but it goes in only together with a pfd bench that balances charge.
+   ref4 rows, but it goes in only together with a pfd bench that balances charge. The charge is
+   now balanced inside the pump instead, see "Charge balance by the mid kicks".
 
 Kick rail drive
    The first rail-referenced drivers pulled the source kick down through an NMOS whose source sat
@@ -442,9 +467,9 @@ Up charge behind dn
    charge at tt, 38 ps of static offset (pump_fit, tt). A lower ``source_kick`` rail (a 0.16 um diode)
    balanced them to 4.5 ps but put the up gain back at 1.20 at tt and 1.25 at slow (pump_fit). A smaller
    source mid kick (3 um) balanced them to 12 ps with gains near 1.1, but its long up tail raised
-   the reference spur from -74 to -54 dBc (pump bench, tt). The sink mid kick is now the larger (9 um), which cuts
-   dn's tail, and the source mid kick stays at 6.5 um. The static offset that is left is given in
-   the table above.
+   the reference spur from -74 to -54 dBc (pump bench, tt). The sink mid kick became the larger (9 um), which cuts
+   dn's tail, and the source mid kick stayed at 6.5 um. Both were sized again for the longer
+   locked pulses, see "Charge balance by the mid kicks".
 
 Dn held from the operating point
    fb sits high at the operating point, so the PFD raised dn within 0.1 ns and held it until the
@@ -458,6 +483,36 @@ Gain against the other pulse
    gain of the old pump at 1.64 instead of 1.32. The fit now solves the three cycles for both sides
    together, and reports the charge per second of phase error apart (``phase_gain_up`` and
    ``phase_gain_dn``, 1.1 to 1.3), which is what the loop sees.
+
+Pumped bias lines
+   With the PFD driving it, a long up pulse settled at 86 % and a long dn pulse at 92 % of the DC
+   current (pump bench, tt, schematic). At turn-off the 8 um and 4 um off switches pulled each
+   gate toward its rail while the pass switches were still on, so every pulse pushed about 18 fC
+   into ``source_bias`` and drew 30 fC from ``sink_bias`` (trains of ideal pulses in a scratch
+   bench, tt), and the lines stayed several mV off between pulses. The off switches are 1 um now,
+   since the kicks carry the swing, and a long pulse settles at 96 to 99 % of DC at tt, slow and
+   fast (pump bench, schematic).
+
+Charge balance by the mid kicks
+   With the longer locked pulses up carried more charge than dn, and the charge balanced with fb
+   9 ps early at tt (the pump bench's gains about lock, pump held at 0.60 V, schematic). Each um
+   on the source mid kick moves that offset about 10 ps toward a later fb and each um off the
+   sink's about 5 ps. The sink's went from 9 to 7 um, which also cut dn's overshoot at turn-on from
+   5 to 1 % and its turn-on from 440 to 300 ps at tt, and the source's from 6.5 to 6.8 um. The
+   offset of zero net charge is +2.8, -0.3 and -3.6 ps at tt, slow and fast (pump bench,
+   schematic).
+
+Alternate reference cycles
+   refdiv's first stage loads ``ref_b`` differently on alternate cycles, which moves ``ref_rx`` by
+   about 1.7 ps (pump deck, tt, schematic). Against locked cycles of the other parity a 15 ps
+   nudge read about 11 % high on one side and low on the other, so the gains about lock keep
+   every measured cycle and its locked references at one parity.
+
+Warm-up of the bias lines
+   From the operating point the kick rails and bias lines take about six cycles to reach their
+   pulsed level, and the locked charge moves by 5 fC meanwhile. With one warm-up cycle dn's
+   small-signal gain read 1.21, and 1.06 with four (the pump bench's gains about lock, tt,
+   schematic, 442 ps pulses). The gains run now warms up for six cycles.
 
 Loop bench
 ----------
