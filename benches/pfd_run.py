@@ -32,6 +32,10 @@ BALANCE = [-30e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 30e-12]
 COARSE = np.arange(100e-12, 401e-12, 30e-12)
 FINE_STEP = 3e-12
 FINE_SPAN = 30e-12
+# ngspice's time step can collapse where a breakpoint of the 2 GHz clock source meets the pump's
+# switching, at one offset in some tens. The same transient is then run once more with this
+# maximum step, which takes it past.
+RETRY_STEP = "2.5p"
 DUTY_CYCLES = 8
 
 # A flag counts as cleanly clear when it reads low and stays under 10 % of vdd all cycle. The
@@ -86,6 +90,13 @@ def with_reference(deck, line, stop):
     return deck
 
 
+def with_max_step(deck, step):
+    deck, count = re.subn(r"^(\.tran \S+ \S+ \S+ )\S+$", rf"\g<1>{step}", deck, flags=re.M)
+    if count != 1:
+        raise ValueError(f"no .tran line with a maximum step in {DECK.name}")
+    return deck
+
+
 class Runner:
     """Transients of the deck at one corner, with the reference placed against fb cycle by cycle."""
 
@@ -97,8 +108,13 @@ class Runner:
     def simulate(self, name, rises, highs, stop):
         folder = self.folder / name
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        run(with_reference(self.deck, reference(self.vdd, rises, highs), stop), folder, self.corner, minutes=60,
-            netlist=self.netlist)
+        deck = with_reference(self.deck, reference(self.vdd, rises, highs), stop)
+        try:
+            run(deck, folder, self.corner, minutes=60, netlist=self.netlist)
+        except SimulationError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            run(with_max_step(deck, RETRY_STEP), folder, self.corner, minutes=60, netlist=self.netlist)
         self.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         return read_wrdata(folder / "waves.txt", PROBES)
 
@@ -218,6 +234,16 @@ def flag_search(cycles, flag, sign):
     return found
 
 
+def fine_scan(found):
+    """Errors for the fine scan of one flag, up to its coarse threshold. The scan starts one coarse
+    step below, or two when the coarse cycle there glitched, so that it reaches a clean cycle."""
+    top = COARSE[-1] if np.isnan(found["threshold"]) else found["threshold"]
+    start = top - FINE_SPAN
+    if np.isfinite(found["clear"]) and found["clear"] < start - FINE_SPAN / 2:
+        start = max(found["clear"], top - 2 * FINE_SPAN)
+    return np.arange(start, top + FINE_STEP / 2, FINE_STEP)
+
+
 def offsets_mode(runner, fb_first):
     """Static offset from the balance cycles, then the flags over a coarse and a fine scan."""
     cycles, _ = runner.cycles("coarse", fb_first, BALANCE + list(COARSE) + list(-COARSE))
@@ -225,9 +251,7 @@ def offsets_mode(runner, fb_first):
 
     fine = []
     for flag, sign in (("late", 1), ("early", -1)):
-        found = flag_search(cycles, flag, sign)
-        top = COARSE[-1] if np.isnan(found["threshold"]) else found["threshold"]
-        fine += [sign * value for value in np.arange(top - FINE_SPAN, top + FINE_STEP / 2, FINE_STEP)]
+        fine += [sign * value for value in fine_scan(flag_search(cycles, flag, sign))]
     cycles += runner.cycles("fine", fb_first, fine)[0]
 
     # margin: the sampling edge less the end of the locked pulse, less the sampler's setup

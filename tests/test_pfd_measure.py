@@ -4,8 +4,10 @@ import numpy as np
 import pytest
 
 from benches import pfd_run
-from benches.pfd_run import (CLEAN, DECK, DUTY_CYCLES, EDGE, PERIOD, PROBES, Runner, balance, check_deck, falling_edges,
-                             flag_search, ref4_timing, reference, with_reference)
+from benches.pfd_run import (CLEAN, COARSE, DECK, DUTY_CYCLES, EDGE, FINE_STEP, PERIOD, PROBES, RETRY_STEP, Runner,
+                             balance, check_deck, falling_edges, fine_scan, flag_search, ref4_timing, reference,
+                             with_max_step, with_reference)
+from benches.spice import SimulationError
 from model.measure import WaveformError, rising_edges
 
 VDD = 1.2
@@ -88,6 +90,41 @@ def test_with_reference_refuses_a_garbled_deck(edit):
     deck = edit(DECK.read_text())
     with pytest.raises(ValueError):
         with_reference(deck, reference(VDD, [10e-9], [2e-9]), 30e-9)
+
+
+def test_with_max_step_on_the_bench_deck():
+    deck = DECK.read_text()
+    text = with_max_step(deck, RETRY_STEP)
+    assert re.search(rf"^\.tran 1p {{stop}} 0 {RETRY_STEP}$", text, re.M)
+    changed = [old for old, new in zip(deck.splitlines(), text.splitlines()) if old != new]
+    assert [old.split()[0] for old in changed] == [".tran"]
+    with pytest.raises(ValueError):
+        with_max_step(deck.replace(".tran 1p {stop} 0 3p", ".tran 1p {stop}"), RETRY_STEP)
+
+
+def test_simulate_retries_a_collapsed_step_only(tmp_path, monkeypatch):
+    decks = []
+
+    def run(deck, folder, corner, minutes, netlist):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise SimulationError(f"ngspice failed in {folder}: ['Timestep too small', 'simulation(s) aborted']")
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "waves.txt").write_text(" ".join(["time"] + PROBES) + "\n" + "0 " * (len(PROBES) + 1) + "\n"
+                                          + "1e-12 " * (len(PROBES) + 1) + "\n")
+
+    monkeypatch.setattr(pfd_run, "run", run)
+    runner = Runner(DECK.read_text(), "tt", tmp_path)
+    runner.simulate("retry", [10e-9], [2e-9], 20e-9)
+    assert len(decks) == 2
+    assert decks[1] == with_max_step(decks[0], RETRY_STEP)
+
+    def failing(deck, folder, corner, minutes, netlist):
+        raise SimulationError(f"ngspice failed in {folder}: ['Error']")
+
+    monkeypatch.setattr(pfd_run, "run", failing)
+    with pytest.raises(SimulationError):
+        runner.simulate("other", [10e-9], [2e-9], 20e-9)
 
 
 def test_bench_repeats_the_phase_detection_of_the_top():
@@ -325,6 +362,27 @@ def test_flag_search_refuses_garbled_cycles():
     del cycles[0]["late_set"]
     with pytest.raises(KeyError):
         flag_search(cycles, "late", 1)
+
+
+def test_fine_scan_one_coarse_step_under_the_threshold():
+    found = {"threshold": 250.6e-12, "clear": 220.3e-12}
+    assert fine_scan(found) == pytest.approx(np.arange(220.6e-12, 250.7e-12, FINE_STEP))
+
+
+def test_fine_scan_reaches_past_a_glitching_coarse_cycle():
+    found = {"threshold": 250.6e-12, "clear": 190.6e-12}
+    scan = fine_scan(found)
+    assert scan[0] == pytest.approx(190.6e-12)
+    assert scan[-1] == pytest.approx(250.6e-12)
+    assert np.diff(scan) == pytest.approx(FINE_STEP)
+    assert fine_scan({"threshold": 250.6e-12, "clear": 100.4e-12})[0] == pytest.approx(190.6e-12)
+
+
+def test_fine_scan_of_a_flag_that_never_sets():
+    scan = fine_scan({"threshold": np.nan, "clear": COARSE[-1]})
+    assert scan[0] == pytest.approx(COARSE[-1] - 30e-12)
+    assert scan[-1] == pytest.approx(COARSE[-1])
+    assert fine_scan({"threshold": np.nan, "clear": np.nan})[0] == pytest.approx(COARSE[-1] - 30e-12)
 
 
 # ref4 timing
