@@ -102,7 +102,8 @@ Results
 -------
 
 A missed aim is marked in the table, and each bench's CPU time at each crossing is in its
-last row.
+last row. The bias and pfd rows come from a later run than the others, made after the lock
+detector's delay changed from an RC to gates (see "The run").
 
 ======  ==================  ================  ===============  ==============  ===============  ===============
 Bench   Figure              Aim               slow_cold        fast_hot        ss_bcs           ff_wcs
@@ -110,7 +111,7 @@ Bench   Figure              Aim               slow_cold        fast_hot        s
 bias    icp_r_ratio         0.97 to 1.03      0.9953           1.017           0.9965           1.012
 bias    vpre_v              0.585 to 0.615    0.5967           0.5995          0.5974           0.5976
 bias    startup_ns          at most 1000      399.8            197.4           239.8            243.6
-bias    CPU s                                 5                5               5                5
+bias    CPU s                                 3                3               3                3
 div     freq4_ghz           3.999 to 4.001    4                4               4                4
 div     freq2_ghz           1.999 to 2.001    2                2               2                2
 div     iq4_spacing_deg     87 to 93          89.73            89.71           89.67            89.82
@@ -137,11 +138,11 @@ tspc    ref4_ratio          3.98 to 4.02      4                4               4
 tspc    high_q_max          at least 0.9 vdd  1.189            1.168           1.245            1.236
 tspc    high_q_min          at most 0.1 vdd   -0.0436          -0.02795        -0.04071         -0.03395
 tspc    CPU s                                 51               51              59               61
-pfd     static_offset_ps    -10 to 10         -3.614           3.55            0.206            -0.9522
-pfd     margin_ps           at least 150      365.2            86.72 (misses)  152.1            284.9
-pfd     flag_ps             at most 300       inf (misses)     104.5           167.2            338.2 (misses)
+pfd     static_offset_ps    -10 to 10         -3.616           3.554           0.2117           -0.9468
+pfd     margin_ps           at least 150      241.6            229.5           211.1            203.4
+pfd     flag_ps             at most 300       268.6            254.5           231.8            218.5
 pfd     ref4_margin_ns      at least 1.5      1.655            1.779           1.692            1.794
-pfd     CPU s                                 513              508             443              450
+pfd     CPU s                                 416              410             419              471
 outmux  shortest_pulse_pct  at least 40       47.9             46.17           46.11            47.52
 outmux  swing_i_mv          at least 300      325.5            351             342.6            365.6
 outmux  swing_q_mv          at least 300      325.8            352.3           340.9            365.9
@@ -177,16 +178,6 @@ PFD pulse at fast and hot
    time of up rests on that last millivolt: an earlier run at this crossing, with the pump's
    previous input stage as load, peaked at 1.025 V and the bench stopped. It is open in the PFD.
 
-Lock detector window
-   lockdet's margin past the end of a locked pulse is an rhigh and MIM delay. Its spread stays
-   small at the corners because rhigh's fall from 25 to 125 °C cancels most of its wcs sheet
-   resistance, and at a crossing nothing cancels it. At slow_cold the sample comes 365 ps after
-   the end of a locked pulse, and no phase error up to the 400 ps of the scan sets a flag
-   (lockdet_flag asks for at most 300 ps). At fast_hot the delay is short, and the sample comes
-   only 87 ps after the pulse end, against the 150 ps of lockdet_margin. At ff_wcs the long delay
-   meets fast gates, and a flag needs 338 ps of error on the late side and 330 ps on the early side (the late flag is also not monotonic over the fine scan). At ss_bcs the margin is 152 ps, 2 ps above its floor. It
-   is open in lockdet.
-
 Pump
    At the crossings with ss devices the pump's two sides part in short pulses. At slow_cold a
    150 ps up pulse delivers 2.2 fC against 21.9 fC for dn, and an up and dn pair together nets
@@ -206,10 +197,18 @@ The run
 
 The figures come from ``benches/crossings.py``, the script behind ``make crossings``, with two
 ngspice runs at a time. It keeps each run's figures in ``build/crossings/CROSSING/BENCH/result.json``
-and prints the tables above with ``--table``. The benches were run in turn (bias, then div, ls and
-tspc, then outmux, then cp, vco and pfd), the pump, oscillator and PFD benches last, on the blocks
-as they stand in this tree. Together the runs took about 55 CPU minutes, most of it in the PFD
-bench.
+and prints the tables above with ``--table``. The benches were first run in turn (bias, then div,
+ls and tspc, then outmux, then cp, vco and pfd), the pump, oscillator and PFD benches last, while
+lockdet's delay was still an rhigh and MIM RC. Together those runs took about 55 CPU minutes,
+most of it in the PFD bench, and the div, ls, tspc, outmux, cp and vco rows and the figures under
+"Misses" are theirs. None of those benches holds lockdet.
+
+In that run the lock detector's window missed at three crossings. At slow_cold no phase error up
+to the 400 ps of the scan set a flag, at fast_hot the sample came only 87 ps after the end of a
+locked pulse, and at ff_wcs a flag needed 338 ps. Its delay is now made of gates, and the bias and
+pfd rows come from a second run on the blocks as they stand in this tree
+(``benches/crossings.py --benches bias pfd --jobs 2``). There the margin is 203 to 242 ps and a
+flag needs 219 to 269 ps, and the pfd bench took 1716 CPU s over the four crossings.
 
 The outmux and pump misses are already there at the corners, so the crossings widen them rather
-than open them. The lock detector's window and the PFD's pulse height are new at the crossings.
+than open them. The PFD's pulse height is new at the crossings.

@@ -243,10 +243,10 @@ which part will build it, and the item stands on ``signoff/pending``.
      - lockdet sampled only 60 to 130 ps after the end of a locked UP pulse, and one out-of-window
        clk_log cycle in LOCKED closes the output gate.
      - breaks the gate in service, glitch
-     - The circuit half is fixed. Each tap copies the PFD's reset path at half width and adds an
-       rhigh and cap_cmim delay, so the sample comes 181 to 234 ps after a locked pulse ends and a
-       flag sets at 203 to 259 ps of phase error, at tt, slow and fast (``benches/pfd_run.py``,
-       schematic). LOCKED now returns to ACQUIRE only after two consecutive out-of-window clk_log
+     - The circuit half is fixed. Each tap copies the PFD's reset path at half width and adds a
+       delay, first an rhigh and cap_cmim RC and now gates, which also hold at the crossings. The
+       sample comes 185 to 239 ps after a locked pulse ends and a flag sets at 201 to 264 ps of
+       phase error, at tt, slow and fast (``benches/pfd_run.py``, schematic). LOCKED now returns to ACQUIRE only after two consecutive out-of-window clk_log
        cycles; a lost reference still goes straight to HOLD, and three missing edges still drop lock.
      - Rows ``lockdet_margin`` and ``lockdet_flag`` of the ``pfd`` bench at every corner and row
        ``lock_quiet`` of the loop bench at tt, in CI; the Icarus checks of ``tests/cases/ctrl_tb.sv``

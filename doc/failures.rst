@@ -330,19 +330,20 @@ Lock window from a chain of inverters
    same way, so it cannot stay above 150 ps at fast while the flag threshold stays under 300 ps at
    slow. The tap now copies the PFD's reset path at half width, which follows the pulse end, and
    the margin itself is an rhigh and MIM delay, which spreads much less. The margin is 181 to 234
-   ps and the flags set at 203 to 254 ps of phase error.
+   ps and the flags set at 203 to 254 ps of phase error. The RC failed at the crossings and has
+   since been replaced by gates (see "Gate delays for the lock window").
 
 Sampler clock after the RC
    With a 0.8/0.6 um inverter squaring the RC edge, a 2 fF wire estimate on the sampler's clock
    moved the sample 30 ps at tt (``pfd_run.py``, schematic), because that inverter is only partly
-   on while the slow edge crosses its threshold. It is 1.0/1.0 um now.
+   on while the slow edge crosses its threshold. It was 1.0/1.0 um until the RC went.
 
 Kit flip-flops in the lock detector
    The two sg13g2_dfrbp_1 samplers held 68 of lockdet's 100 MOS devices, and every device costs
    about 15 us per Newton iteration in the whole loop. Each is now a TSPC flip-flop of 11 devices
    whose middle stage is precharged low, so it can glitch only when it takes a high. In lock it
    always takes a low, and the flags stay under 2.5 mV (``pfd_run.py``, tt, slow and fast,
-   schematic). lockdet has 48 MOS devices.
+   schematic). lockdet then had 48 MOS devices.
 
 Width balance read as charge balance
    The ``pfd`` bench finds its static offset where up and dn are equally wide. Equal widths stand
@@ -363,6 +364,70 @@ Threshold against a fixed delay
    slow and 13.5 ps at fast, because the part of the delay that follows fb's edge comes back.
    The pump's share also grows at slow, so the threshold is the right knob, but it overshot there
    (-4.5 ps). A shorter ``xfbr`` (3.65 to 3.0 um) then moved every corner by about 2 to 3 ps.
+
+Gate delays for the lock window
+   The rhigh and MIM delay held the lock window only at tt, slow and fast (see "Lock detector
+   window at the crossings"), so it is now made of gates. The window must lie between the 150 ps
+   of lockdet_margin and the 300 ps of lockdet_flag, a factor of 2. The flag is also set by a
+   single late edge, which resets the PFD 7 to 20 ps sooner than the two edges of a locked cycle,
+   where the margin is read (offsets of 0 and 250 ps on a deck with fb from one TSPC stage,
+   schematic). We compared gates in fan-out-of-two chains at the seven conditions (by hand,
+   schematic). An lv inverter is 1.95 times slower at slow than at fast, and the falling delay of
+   a three-high stack of 0.8 to 1.5 um NMOS only 1.8 times. The rising delay of a 0.3 to 0.5 um
+   long PMOS is only 1.30 to 1.41 times longer at slow_cold than at fast, although it grows when
+   hot, and a thick-oxide NMOS inverter's falling delay is 2.75 to 2.85 times longer at slow. So
+   the sample now follows the replica through a stack into a MOS capacitor, a long PMOS and an
+   inverter, and up and dn reach the samplers through an inverter and a thick-oxide NMOS, whose
+   delay counts against the window. The margin is 185 to 239 ps and a flag needs 201 to 264 ps
+   (``benches/pfd_run.py`` at tt, slow and fast), and 203 to 242 ps and 219 to 269 ps at the
+   crossings (``benches/crossings.py``), both schematic. lockdet has 70 MOS devices.
+
+Partial flags from a shared stack node
+   In the first gate-timed samplers, stage 2 kept the old order, with late_x's PMOS at the supply.
+   late_s2 charged during every locked pulse and shared that charge onto late_y at the next
+   sample, so late_y sat at 0.35 V in lock (tt), and a sample near the threshold left late at a
+   level between the rails for the whole cycle. At slow the cycle at 209.4 ps peaked at 7.6
+   percent of vdd and the one at 212.4 ps read 51 percent, and the bench's scan found the late
+   flag clear at 189.4 ps and set at 218.8 ps (the bench's offsets mode on a deck with fb from a
+   single TSPC stage, by hand, schematic). The clock PMOS now sits at the supply. late_y stays
+   within 0.11 V of ground in lock (slow_cold), and at slow a scan of the same deck in 0.25 ps
+   steps goes from 0.6 percent of vdd at 247.9 ps to set at 248.1 ps. The flags peak at 0.7 to
+   0.8 mV in lock at tt, slow and fast, down from 1.6 to 2.5 mV.
+
+Keeper that held the flag
+   A weak NMOS keeper on late_b, gated by late, was tried to snap partial samples to a rail. At
+   slow_cold both flags stayed set in lock: the p latch's pull-up, two 0.5 um PMOS in series with
+   late_y at 0.11 V, held late_b at 0.54 V against a 0.15/0.5 um keeper, under the output
+   inverter's threshold (the p latch and keeper alone, by hand, schematic). After the stage 2 fix
+   the flip-flop decides within 0.25 ps without a keeper, so it has none.
+
+Load capacitor in the next gate
+   Using ref_6's NMOS (2.0/2.1 um) as ref_5's load instead of a separate MOS capacitor saves a
+   device, but that NMOS fights the PMOS all through ref_5's slow fall. ref_5 to ref_6 took 300 ps
+   at tt, 437 ps at slow and 226 ps at fast, a spread of 1.94, and the sample to the sampler's
+   data edge moved from 243 to 331 ps (zero offset on the deck with fb from one TSPC stage,
+   schematic). The capacitor is separate.
+
+Short PMOS in the second stage
+   With a 0.45/0.13 um PMOS driving ref_6, and the capacitor resized for the same window at tt,
+   the margin fell to 173.7 ps at fast while a flag needed 272.2 ps at slow_cold, against 185.4 and
+   263.2 ps with the 1.5/0.45 um PMOS (the bench's offsets mode on the deck with fb from one TSPC
+   stage, schematic). Both limits are cold, and the long PMOS spreads least between them.
+
+Coarse cycle among the partial flags
+   At ff_wcs the early flag's coarse cycle at 220.9 ps peaked at 38 percent of vdd without
+   setting, the fine scan started just above it, and the nearest clean cycle was the coarse one at
+   190.6 ps, so the margin came out at 178.5 ps instead of about 204 ps (``benches/crossings.py``,
+   schematic). When the coarse cycle under the threshold is not clean, pfd_run.py's fine scan now
+   starts a coarse step lower, and the margin there is 203.4 ps.
+
+Time step collapse at a clock breakpoint
+   pfd_run.py's duty run at tt stopped with "Timestep too small" at 65.28 ns, where a falling edge
+   of the 2 GHz clock source ends, while up and dn rose. The same transient with the RC-timed
+   lockdet stopped at 61.28 ns, so the deck was at fault and a small change of the offsets had
+   moved it onto the fault. Gear integration and changes of gmin, rshunt, itl4, trtol and xmu did
+   not help, and a maximum step of 2.5 or 2 ps did. pfd_run.py now runs such a transient once
+   more with a 2.5 ps maximum step.
 
 Pump, filter and bias
 ---------------------
@@ -669,11 +734,12 @@ PFD pulse at fast and hot
    the PFD.
 
 Lock detector window at the crossings
-   lockdet's margin is an rhigh and MIM delay whose spread stays small at the corners only because
-   rhigh's fall from 25 to 125 C cancels its wcs sheet resistance. At slow_cold the sample comes
-   365 ps after a locked pulse ends and no error up to 400 ps sets a flag. At fast_hot the margin
-   is 87 ps, under the 150 ps row. At ff_wcs a flag needs 338 ps (late) and 330 ps (early), over
-   the 300 ps row. Open in lockdet.
+   lockdet's margin was an rhigh and MIM delay whose spread stayed small at the corners only
+   because rhigh's fall from 25 to 125 C cancelled its wcs sheet resistance. At slow_cold the
+   sample came 365 ps after a locked pulse ended and no error up to 400 ps set a flag. At fast_hot
+   the margin was 87 ps, under the 150 ps row. At ff_wcs a flag needed 338 ps (late) and 330 ps
+   (early), over the 300 ps row. The delay is now made of gates (see "Gate delays for the lock
+   window"), and at the crossings the margin is 203 to 242 ps and a flag needs 219 to 269 ps.
 
 Pump at the crossings
    A 150 ps up pulse delivers 2.2 fC at slow_cold against 21.9 fC for dn, and an up and dn pair
