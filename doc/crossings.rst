@@ -107,7 +107,8 @@ Results
 -------
 
 A missed aim is marked in the table, and each bench's CPU time at each crossing is in its
-last row.
+last row. The bias and pfd rows come from a later run than the others, made after the lock
+detector's delay changed from an RC to gates (see "The run").
 
 ======  ==================  ================  ===============  ==============  ===============  ===============
 Bench   Figure              Aim               slow_cold        fast_hot        ss_bcs           ff_wcs
@@ -142,11 +143,11 @@ tspc    ref4_ratio          3.98 to 4.02      4                4               4
 tspc    high_q_max          at least 0.9 vdd  1.189            1.168           1.245            1.236
 tspc    high_q_min          at most 0.1 vdd   -0.0436          -0.02795        -0.04071         -0.03395
 tspc    CPU s                                 51               51              59               61
-pfd     static_offset_ps    -10 to 10         -3.267           3.759           0.3985           -0.7965
-pfd     margin_ps           at least 150      363.3            92.93 (misses)  178.1            284.6
-pfd     flag_ps             at most 300       inf (misses)     131.7           201.3            317.7 (misses)
-pfd     ref4_margin_ns      at least 1.5      1.656            1.779           1.692            1.794
-pfd     CPU s                                 457              431             441              425
+pfd     static_offset_ps    -10 to 10         -3.616           3.554           0.2117           -0.9468
+pfd     margin_ps           at least 150      241.6            229.5           211.1            203.4
+pfd     flag_ps             at most 300       268.6            254.5           231.8            218.5
+pfd     ref4_margin_ns      at least 1.5      1.655            1.779           1.692            1.794
+pfd     CPU s                                 416              410             419              471
 outmux  shortest_pulse_pct  at least 40       47.9             46.17           46.11            47.52
 outmux  swing_i_mv          at least 300      325.5            351             342.6            365.6
 outmux  swing_q_mv          at least 300      325.8            352.3           340.9            365.9
@@ -182,17 +183,6 @@ PFD pulse at fast and hot
    Before the reset delay the locked up pulse at fast_hot peaked at 1.026 V, 90.0 % of the 1.14 V
    supply, because it ended while still rising. A locked pulse now lasts 344 ps there and reaches
    the supply (pfd bench at this crossing, schematic).
-
-Lock detector window
-   lockdet's margin past the end of a locked pulse is an rhigh and MIM delay. Its spread stays
-   small at the corners because rhigh's fall from 25 to 125 °C cancels most of its wcs sheet
-   resistance, and at a crossing nothing cancels it. At slow_cold the sample comes 363 ps after
-   the end of a locked pulse, and no phase error up to the 400 ps of the scan sets a flag
-   (lockdet_flag asks for at most 300 ps). At fast_hot the delay is short, and the sample comes
-   only 93 ps after the pulse end, against the 150 ps of lockdet_margin. At ff_wcs the long delay
-   meets fast gates, and a flag needs 318 ps of error on either side. At ss_bcs the margin is
-   178 ps. The taps copy the PFD's new reset delay, so these figures moved by only a few ps with
-   it. It is open in lockdet.
 
 Pump
    At the crossings with ss devices the pump's two sides part in short pulses. At slow_cold an up
