@@ -243,12 +243,13 @@ def pump_bench(name, folder, currents):
     """The pump bench's gains about lock with the PFD driving the pump, out held at the 0.60 V preset
     since the oscillator is not run here."""
     runner = pump_fit.Runner(name, folder, cells_file(folder, pump_fit.CELLS), CROSSINGS[name]["vdd"])
-    gains = pump_fit.pulsed_gain(name, folder, 0.60, runner)
-    found = pump_fit.lock_figures(name, folder, 0.60, runner, gains)
-    found.pop("cpu_s")
+    found = pump_fit.lock_figures(name, folder, 0.60, runner)
+    for key in ("cpu_s", "icp_a", "i_up_a", "i_dn_a", "fb_first_s"):
+        found.pop(key)
     figures = {key: value for key, value in found.items() if not key.endswith(("_s", "_c"))}
     figures.update({key[:-2] + "_ps": value * 1e12 for key, value in found.items() if key.endswith("_s")})
-    figures.update(gain_up=gains["gain_up"], gain_dn=gains["gain_dn"], locked_charge_fc=found["locked_charge_c"] * 1e15)
+    figures.update(gain_up=found["step_gain_up"], gain_dn=found["step_gain_dn"],
+                   locked_charge_fc=found["locked_charge_c"] * 1e15)
     return figures
 
 

@@ -13,9 +13,9 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import pfd_run  # noqa: E402
+from benches import pump_fit  # noqa: E402
 from benches import spice  # noqa: E402
-from benches.spice import corners, run, with_parameters  # noqa: E402
+from benches.spice import corners, run, stop_at_edge, with_parameters  # noqa: E402
 from benches.measure import WaveformError, read_wrdata, rising_edges  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
@@ -29,7 +29,8 @@ F_OSC = 8.0e9
 F_REF = 250e6
 
 # feedback chain run
-# Every stage runs from about 1 ns. The run holds one fb edge after SETTLE whatever fb's phase.
+# Every stage runs from about 1 ns. The run stops at fb_rx's first rising edge after SETTLE, or
+# at CHAIN_STOP, which holds one such edge whatever fb's phase.
 SETTLE = 2.0e-9
 CHAIN_STOP = SETTLE + 1 / F_REF + 1.0e-9
 CHAIN_PROBES = ["v(osc_p)", "v(osc_n)", "v(i4_p)", "v(i4_n)", "v(i2_p)", "v(i2_n)", "v(clk_2g)", "v(fb)",
@@ -37,13 +38,11 @@ CHAIN_PROBES = ["v(osc_p)", "v(osc_n)", "v(i4_p)", "v(i4_n)", "v(i2_p)", "v(i2_n
 REGULAR = 0.02
 MUX_GROUP = "* output multiplexer"
 
-# PFD scan
-# Two cycles in lock for ref4, fb 15 ps late and 15 ps early for the pump's timing, then fb late and
-# early by 170 to 330 ps for the flags.
-LOCKED_CYCLES = 2
-NUDGE = 15e-12
-FLAG_SCAN = np.arange(170e-12, 331e-12, 20e-12)
+# PFD in lock
+# The pump's delay is the centroid of the charge that the gains run's nudges add, over 1.5 ns from
+# fb_rx as the loop bench takes it. Each flag's threshold must be known within FLAG_GAP.
 CENTROID_SPAN = 1.5e-9
+FLAG_GAP = 8e-12
 
 # filter fit
 # The lumped filter holds to a few percent up to the third pole and a little beyond. Above about
@@ -208,6 +207,14 @@ def held_nodes(path, deck):
     return held
 
 
+def stopped_at_edge(deck, vdd):
+    """The deck stopped at fb_rx's first rising edge after SETTLE."""
+    deck, count = re.subn(r"^run$", "\n".join(stop_at_edge(SETTLE, vdd, "v(fb_rx)")), deck, flags=re.M)
+    if count != 1:
+        raise DelayError(f"no single run line in {CHAIN_DECK.name}")
+    return deck
+
+
 def feedback_chain(corner, folder, netlist):
     """Stage delays and the delay from the oscillator's outputs to fb_rx (s), with the CPU seconds."""
     deck = CHAIN_DECK.read_text()
@@ -222,6 +229,7 @@ def feedback_chain(corner, folder, netlist):
     if count != 1:
         raise DelayError(f"no single .ic line in {CHAIN_DECK.name}")
     deck = with_parameters(deck, {"stop": f"{CHAIN_STOP * 1e9:.3f}n"})
+    deck = stopped_at_edge(deck, corners()[corner]["vdd"])
     run(deck, folder, corner, minutes=10, netlist=netlist)
     cpu = cpu_seconds() - before
 
@@ -267,8 +275,9 @@ def ref4_lead(time, ref4, clk_fb, start, stop, half):
     return float(min(leads))
 
 
-def flag_threshold(offsets, flagged, name):
-    """Midpoint between the largest error that leaves a flag clear and the smallest that sets it.
+def flag_threshold(offsets, flagged, name, widest=None):
+    """Midpoint between the largest error that leaves a flag clear and the smallest that sets it,
+    no more than widest apart when given.
 
     offsets are the cycles' phase errors on the flag's side, as positive numbers, in any order."""
     offsets, flagged = np.asarray(offsets, float), np.asarray(flagged, bool)
@@ -283,44 +292,87 @@ def flag_threshold(offsets, flagged, name):
         raise WaveformError(f"{name} set already at {offsets[0] * 1e12:.0f} ps, the smallest error tried")
     if not flagged[first:].all():
         raise WaveformError(f"{name} clears again above {offsets[first] * 1e12:.0f} ps")
+    gap = offsets[first] - offsets[first - 1]
+    if widest is not None and gap > widest:
+        raise WaveformError(f"the {name} threshold lies somewhere in {gap * 1e12:.1f} ps")
     return float(offsets[first - 1] + offsets[first]) / 2
 
 
-def phase_detection(corner, folder, netlist):
+def cycle_offsets(waves, fb_times, vdd):
+    """fb's edge less ref's in the cycle of each of fb's nominal edges."""
+    time, half = waves["time"], vdd / 2
+    ref_edges = rising_edges(time, waves["v(ref)"], half)
+    fb_edges = rising_edges(time, waves["v(fb)"], half)
+    offsets = []
+    for nominal in fb_times:
+        ref = ref_edges[np.abs(ref_edges - nominal) < 0.6e-9]
+        fb = fb_edges[np.abs(fb_edges - nominal) < 0.2e-9]
+        if ref.size != 1 or fb.size != 1:
+            raise WaveformError(f"the cycle at {nominal * 1e9:.2f} ns has {ref.size} ref and {fb.size} fb edges")
+        offsets.append(float(fb[0] - ref[0]))
+    return offsets
+
+
+def flag_cycles(waves, fb_times, vdd, read=pump_fit.FLAG_READ):
+    """Offset (fb less ref) of each cycle and whether late and early are set, read `read` after
+    fb's nominal edge, when the gains run's control section reads them.
+
+    Near its threshold a flag can still sit near half way at that time (0.64 V of 1.26 V at fast,
+    gains run, schematic), so the two must read at the same moment or the bisection and this
+    reading part ways."""
+    time, half = waves["time"], vdd / 2
+    found = []
+    for nominal, offset in zip(fb_times, cycle_offsets(waves, fb_times, vdd)):
+        at = nominal + read
+        if at > time[-1]:
+            raise WaveformError(f"the run ends before the flags of the cycle at {nominal * 1e9:.2f} ns are read")
+        found.append({"offset": offset, **{f"{flag}_set": bool(np.interp(at, time, waves[f"v({flag})"]) > half)
+                                           for flag in ("late", "early")}})
+    return found
+
+
+def flag_thresholds(cycles, widest=FLAG_GAP):
+    """Each flag's threshold from the cycles on its side: late from fb late, early from fb early."""
+    late = [cycle for cycle in cycles if cycle["offset"] > 0]
+    early = [cycle for cycle in cycles if cycle["offset"] < 0]
+    return (flag_threshold([cycle["offset"] for cycle in late], [cycle["late_set"] for cycle in late], "late", widest),
+            flag_threshold([-cycle["offset"] for cycle in early], [cycle["early_set"] for cycle in early], "early",
+                           widest))
+
+
+def phase_detection(run):
     """When the pump's charge follows fb_rx in lock, ref4's lead on clk_fb's falling edge, and the
-    smallest phase error that sets each lock detector flag, from the pfd bench's deck."""
-    deck = pfd_run.DECK.read_text()
-    pfd_run.check_deck(deck)
-    deck, count = re.subn(r"^(wrdata waves\.txt .*)$", r"\1 i(vout)", deck, flags=re.M)
-    if count != 1 or "\nvout out 0 " not in deck:
-        raise DelayError(f"{pfd_run.DECK.name} no longer holds the pump's output at a source with one wrdata line")
+    smallest phase error that sets each lock detector flag, from the gains run (pump_fit.LockRun)
+    with its flag cycles."""
+    waves, half = run.waves, run.vdd / 2
+    time = waves["time"]
+    measured = pump_fit.MEASURED
+    nudged = [run.pattern[2 * measured.index(offset) + 1] for offset in (pump_fit.NUDGE, -pump_fit.NUDGE)]
+    if len(run.flags) == 0:
+        raise DelayError("the gains run has no flag cycles")
 
-    runner = pfd_run.Runner(deck, corner, Path(folder) / "pfd", netlist)
-    fb_first = runner.first_fb()
-    offsets = [0.0] * LOCKED_CYCLES + [NUDGE, -NUDGE] + list(FLAG_SCAN) + list(-FLAG_SCAN)
-    cycles, waves = runner.cycles("scan", fb_first, offsets)
-    current = read_wrdata(Path(folder) / "pfd" / "scan" / "waves.txt", ["i(vout)"])["i(vout)"]
-    time, half = waves["time"], runner.vdd / 2
-
-    # ref4 over the warm-up and locked cycles
-    nudged = cycles[LOCKED_CYCLES:LOCKED_CYCLES + 2]
-    lead = ref4_lead(time, waves["v(ref4_d)"], waves["v(clk_fb_d)"], fb_first - 1e-9, nudged[0]["ref"], half)
+    # ref4 over the warm-up and the locked cycles before the first nudge
+    ref = rising_edges(time, waves["v(ref)"], half)
+    first_nudge = ref[np.abs(ref - nudged[0]) < 0.6e-9]
+    if first_nudge.size != 1:
+        raise WaveformError("no single reference edge in the late nudge's cycle")
+    lead = ref4_lead(time, waves["v(ref4_d)"], waves["v(clk_fb_d)"], run.warm_up[0] - 1e-9, first_nudge[0], half)
 
     # pump timing from the two nudged cycles
     fb_rx = rising_edges(time, waves["v(fb_rx)"], half)
-    late_edge, early_edge = (float(fb_rx[fb_rx > cycle["fb"]][0]) for cycle in nudged)
-    centroid, charge = charge_centroid(time, current, late_edge, early_edge)
+    edges = []
+    for fb in nudged:
+        after = fb_rx[(fb_rx > fb) & (fb_rx < fb + 0.5e-9)]
+        if after.size == 0:
+            raise WaveformError(f"no fb_rx edge after fb at {fb * 1e9:.2f} ns")
+        edges.append(float(after[0]))
+    centroid, charge = charge_centroid(time, waves["i(vmeas)"], *edges)
+    offsets = cycle_offsets(waves, nudged, run.vdd)
 
     # flags
-    scan = cycles[LOCKED_CYCLES + 2:]
-    late = [cycle for cycle in scan if cycle["offset"] > 0]
-    early = [cycle for cycle in scan if cycle["offset"] < 0]
-    flag_late = flag_threshold([cycle["offset"] for cycle in late], [cycle["late_set"] for cycle in late], "late")
-    flag_early = flag_threshold([-cycle["offset"] for cycle in early], [cycle["early_set"] for cycle in early],
-                                "early")
-    return {"pump_delay_s": centroid, "nudge_charge_c": abs(charge),
-            "nudge_s": nudged[0]["offset"] - nudged[1]["offset"], "ref4_lead_s": lead,
-            "flag_late_s": flag_late, "flag_early_s": flag_early, "cpu_s": runner.cpu}
+    late, early = flag_thresholds(flag_cycles(waves, run.flags, run.vdd))
+    return {"pump_delay_s": centroid, "nudge_charge_c": abs(charge), "nudge_s": offsets[0] - offsets[1],
+            "ref4_lead_s": lead, "flag_late_s": late, "flag_early_s": early}
 
 
 # filter
@@ -390,14 +442,13 @@ def filter_values(corner, folder, netlist, band, vctrl):
     return values
 
 
-def loop_delay(corner, folder, netlist=None):
-    """Delay from the oscillator's phase to the pump's charge along the fb path, with its parts."""
-    netlist = netlist or cell_netlist(folder)
+def loop_delay(corner, folder, netlist, run):
+    """Delay from the oscillator's phase to the pump's charge along the fb path, with its parts, and
+    the PFD's timing in lock from the gains run."""
     stages, chain, chain_cpu = feedback_chain(corner, folder, netlist)
-    phase = phase_detection(corner, folder, netlist)
     found = {f"{name}_s": value for name, value in stages.items()}
-    found.update(phase)
+    found.update(phase_detection(run))
     found["chain_s"] = chain
-    found["delay_s"] = chain + phase["pump_delay_s"]
-    found["cpu_s"] = chain_cpu + phase["cpu_s"]
+    found["delay_s"] = chain + found["pump_delay_s"]
+    found["cpu_s"] = chain_cpu
     return found

@@ -16,8 +16,8 @@ from benches import parameters  # noqa: E402
 from model import loop  # noqa: E402
 
 PRINTED = ("f_ref_hz", "n", "band", "kvco_hz_v", "vctrl_min_v", "vctrl_max_v", "lag_s", "icp_a", "gain_up", "gain_dn",
-           "r_ohm", "c1_f", "c2_f", "delay_s", "ref4_lead_s", "flag_s", "vctrl_lock_v", "pump_on_s", "phase_gain",
-           "delay_chain_s", "delay_pump_s")
+           "r_ohm", "c1_f", "c2_f", "delay_s", "ref4_lead_s", "flag_s", "pfd_reset_s", "vctrl_lock_v", "pump_on_s",
+           "pump_on_up_s", "pump_on_dn_s", "phase_gain", "delay_chain_s", "delay_pump_s")
 
 
 def cpu_seconds():
@@ -58,8 +58,9 @@ def main():
     ok = True
 
     # block measurements at the corner
+    cpu = {}
     try:
-        corner_parameters = parameters.measure(corner, folder)
+        corner_parameters = parameters.measure(corner, folder, cpu)
     except Exception as error:
         failed("the corner's block measurements", error)
         report("cpu_s", cpu_seconds())
@@ -81,6 +82,7 @@ def main():
         failed("the loop model", error)
         ok = False
 
+    before = parameters.children_cpu()
     try:
         shares = jitter(corner_parameters, folder)
         report("jitter_fs", shares["total"])
@@ -90,7 +92,9 @@ def main():
     except Exception as error:
         failed("the jitter estimate", error)
         ok = False
+    cpu["noise"] = parameters.children_cpu() - before
 
+    before = parameters.children_cpu()
     try:
         times = closed_loop(corner_parameters, folder)
         report("coldstart_us", times["coldstart_us"])
@@ -98,7 +102,10 @@ def main():
     except Exception as error:
         failed("the closed loop", error)
         ok = False
+    cpu["closed_loop"] = parameters.children_cpu() - before
 
+    for name, seconds in cpu.items():
+        report(f"cpu_{name}_s", seconds)
     report("cpu_s", cpu_seconds())
     return 0 if ok else 1
 

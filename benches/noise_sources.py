@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.spice import run
+from benches.spice import run, stop_at_edge
 from model.noise import (F_HIGH, F_LOW, F_OSC, NoiseError, fit_leeson, flicker_and_white, isf, isf_rms_dc,
                          kick_phases, oscillator_dbc, phase_steps, reference_dbc)
 
@@ -15,17 +15,16 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "noise"
 
 # kicks
-TANK_KICKS = 32
-TAIL_KICKS = 16
+# 39 kicks 8 cycles apart gave the same phase noise at 1 MHz to 0.01 dB as 48 kicks 12 cycles
+# apart, in 54 % of the cycles (osc_isf.sp, tt, schematic). Every third kick goes into the tail.
+TANK_KICKS = 26
+TAIL_KICKS = 13
 KICK_CHARGE = 10e-15
-KICK_SPACING = 12 + 1 / 48  # cycles between kicks, so the kicks walk through one cycle
+KICK_SPACING = 8 + 1 / 39  # cycles between kicks, so the kicks walk through one cycle
 START_S = 8e-9
 
 # frozen bias points over one cycle
 PHASES = 16
-
-# PFD reset pulse in lock, when both pump halves conduct (pfd bench, tt, schematic)
-PUMP_ON_S = 160e-12
 
 
 def cpu_seconds():
@@ -98,7 +97,7 @@ def oscillator_kicks(corner, folder, band=8, vctrl=0.60, period=None):
     """One transient with kicks across the tank and into the tail node. Returns the ISFs, the
     oscillator's figures and one settled cycle of the nodes that set the bias points.
 
-    The kicks walk 1/48 of a cycle at a time, so over 576 cycles the period must be known to
+    The kicks walk 1/39 of a cycle at a time, so over 312 cycles the period must be known to
     about 1e-4, which a short run first gives."""
     folder = Path(folder)
     if period is None:
@@ -294,6 +293,11 @@ FB_PATH = (("v(i2_p)-v(i2_n)", 1), ("v(clk_2g)", -1), ("v(xfbdiv.xdiv2.c)", 1), 
            ("v(xfbdiv.xdiv4.c)", 1), ("v(xfbdiv.qb4)", -1), ("v(xfbdiv.xdiv8.c)", 1), ("v(xfbdiv.qb8)", -1),
            ("v(fb)", 1), ("v(xclkrx.fb_b)", -1), ("v(fb_rx)", 1))
 OUTPUT_NODE = "v(i4_p)-v(i4_n)"
+# The chain's run stops once fb_rx follows fb's first rising edge after CHAIN_SETTLE. With steps
+# of up to 2 ps and the edge near 8 ns the jitter of fb read 1.0 % and the I output's 0.3 % under
+# those of 1 ps steps and the edge near 12 ns (chain_noise.sp, tt, schematic).
+CHAIN_SETTLE = 7.5e-9
+CHAIN_STEP = 2e-12
 SOURCE_NODES = {"0", "vcc", "vdd", "src_p", "src_n", "noise_in"}
 
 
@@ -333,7 +337,7 @@ def crossing_times(time, value, level, direction):
     return times, slopes
 
 
-def causal_edges(time, waves, vdd, settle=10e-9):
+def causal_edges(time, waves, vdd, settle=CHAIN_SETTLE):
     """For the last fb rising edge after settle whose receiver edge falls inside the run: each
     path node's edge before it (time, slope), and the I output's edge before the i2 edge."""
     fb_times, _ = crossing_times(time, node_wave(waves, "v(fb)"), vdd / 2, 1)
@@ -379,7 +383,9 @@ def chain_noise(corner, folder, vdd, amplitude_v=0.64):
     over its edge slope. The chain is held at the bias of each switching point in turn."""
     folder = Path(folder)
     settings = {r"^\.param ckcm=.*$": f".param ckcm=1.54 ckamp={0.45 * amplitude_v:.4f} tstop=16n"}
-    transient = ".tran 1p {tstop} 0 1p uic\n.control\nrun\nset filetype=binary\nwrite chain.raw\nquit\n.endc"
+    control = stop_at_edge(CHAIN_SETTLE, vdd, "v(fb)", "v(fb_rx)")
+    transient = "\n".join([f".tran 1p {{tstop}} 0 {CHAIN_STEP * 1e12:g}p uic", ".control", *control,
+                            "set filetype=binary", "write chain.raw", "quit", ".endc"])
     text = deck_text("chain_noise.sp", **settings, **{r"^\*HOLDS\*$": "", r"^\*ANALYSIS\*$": transient})
     run(text, folder / "edges", corner, minutes=15)
     waves = read_raw(folder / "edges" / "chain.raw")
@@ -461,8 +467,8 @@ def noise_sources(corner, folder):
     frequency = np.asarray(pump["frequency_hz"])
     fitted = frequency <= 1e8
     flicker, white = flicker_and_white(frequency[fitted], np.asarray(pump["on_a2_hz"])[fitted])
-    duty = float(corner.get("pump_on_s", PUMP_ON_S)) * float(corner["f_ref_hz"])
-    # Both halves conduct only for the reset pulse. White noise is gated into duty x its density,
+    duty = float(corner["pump_on_s"]) * float(corner["f_ref_hz"])
+    # Both halves conduct only for the locked pulses. White noise is gated into duty x its density,
     # but flicker noise, slow against the gating, into duty squared.
     pump_a2 = duty * white + duty ** 2 * flicker / frequency + np.asarray(pump["off_a2_hz"])
 

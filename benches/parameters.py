@@ -2,6 +2,7 @@
 
 import json
 import math
+import resource
 import sys
 from pathlib import Path
 
@@ -26,8 +27,8 @@ WINDOW_TOLERANCE = 0.05
 TUNING_MATCH = 5e6
 
 KEYS = ("corner", "f_ref_hz", "n", "bands_hz", "band", "kvco_hz_v", "vctrl_min_v", "vctrl_max_v", "lag_s", "icp_a",
-        "gain_up", "gain_dn", "phase_gain", "r_ohm", "c1_f", "c2_f", "delay_s", "ref4_lead_s", "flag_s", "tuning_v",
-        "tuning_hz", "source")
+        "gain_up", "gain_dn", "phase_gain", "r_ohm", "c1_f", "c2_f", "delay_s", "ref4_lead_s", "flag_s", "pfd_reset_s",
+        "pump_on_s", "tuning_v", "tuning_hz", "source")
 LISTS = ("bands_hz", "tuning_v", "tuning_hz")
 
 
@@ -115,25 +116,44 @@ def control_window(corner, folder):
     vdd = corners()[corner]["vdd"]
     runner = pump_fit.Runner(corner, folder)
     voltages = np.round(np.arange(WINDOW_STEP, vdd - WINDOW_STEP + 1e-9, WINDOW_STEP), 3)
-    currents = [runner.dc(float(voltage)) for voltage in voltages]
-    return window_edges(voltages, [up for up, _ in currents], [dn for _, dn in currents]), runner.cpu
+    up, dn = runner.window(voltages)
+    return window_edges(voltages, up, dn), runner.cpu
 
 
-def measure(corner, folder):
-    """The corner parameters dict, every figure from a simulation at this corner."""
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def measure(corner, folder, cpu=None):
+    """The corner parameters dict, every figure from a simulation at this corner. cpu, a dict if
+    given, receives the CPU seconds of the oscillator's, the pump's and the delays' runs."""
     from benches import pump_fit, vco_fit
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = delays.cell_netlist(folder)
+    cpu = {} if cpu is None else cpu
 
+    # oscillator
+    before = children_cpu()
     bands = vco_fit.band_table(corner, folder / "vco")
     oscillator = vco_fit.lock_band(corner, folder / "vco", bands=bands)
-    pump = pump_fit.pulsed_gain(corner, folder / "pump")
+    cpu["vco"] = children_cpu() - before
+
+    # PFD and pump in lock at the lock point, with the lock detector's flags, and the window
+    before = children_cpu()
+    pump, run = pump_fit.lock_measurement(corner, folder / "pump", float(oscillator["vctrl_lock_v"]),
+                                          long_pulses=False, flag_steps=pump_fit.FLAG_STEPS)
     window, _ = control_window(corner, folder / "window")
-    path = delays.loop_delay(corner, folder / "delays", netlist)
+    cpu["pump"] = children_cpu() - before
+
+    # feedback chain and filter
+    before = children_cpu()
+    path = delays.loop_delay(corner, folder / "delays", netlist, run)
     loop_filter = delays.filter_values(corner, folder / "delays", netlist, oscillator["band"],
                                        oscillator["vctrl_lock_v"])
+    cpu["delays"] = children_cpu() - before
 
     parameters = {
         "corner": corner,
@@ -146,26 +166,30 @@ def measure(corner, folder):
         "vctrl_max_v": float(window[1]),
         "lag_s": float(oscillator["lag_s"]),
         "icp_a": float(pump["icp_a"]),
-        "gain_up": float(pump["gain_up"]),
-        "gain_dn": float(pump["gain_dn"]),
+        "gain_up": float(pump["step_gain_up"]),
+        "gain_dn": float(pump["step_gain_dn"]),
         "r_ohm": loop_filter["r_ohm"],
         "c1_f": loop_filter["c1_f"],
         "c2_f": loop_filter["c2_f"],
         "delay_s": path["delay_s"],
         "ref4_lead_s": path["ref4_lead_s"],
         "flag_s": max(path["flag_late_s"], path["flag_early_s"]),
+        "pfd_reset_s": float(pump["locked_reset_width_s"]),
         "vctrl_lock_v": float(oscillator["vctrl_lock_v"]),
-        "pump_on_s": (float(pump["up_width_s"]) + float(pump["dn_width_s"])) / 2,
-        "phase_gain": path["nudge_charge_c"] / path["nudge_s"] / float(pump["icp_a"]),
+        "pump_on_s": (float(pump["locked_up_width_s"]) + float(pump["locked_dn_width_s"])) / 2,
+        "pump_on_up_s": float(pump["locked_up_width_s"]),
+        "pump_on_dn_s": float(pump["locked_dn_width_s"]),
+        "phase_gain": float(pump["small_gain"]),
         "delay_chain_s": path["chain_s"],
         "delay_pump_s": path["pump_delay_s"],
         "tuning_v": [float(value) for value in oscillator["tuning_v"]],
         "tuning_hz": [float(value) for value in oscillator["tuning_hz"]],
         "source": (f"schematic at {corner}: bands, KVCO, lag and the lock band's tuning curve from "
-                   f"benches/vco_fit.py; Icp and pulsed gains from benches/pump_fit.py; loop delay from "
-                   f"benches/model/fbpath_tb.sp and the pfd deck's scan; R, C1 and C2 from "
-                   f"benches/model/vctrl_ac.sp; ref4 lead and flags from the same scan"),
+                   f"benches/vco_fit.py; Icp, the gains about lock, the locked widths and reset pulse, the "
+                   f"pump's delay, ref4's lead and the flags from the gains run of benches/pump_fit.py at the "
+                   f"lock point; the feedback chain's delay from benches/model/fbpath_tb.sp; R, C1 and C2 "
+                   f"from benches/model/vctrl_ac.sp"),
     }
-    details = {"oscillator": oscillator, "pump": pump, "delays": path, "filter": loop_filter}
+    details = {"oscillator": oscillator, "pump": pump, "delays": path, "filter": loop_filter, "cpu_s": cpu}
     (folder / "details.json").write_text(json.dumps(details, indent=1, default=float))
     return check(parameters)

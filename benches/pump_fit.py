@@ -1,30 +1,27 @@
 """Pump fits for the loop model and the pump bench: DC currents, each side's pulsed and small-signal
-gain, the offset of zero net charge and each side's turn-on."""
+gain, the offset of zero net charge, each side's turn-on and, in the same run, the lock detector's
+thresholds."""
 
-import os
 import re
 import resource
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from benches import spice
-from benches.spice import corners, run
+from benches.spice import corners, run, stop_at_edge
 from benches.measure import WaveformError, read_wrdata, rising_edges
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "pump"
+TOP = ROOT / "blocks" / "top" / "suclor.sp"
 CELLS = ["tspc", "clkrx", "pfd", "lockdet", "cp", "lf", "bias"]
 PERIOD = 4e-9
 EDGE = 50e-12
-PROBES = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "i(vmeas)"]
-
-# A phase error of 100 ps lengthens one pulse from its locked width of about 155 ps, as cp_tb's
-# 150 and 250 ps pulses did.
-ERROR = 100e-12
+PROBES = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "i(vmeas)", "v(fb_rx)", "v(xpfd.rst)", "v(ref4_d)",
+          "v(clk_fb_d)", "v(late)", "v(early)"]
 WARM_UP = 3
-# locked, up longer, locked, dn longer, locked
-PATTERN = [0.0, ERROR, 0.0, -ERROR, 0.0]
 
 # gains about lock
 # A 15 ps nudge and a 200 ps step each way about the offset of zero net charge, then one long pulse
@@ -41,6 +38,25 @@ LOCK_WARM_UP = 6
 # Settled means within 3 % of the level that the long pulse ends at. Each pulse pumps the bias
 # lines, so that level sits a few percent under the DC current, and it is printed beside.
 SETTLED = 0.03
+# The gains run takes steps of up to 8 ps, against 3 ps elsewhere in the deck. Against 3 ps steps
+# its gains moved by 0.6 % at most and the offset of zero net charge by 0.2 ps, in under half the
+# CPU time (pump deck, tt, schematic).
+GAIN_STEP = 8e-12
+# The run is repeated about the offset of zero net charge when that lies more than half a nudge
+# from its locked cycles, up to RUNS runs in all.
+RECENTRE = NUDGE / 2
+RUNS = 3
+
+# lock detector flags
+# After the gains, each flag's threshold is found by bisection over FLAG_RANGE, the two flags taking
+# turns. The control section reads each test cycle's flag FLAG_READ after fb and sets the next
+# offset FLAG_TURN after fb, with the reference low whatever the offset.
+FLAG_RANGE = (150e-12, 350e-12)
+FLAG_STEPS = 5
+FLAG_READ = 2.2e-9
+FLAG_TURN = 2.9e-9
+# each test cycle's reference is drawn from fb's edge less this to a period later
+FLAG_LEAD = 1.0e-9
 
 
 class FitError(ValueError):
@@ -51,6 +67,20 @@ class FitError(ValueError):
 
 def cell_netlist(folder, cells=CELLS):
     return spice.cell_netlist(folder, cells)
+
+
+def check_deck(deck):
+    """phase.sp must repeat the top's phase detection lines."""
+    lines = TOP.read_text().splitlines()
+    group = []
+    for line in lines[lines.index("* phase detection") + 1:]:
+        if not line.strip():
+            break
+        group.append(line.strip())
+    present = {line.strip() for line in deck.splitlines()}
+    missing = [line for line in group if line not in present]
+    if missing:
+        raise FitError(f"phase.sp does not repeat the top's line: {missing[0]}")
 
 
 def reference(vdd, rises, high=PERIOD / 2):
@@ -64,13 +94,58 @@ def reference(vdd, rises, high=PERIOD / 2):
         points += [(rise, 0.0), (rise + EDGE, vdd), (rise + high, vdd), (rise + high + EDGE, 0.0)]
     if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
         raise FitError("reference pulses overlap or run backwards")
-    return "vref ref_source 0 pwl(" + " ".join(f"{time * 1e9:.5f}n {value:g}" for time, value in points) + ")"
+    return "vref ref_plan 0 pwl(" + " ".join(f"{time * 1e9:.5f}n {value:g}" for time, value in points) + ")"
 
 
-def phase_deck(vdd, rises, stop, vctrl, filtered):
+def flag_source(vdd, first_fb, count):
+    """Expression of the flag cycles' reference: in each of count cycles from first_fb, one period
+    apart, a pulse like reference()'s that rises the offset held at flag_offset (ns) ahead of fb."""
+    if count < 1:
+        raise FitError("no flag cycles")
+    since = f"(time-{first_fb - FLAG_LEAD:.6e})"
+    rise = (f"({since}-floor({since}/{PERIOD:.6e})*{PERIOD:.6e}-{FLAG_LEAD:.6e}"
+            f"+v(flag_offset)*1e-9+{EDGE / 2:.6e})")
+    inside = f"u({since})*u({count * PERIOD:.6e}-{since})"
+    return (f"{vdd:g}*min(max({rise}/{EDGE:.6e},0),1)*min(max(({PERIOD / 2 + EDGE:.6e}-{rise})/{EDGE:.6e},0),1)"
+            f"*{inside}")
+
+
+def flag_control(vdd, first_fb, steps=FLAG_STEPS, bounds=FLAG_RANGE):
+    """Control lines that run the deck through 2 * steps flag cycles from first_fb, late and early
+    in turn, each side bisecting bounds (s) on its own flag.
+
+    Each test's offset is the middle of its side's bounds, and the flag it leaves halves them. The
+    first late test's offset is the deck's starting value, initial_offset below."""
+    if steps < 1 or not 0 < bounds[0] < bounds[1] < FLAG_TURN - PERIOD / 2 - EDGE:
+        raise FitError(f"no bisection over {bounds} s in {steps} steps")
+    sides = [("late", 1), ("early", -1)]
+    lines = []
+    for side, _ in sides:
+        lines += [f"let low_{side} = {bounds[0] * 1e9:.6g}", f"let high_{side} = {bounds[1] * 1e9:.6g}"]
+    count = 2 * steps
+    for index in range(count - 1):
+        fb = first_fb + index * PERIOD
+        (side, _), (other, sign) = sides[index % 2], sides[1 - index % 2]
+        lines += [f"stop when time > {fb + FLAG_TURN:.6e}", "run" if index == 0 else "resume", "delete all",
+                  f"meas tran flag{index} find v({side}) at={fb + FLAG_READ:.6e}",
+                  f"let tested = (low_{side} + high_{side}) / 2",
+                  f"if flag{index} > {vdd / 2:.4g}", f"let high_{side} = tested", "else", f"let low_{side} = tested",
+                  "end", f"let offset = {sign} * (low_{other} + high_{other}) / 2", "alter vflag dc = $&offset"]
+    lines.append("resume")
+    return lines
+
+
+def initial_offset(bounds=FLAG_RANGE):
+    """The first late test's offset (s)."""
+    return (bounds[0] + bounds[1]) / 2
+
+
+def phase_deck(vdd, rises, stop, vctrl, filtered, step=None, flags=None):
     """The phase deck with its reference, its stop time and the pump's output held at vctrl or
-    driving the filter from vctrl."""
+    driving the filter from vctrl. step replaces the largest time step, and flags, a pair of the
+    first flag cycle's fb edge and the bisection steps, adds the flag cycles."""
     deck = (DECKS / "phase.sp").read_text()
+    check_deck(deck)
     if filtered:
         output = "xlf vctrl vss lf\n* varactor source and drain, 0.15 pF as cp_lock_tb takes it\ncvar vctrl vss 150f"
         start = f"v(vctrl)={vctrl:.6f} v(xlf.mid)={vctrl:.6f}"
@@ -78,9 +153,19 @@ def phase_deck(vdd, rises, stop, vctrl, filtered):
         output = f"vhold vctrl 0 {vctrl:.6f}"
         start = ""
     stop_text = f"{stop * 1e9:.3f}n"
-    replacements = [(r"^vref ref_source 0 .*$", lambda _: reference(vdd, rises)),
+    replacements = [(r"^vref ref_plan 0 .*$", lambda _: reference(vdd, rises)),
                     (r"^\*OUTPUT\*$", lambda _: output), (r"\*START\*", lambda _: start),
                     (r"(\.param [^\n]*\bstop=)\S+", lambda match: match.group(1) + stop_text)]
+    if step is not None:
+        replacements.append((r"(\.param [^\n]*\btmax=)\S+", lambda match: match.group(1) + f"{step * 1e12:g}p"))
+    if flags is not None:
+        first_fb, steps = flags
+        source = flag_source(vdd, first_fb, 2 * steps)
+        control = "\n".join(flag_control(vdd, first_fb, steps))
+        replacements += [(r"^bref ref_source 0 v = v\(ref_plan\)$",
+                          lambda _: f"bref ref_source 0 v = v(ref_plan) + {source}"),
+                         (r"^vflag flag_offset 0 0$", lambda _: f"vflag flag_offset 0 {initial_offset() * 1e9:.6g}"),
+                         (r"^run$", lambda _: control)]
     for pattern, text in replacements:
         deck, count = re.subn(pattern, text, deck, flags=re.M)
         if count != 1:
@@ -121,30 +206,6 @@ def pulse_width(time, wave, threshold, start, stop):
     return float(falls[0] - rises[0])
 
 
-def side_gains(charge, up_width, dn_width, i_up, i_dn):
-    """Each side's pulsed gain: the charge that each picosecond of its pulse adds near the locked
-    width, over the DC current times that picosecond.
-
-    charge, up_width and dn_width map "locked", "up" (ref early, so up longer) and "dn" (fb early)
-    to the net charge per cycle (up positive) and the pulse widths at the pump's pins. The other
-    side's pulse also shrinks by about a quarter of the phase error, so the three cycles are solved
-    together for the charge per second of up, per second of dn and a constant."""
-    for name, table in (("charge", charge), ("up_width", up_width), ("dn_width", dn_width)):
-        missing = [key for key in ("locked", "up", "dn") if not np.isfinite(table.get(key, np.nan))]
-        if missing:
-            raise FitError(f"no {name} for the {missing[0]} cycle")
-    if not (np.isfinite(i_up) and np.isfinite(i_dn) and i_up > 0 and i_dn > 0):
-        raise FitError(f"DC currents {i_up} and {i_dn} A must be positive")
-    if up_width["up"] <= up_width["locked"] or dn_width["dn"] <= dn_width["locked"]:
-        raise FitError("the longer pulses are not longer than the locked ones")
-    keys = ("locked", "up", "dn")
-    widths = np.array([[up_width[key], -dn_width[key], 1.0] for key in keys])
-    if abs(np.linalg.det(widths / np.array([1e-12, 1e-12, 1.0]))) < 1.0:
-        raise FitError("the three cycles' widths do not separate up from dn")
-    up_rate, dn_rate, _ = np.linalg.solve(widths, [charge[key] for key in keys])
-    return {"gain_up": float(up_rate / i_up), "gain_dn": float(dn_rate / i_dn)}
-
-
 def zero_offset(offsets, charges):
     """Offset (fb less ref) at which the net charge per cycle crosses zero, interpolated between the
     two measured offsets that bracket it."""
@@ -160,11 +221,28 @@ def zero_offset(offsets, charges):
     return float(np.interp(0.0, charges, offsets))
 
 
-def lock_pattern():
+def zero_beyond(offsets, charges):
+    """Offset at which the net charge would cross zero beyond the measured offsets, along the line
+    through the two measured offsets at the end nearer the crossing."""
+    offsets, charges = np.asarray(offsets, float), np.asarray(charges, float)
+    if offsets.size < 2 or offsets.size != charges.size or not np.all(np.isfinite(offsets) & np.isfinite(charges)):
+        raise FitError("offsets and charges must be finite and of equal length, two or more")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(charges) <= 0):
+        raise FitError("net charge must rise with the offset")
+    if charges[0] <= 0 <= charges[-1]:
+        raise FitError("the net charge crosses zero inside the measured offsets")
+    pair = slice(-2, None) if charges[-1] < 0 else slice(0, 2)
+    (first, second), (low, high) = offsets[pair], charges[pair]
+    return float(first - low * (second - first) / (high - low))
+
+
+def lock_pattern(long_pulses=True):
     """Offsets of the gains run about the offset of zero net charge: a locked cycle before each
-    measured one, then the two long pulses."""
+    measured one, then, with long_pulses, the two long pulses."""
     offsets = []
-    for offset in MEASURED + [LONG, -LONG]:
+    for offset in MEASURED + ([LONG, -LONG] if long_pulses else []):
         offsets += [0.0, offset]
     return offsets
 
@@ -181,9 +259,12 @@ def lock_gains(measured, i_up, i_dn):
     """Small-signal and pulsed gain of each side about the offset of zero net charge, from the
     cycles of MEASURED in order.
 
-    Each gain is the charge that the nudge or step adds per second of offset over the side's DC
-    current, against the mean of the locked cycles: up from fb late, dn from fb early. The offset
-    of zero net charge is interpolated between the locked cycles and the nudges either side."""
+    Each gain is the whole cycle's charge that the nudge or step adds per second of offset over
+    the side's DC current, against the mean of the locked cycles: up from fb late, dn from fb
+    early. small_gain is the slope from the early nudge to the late one over the mean DC current,
+    which is what the loop sees about lock. The offset of zero net charge is interpolated between
+    the locked cycles and the nudges either side, or the steps when the nudges do not reach it.
+    When not even the steps reach it, it is extrapolated past them and charge_offset_found is 0."""
     if len(measured) != len(MEASURED):
         raise FitError(f"{len(measured)} cycles measured, {len(MEASURED)} expected")
     if not (np.isfinite(i_up) and np.isfinite(i_dn) and i_up > 0 and i_dn > 0):
@@ -196,24 +277,41 @@ def lock_gains(measured, i_up, i_dn):
     locked = np.array(MEASURED) == 0
     offset, charge = float(np.mean(offsets[locked])), float(np.mean(charges[locked]))
 
-    def gain(nominal, current):
+    def moved(nominal):
         index = MEASURED.index(nominal)
-        moved = offsets[index] - offset
-        if np.sign(moved) != np.sign(nominal) or abs(moved) < abs(nominal) / 2:
-            raise FitError(f"the {nominal * 1e12:+.0f} ps cycle sits {moved * 1e12:+.1f} ps from lock")
-        return float((charges[index] - charge) / moved / current)
+        distance = offsets[index] - offset
+        if np.sign(distance) != np.sign(nominal) or abs(distance) < abs(nominal) / 2:
+            raise FitError(f"the {nominal * 1e12:+.0f} ps cycle sits {distance * 1e12:+.1f} ps from lock")
+        return index, distance
+
+    def gain(nominal, current):
+        index, distance = moved(nominal)
+        value = float((charges[index] - charge) / distance / current)
+        if value <= 0:
+            raise FitError(f"the {nominal * 1e12:+.0f} ps cycle moves the net charge the wrong way")
+        return value
 
     found = {"small_gain_up": gain(NUDGE, i_up), "small_gain_dn": gain(-NUDGE, i_dn),
              "step_gain_up": gain(STEP, i_up), "step_gain_dn": gain(-STEP, i_dn)}
+    (late, _), (early, _) = moved(NUDGE), moved(-NUDGE)
+    found["small_gain"] = float((charges[late] - charges[early]) / (offsets[late] - offsets[early])
+                                / ((i_up + i_dn) / 2))
     ratios = [found["small_gain_up"] / found["step_gain_up"], found["small_gain_dn"] / found["step_gain_dn"]]
     found["gain_match"] = max(ratios, key=lambda ratio: abs(ratio - 1))
     nudged = [MEASURED.index(-NUDGE), MEASURED.index(NUDGE)]
-    found["charge_offset_s"] = zero_offset([offsets[nudged[0]], offset, offsets[nudged[1]]],
-                                           [charges[nudged[0]], charge, charges[nudged[1]]])
+    stepped = [MEASURED.index(-STEP), MEASURED.index(STEP)]
+    points = [nudged[0], nudged[1]]
+    if not min(charges[points[0]], charge) <= 0 <= max(charges[points[1]], charge):
+        points = [stepped[0], nudged[0], nudged[1], stepped[1]]
+    at = ([offsets[index] for index in points] + [offset], [charges[index] for index in points] + [charge])
+    if min(at[1]) <= 0 <= max(at[1]):
+        found["charge_offset_s"], found["charge_offset_found"] = zero_offset(*at), 1.0
+    else:
+        found["charge_offset_s"], found["charge_offset_found"] = zero_beyond(*at), 0.0
     found["locked_offset_s"], found["locked_charge_c"] = offset, charge
-    for side in ("up", "dn"):
-        widths = [cycle.get(f"{side}_width", np.nan) for cycle, nominal in zip(measured, MEASURED) if nominal == 0]
-        found[f"locked_{side}_width_s"] = float(np.mean(widths))
+    for name in ("up_width", "dn_width", "reset_width"):
+        widths = [cycle.get(name, np.nan) for cycle, nominal in zip(measured, MEASURED) if nominal == 0]
+        found[f"locked_{name}_s"] = float(np.mean(widths))
     return found
 
 
@@ -291,13 +389,18 @@ class Runner:
         self.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         return folder, log
 
-    def transient(self, name, rises, stop, vctrl, filtered=False):
-        folder, _ = self.spice(name, phase_deck(self.vdd, rises, stop, vctrl, filtered))
+    def transient(self, name, rises, stop, vctrl, filtered=False, step=None, flags=None, control=None):
+        deck = phase_deck(self.vdd, rises, stop, vctrl, filtered, step, flags)
+        if control is not None:
+            deck, count = re.subn(r"^run$", "\n".join(control), deck, flags=re.M)
+            if count != 1:
+                raise FitError("phase.sp has no single run line")
+        folder, _ = self.spice(name, deck)
         return read_wrdata(folder / "waves.txt", PROBES)
 
     def first_fb(self, vctrl):
         """fb's first rising edge after 3 ns, with no reference pulse."""
-        waves = self.transient("start", [], 8e-9, vctrl)
+        waves = self.transient("start", [], 8e-9, vctrl, step=GAIN_STEP, control=stop_at_edge(3e-9, self.vdd, "v(fb)"))
         edges = rising_edges(waves["time"], waves["v(fb)"], self.vdd / 2)
         edges = edges[edges > 3e-9]
         if edges.size == 0:
@@ -309,21 +412,64 @@ class Runner:
         _, log = self.spice("dc", deck)
         return dc_currents(log)
 
-    def cycles(self, name, fb_first, offsets, vctrl, filtered=False, warm_up=WARM_UP):
+    def window(self, voltages):
+        """Up and dn currents (A) with the output held at each voltage, from two DC sweeps."""
+        voltages = np.asarray(voltages, float)
+        steps = np.diff(voltages)
+        if voltages.size < 3 or np.any(steps <= 0) or np.ptp(steps) > 1e-9:
+            raise FitError("the window sweep needs three or more evenly spaced rising voltages")
+        deck = (DECKS / "dc.sp").read_text()
+        sweep = f"dc vhold {voltages[0]:.6f} {voltages[-1] + steps[0] / 4:.6f} {steps[0]:.6f}"
+        control = "\n".join(["set wr_singlescale", sweep, "wrdata up.txt i(vmeas)", "alter vup dc = 0",
+                              f"alter vdn dc = {self.vdd:g}", sweep, "wrdata dn.txt i(vmeas)", "quit"])
+        deck, count = re.subn(r"^\.control\n.*?^\.endc$", f".control\n{control}\n.endc", deck, flags=re.M | re.S)
+        if count != 1:
+            raise FitError("dc.sp has no single control section")
+        folder, _ = self.spice("window", deck)
+        currents = {}
+        for name, sign in (("up", 1), ("dn", -1)):
+            table = sweep_table(folder / f"{name}.txt")
+            if table.shape[0] != voltages.size or np.max(np.abs(table[:, 0] - voltages)) > 1e-6:
+                raise FitError(f"the {name} sweep holds {table.shape[0]} points, not the {voltages.size} asked for")
+            currents[name] = sign * table[:, 1]
+        return currents["up"], currents["dn"]
+
+    def cycles(self, name, fb_first, offsets, vctrl, filtered=False, warm_up=WARM_UP, step=None, flag_steps=0):
         """One transient with the reference placed offset ahead of fb in each cycle after the warm-up
-        (offset is fb less ref, so a positive one lengthens up). Returns the waves and fb's nominal
-        edge of each measured cycle."""
+        (offset is fb less ref, so a positive one lengthens up), then flag_steps bisection steps of
+        each lock detector flag. Returns the waves, fb's nominal edge of each cycle after the
+        warm-up and of each flag cycle."""
         offsets = [offsets[0]] * warm_up + list(offsets)
         fb_times = [fb_first + PERIOD * index for index in range(len(offsets))]
         # the source crosses half way EDGE/2 after it starts
         rises = [fb - offset - EDGE / 2 for fb, offset in zip(fb_times, offsets)]
-        waves = self.transient(name, rises, fb_times[-1] + PERIOD / 2 + 0.1e-9, vctrl, filtered)
-        return waves, np.array(fb_times[warm_up:])
+        flag_times = [fb_times[-1] + PERIOD * (index + 1) for index in range(2 * flag_steps)]
+        if flag_times:
+            stop = flag_times[-1] + FLAG_READ + 0.2e-9
+            flags = (flag_times[0], flag_steps)
+        else:
+            stop, flags = fb_times[-1] + PERIOD / 2 + 0.1e-9, None
+        waves = self.transient(name, rises, stop, vctrl, filtered, step, flags)
+        return waves, np.array(fb_times[warm_up:]), np.array(flag_times)
+
+
+def sweep_table(path):
+    """The two columns of a DC sweep's wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"no sweep table {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise FitError(f"{path} is garbled: {error}") from None
+    if table.shape[1] != 2 or not np.all(np.isfinite(table)):
+        raise FitError(f"{path} holds {table.shape} values")
+    return table
 
 
 def measure_cycles(waves, fb_times, vdd):
-    """Offset, net charge and pulse widths of each cycle, the cycle running from half a period
-    before its fb edge to half a period after."""
+    """Offset, net charge, pulse widths and PFD reset pulse of each cycle, the cycle running from
+    half a period before its fb edge to half a period after."""
     time, half = waves["time"], vdd / 2
     bounds = np.concatenate([fb_times - PERIOD / 2, [fb_times[-1] + PERIOD / 2]])
     charges = cycle_charges(time, waves["i(vmeas)"], bounds)
@@ -338,66 +484,79 @@ def measure_cycles(waves, fb_times, vdd):
         start = min(ref[0], own[0]) - 0.05e-9
         found.append({"offset": float(own[0] - ref[0]), "charge": charge,
                       "up_width": pulse_width(time, waves["v(up)"], half, start, start + 1.0e-9),
-                      "dn_width": pulse_width(time, waves["v(dn)"], half, start, start + 1.0e-9)})
+                      "dn_width": pulse_width(time, waves["v(dn)"], half, start, start + 1.0e-9),
+                      "reset_width": pulse_width(time, waves["v(xpfd.rst)"], half, start, start + 1.5e-9)})
     return found
 
 
-def gain_figures(cycles, i_up, i_dn):
-    """The model's figures from the PATTERN cycles and the DC currents."""
-    if len(cycles) != len(PATTERN):
-        raise FitError(f"{len(cycles)} cycles measured, {len(PATTERN)} expected")
-    locked = [cycle for cycle, offset in zip(cycles, PATTERN) if offset == 0]
-    longer_up = cycles[PATTERN.index(ERROR)]
-    longer_dn = cycles[PATTERN.index(-ERROR)]
-    mean = {key: float(np.mean([cycle[key] for cycle in locked])) for key in ("offset", "charge", "up_width", "dn_width")}
-    table = {"locked": mean, "up": longer_up, "dn": longer_dn}
-    gains = side_gains({key: value["charge"] for key, value in table.items()},
-                       {key: value["up_width"] for key, value in table.items()},
-                       {key: value["dn_width"] for key, value in table.items()}, i_up, i_dn)
-    offsets = [longer_dn["offset"], mean["offset"], longer_up["offset"]]
-    charges = [longer_dn["charge"], mean["charge"], longer_up["charge"]]
-    # what the loop sees: charge per second of phase error, PFD and pump together
-    phase_up = (longer_up["charge"] - mean["charge"]) / (longer_up["offset"] - mean["offset"]) / i_up
-    phase_dn = (mean["charge"] - longer_dn["charge"]) / (mean["offset"] - longer_dn["offset"]) / i_dn
-    return {"icp_a": (i_up + i_dn) / 2, **gains, "phase_gain_up": phase_up, "phase_gain_dn": phase_dn,
-            "i_up_a": i_up, "i_dn_a": i_dn,
-            "zero_offset_s": zero_offset(offsets, charges), "locked_charge_c": mean["charge"],
-            "up_width_s": mean["up_width"], "dn_width_s": mean["dn_width"]}
+@dataclass
+class LockRun:
+    """The gains run: its waves, fb's nominal edge of each warm-up, pattern and flag cycle, the
+    pattern's offsets about the aim of its locked cycles (aim_s) and the pump's DC currents."""
+    waves: dict
+    vdd: float
+    warm_up: np.ndarray
+    pattern: np.ndarray
+    flags: np.ndarray
+    offsets: list
+    aim_s: float
+    i_up: float
+    i_dn: float
 
 
-def pulsed_gain(corner, folder, vctrl=0.60, runner=None):
-    """Each side's pulsed gain at the corner with the PFD driving the pump as in the top, the pump
-    held at vctrl. Also the DC currents, the offset of zero net charge and fb's first edge."""
-    runner = runner or Runner(corner, folder)
-    i_up, i_dn = runner.dc(vctrl)
-    fb_first = runner.first_fb(vctrl)
-    waves, fb_times = runner.cycles("gain", fb_first, PATTERN, vctrl)
-    figures = gain_figures(measure_cycles(waves, fb_times, runner.vdd), i_up, i_dn)
-    figures.update(fb_first_s=fb_first, cpu_s=runner.cpu)
-    return figures
+def lock_run(runner, vctrl, fb_first, aim, i_up, i_dn, long_pulses=True, flag_steps=0, name="lock_gains"):
+    """The gains run with its locked cycles aimed at aim (fb less ref), the pump held at vctrl."""
+    pattern = lock_pattern(long_pulses)
+    waves, fb_times, flag_times = runner.cycles(name, fb_first, [aim + offset for offset in pattern], vctrl,
+                                                warm_up=LOCK_WARM_UP, step=GAIN_STEP, flag_steps=flag_steps)
+    warm_up = fb_first + PERIOD * np.arange(LOCK_WARM_UP)
+    return LockRun(waves, runner.vdd, warm_up, fb_times, flag_times, pattern, aim, i_up, i_dn)
 
 
-def lock_figures(corner, folder, vctrl=0.60, runner=None, seed=None):
-    """Each side's small-signal and pulsed gain, their match, the offset of zero net charge and each
-    side's turn-on, the pump held at vctrl. seed is pulsed_gain's answer at the same vctrl, whose
-    offset of zero net charge is the first guess here."""
-    runner = runner or Runner(corner, folder)
-    seed = seed or pulsed_gain(corner, folder, vctrl, runner)
-    i_up, i_dn = seed["i_up_a"], seed["i_dn_a"]
-    pattern = lock_pattern()
-    offsets = [seed["zero_offset_s"] + offset for offset in pattern]
-    waves, fb_times = runner.cycles("lock_gains", seed["fb_first_s"], offsets, vctrl, warm_up=LOCK_WARM_UP)
-    cycles = measure_cycles(waves, fb_times[:2 * len(MEASURED)], runner.vdd)
-    figures = lock_gains(parity_cycles(cycles), i_up, i_dn)
+def run_figures(run):
+    """Gains about lock, the offset of zero net charge, the locked widths and, when the run has its
+    long pulses, each side's turn-on."""
+    measured = measure_cycles(run.waves, run.pattern[:2 * len(MEASURED)], run.vdd)
+    figures = lock_gains(parity_cycles(measured), run.i_up, run.i_dn)
+    if LONG not in run.offsets:
+        return figures
 
     # turn-on from the long pulses, each against its own DC current
-    time, current, half = waves["time"], waves["i(vmeas)"], runner.vdd / 2
-    long_up, long_dn = fb_times[pattern.index(LONG)], fb_times[pattern.index(-LONG)]
-    for side, pin, other, sign, dc, start in (("up", "v(up)", "v(dn)", 1, i_up, long_up - LONG - 0.2e-9),
-                                              ("dn", "v(dn)", "v(up)", -1, i_dn, long_dn - 0.2e-9)):
-        found = turn_on(time, sign * current, waves[pin], waves[other], half, dc, start)
+    time, current, half = run.waves["time"], run.waves["i(vmeas)"], run.vdd / 2
+    long_up, long_dn = run.pattern[run.offsets.index(LONG)], run.pattern[run.offsets.index(-LONG)]
+    for side, pin, other, sign, dc, start in (("up", "v(up)", "v(dn)", 1, run.i_up, long_up - LONG - 0.2e-9),
+                                              ("dn", "v(dn)", "v(up)", -1, run.i_dn, long_dn - 0.2e-9)):
+        found = turn_on(time, sign * current, run.waves[pin], run.waves[other], half, dc, start)
         figures[f"turn_on_{side}_s"] = found["turn_on_s"]
         figures[f"turn_on_{side}_peak"] = found["peak"]
         figures[f"pulsed_level_{side}"] = found["level"]
-    figures["cpu_s"] = runner.cpu
     return figures
+
+
+def lock_measurement(corner, folder, vctrl=0.60, runner=None, aim=0.0, long_pulses=True, flag_steps=0):
+    """Each side's small-signal and pulsed gain, their match, the offset of zero net charge, the
+    locked widths and, with long_pulses, each side's turn-on, the pump held at vctrl, from one run
+    aimed at aim. When the offset of zero net charge lies more than RECENTRE from the locked
+    cycles, or beyond the measured offsets, the run is repeated about it. Returns the figures and
+    the run they came from."""
+    runner = runner or Runner(corner, folder)
+    i_up, i_dn = runner.dc(vctrl)
+    fb_first = runner.first_fb(vctrl)
+    for attempt in range(RUNS):
+        run = lock_run(runner, vctrl, fb_first, aim, i_up, i_dn, long_pulses, flag_steps,
+                       name="lock_gains" if attempt == 0 else f"lock_gains_{attempt + 1}")
+        figures = run_figures(run)
+        away = figures["charge_offset_s"] - figures["locked_offset_s"]
+        if figures["charge_offset_found"] and abs(away) <= RECENTRE:
+            break
+        aim += away
+    else:
+        raise FitError(f"the locked cycles sit {away * 1e12:.1f} ps from zero net charge after {RUNS} runs")
+    figures.update(icp_a=(i_up + i_dn) / 2, i_up_a=i_up, i_dn_a=i_dn, fb_first_s=fb_first, runs=attempt + 1,
+                   cpu_s=runner.cpu)
+    return figures, run
+
+
+def lock_figures(corner, folder, vctrl=0.60, runner=None, aim=0.0):
+    """lock_measurement's figures, with the long pulses and without the flags."""
+    return lock_measurement(corner, folder, vctrl, runner, aim)[0]

@@ -108,29 +108,27 @@ def measure(corner, folder):
 
     # oscillator gain and lock point at this corner
     from benches.vco_fit import lock_band
-    lock = lock_band(corner, folder / "vco")
-    kvco, vctrl = float(lock["kvco_hz_v"]), float(lock["vctrl_lock_v"])
+    band = lock_band(corner, folder / "vco", lag=False)
+    kvco, vctrl = float(band["kvco_hz_v"]), float(band["vctrl_lock_v"])
     if not (np.isfinite(kvco) and kvco > 0 and 0.2 < vctrl < 1.0):
         raise ValueError(f"lock_band gave KVCO {kvco} Hz/V at {vctrl} V")
     vco_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-    # pulsed gains, then the gains about lock and the offset of zero net charge, pump held at the
-    # lock point
+    # the gains about lock and the offset of zero net charge, pump held at the lock point
     runner = pump_fit.Runner(corner, folder / "pump", netlist)
-    gains = pump_fit.pulsed_gain(corner, folder / "pump", vctrl, runner)
-    lock = pump_fit.lock_figures(corner, folder / "pump", vctrl, runner, gains)
+    lock = pump_fit.lock_figures(corner, folder / "pump", vctrl, runner)
 
     # lock run into the filter at that offset
     offset = lock["charge_offset_s"]
-    waves, fb_times = runner.cycles("lock", gains["fb_first_s"], [offset] * LOCK_CYCLES, vctrl, filtered=True,
-                                    warm_up=LOCK_WARM_UP)
+    waves, fb_times, _ = runner.cycles("lock", lock["fb_first_s"], [offset] * LOCK_CYCLES, vctrl, filtered=True,
+                                       warm_up=LOCK_WARM_UP)
     cycles = pump_fit.measure_cycles(waves, fb_times, runner.vdd)
     start = fb_times[-KEPT] - pump_fit.PERIOD / 2
     figures = ripple_figures(waves["time"], waves["v(vctrl)"], start, kvco)
 
     net = [cycle["charge"] for cycle in cycles[-KEPT:]]
     figures.update({
-        "gain_up": gains["gain_up"], "gain_dn": gains["gain_dn"],
+        "gain_up": lock["step_gain_up"], "gain_dn": lock["step_gain_dn"], "small_gain": lock["small_gain"],
         "small_gain_up": lock["small_gain_up"], "small_gain_dn": lock["small_gain_dn"],
         "step_gain_up": lock["step_gain_up"], "step_gain_dn": lock["step_gain_dn"], "gain_match": lock["gain_match"],
         "charge_offset_ps": lock["charge_offset_s"] * 1e12,
@@ -139,9 +137,10 @@ def measure(corner, folder):
         "pulsed_level_up": lock["pulsed_level_up"], "pulsed_level_dn": lock["pulsed_level_dn"],
         "locked_width_up_ps": lock["locked_up_width_s"] * 1e12, "locked_width_dn_ps": lock["locked_dn_width_s"] * 1e12,
         "kvco_mhz_v": kvco / 1e6,
-        "icp_ua": gains["icp_a"] * 1e6, "vctrl_v": vctrl, "offset_ps": float(np.mean([c["offset"] for c in cycles[-KEPT:]])) * 1e12,
+        "icp_ua": lock["icp_a"] * 1e6, "vctrl_v": vctrl, "offset_ps": float(np.mean([c["offset"] for c in cycles[-KEPT:]])) * 1e12,
         "net_charge_fc": float(np.mean(net)) * 1e15, "up_width_ps": cycles[-1]["up_width"] * 1e12,
         "dn_width_ps": cycles[-1]["dn_width"] * 1e12,
+        "locked_reset_ps": lock["locked_reset_width_s"] * 1e12, "gains_runs": lock["runs"],
         "vco_cpu_s": vco_cpu, "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before,
     })
     return figures

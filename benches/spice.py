@@ -102,6 +102,16 @@ def with_parameters(text, parameters):
     return text
 
 
+def stop_at_edge(after, vdd, *nodes):
+    """Control lines that run a transient past `after` (s) to the next rising edge of each node in
+    turn, or to its end, and leave it there."""
+    lines = [f"stop when time > {after:.6e}", "run", "delete all"]
+    for node in nodes:
+        lines += [f"stop when {node} < {0.3 * vdd:.4g}", "resume", "delete all", f"stop when {node} > {0.8 * vdd:.4g}",
+                  "resume", "delete all"]
+    return lines
+
+
 def timed_run(deck, folder, corner="tt"):
     """As run, and the CPU seconds that ngspice took."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

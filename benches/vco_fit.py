@@ -37,12 +37,21 @@ START = 6e-9
 RAMP = 0.1e-9
 SETTLE = 1.5e-9
 MEASURE = 2.5e-9
+# The model and pump benches read the presets and the lock band's curve over shorter plateaus. The
+# oscillator swings fully within 1 ns, and a band read over 1.9 to 3.5 ns came within 0.3 MHz of
+# one read over 3.5 to 6 ns (preset runs, tt, slow and fast, schematic). The lock band's KVCO
+# moved by 0.9 % at most (model bench, tt, slow and fast, schematic).
+QUICK_START = 3.5e-9
+QUICK_MEASURE = 1.6e-9
 
 # lag run
+# Fitted from 2 to 6 ns after the step, the lag read 0.7 to 3.8 % under a fit to 10 ns (model
+# bench, tt, slow and fast, schematic), which moves the phase margin by hundredths of a degree, in
+# 70 % of the CPU time.
 LAG_MV = 20.0
 LAG_AT = 6e-9
-LAG_STOP = 18e-9
-LAG_FIT = (2e-9, 10e-9)
+LAG_STOP = 12.5e-9
+LAG_FIT = (2e-9, 6e-9)
 
 OPERATING_POINT = ["", " gmin=1e-10", " gmin=1e-11", " rshunt=1e12", " gmin=1e-9"]
 
@@ -90,23 +99,24 @@ def corner_header(corner, temp=None):
 
 # decks
 
-def schedule(voltages, start=START):
+def schedule(voltages, start=START, measure=MEASURE):
     """PWL points and measuring windows for Vctrl held at each voltage in turn."""
     points = [(0.0, voltages[0])]
     windows = []
     time = start
-    windows.append((start - MEASURE, start))
+    windows.append((start - measure, start))
     for voltage in voltages[1:]:
         points += [(time, points[-1][1]), (time + RAMP, voltage)]
-        time += RAMP + SETTLE + MEASURE
-        windows.append((time - MEASURE, time))
+        time += RAMP + SETTLE + measure
+        windows.append((time - measure, time))
     return points, windows, time
 
 
-def band_deck(code, voltages, probes=PROBES, max_step=STEP, stop=None, vctrl_source=None, start=START):
+def band_deck(code, voltages, probes=PROBES, max_step=STEP, stop=None, vctrl_source=None, start=START,
+              measure=MEASURE):
     if not 0 <= code < BANDS:
         raise FitError(f"no band {code}")
-    points, windows, end = schedule(voltages, start)
+    points, windows, end = schedule(voltages, start, measure)
     stop = stop or end
     bits = [(code >> index) & 1 for index in range(4)]
     pwl = " ".join(f"{time * 1e9:.4f}n {voltage:.4f}" for time, voltage in points)
@@ -217,10 +227,10 @@ class Runner:
             finally:
                 self.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-    def curve(self, code, voltages, name=None, start=START):
+    def curve(self, code, voltages, name=None, start=START, measure=MEASURE):
         """Frequency (Hz) and tank amplitude (V a side) of one band at each voltage, in one transient."""
         voltages = [float(voltage) for voltage in voltages]
-        text, windows = band_deck(code, voltages, start=start)
+        text, windows = band_deck(code, voltages, start=start, measure=measure)
         folder = self.simulate(name or f"band{code:02d}", text)
         waves = read_wrdata(folder / "waves.txt", PROBES)
         edges = differential_edges(waves)
@@ -420,29 +430,34 @@ def lag_fit(stepped, flat, step_at, fit=LAG_FIT):
 
 # for the model and loop benches
 
+def presets(runner):
+    return [runner.curve(code, [PRESET], name=f"preset{code:02d}", start=QUICK_START, measure=QUICK_MEASURE)[0][PRESET]
+            for code in range(BANDS)]
+
+
 def band_table(corner, folder, temp=None):
     """Frequency (Hz) of each of the 16 bands at 0.60 V, at the corner's own temperature unless given."""
-    runner = Runner(corner, folder, temp)
-    return [runner.curve(code, [PRESET], name=f"preset{code:02d}")[0][PRESET] for code in range(BANDS)]
+    return presets(Runner(corner, folder, temp))
 
 
-def lock_band(corner, folder, target_hz=TARGET, temp=None, bands=None):
+def lock_band(corner, folder, target_hz=TARGET, temp=None, bands=None, lag=True):
     """The band nearest target_hz at 0.60 V, its KVCO (Hz/V) and Vctrl where it runs at target_hz,
     the control port's lag (s), and its frequency from 0 V to vdd (tuning_v, tuning_hz). bands, if
-    given, is band_table's result at the same corner and temperature, which saves its 16 runs."""
+    given, is band_table's result at the same corner and temperature, which saves its 16 runs.
+    Without lag the two lag runs are left out and lag_s is nan."""
     runner = Runner(corner, folder, temp)
-    if bands is None:
-        presets = [runner.curve(code, [PRESET], name=f"preset{code:02d}")[0][PRESET] for code in range(BANDS)]
-    else:
-        presets = [float(value) for value in bands]
-    band = closest_band(presets, target_hz)
-    curve, _ = runner.curve(band, tuning_points(corner_vdd(corner)), name="lock_curve")
+    frequencies = presets(runner) if bands is None else [float(value) for value in bands]
+    band = closest_band(frequencies, target_hz)
+    curve, _ = runner.curve(band, tuning_points(corner_vdd(corner)), name="lock_curve", start=QUICK_START,
+                            measure=QUICK_MEASURE)
     vctrl, kvco = crossing(window_curve(curve), target_hz)
-    stepped = runner.step_crossings(band, vctrl, LAG_MV)
-    flat = runner.step_crossings(band, vctrl, 0.0)
-    shift, lag = lag_fit(stepped, flat, LAG_AT + 5e-12)
-    if not 0.5 < shift / (kvco * LAG_MV / 1e3) < 1.5:
-        raise FitError(f"the step moved {shift / 1e6:.2f} MHz against {kvco * LAG_MV / 1e9:.2f} MHz from the curve")
+    delay = np.nan
+    if lag:
+        stepped = runner.step_crossings(band, vctrl, LAG_MV)
+        flat = runner.step_crossings(band, vctrl, 0.0)
+        shift, delay = lag_fit(stepped, flat, LAG_AT + 5e-12)
+        if not 0.5 < shift / (kvco * LAG_MV / 1e3) < 1.5:
+            raise FitError(f"the step moved {shift / 1e6:.2f} MHz against {kvco * LAG_MV / 1e9:.2f} MHz from the curve")
     voltages = sorted(curve)
-    return dict(band=band, f_preset_hz=float(presets[band]), kvco_hz_v=kvco, lag_s=lag, vctrl_lock_v=vctrl,
-                tuning_v=voltages, tuning_hz=[curve[voltage] for voltage in voltages])
+    return dict(band=band, f_preset_hz=float(frequencies[band]), kvco_hz_v=kvco, lag_s=delay, vctrl_lock_v=vctrl,
+                tuning_v=voltages, tuning_hz=[curve[voltage] for voltage in voltages], cpu_s=runner.cpu)

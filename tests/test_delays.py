@@ -1,8 +1,10 @@
 import numpy as np
 import pytest
 
-from benches.delays import (CHAIN_DECK, DelayError, check_chain_deck, chain_delays, fit_filter, flag_threshold,
-                            charge_centroid, read_impedance, ref4_lead)
+from benches import pump_fit
+from benches.delays import (CHAIN_DECK, DelayError, check_chain_deck, chain_delays, fit_filter, flag_cycles,
+                            flag_threshold, flag_thresholds, charge_centroid, phase_detection, read_impedance,
+                            ref4_lead, stopped_at_edge)
 from benches.measure import WaveformError
 
 VDD = 1.2
@@ -165,6 +167,68 @@ def test_flag_scan_without_a_clean_edge_fails(flagged):
         flag_threshold([170e-12, 190e-12, 210e-12, 230e-12, 250e-12], flagged, "late")
 
 
+def test_flag_threshold_within_the_widest_gap():
+    offsets = [249e-12, 255.5e-12, 262e-12, 275e-12, 300e-12]
+    flagged = [False, True, True, True, True]
+    assert flag_threshold(offsets, flagged, "late", widest=8e-12) == pytest.approx(252.25e-12)
+    with pytest.raises(WaveformError):
+        flag_threshold(offsets, [False, False, False, True, True], "late", widest=8e-12)
+
+
+def flag_waves(offsets, late_from=250e-12, early_from=260e-12, period=4e-9, first=2e-9):
+    """ref and fb of cycles at the given offsets (fb less ref) and the flags of a detector that sets
+    late above late_from and early above early_from, high from 1 ns after the later edge."""
+    time = np.arange(0, first + period * len(offsets), 1e-12)
+    waves = {name: np.zeros_like(time) for name in ("v(ref)", "v(fb)", "v(late)", "v(early)")}
+    for index, offset in enumerate(offsets):
+        fb = first + index * period
+        ref = fb - offset
+        waves["v(ref)"] += VDD * ((time > ref) & (time < ref + period / 2))
+        waves["v(fb)"] += VDD * ((time > fb) & (time < fb + period / 2))
+        later = max(ref, fb)
+        window = (time > later + 1e-9) & (time < later + 2.5e-9)
+        waves["v(late)"] += VDD * window * (offset > late_from)
+        waves["v(early)"] += VDD * window * (-offset > early_from)
+    waves["time"] = time
+    return waves, first + period * np.arange(len(offsets))
+
+
+def test_flag_cycles_and_thresholds_each_side():
+    offsets = [250e-12, -250e-12, 300e-12, -300e-12, 275e-12, -275e-12, 262.5e-12, -262.5e-12, 256.25e-12,
+               -256.25e-12]
+    waves, fb_times = flag_waves(offsets)
+    cycles = flag_cycles(waves, fb_times, VDD)
+    assert [cycle["offset"] for cycle in cycles] == pytest.approx(offsets, abs=1.5e-12)
+    assert [cycle["late_set"] for cycle in cycles] == [False, False, True, False, True, False, True, False, True,
+                                                       False]
+    assert [cycle["early_set"] for cycle in cycles] == [False, False, False, True, False, True, False, True, False,
+                                                        False]
+    late, early = flag_thresholds(cycles)
+    assert late == pytest.approx((250e-12 + 256.25e-12) / 2, abs=1.5e-12)
+    assert early == pytest.approx((256.25e-12 + 262.5e-12) / 2, abs=1.5e-12)
+    # the two detectors swapped
+    waves, fb_times = flag_waves(offsets, late_from=260e-12, early_from=250e-12)
+    late, early = flag_thresholds(flag_cycles(waves, fb_times, VDD))
+    assert late == pytest.approx((256.25e-12 + 262.5e-12) / 2, abs=1.5e-12)
+    assert early == pytest.approx((250e-12 + 256.25e-12) / 2, abs=1.5e-12)
+
+
+def test_flag_cycles_fail_on_a_missing_edge_or_a_short_run():
+    waves, fb_times = flag_waves([250e-12, -250e-12])
+    with pytest.raises(WaveformError):
+        flag_cycles(waves, fb_times + 1e-9, VDD)
+    short = {name: value[waves["time"] < fb_times[-1] + 1.5e-9] for name, value in waves.items()}
+    with pytest.raises(WaveformError):
+        flag_cycles(short, fb_times, VDD)
+
+
+def test_chain_run_stops_at_the_edge():
+    deck = stopped_at_edge(CHAIN_DECK.read_text(), VDD)
+    assert "\nrun\n" in deck and deck.count("resume") == 2 and "stop when v(fb_rx) > 0.96" in deck
+    with pytest.raises(DelayError):
+        stopped_at_edge(deck.replace("\nrun\n", "\n"), VDD)
+
+
 # filter
 
 def filter_table(r=9.9e3, c1=10.1e-12, c2=0.85e-12, g=3e-9):
@@ -216,3 +280,62 @@ def test_impedance_file(tmp_path):
     path.write_text(" frequency vr(out)\n" + rows + "\n")
     with pytest.raises(WaveformError):
         read_impedance(path)
+
+
+# the gains run as phase_detection reads it
+
+def gains_run(centroid=280e-12, rx=100e-12, ref4_after=0.5e-9, late_from=250e-12, early_from=260e-12):
+    """A LockRun of ideal edges: each cycle's pump current is a bump centroid after fb_rx carrying
+    500 uA times the offset, ref4 toggles ref4_after every second ref edge and the flags follow
+    flag_waves' detector."""
+    period, first = 4e-9, 5e-9
+    pattern = pump_fit.lock_pattern(long_pulses=False)
+    flags = [250e-12, -250e-12, 300e-12, -300e-12, 275e-12, -275e-12, 262.5e-12, -262.5e-12, 256.25e-12,
+             -256.25e-12]
+    offsets = [0.0] * pump_fit.LOCK_WARM_UP + pattern + flags
+    time = np.arange(0, first + period * len(offsets), 1e-12)
+    waves = {name: np.zeros_like(time) for name in ("v(ref)", "v(fb)", "v(fb_rx)", "v(ref4_d)", "v(clk_fb_d)",
+                                                     "v(late)", "v(early)", "i(vmeas)")}
+    level = 0.0
+    for index, offset in enumerate(offsets):
+        fb = first + index * period
+        ref = fb - offset
+        waves["v(ref)"] += VDD * ((time > ref) & (time < ref + period / 2))
+        waves["v(fb)"] += VDD * ((time > fb) & (time < fb + period / 2))
+        waves["v(fb_rx)"] += VDD * ((time > fb + rx) & (time < fb + rx + period / 2))
+        waves["v(clk_fb_d)"] += VDD * ((time > fb) & (time < fb + period / 2))
+        waves["i(vmeas)"] += bump(time, fb + rx + centroid, 40e-12, 500e-6 * offset)
+        if index % 2 == 0:
+            level = VDD - level
+        waves["v(ref4_d)"] = np.where(time > ref + ref4_after, level, waves["v(ref4_d)"])
+        later = max(ref, fb)
+        window = (time > later + 1e-9) & (time < later + 2.5e-9)
+        waves["v(late)"] += VDD * window * (offset > late_from)
+        waves["v(early)"] += VDD * window * (-offset > early_from)
+    waves["time"] = time
+    fb_times = first + period * np.arange(len(offsets))
+    warm, count = pump_fit.LOCK_WARM_UP, len(pattern)
+    return pump_fit.LockRun(waves, VDD, fb_times[:warm], fb_times[warm:warm + count], fb_times[warm + count:],
+                            pattern, 0.0, 500e-6, 500e-6)
+
+
+def test_phase_detection_of_a_known_run():
+    found = phase_detection(gains_run())
+    assert found["pump_delay_s"] == pytest.approx(280e-12, abs=1e-12)
+    assert found["nudge_charge_c"] == pytest.approx(500e-6 * 30e-12, rel=1e-3)
+    assert found["nudge_s"] == pytest.approx(30e-12, abs=1e-12)
+    # ref4 changes 0.5 ns after ref and clk_fb falls half a period after fb
+    assert found["ref4_lead_s"] == pytest.approx(1.5e-9, abs=2e-12)
+    assert found["flag_late_s"] == pytest.approx((250e-12 + 256.25e-12) / 2, abs=1.5e-12)
+    assert found["flag_early_s"] == pytest.approx((256.25e-12 + 262.5e-12) / 2, abs=1.5e-12)
+    later = phase_detection(gains_run(centroid=400e-12, ref4_after=0.8e-9, late_from=260e-12, early_from=250e-12))
+    assert later["pump_delay_s"] == pytest.approx(400e-12, abs=1e-12)
+    assert later["ref4_lead_s"] == pytest.approx(1.2e-9, abs=2e-12)
+    assert later["flag_late_s"] > later["flag_early_s"]
+
+
+def test_phase_detection_needs_its_flag_cycles():
+    run = gains_run()
+    with pytest.raises(DelayError):
+        phase_detection(pump_fit.LockRun(run.waves, VDD, run.warm_up, run.pattern, np.array([]), run.offsets, 0.0,
+                                         500e-6, 500e-6))

@@ -201,6 +201,17 @@ def test_schedule_measures_after_each_settle():
         assert held[-1] == voltage
 
 
+def test_quick_schedule_measures_each_plateau_at_its_end():
+    points, windows, end = schedule([0.3, 0.6, 0.9], start=vco_fit.QUICK_START, measure=vco_fit.QUICK_MEASURE)
+    assert windows[0] == pytest.approx((vco_fit.QUICK_START - vco_fit.QUICK_MEASURE, vco_fit.QUICK_START))
+    step = vco_fit.RAMP + vco_fit.SETTLE + vco_fit.QUICK_MEASURE
+    assert end == pytest.approx(vco_fit.QUICK_START + 2 * step)
+    assert [stop - start for start, stop in windows] == pytest.approx([vco_fit.QUICK_MEASURE] * 3)
+    # a measuring window never holds a ramp
+    ramps = [time for time, _ in points[1:]]
+    assert not any(start < time < stop for start, stop in windows for time in ramps)
+
+
 def test_header_temperature_override(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert header_temperature(corner_header("tt")) == 25

@@ -87,7 +87,8 @@ cearly_d early_d vss 5f
 * the output multiplexer in at slow and fast, so delays.py solves the deck without the
 * multiplexer first and holds every node at that point while the multiplexer's own settle.
 .ic v(up)=0 v(dn)=0 v(clk_2g)=0
-.tran 1p {stop} 0 2.5p
+* Steps of up to 4 ps read the chain 0.2 ps slower than 2.5 ps steps (tt, schematic).
+.tran 1p {stop} 0 4p
 
 .control
 set wr_singlescale

@@ -5,7 +5,7 @@ Receivers, PFD and pump as the top drives them, with the pump's output held or i
 .include blocks/top/refdiv.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param stop=40n vhold=0.6
+.param stop=40n vhold=0.6 tmax=3p
 
 * supplies
 vdd vdd 0 {vdd}
@@ -15,7 +15,11 @@ vdd_div vdd_div 0 {vdd}
 vdd_load vdd_load 0 {vdd}
 
 * reference from 100 Ohm with 50 ps edges, placed against fb cycle by cycle
-vref ref_source 0 pwl(0 0)
+* pump_fit.py writes the planned cycles into vref. The lock detector's test cycles are added to
+* bref, with the offset that the control section sets on vflag before each of them.
+vref ref_plan 0 pwl(0 0)
+vflag flag_offset 0 0
+bref ref_source 0 v = v(ref_plan)
 rref ref_source ref 100
 
 * fb from the feedback divider, clocked at 2 GHz through 200 Ohm with 30 ps edges
@@ -62,13 +66,13 @@ cearly_d early_d 0 5f
 
 * Start with up and dn low. The latches otherwise pick either state at the operating point.
 .ic v(up)=0 v(dn)=0 *START*
-.tran 1p {stop} 0 3p
+.tran 1p {stop} 0 {tmax}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata waves.txt v(ref) v(fb) v(up) v(dn) v(vctrl) i(vmeas)
+wrdata waves.txt v(ref) v(fb) v(up) v(dn) v(vctrl) i(vmeas) v(fb_rx) v(xpfd.rst) v(ref4_d) v(clk_fb_d) v(late) v(early)
 quit
 .endc
 .end
