@@ -213,10 +213,9 @@ which part will build it, and the item stands on ``signoff/pending``.
      - The kick drivers now swing between vdd and ``source_kick`` and between ``sink_kick`` and vss,
        diode copies of the bias lines, so each side's extra charge per second of pulse over DC is
        1.02 and 1.07 at tt, 1.15 and 1.08 at slow, 1.05 and 1.06 at fast (pump bench, schematic).
-       The loop's gain is the PFD and pump's small-signal charge per second of phase error, 1.38 to
-       1.45 times Icp from a nudge of fb about lock, because a locked pulse ends while the current
-       still overshoots (R5-2). The model carries that gain, and the filter was re-sized for it
-       (R5-1).
+       The loop's gain is the PFD and pump's small-signal charge per second of phase error. With
+       the reset delay it is 1.00, 1.05 and 1.02 times Icp over the whole cycle (R5-2). The model
+       carries that gain, and the filter was re-sized for it (R5-1).
      - ``gain_up`` and ``gain_dn`` of the pump bench and ``phase_gain``, ``ugb`` and
        ``phase_margin`` of the model bench at every corner, in CI.
    * - FL-3
@@ -276,9 +275,10 @@ which part will build it, and the item stands on ``signoff/pending``.
        C1/C2 = 12.
      - breaks phase_margin at slow
      - The model bench measures the loop delay from the oscillator through the dividers, shifter,
-       TSPC, receiver and PFD to the pump's charge: 0.97, 1.36 and 0.70 ns at tt, slow and fast. With
-       it, and the small-signal pump gain of R5-2, the filter is now R 5.45 kOhm, C1 20.7 pF and C2
-       1.02 pF drawn (C1/C2 13 at tt and 12 at slow and fast with vctrl's own capacitance).
+       TSPC, receiver and PFD to the pump's charge: 0.94, 1.32 and 0.67 ns at tt, slow and fast
+       (schematic). With it, and the small-signal pump gain of R5-2, the filter is now R 7.43 kOhm,
+       C1 15.4 pF and C2 0.63 pF drawn (C1/C2 13 at tt and 12 at slow and fast with vctrl's own
+       capacitance).
      - Rows ``ugb`` and ``phase_margin`` of the model bench at every corner in CI.
    * - R4-2
      - If band 8 sat 37 MHz from 8.0 GHz at the 0.60 V preset, the lock run would be a phase step and
@@ -341,18 +341,21 @@ which part will build it, and the item stands on ``signoff/pending``.
      - breaks phase_margin
      - The model carries every term per corner from its own runs: KVCO and lag of the lock band, the
        small-signal pump gain, R, C1 and C2 with vctrl's capacitance, and the measured delay. The
-       filter was re-sized with it (R4-1): 4.52, 4.78 and 5.37 MHz and 54.9, 51.4 and 51.3 degrees
-       at tt, slow and fast (model bench, schematic blocks).
+       filter was re-sized with it (R4-1): 4.50, 4.73 and 5.12 MHz and 55.1, 51.1 and 51.1 degrees
+       at tt, slow and fast (model bench, schematic blocks). The plan's 5.7 MHz with 52 degrees is
+       out of reach with C2 near C1/13, see "Filter for a gain of one" in the design failures.
      - Rows ``ugb`` and ``phase_margin`` of the model bench at every corner in CI.
    * - R5-2
      - Pulsed charge over DC charge is not the loop gain. A current that ramps for 60 ps gives 0.81
        against a small-signal gain of 1.00, and a fixed kick reads high, so the model's margin is
        wrong in both directions.
      - breaks ugb, phase_margin
-     - Confirmed on the schematic: the charge that a 15 ps nudge of fb adds is 1.38, 1.43 and 1.45
-       times Icp per second at tt, slow and fast, against pulsed gains of 1.02 to 1.15. The model
-       takes that small-signal gain (``phase_gain``); the pulsed gains stay for the time-domain model
-       and the pump bench.
+     - Confirmed on the schematic: the charge that a 15 ps nudge of fb adds was 1.38, 1.43 and 1.45
+       times Icp per second at tt, slow and fast, against pulsed gains of 1.02 to 1.15. With the
+       reset delay the whole cycle's charge of the nudge is 1.00, 1.05 and 1.02 times Icp, and 0.97
+       to 1.00 over a 200 ps step (model bench, schematic). The model takes the first
+       (``phase_gain``) and, for the time-domain model, the second (``gain_up``, ``gain_dn``), both
+       from the gains run that the pump bench reads.
      - ``phase_gain`` of the model bench at every corner; ``test_loop_gain_follows_the_small_signal_phase_gain``.
    * - R5-3
      - Over ten cycles at slow, a loop with 1.35 times the gain and 1.0 ns of delay (43.5 degrees)
@@ -365,8 +368,9 @@ which part will build it, and the item stands on ``signoff/pending``.
        the loop delay (oscillator edge to fb_rx, plus the centroid of the added charge from the
        filter's nodes). At slow KVCO is 2.0 percent and the delay 3.7 percent off, and the charge is
        23.2 percent short (loop bench by hand, schematic). That net charge is Icp times the pulsed
-       gain. ``phase_gain`` counts the charge up to 1.5 ns after fb_rx, and the offset's charge
-       read that way falls by a quarter over the rest of the cycle.
+       gain. ``phase_gain`` then counted the charge up to 1.5 ns after fb_rx in the pfd deck. It is
+       now the whole cycle's charge from the gains run (R5-2), and the loop bench has not been rerun
+       with it.
      - Row ``model_gain_check`` of the loop bench, unmet and on ``signoff/pending``.
    * - R5-4
      - The settling runs at slow and fast started from 0.60 V with the band nearest 8.0 GHz, which

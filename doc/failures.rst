@@ -514,6 +514,27 @@ Warm-up of the bias lines
    small-signal gain read 1.21, and 1.06 with four (the pump bench's gains about lock, tt,
    schematic, 442 ps pulses). The gains run now warms up for six cycles.
 
+Filter for a gain of one
+   With the reset delay the PFD and pump's gain about lock came down to 1.00, 1.05 and 1.02 times
+   Icp (see "Small-signal gain of the PFD and pump"), and the filter sized for 1.38 to 1.45 gave
+   3.47, 3.66 and 4.02 MHz with 54.1, 54.8 and 48.4 degrees at tt, slow and fast (model bench,
+   schematic). R went from 5.45 to 7.43 kOhm, C1 from 20.3 to 15.4 pF and the drawn C2 from 1.02 to
+   0.63 pF, which gives 4.50, 4.73 and 5.12 MHz with 55.1, 51.1 and 51.1 degrees. R times C1 stays
+   near 115 ns, and the preset brings Vctrl within 15 mV in 11 and 22 ns from either rail, against
+   43 and 42 ns before (``benches/cp_preset_tb.sp``, tt, schematic).
+
+   The plan's 5.7 MHz with 52 degrees at the worst corner is out of reach while C2 stays near a
+   thirteenth of C1. R times C1 runs from 0.61 times its tt value at fast to 1.60 times at slow,
+   while the loop gain at the unity-gain frequency hardly moves, because Icp follows 1/R. The
+   filter's phase lead therefore peaks at a different frequency at each corner, and the sampling
+   delay and the loop delay take another 6 to 8 degrees near 5.7 MHz. Scaled from the fitted
+   values at each corner, with C2 at C1/13.2 at tt, the model finds at best 49.1 degrees at
+   5.6 MHz (tt) and 51.2 degrees at 4.5 MHz. With these values ``benches/cp_tb.sp`` counts C2 at
+   C1/14.2 (C1/14.0 before), where the model bench's fit of vctrl's impedance, which sees the
+   varactors at the lock point, gives C1/13.2 at tt and C1/12.1 and C1/11.8 at slow and fast. At
+   C1/13 by cp_tb's count the model finds no more than 50.1 degrees at any bandwidth, so the
+   filter keeps the model bench's ratio.
+
 Loop bench
 ----------
 
@@ -693,9 +714,11 @@ A held node that a source drives
 Pump flicker noise
    With both halves on, the pump's output noise current has its 1/f corner near 10 MHz
    (1.2e-17 A²/Hz at 1 kHz, 3e-22 A²/Hz white, ``cp_noise.sp``, tt, schematic), from the short
-   switched source and sink. Gated by the 160 ps reset pulse it is still the largest source, 211
-   of 286 fs at the I output (model estimate, tt, with the plan's loop values). It is open.
-   Longer devices in the switched source and sink would lower it, at a cost in switching speed.
+   switched source and sink. Gated by the 160 ps reset pulse it was already the largest source, 211
+   of 286 fs at the I output (model estimate, tt, with the plan's loop values). With the locked
+   pulses at 462, 603 and 342 ps and the filter for a gain of one it is 391 of 429 fs at tt, 568
+   of 630 fs at slow and 257 of 295 fs at fast (model bench, schematic). It is open. Longer
+   devices in the switched source and sink would lower it, at a cost in switching speed.
 
 Oscillator phase noise short of its aim
    The oscillator comes out at -110.9 dBc/Hz at 1 MHz (model curve, -111.4 from its Leeson fit,
@@ -789,14 +812,24 @@ Lumped filter fit at slow
 Small-signal gain of the PFD and pump
    The first model bench took each side's pulsed charge over DC charge as the pump's gain and
    gave 5.94, 6.04 and 6.69 MHz with 51.5, 44.1 and 48.9 degrees at tt, slow and fast (model
-   bench, first cut of the filter). A nudge of fb by 15 ps either way about lock moves 1.38, 1.43
-   and 1.45 times Icp per second of phase error, because a locked pulse ends while the pump's
-   current still overshoots, so the extra charge of a small error comes at the high current. The
-   model now takes that small-signal gain, which put the first filter at 38.8 degrees at slow.
-   The filter was re-sized with the measured gain and loop delay: R from 9.9 to 5.45 kOhm, C1
-   from 10.1 to 20.7 pF and the drawn C2 from 0.34 to 1.02 pF, which gives 54.9, 51.4 and 51.3
-   degrees at 4.52, 4.78 and 5.37 MHz (model bench, schematic blocks). The loop settles more
-   slowly, under 50 ps 63.6 ns after the enable against 35.6 before (loop bench, tt).
+   bench, first cut of the filter). A nudge of fb by 15 ps either way about lock moved 1.38, 1.43
+   and 1.45 times Icp per second of phase error, because a locked pulse of 160 ps ended while the
+   pump's current still overshot, so the extra charge of a small error came at the high current.
+   The model took that small-signal gain, and the filter was re-sized for it: R from 9.9 to 5.45
+   kOhm, C1 from 10.1 to 20.7 pF and the drawn C2 from 0.34 to 1.02 pF, which gave 54.9, 51.4 and
+   51.3 degrees at 4.52, 4.78 and 5.37 MHz (model bench, schematic blocks).
+
+   That gain was the nudge's charge up to 1.5 ns after fb_rx, read in the pfd bench's deck, whose
+   pump runs from an ideal bias current. With the reset delay it read 1.05, 1.16 and 1.04 there
+   (model bench with the pfd deck's scan, schematic), while the whole cycle's charge that the same
+   nudge adds, with the bias block and the pump held at the lock point, is 1.00, 1.05 and 1.02
+   times Icp, against 0.98, 0.97 and 1.00 for up and 0.98, 1.00 and 0.98 for dn over a 200 ps
+   step (gains run of ``benches/pump_fit.py``, tt, slow and fast, schematic). In that run the
+   nudge's charge up to 1.5 ns after fb_rx is within 0.2 % of its whole-cycle charge, so with the
+   longer pulses the window loses almost nothing, and the difference lies in the decks. The model
+   now takes ``phase_gain`` (the slope of the whole cycle's charge from the early nudge to the late
+   one), ``gain_up`` and ``gain_dn`` (the 200 ps step) from the gains run that the pump bench
+   reads, and the filter was re-sized again, see "Filter for a gain of one".
 
 Model against the transistors after a step
    With the small-signal gain the model's phase error after the loop bench's step differs from
@@ -808,7 +841,28 @@ Model against the transistors after a step
    fast with the pulsed gain (1.05, 1.09 and 1.06), and 17.8, 21.3 and 14.2 percent with 1.2
    (by hand, outside CI), so no single gain meets the row at slow, where the run also starts
    5743 ppm off frequency. The model needs the pump's charge against phase error over the whole
-   step, not one slope. It is open.
+   step, not one slope. Those figures came before the reset delay. The gain about lock and the
+   gain over a 200 ps step now agree within 8 % at every corner (see "Small-signal gain of the PFD
+   and pump"), but the loop bench has not been run with them and the new filter yet. It is open.
+
+Flags read half way at fast
+   The gains run finds each lock detector threshold by bisection in ngspice's control section,
+   which read each flag 2.2 ns after fb, while the bench read it 1.8 ns after the later of ref and
+   fb, as the pfd bench does. Near its threshold the early flag still sat half way then (0.64 and
+   0.62 V of 1.26 V, gains run, fast, schematic), so the control section took a cycle as set that
+   the bench read as clear, and the threshold was left somewhere in 50 ps. Both now read the flag
+   at the same moment.
+
+Bank code stepped in one run
+   Stepping the bank code through all 16 bands in one run at 0.60 V read the bands up to 34 MHz
+   high at tt and 48 MHz at slow after the carry into b3, and the error decayed over tens of ns
+   (band deck with the code bits from PWL sources, 1.0 ns settle, schematic). The presets keep a
+   run each, read over 1.9 to 3.5 ns.
+
+Lag against the time step
+   With 2.5 ps steps instead of 1 ps the lag runs read 57 ps of lag instead of 89 (tt,
+   schematic), although both runs take the same steps. The lag runs keep 1 ps steps and stop
+   6.5 ns after the step instead.
 
 Layout of the 4.0 GHz divider
 -----------------------------

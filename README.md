@@ -109,6 +109,15 @@ substitute runs (fits, the two ten-cycle runs and the settling run) took 1398 CP
 followed by the model's block runs for model_match. At slow and fast the substitute runs took 1642
 and 1627 CPU s, with the two ten-cycle runs side by side.
 
+The model bench, which signoff also reruns at every corner for the pump fault, and whose block
+runs the loop bench repeats at every corner, now takes 236, 242 and 250 CPU s at tt, slow and fast
+(`signoff sim` of the model bench by hand, schematic), against 479, 493 and 509 s before. One
+run of the pump deck (receivers, PFD, lock detector and pump as in the top) gives the gains, the
+locked widths, the reset pulse, the pump's delay, ref4's lead and both lock detector thresholds,
+which its control section finds by bisection as the run goes. The bench prints its CPU time by
+part (`cpu_vco_s`, `cpu_pump_s`, `cpu_delays_s`, `cpu_noise_s`, `cpu_closed_loop_s`). The pump
+bench reads its gains from the same kind of run and takes 174, 174 and 189 CPU s.
+
 That `.ci/run` took 4876 s on this 8-core machine, over the 30 minutes that the CI aims at and
 under its hard stop of 120: installing the Python packages, 384 pytest cases in 12 s, the
 divider's own sign-off in under a minute, the spec rows of suclor in 3469 s and its three planted
@@ -148,7 +157,9 @@ must make a check fail that passes without it. Their first lines say what they p
 | `search_comparison_turned`: the band search's comparison turned round | suclor | logic_bench (81 failures) |
 
 signoff's faults check caught all four in the sign-off run of a clean clone of commit 1b6ad95
-(`.ci/run`), with the figures above.
+(`.ci/run`), with the figures above. With the filter for a gain of one, the model bench on a copy
+with `pump_kicks_swapped` applied gives 3.54, 3.76 and 4.18 MHz at tt, slow and fast, and 49.5
+degrees at fast (`signoff sim` by hand, schematic).
 
 The iq bench takes its clock chain from `blocks/top/clocks.sp` itself, less the oscillator, so a
 change there reaches it.
