@@ -15,11 +15,13 @@ xr2p2 ref_s2 vss ref_s1 vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p p
 xr2p3 ref_s3 ref_1 ref_s2 vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 xr2p4 ref_2 ref_1 ref_s3 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 xr2n ref_2 ref_1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-* the reset delay, inverters at half width and the same rhigh and MIM, since the RC sets the delay
+* the reset delay at half width: half the inverters into twice the rhigh and half the MIM, so each
+* time constant is the PFD's. With the full rhigh and MIM the replica lagged the pulse end by about
+* 50 ps at slow (pfd_run.py, schematic).
 xrd1p ref_2b ref_2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xrd1n ref_2b ref_2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrrd ref_2b ref_2c vss rhigh w=0.5u l=2.4u
-xcrd ref_2c vss cap_cmim w=3.65u l=3.65u
+xrrd ref_2b ref_2c vss rhigh w=0.5u l=4.8u
+xcrd ref_2c vss cap_cmim w=2.58u l=2.58u
 xrd2p ref_2d ref_2c vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xrd2n ref_2d ref_2c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * half of u3's pull-down
@@ -39,8 +41,8 @@ xf2p4 fb_2 fb_1 fb_s3 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p p
 xf2n fb_2 fb_1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 xfd1p fb_2b fb_2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xfd1n fb_2b fb_2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xrfd fb_2b fb_2c vss rhigh w=0.5u l=2.4u
-xcfd fb_2c vss cap_cmim w=3.65u l=3.65u
+xrfd fb_2b fb_2c vss rhigh w=0.5u l=4.8u
+xcfd fb_2c vss cap_cmim w=2.58u l=2.58u
 xfd2p fb_2d fb_2c vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xfd2n fb_2d fb_2c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xf3p fb_3 fb_2d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -65,7 +67,7 @@ xr5n1 ref_stack1 ref_4 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34
 xr5n2 ref_stack2 ref_4 ref_stack1 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xr5n3 ref_5 ref_4 ref_stack2 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * about 40 fF, which sets the window
-xr5c vss ref_5 vss vss sg13_lv_nmos w=2.0u l=1.96u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xr5c vss ref_5 vss vss sg13_lv_nmos w=2.0u l=2.1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * Long channel. Its rising delay spreads least between the cold corners (1.30 from fast to
 * slow_cold at 0.5 um in the same chains, against 1.90 at 0.13 um) and grows when hot, where the
 * data path's thick-oxide NMOS makes up for it.
@@ -81,7 +83,7 @@ xf5p fb_5 fb_4 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=
 xf5n1 fb_stack1 fb_4 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xf5n2 fb_stack2 fb_4 fb_stack1 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xf5n3 fb_5 fb_4 fb_stack2 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xf5c vss fb_5 vss vss sg13_lv_nmos w=2.0u l=1.96u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xf5c vss fb_5 vss vss sg13_lv_nmos w=2.0u l=2.1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xf6p fb_6 fb_5 vdd vdd sg13_lv_pmos w=1.5u l=0.45u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xf6n fb_6 fb_5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xf7p fb_sample fb_6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
