@@ -16,8 +16,8 @@ xr2p3 ref_s3 ref_1 ref_s2 vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p
 xr2p4 ref_2 ref_1 ref_s3 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 xr2n ref_2 ref_1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 * the reset delay at half width: half the inverters into twice the rhigh and half the MIM, so each
-* time constant is the PFD's. With the full rhigh and MIM the replica lagged the pulse end by about
-* 50 ps at slow (pfd_run.py, schematic).
+* time constant is the PFD's. With the full rhigh and MIM behind half-width inverters the replica
+* ran late at slow, and a flag needed 313 ps there (pfd_run.py, schematic).
 xrd1p ref_2b ref_2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xrd1n ref_2b ref_2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrrd ref_2b ref_2c vss rhigh w=0.5u l=4.8u
@@ -55,9 +55,9 @@ xf4n fb_4 fb_3 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=
 * corners. Most of it is a three-high stack of wide NMOS discharging a MOS capacitor. In
 * fan-out-of-two chains of each gate (schematic, by hand) such a stack's falling delay is 1.8
 * times longer at slow than at fast, against 1.95 for an inverter and for a stack of 0.4 um
-* devices. The sample comes 185 to 239 ps after the end of a locked pulse, setup counted, and 201
-* to 264 ps of phase error sets a flag (pfd_run.py, tt, slow and fast, schematic). At the four
-* crossings of the specification's ranges it is 203 to 242 ps and 219 to 269 ps (crossings.py,
+* devices. The sample comes 179 to 232 ps after the end of a locked pulse, setup counted, and 195
+* to 261 ps of phase error sets a flag (pfd_run.py, tt, slow and fast, schematic). At the four
+* crossings of the specification's ranges it is 189 to 234 ps and 207 to 259 ps (crossings.py,
 * schematic).
 * resets ref_5 only, and with the stack it puts 3.75 um of gate on ref_4, the half-width copy of
 * the 7.5 um that up_block drives
@@ -66,7 +66,7 @@ xr5p ref_5 ref_4 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p p
 xr5n1 ref_stack1 ref_4 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xr5n2 ref_stack2 ref_4 ref_stack1 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xr5n3 ref_5 ref_4 ref_stack2 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* about 40 fF, which sets the window
+* about 43 fF, which sets the window
 xr5c vss ref_5 vss vss sg13_lv_nmos w=2.0u l=2.1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * Long channel. Its rising delay spreads least between the cold corners (1.30 from fast to
 * slow_cold at 0.5 um in the same chains, against 1.90 at 0.13 um) and grows when hot, where the

@@ -404,7 +404,20 @@ Gate delays for the lock window
    inverter, and up and dn reach the samplers through an inverter and a thick-oxide NMOS, whose
    delay counts against the window. The margin is 185 to 239 ps and a flag needs 201 to 264 ps
    (``benches/pfd_run.py`` at tt, slow and fast), and 203 to 242 ps and 219 to 269 ps at the
-   crossings (``benches/crossings.py``), both schematic. lockdet has 70 MOS devices.
+   crossings (``benches/crossings.py``), both schematic, on the PFD as it was before its reset
+   delay. lockdet then had 70 MOS devices.
+
+Replica of the reset delay
+   The gate-timed window was set on the PFD before its reset delay went in. With the delay, each
+   tap copied it with half-width inverters into the PFD's own rhigh and MIM, so the replica's
+   first stage was slower than the PFD's, most at slow, and a flag needed 313 ps there against
+   300 (``benches/pfd_run.py``, schematic). The replica's RC now has twice the rhigh and half the
+   MIM, so each time constant is the PFD's. That left the window low (164 ps of margin at fast),
+   and a dummy for the half of d3 that the copy leaves out moved slow back to 286 ps, so the
+   dummy is out and the window's MOS capacitor is 2.1 um long instead of 1.96. The margin is now
+   204.8, 232 and 179.3 ps and a flag needs 223.9, 261 and 195 ps at tt, slow and fast, and 189
+   to 234 ps and 207 to 259 ps at the four crossings (``benches/crossings.py --benches bias pfd``,
+   schematic). lockdet has 78 MOS devices.
 
 Partial flags from a shared stack node
    In the first gate-timed samplers, stage 2 kept the old order, with late_x's PMOS at the supply.
