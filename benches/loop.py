@@ -57,27 +57,40 @@ COMMON_PROBES = ["v(ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(pump_en_a)", "v(pre
 OSC_PROBES = ["v(xtop.xclocks.osc_p)", "v(xtop.xclocks.osc_n)"]
 
 # Ten-cycle runs started in lock. ngspice stops at SHORT_AIM, reads fb's phase and places the
-# reference, which is held low until then, so nothing before the stop depends on it. The logic is
+# reference on it, held low until then, so nothing before the stop depends on it. The logic is
 # loaded into LOCKED at LOCKED_AT, once the reference runs, and the pump comes on at the next clk_log
-# edge. The run ends SHORT_CYCLES reference cycles after the first reference edge with the pump on.
+# edge. The loop runs WARM_CYCLES reference cycles in lock, and the offset run's reference then
+# steps SHORT_OFFSET earlier, in its low half. The run ends SHORT_CYCLES cycles after the step.
+# The pump's bias lines and kick rails leave the levels that en low holds them at over its first
+# pulses: the in-lock run's charge per cycle moved by 7 fC at slow and 33 fC at fast over the ten
+# after the enable. With the offset from the enable the gain check's charge read 0.833 and 0.874
+# of the model's at slow and fast, and after the warm cycles 0.868 and 0.910 (ten-cycle runs,
+# schematic).
 SHORT_AIM = 10e-9
 LOCKED_AT = SHORT_AIM + 5e-9
 SHORT_CYCLES = 10
+WARM_CYCLES = 10
 SHORT_OFFSET = 50e-12
-SHORT_GUARD = LOCKED_AT + CLK_LOG_PERIOD + (SHORT_CYCLES + 2) * REF_PERIOD
+STEP_IN_CYCLE = 3.0e-9
+SHORT_GUARD = LOCKED_AT + CLK_LOG_PERIOD + (WARM_CYCLES + SHORT_CYCLES + 2) * REF_PERIOD
 PATH_PROBES = ["v(xtop.xclocks.i4_p)", "v(xtop.xclocks.i4_n)", "v(xtop.xclocks.i2_p)", "v(xtop.xclocks.i2_n)",
                "v(xtop.xclocks.clk_2g)", "v(xtop.xclocks.xfbdiv.qb2)", "v(xtop.xclocks.xfbdiv.qb4)"]
 SHORT_PROBES = ["v(ref)", "v(xtop.fb)", "v(xtop.fb_rx)", "v(xtop.vctrl)", "v(xtop.xlf.mid)", "v(pump_en_a)",
                 "v(preset_a)", *OSC_PROBES, *PATH_PROBES]
 
-# Loop gains from the ten-cycle runs. The filter's charge is read over the 1.4 ns before the enable,
-# while the pump is off, and from 2 ns to 0.5 ns before the last reference edge, which takes in the
-# ten pulses and at least 2 ns after each. The pump gives back part of a pulse's charge over the
-# rest of the cycle, so a shorter wait would read high. The pump's charge is followed from 0.2 ns
-# before each fb_rx edge to 1.5 ns after it, as the model bench's PFD scan does.
-CHARGE_BEFORE_ENABLE = (1.5e-9, 0.1e-9)
-CHARGE_BEFORE_EDGE = (2.0e-9, 0.5e-9)
-PUMP_SPAN = (-0.2e-9, 1.5e-9)
+# Loop gains from the ten-cycle runs. The filter's charge, C1 v(mid) plus C2 v(vctrl) with the
+# model's C1 and C2, is read 1 ns before the first reference edge after the step and 1 ns before
+# the edge that ends the tenth cycle, each as the mean over the QUIET_SPAN before it (two
+# oscillator periods, so that the oscillator's ripple on vctrl averages out). The pulses are over by
+# then, but vctrl still holds most of the last pulse's step on C2, which C2 v(vctrl) counts. A 0 V
+# source between the pump and vctrl would miss the part of each pulse's charge that stays on the
+# pump's own output capacitance at the cycle's end: it read 0.67 of the model's gain in the first
+# cycle after the step at slow, against 0.83 from the filter's nodes, and the two drew together as
+# the steps on vctrl shrank (ten-cycle runs, slow, schematic). With the model's C2 scaled by 0.8 or
+# 1.3 the ten cycles' gains from the nodes spread by 22 to 31 percent of their mean at slow and
+# fast; with C2 as the model bench measures it, by 5.9 and 4.2 percent (the same runs).
+QUIET_LEAD = 1e-9
+QUIET_SPAN = 0.25e-9
 KVCO_SPREAD = 2e-3
 
 # Oscillator fits: the band nearest the target at the preset, and its frequency at three voltages
@@ -571,16 +584,22 @@ def echoed(log, name):
 
 # Ten-cycle runs
 
-def short_control(vdd, offset):
-    """Control lines of a ten-cycle run: aim the reference at SHORT_AIM, wait for the pump, stop after ten cycles.
+def short_control(vdd, offset, warm=WARM_CYCLES):
+    """Control lines of a ten-cycle run: place the reference on fb at SHORT_AIM, wait for the pump
+    and `warm` locked cycles, step the reference `offset` earlier, stop after ten cycles.
 
-    The reference is placed `offset` ahead of the first fb edge after the stop, from fb's last edge
-    and the oscillator's period over the last 24 cycles. It was held low until then and stays low
-    until its first edge, so the alteration steps nothing.
+    The reference is placed on the first fb edge after the stop, from fb's last edge and the
+    oscillator's period over the last 24 cycles. It was held low until then and stays low until its
+    first edge, so that alteration steps nothing. The step comes STEP_IN_CYCLE after the last warm
+    cycle's edge, where the reference is low before and after it. The in-lock run makes the same
+    stops and alterations with no offset.
     """
+    if warm < 1:
+        raise ValueError("the step needs at least one locked cycle with the pump on before it")
     half = vdd / 2
     window = SHORT_AIM - 3.3e-9
     osc = "v(xtop.xclocks.osc_p)=v(xtop.xclocks.osc_n)"
+    pulse = f"{REF_EDGE:.4e} {REF_EDGE:.4e} 1.95e-09 {REF_PERIOD:.4e}"
     return [
         f"stop when time > {SHORT_AIM:.4e}",
         "run",
@@ -589,16 +608,23 @@ def short_control(vdd, offset):
         f"meas tran osc_last when {osc} rise=25 from={window:.4e}",
         "let fb_period = 32*(osc_last - osc_first)/24",
         f"let fb_next = fb_last + fb_period*ceil(({SHORT_AIM + 0.5e-9:.4e} - fb_last)/fb_period)",
-        f"let ref_start = fb_next - {offset:.4e} - {REF_EDGE / 2:.4e}",
+        f"let ref_start = fb_next - {REF_EDGE / 2:.4e}",
         "echo aim_fb_period = $&fb_period",
         "echo aim_ref_start = $&ref_start",
-        f"alter @vref[pulse] = [ 0 {vdd:g} $&ref_start {REF_EDGE:.4e} {REF_EDGE:.4e} 1.95e-09 {REF_PERIOD:.4e} ]",
+        f"alter @vref[pulse] = [ 0 {vdd:g} $&ref_start {pulse} ]",
         "delete all",
         f"stop when v(pump_en_a) > {half:g}",
         "resume",
         "let enable = time[length(time) - 1]",
         f"let first_edge = ref_start + {REF_EDGE / 2:.4e} + {REF_PERIOD:.4e}*ceil((enable - ref_start - {REF_EDGE / 2:.4e})/{REF_PERIOD:.4e})",
-        f"let end = first_edge + {SHORT_CYCLES * REF_PERIOD + 0.3e-9:.4e}",
+        f"let step_at = first_edge + {(warm - 1) * REF_PERIOD + STEP_IN_CYCLE:.4e}",
+        "echo short_step = $&step_at",
+        "delete all",
+        "stop when time > $&step_at",
+        "resume",
+        f"let ref_stepped = ref_start - {offset:.4e}",
+        f"alter @vref[pulse] = [ 0 {vdd:g} $&ref_stepped {pulse} ]",
+        f"let end = first_edge + {(warm + SHORT_CYCLES) * REF_PERIOD - offset + 0.3e-9:.4e}",
         "echo short_end = $&end",
         "delete all",
         "stop when time > $&end",
@@ -627,7 +653,8 @@ def calibration_control():
 
 
 def short_run(folder, corner, cells_path, start, band, vdd, offset):
-    """Ten reference cycles of the whole transistor loop started in lock, the reference `offset` ahead of fb."""
+    """Ten reference cycles of the whole transistor loop started in lock, the reference then
+    stepped `offset` ahead of fb."""
     before = children_cpu()
     log = loop_from_lock(folder, corner, cells_path, start, band, SHORT_GUARD, short_control(vdd, offset),
                          SHORT_PROBES)
@@ -635,21 +662,25 @@ def short_run(folder, corner, cells_path, start, band, vdd, offset):
     return waves, echoed(log, "aim_fb_period"), children_cpu() - before
 
 
-def short_cycles(waves, vdd):
-    """Reference edges of a ten-cycle run: the last one before the enable, then SHORT_CYCLES + 1 after it."""
+def short_cycles(waves, vdd, warm=WARM_CYCLES):
+    """Reference edges of a ten-cycle run: the last one before the step, which follows the `warm`th
+    edge after the enable (the enable itself when warm is 0), then SHORT_CYCLES + 1 after it."""
     time = waves["time"]
     enable = first_rise(time, waves["v(pump_en_a)"], vdd / 2, "pump_en")
     ref = rising_edges(time, waves["v(ref)"], vdd / 2)
-    before, after = ref[ref < enable], ref[ref > enable]
-    if before.size == 0 or after.size < SHORT_CYCLES + 1:
-        raise WaveformError(f"the run holds {after.size} reference edges after the enable, {SHORT_CYCLES + 1} needed")
-    return np.concatenate([before[-1:], after[:SHORT_CYCLES + 1]]), enable
+    first = int(np.searchsorted(ref, enable, side="right"))
+    start = first + warm - 1
+    if start < 0 or ref.size < start + SHORT_CYCLES + 2:
+        raise WaveformError(f"the run holds {ref.size - first} reference edges after the enable, "
+                            f"{warm + SHORT_CYCLES + 1} needed")
+    return ref[start:start + SHORT_CYCLES + 2], enable
 
 
-def short_figures(waves, vdd):
-    """Vctrl's move over the ten cycles, each fb period's oscillator count, and the phase errors."""
+def short_figures(waves, vdd, warm=WARM_CYCLES):
+    """Vctrl's move over the ten cycles after the step, each fb period's oscillator count, and the
+    phase errors."""
     time = waves["time"]
-    edges, enable = short_cycles(waves, vdd)
+    edges, enable = short_cycles(waves, vdd, warm)
     levels = cycle_means(time, waves["v(xtop.vctrl)"], edges)
     plate = cycle_means(time, waves["v(xtop.xlf.mid)"], edges)
     fb = rising_edges(time, waves["v(xtop.fb)"], vdd / 2)
@@ -836,31 +867,40 @@ def model_figures(model, response):
 
 # Loop gains of the ten-cycle runs against the model's parameters
 
-def filter_charge(waves, c1, c2, start, stop):
-    """Mean charge on the filter over [start, stop], C1 v(mid) plus C2 v(vctrl)."""
+def filter_charge(waves, c1, c2, at):
+    """The filter's charge C1 v(mid) + C2 v(vctrl) QUIET_LEAD before each time in at, each the
+    mean over the QUIET_SPAN before that point."""
     time = waves["time"]
-    bounds = [start, stop]
-    return float(c1 * cycle_means(time, waves["v(xtop.xlf.mid)"], bounds)[0]
-                 + c2 * cycle_means(time, waves["v(xtop.vctrl)"], bounds)[0])
+    charges = []
+    for edge in np.asarray(at, float):
+        stop = edge - QUIET_LEAD
+        bounds = [stop - QUIET_SPAN, stop]
+        if bounds[0] < time[0] or stop > time[-1]:
+            raise WaveformError("the run does not cover the filter's quiet points")
+        charges.append(c1 * cycle_means(time, waves["v(xtop.xlf.mid)"], bounds)[0]
+                       + c2 * cycle_means(time, waves["v(xtop.vctrl)"], bounds)[0])
+    charges = np.asarray(charges, float)
+    if not np.all(np.isfinite(charges)):
+        raise WaveformError("the filter's charge is not finite")
+    return charges
 
 
 def offset_charge(waves, runs, c1, c2, cycles=SHORT_CYCLES):
     """Charge per reference cycle that the offset adds to the filter, and the mean phase error that
-    adds it, both as the offset run less the in-lock run over the first `cycles` pulses."""
-    moved = {}
+    adds it, both as the offset run less the in-lock run over the first `cycles` cycles after the
+    step."""
+    charges, errors = {}, {}
     for name in ("lock", "offset"):
         run, edges = runs[name], runs[name]["edges"]
         if len(edges) < cycles + 2 or len(run["errors"]) < cycles:
             raise WaveformError(f"the {name} run holds fewer than {cycles} pump pulses")
-        before = filter_charge(waves[name], c1, c2, run["enable"] - CHARGE_BEFORE_ENABLE[0],
-                               run["enable"] - CHARGE_BEFORE_ENABLE[1])
-        last = edges[cycles + 1]
-        after = filter_charge(waves[name], c1, c2, last - CHARGE_BEFORE_EDGE[0], last - CHARGE_BEFORE_EDGE[1])
-        moved[name] = after - before
-    error = np.mean(np.asarray(runs["offset"]["errors"][:cycles]) - np.asarray(runs["lock"]["errors"][:cycles]))
+        first, last = filter_charge(waves[name], c1, c2, [edges[1], edges[cycles + 1]])
+        charges[name] = (last - first) / cycles
+        errors[name] = float(np.mean(run["errors"][:cycles]))
+    error = errors["offset"] - errors["lock"]
     if not abs(error) > 1e-12:
         raise WaveformError("the two runs' phase errors do not differ, so no charge can be laid to the offset")
-    return (moved["offset"] - moved["lock"]) / cycles, float(error)
+    return float(charges["offset"] - charges["lock"]), error
 
 
 def mean_frequencies(edges, bounds):
@@ -909,51 +949,6 @@ def fb_rx_chain(waves, vdd, after):
     return float(np.median([chain_delay(edge, stages) for edge in edges]))
 
 
-def pump_moments(waves, edge, c2, r, span=PUMP_SPAN):
-    """Charge into the filter and its first moment about `edge` over span around it, from the
-    filter's nodes. The pump's current is C2 dv(vctrl)/dt plus (vctrl - mid)/R, and C2's part is
-    taken by parts, so no waveform is differentiated."""
-    time = waves["time"]
-    after = np.linspace(span[0], span[1], 4001)
-    if edge + after[0] < time[0] or edge + after[-1] > time[-1]:
-        raise WaveformError("the run does not cover the pump's charge after an fb_rx edge")
-    vctrl = np.interp(edge + after, time, waves["v(xtop.vctrl)"])
-    resistor = (vctrl - np.interp(edge + after, time, waves["v(xtop.xlf.mid)"])) / r
-    charge = c2 * (vctrl[-1] - vctrl[0]) + np.trapezoid(resistor, after)
-    moment = (c2 * (after[-1] * vctrl[-1] - after[0] * vctrl[0] - np.trapezoid(vctrl, after))
-              + np.trapezoid(after * resistor, after))
-    return float(charge), float(moment)
-
-
-def pump_centroid(waves, runs, vdd, c2, r, cycles=SHORT_CYCLES):
-    """Delay from fb_rx's edge to the centroid of the charge that the offset adds, over the first
-    `cycles` pulses, each run timed from its own fb_rx edges.
-
-    The added charge flows while the reference leads fb_rx by between the in-lock run's error and
-    the offset run's, so it is centred half their sum ahead of fb_rx. The model bench nudges fb
-    by the same amount either way, which centres it on fb_rx, so that half sum is added back.
-    """
-    fb_rx = {}
-    for name in ("lock", "offset"):
-        edges = rising_edges(waves[name]["time"], waves[name]["v(xtop.fb_rx)"], vdd / 2)
-        found = [edges[(edges > ref - 1e-9)][:1] for ref in runs[name]["edges"][1:cycles + 1]]
-        if any(edge.size == 0 for edge in found):
-            raise WaveformError(f"the {name} run lacks an fb_rx edge after a reference edge")
-        fb_rx[name] = [float(edge[0]) for edge in found]
-    charge = moment = weighted = 0.0
-    centres = (np.asarray(runs["offset"]["errors"][:cycles]) + np.asarray(runs["lock"]["errors"][:cycles])) / 2
-    for index in range(cycles):
-        offset = pump_moments(waves["offset"], fb_rx["offset"][index], c2, r)
-        lock = pump_moments(waves["lock"], fb_rx["lock"][index], c2, r)
-        added = offset[0] - lock[0]
-        charge += added
-        moment += offset[1] - lock[1]
-        weighted += added * centres[index]
-    if not abs(charge) > 0:
-        raise WaveformError("the offset added no charge around fb_rx")
-    return (moment + weighted) / charge
-
-
 def relative_error(measured, model):
     """measured over model, less one, in percent."""
     if not (np.isfinite(measured) and np.isfinite(model)) or model == 0:
@@ -969,26 +964,23 @@ def worst_error(errors):
 
 
 def gain_check(parameters, waves, vdd):
-    """Charge per cycle from the offset, KVCO and loop delay as the ten-cycle runs show them,
-    each against the model's parameter at the corner."""
+    """Charge per cycle from the offset, KVCO and the divider chain's delay as the ten-cycle runs
+    show them, each against the model's parameter at the corner. A reference offset moves only the
+    start of a pulse, so the runs can't show where the charge of a moved fb lands, and the pump's
+    part of the loop delay is left to the model bench's nudges."""
     runs = {name: short_figures(waves[name], vdd) for name in ("lock", "offset")}
-    c1, c2, r = (float(parameters[name]) for name in ("c1_f", "c2_f", "r_ohm"))
-    charge, error = offset_charge(waves, runs, c1, c2)
+    charge, error = offset_charge(waves, runs, float(parameters["c1_f"]), float(parameters["c2_f"]))
     expected = float(parameters["icp_a"]) * float(parameters["phase_gain"]) * error
     kvco = loop_kvco(waves, runs, float(parameters["lag_s"]))
     chain = fb_rx_chain(waves["lock"], vdd, runs["lock"]["enable"])
-    pump = pump_centroid(waves, runs, vdd, c2, r)
     errors = {"charge": relative_error(charge, expected),
               "kvco": relative_error(kvco, float(parameters["kvco_hz_v"])),
-              "delay": relative_error(chain + pump, float(parameters["delay_s"]))}
+              "delay": relative_error(chain, float(parameters["delay_chain_s"]))}
     return {"gain_error_ps": error * 1e12, "gain_charge_fc": charge * 1e15, "gain_charge_model_fc": expected * 1e15,
             "gain_charge_err_pct": errors["charge"],
             "gain_kvco_mhz_per_v": kvco / 1e6, "gain_kvco_model_mhz_per_v": float(parameters["kvco_hz_v"]) / 1e6,
             "gain_kvco_err_pct": errors["kvco"],
-            "gain_chain_ps": chain * 1e12, "gain_chain_model_ps": float(parameters["delay_chain_s"]) * 1e12,
-            "gain_chain_err_pct": relative_error(chain, float(parameters["delay_chain_s"])),
-            "gain_pump_ps": pump * 1e12, "gain_pump_model_ps": float(parameters["delay_pump_s"]) * 1e12,
-            "gain_delay_ps": (chain + pump) * 1e12, "gain_delay_model_ps": float(parameters["delay_s"]) * 1e12,
+            "gain_delay_ps": chain * 1e12, "gain_delay_model_ps": float(parameters["delay_chain_s"]) * 1e12,
             "gain_delay_err_pct": errors["delay"],
             "gain_check_pct": worst_error(errors)}
 

@@ -206,9 +206,8 @@ def pulse_width(time, wave, threshold, start, stop):
     return float(falls[0] - rises[0])
 
 
-def zero_offset(offsets, charges):
-    """Offset (fb less ref) at which the net charge per cycle crosses zero, interpolated between the
-    two measured offsets that bracket it."""
+def rising_charges(offsets, charges):
+    """Offsets and charges in the order of the offsets, checked to be finite and to rise together."""
     offsets, charges = np.asarray(offsets, float), np.asarray(charges, float)
     if offsets.size < 2 or offsets.size != charges.size or not np.all(np.isfinite(offsets) & np.isfinite(charges)):
         raise FitError("offsets and charges must be finite and of equal length, two or more")
@@ -216,6 +215,13 @@ def zero_offset(offsets, charges):
     offsets, charges = offsets[order], charges[order]
     if np.any(np.diff(charges) <= 0):
         raise FitError("net charge must rise with the offset")
+    return offsets, charges
+
+
+def zero_offset(offsets, charges):
+    """Offset (fb less ref) at which the net charge per cycle crosses zero, interpolated between the
+    two measured offsets that bracket it."""
+    offsets, charges = rising_charges(offsets, charges)
     if not charges[0] <= 0 <= charges[-1]:
         raise FitError(f"net charge {charges[0]:.3g} to {charges[-1]:.3g} C never crosses zero")
     return float(np.interp(0.0, charges, offsets))
@@ -224,13 +230,7 @@ def zero_offset(offsets, charges):
 def zero_beyond(offsets, charges):
     """Offset at which the net charge would cross zero beyond the measured offsets, along the line
     through the two measured offsets at the end nearer the crossing."""
-    offsets, charges = np.asarray(offsets, float), np.asarray(charges, float)
-    if offsets.size < 2 or offsets.size != charges.size or not np.all(np.isfinite(offsets) & np.isfinite(charges)):
-        raise FitError("offsets and charges must be finite and of equal length, two or more")
-    order = np.argsort(offsets)
-    offsets, charges = offsets[order], charges[order]
-    if np.any(np.diff(charges) <= 0):
-        raise FitError("net charge must rise with the offset")
+    offsets, charges = rising_charges(offsets, charges)
     if charges[0] <= 0 <= charges[-1]:
         raise FitError("the net charge crosses zero inside the measured offsets")
     pair = slice(-2, None) if charges[-1] < 0 else slice(0, 2)

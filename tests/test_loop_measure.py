@@ -170,10 +170,10 @@ def test_end_error_is_the_last_four_cycles():
 
 # Measurements added for the ten-cycle and settling runs
 
-from benches.loop import (SHORT_CYCLES, correction, lock_voltage, model_error, nearest_band, path_fit,  # noqa: E402
+from benches.loop import (SHORT_CYCLES, WARM_CYCLES, correction, lock_voltage, model_error, nearest_band, path_fit,  # noqa: E402
                           qb4_gain, quadratic, short_figures, starting_point)
 from benches.measure import (chain_delay, crossings, cycle_means, cycles_per_period, fall_time,  # noqa: E402
-                             falling_edges, worst_count)
+                             falling_edges, rising_edges, worst_count)
 
 
 def test_falling_edges_and_crossings_of_a_known_clock():
@@ -291,12 +291,12 @@ def short_waves(lag=0.0, move=0.0, ratio=32, enable=16.6e-9, stop=62e-9):
 
 
 def test_short_figures_of_a_known_run():
-    figures = short_figures(short_waves(lag=20e-12, move=0.02), 1.2)
+    figures = short_figures(short_waves(lag=20e-12, move=0.02), 1.2, warm=0)
     assert figures["enable"] == pytest.approx(16.6e-9, abs=0.01e-9)
     assert len(figures["errors"]) == SHORT_CYCLES + 1
     # fb's 80 ps edge crosses half way 15 ps after the reference's 50 ps edge
     assert figures["errors"] == pytest.approx(35e-12, abs=0.5e-12)
-    assert short_figures(short_waves(lag=-60e-12), 1.2)["errors"] == pytest.approx(-45e-12, abs=0.5e-12)
+    assert short_figures(short_waves(lag=-60e-12), 1.2, warm=0)["errors"] == pytest.approx(-45e-12, abs=0.5e-12)
     assert set(figures["counts"]) == {32}
     # the first mean covers the cycle before the first edge after the enable, the last the tenth cycle
     assert 0.0 < figures["move"] < 0.02
@@ -306,7 +306,19 @@ def test_short_figures_of_a_known_run():
 
 def test_short_figures_fail_on_a_short_run():
     with pytest.raises(WaveformError):
-        short_figures(short_waves(stop=50e-9), 1.2)
+        short_figures(short_waves(stop=50e-9), 1.2, warm=0)
+    with pytest.raises(WaveformError):
+        short_figures(short_waves(stop=62e-9), 1.2, warm=2)
+
+
+def test_short_figures_start_after_the_warm_cycles():
+    waves = short_waves(lag=20e-12, stop=75e-9)
+    ref = rising_edges(waves["time"], waves["v(ref)"], 0.6)
+    after = ref[ref > 16.6e-9]
+    for warm in (1, 3):
+        figures = short_figures(waves, 1.2, warm=warm)
+        assert figures["edges"] == pytest.approx(after[warm - 1:warm + SHORT_CYCLES + 1], abs=1e-15)
+        assert figures["errors"] == pytest.approx(35e-12, abs=0.5e-12)
 
 
 def chain_waves(delays, stop=20e-9):
@@ -409,8 +421,8 @@ def test_model_error_refuses_an_empty_response():
 
 # Loop gains of the ten-cycle runs
 
-from benches.loop import (fb_rx_chain, gain_check, gain_figures, loop_kvco, mean_frequencies,  # noqa: E402
-                          offset_charge, pump_centroid, relative_error, worst_error)
+from benches.loop import (fb_rx_chain, filter_charge, gain_check, gain_figures, loop_kvco,  # noqa: E402
+                          mean_frequencies, offset_charge, relative_error, worst_error)
 
 # the synthetic loop: filter, pump, oscillator and the divider chain's stage delays
 C1, C2, R = 20.7e-12, 1.6e-12, 5.45e3
@@ -419,6 +431,8 @@ KVCO = 260e6
 LAG = 30e-12
 PUMP_DELAY = 0.35e-9
 MISMATCH_C = 2e-15
+# the enable transient's share of the first two pulses
+ENABLE_SHARE = 0.5
 STAGES = {"div4g": 40e-12, "div2g": 60e-12, "ls": 150e-12, "tspc": 300e-12, "clkrx": 90e-12}
 ENABLE = 16.6e-9
 
@@ -427,9 +441,9 @@ def gain_run(error, kvco=KVCO, pump_a=PUMP_A, stop=66e-9, resolution=1e-12):
     """Ten-cycle run with fb late by error(k) at reference edge k (in seconds), open loop.
 
     Each reference edge after the enable puts error(k) times pump_a into the filter, spread over
-    the error and PUMP_DELAY after fb_rx's edge, and MISMATCH_C more 0.3 ns after fb_rx in every
-    run. The oscillator follows Vctrl through LAG with kvco, and each stage of the divider chain
-    switches its STAGES delay after the edge that drives it.
+    the error and PUMP_DELAY after fb_rx's edge (ENABLE_SHARE of it for the first two), and
+    MISMATCH_C more 0.3 ns after fb_rx in every run. The oscillator follows Vctrl through LAG with
+    kvco, and each stage of the divider chain switches its STAGES delay after the edge that drives it.
     """
     time = np.arange(0, stop, resolution)
     chain = sum(STAGES.values())
@@ -438,7 +452,7 @@ def gain_run(error, kvco=KVCO, pump_a=PUMP_A, stop=66e-9, resolution=1e-12):
     vctrl, mid = np.full(time.size, 0.6), np.full(time.size, 0.6)
     phase = np.zeros(time.size)
     phase[0] = -5.3
-    pulses, ref_edges, count = [], [], 0
+    pulses, ref_edges, count, enabled = [], [], 0, 0
     for index in range(1, time.size):
         t = time[index - 1]
         current = sum(amplitude for start, end, amplitude in pulses if start <= t < end)
@@ -457,7 +471,10 @@ def gain_run(error, kvco=KVCO, pump_a=PUMP_A, stop=66e-9, resolution=1e-12):
             if reference > ENABLE:
                 shift = error(count)
                 sign = 1 if shift > 0 else -1
-                pulses.append((fb_rx + PUMP_DELAY + min(-shift, 0), fb_rx + PUMP_DELAY + max(-shift, 0), sign * pump_a))
+                share = ENABLE_SHARE if enabled < 2 else 1.0
+                enabled += 1
+                pulses.append((fb_rx + PUMP_DELAY + min(-shift, 0), fb_rx + PUMP_DELAY + max(-shift, 0),
+                               share * sign * pump_a))
                 pulses.append((fb_rx + 0.3e-9, fb_rx + 0.35e-9, MISMATCH_C / 50e-12))
             count += 1
 
@@ -480,17 +497,23 @@ def gain_run(error, kvco=KVCO, pump_a=PUMP_A, stop=66e-9, resolution=1e-12):
             "v(xtop.xclocks.i2_p)": i2 / 2, "v(xtop.xclocks.i2_n)": -i2 / 2, "v(xtop.xclocks.clk_2g)": clk_2g}
 
 
-def offset_error(index):
-    return 50e-12 * 0.97 ** index
+# The synthetic runs' fb edge 4 is the first whose reference edge follows the enable, so the
+# offset run steps after WARM_CYCLES locked cycles from there, as the ten-cycle deck does.
+STEP_INDEX = 4 + WARM_CYCLES
+GAIN_STOP = 66e-9 + WARM_CYCLES * 4e-9
 
 
 def lock_error(index):
     return -3e-12
 
 
+def offset_error(index):
+    return lock_error(index) if index < STEP_INDEX else 50e-12 * 0.97 ** (index - STEP_INDEX)
+
+
 @pytest.fixture(scope="module")
 def gain_waves():
-    return {"lock": gain_run(lock_error), "offset": gain_run(offset_error)}
+    return {"lock": gain_run(lock_error, stop=GAIN_STOP), "offset": gain_run(offset_error, stop=GAIN_STOP)}
 
 
 def gain_runs(waves):
@@ -506,7 +529,7 @@ def test_synthetic_runs_read_their_errors(gain_waves):
     runs = gain_runs(gain_waves)
     errors = np.asarray(runs["offset"]["errors"])
     assert errors[1:] / errors[:-1] == pytest.approx(0.97, abs=0.005)
-    assert 40e-12 < errors[0] < 50e-12
+    assert errors[0] == pytest.approx(50e-12, abs=0.5e-12)
     assert runs["lock"]["errors"] == pytest.approx(-3e-12, abs=0.2e-12)
     assert set(runs["offset"]["counts"]) == {32}
 
@@ -516,21 +539,54 @@ def test_offset_charge_known_answer(gain_waves):
     charge, error = offset_charge(gain_waves, runs, C1, C2)
     expected_error = np.mean(np.asarray(runs["offset"]["errors"][:10]) + 3e-12)
     assert error == pytest.approx(expected_error, rel=1e-6)
-    assert 40e-12 < error < 50e-12
+    assert 30e-12 < error < 50e-12
     assert charge == pytest.approx(PUMP_A * error, rel=0.005)
 
 
-def test_offset_charge_sign_and_capacitors(gain_waves):
+def test_the_step_follows_the_warm_cycles(gain_waves):
     runs = gain_runs(gain_waves)
-    charge, _ = offset_charge(gain_waves, runs, C1, C2)
-    # runs the other way round read the same gain, a plate read at twice C1 does not
-    swapped, error = offset_charge({"lock": gain_waves["offset"], "offset": gain_waves["lock"]},
-                                   {"lock": runs["offset"], "offset": runs["lock"]}, C1, C2)
-    assert swapped / error == pytest.approx(charge / offset_charge(gain_waves, runs, C1, C2)[1], rel=1e-9)
-    assert offset_charge(gain_waves, runs, 2 * C1, C2)[0] > 1.5 * charge
+    for name in ("lock", "offset"):
+        time, edges = gain_waves[name]["time"], runs[name]["edges"]
+        ref = rising_edges(time, gain_waves[name]["v(ref)"], 0.6)
+        after = ref[ref > ENABLE]
+        assert edges[0] == pytest.approx(after[WARM_CYCLES - 1], abs=1e-15)
+        assert len(edges) == SHORT_CYCLES + 2
+    # both runs put the same charge out over the warm cycles, the enable transient included,
+    # and part only after the step
+    ref = rising_edges(gain_waves["lock"]["time"], gain_waves["lock"]["v(ref)"], 0.6)
+    warm = ref[ref > ENABLE][:WARM_CYCLES + 1]
+    lock = np.diff(filter_charge(gain_waves["lock"], C1, C2, warm))
+    assert lock[:2] == pytest.approx(ENABLE_SHARE * lock[2:4], rel=0.02)
+    assert np.diff(filter_charge(gain_waves["offset"], C1, C2, warm)) == pytest.approx(lock, abs=1e-18)
+    # without the warm cycles the enable transient's pulses would be compared
+    early = {name: short_figures(gain_waves[name], 1.2, warm=0) for name in gain_waves}
+    assert early["lock"]["edges"][0] < ENABLE < early["lock"]["edges"][1]
 
 
-def test_offset_charge_needs_an_offset(gain_waves):
+def test_offset_charge_sign_and_order(gain_waves):
+    runs = gain_runs(gain_waves)
+    charge, error = offset_charge(gain_waves, runs, C1, C2)
+    # runs the other way round read the same gain, and the charge scales with the capacitors
+    swapped, swapped_error = offset_charge({"lock": gain_waves["offset"], "offset": gain_waves["lock"]},
+                                           {"lock": runs["offset"], "offset": runs["lock"]}, C1, C2)
+    assert swapped / swapped_error == pytest.approx(charge / error, rel=1e-9)
+    assert offset_charge(gain_waves, runs, 2 * C1, 2 * C2)[0] == pytest.approx(2 * charge, rel=1e-9)
+    # C2's share: the pulses' steps on vctrl are still on C2 at the quiet points
+    assert offset_charge(gain_waves, runs, C1, 0.0)[0] < 0.99 * charge
+
+
+def test_filter_charge_reads_quiet_points():
+    time = np.arange(0, 10e-9, 1e-12)
+    waves = {"time": time, "v(xtop.xlf.mid)": 0.5 + 1e6 * time, "v(xtop.vctrl)": np.full(time.size, 0.6)}
+    # mid's mean over 3.75 to 4 ns is 0.5 + 3.875 mV
+    assert filter_charge(waves, 10e-12, 1e-12, [5e-9]) == pytest.approx([10e-12 * 0.503875 + 0.6e-12], rel=1e-6)
+    with pytest.raises(WaveformError):
+        filter_charge(waves, 10e-12, 1e-12, [1.1e-9])
+    with pytest.raises(WaveformError):
+        filter_charge(dict(waves, **{"v(xtop.vctrl)": np.full(time.size, np.nan)}), 10e-12, 1e-12, [5e-9])
+
+
+def test_offset_charge_needs_an_offset_and_the_filter(gain_waves):
     runs = gain_runs(gain_waves)
     with pytest.raises(WaveformError):
         offset_charge({"lock": gain_waves["lock"], "offset": gain_waves["lock"]},
@@ -538,6 +594,13 @@ def test_offset_charge_needs_an_offset(gain_waves):
     short = dict(runs["offset"], edges=runs["offset"]["edges"][:8])
     with pytest.raises(WaveformError):
         offset_charge(gain_waves, {"lock": runs["lock"], "offset": short}, C1, C2)
+    garbled = dict(gain_waves["offset"], **{"v(xtop.xlf.mid)": np.full(gain_waves["offset"]["time"].size, np.nan)})
+    with pytest.raises(WaveformError):
+        offset_charge({"lock": gain_waves["lock"], "offset": garbled}, runs, C1, C2)
+    with pytest.raises(KeyError):
+        offset_charge({"lock": gain_waves["lock"],
+                       "offset": {k: v for k, v in gain_waves["offset"].items() if k != "v(xtop.vctrl)"}},
+                      runs, C1, C2)
 
 
 def test_mean_frequencies():
@@ -557,7 +620,7 @@ def test_mean_frequencies():
 def test_loop_kvco_known_answer(gain_waves):
     runs = gain_runs(gain_waves)
     assert loop_kvco(gain_waves, runs, LAG) == pytest.approx(KVCO, rel=0.005)
-    falling = gain_run(offset_error, kvco=-KVCO)
+    falling = gain_run(offset_error, kvco=-KVCO, stop=GAIN_STOP)
     flipped = {"lock": gain_waves["lock"], "offset": falling}
     assert loop_kvco(flipped, gain_runs(flipped), LAG) == pytest.approx(-KVCO, rel=0.01)
 
@@ -580,23 +643,6 @@ def test_fb_rx_chain_known_answer(gain_waves):
         fb_rx_chain(garbled, 1.2, ENABLE)
 
 
-def test_pump_centroid_known_answer(gain_waves):
-    runs = gain_runs(gain_waves)
-    assert pump_centroid(gain_waves, runs, 1.2, C2, R) == pytest.approx(PUMP_DELAY, abs=3e-12)
-    # the current through R is part of the pump's, so reading it at twice R moves the centroid
-    assert abs(pump_centroid(gain_waves, runs, 1.2, C2, 2 * R) - PUMP_DELAY) > 30e-12
-
-
-def test_pump_centroid_needs_fb_rx_and_a_charge(gain_waves):
-    runs = gain_runs(gain_waves)
-    stopped = dict(gain_waves["offset"], **{"v(xtop.fb_rx)": np.zeros(gain_waves["offset"]["time"].size)})
-    with pytest.raises(WaveformError):
-        pump_centroid({"lock": gain_waves["lock"], "offset": stopped}, runs, 1.2, C2, R)
-    with pytest.raises(WaveformError):
-        pump_centroid({"lock": gain_waves["lock"], "offset": gain_waves["lock"]},
-                      {"lock": runs["lock"], "offset": runs["lock"]}, 1.2, C2, R)
-
-
 def test_relative_and_worst_error():
     assert relative_error(105, 100) == pytest.approx(5)
     assert relative_error(-100, 100) == pytest.approx(-200)
@@ -613,14 +659,14 @@ def test_relative_and_worst_error():
 
 def test_gain_check_of_a_known_loop(gain_waves):
     figures = gain_check(MODEL, gain_waves, 1.2)
-    for name in ("charge", "kvco", "chain", "delay"):
+    for name in ("charge", "kvco", "delay"):
         assert abs(figures[f"gain_{name}_err_pct"]) < 1, name
     assert figures["gain_check_pct"] < 1
     assert figures["gain_charge_fc"] == pytest.approx(PUMP_A * figures["gain_error_ps"] * 1e-12 * 1e15, rel=0.005)
 
 
 @pytest.mark.parametrize("name, value, figure", [("icp_a", 1e-3, "charge"), ("kvco_hz_v", 130e6, "kvco"),
-                                                 ("delay_s", 2 * MODEL["delay_s"], "delay")])
+                                                 ("delay_chain_s", 2 * MODEL["delay_chain_s"], "delay")])
 def test_gain_check_catches_a_factor_of_two(gain_waves, name, value, figure):
     figures = gain_check(dict(MODEL, **{name: value}), gain_waves, 1.2)
     assert figures["gain_check_pct"] > 45
