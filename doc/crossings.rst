@@ -107,8 +107,9 @@ Results
 -------
 
 A missed aim is marked in the table, and each bench's CPU time at each crossing is in its
-last row. The bias and pfd rows come from a later run than the others, made after the lock
-detector's delay changed from an RC to gates (see "The run").
+last row. The bias, pfd, cp and pump rows come from a later run than the others, made on the PFD
+with its reset delay, the pump with its new off switches and mid kicks, the re-sized filter and the
+lock detector timed by gates (see "The run").
 
 ======  ==================  ================  ===============  ==============  ===============  ===============
 Bench   Figure              Aim               slow_cold        fast_hot        ss_bcs           ff_wcs
@@ -143,11 +144,11 @@ tspc    ref4_ratio          3.98 to 4.02      4                4               4
 tspc    high_q_max          at least 0.9 vdd  1.189            1.168           1.245            1.236
 tspc    high_q_min          at most 0.1 vdd   -0.0436          -0.02795        -0.04071         -0.03395
 tspc    CPU s                                 51               51              59               61
-pfd     static_offset_ps    -10 to 10         -3.616           3.554           0.2117           -0.9468
-pfd     margin_ps           at least 150      241.6            229.5           211.1            203.4
-pfd     flag_ps             at most 300       268.6            254.5           231.8            218.5
-pfd     ref4_margin_ns      at least 1.5      1.655            1.779           1.692            1.794
-pfd     CPU s                                 416              410             419              471
+pfd     static_offset_ps    -10 to 10         -3.335           3.755           0.3953           -0.7935
+pfd     margin_ps           at least 150      233.6            223.3           209.4            188.8
+pfd     flag_ps             at most 300       258.9            254.5           233.2            206.8
+pfd     ref4_margin_ns      at least 1.5      1.656            1.779           1.692            1.794
+pfd     CPU s                                 446              446             460              458
 outmux  shortest_pulse_pct  at least 40       47.9             46.17           46.11            47.52
 outmux  swing_i_mv          at least 300      325.5            351             342.6            365.6
 outmux  swing_q_mv          at least 300      325.8            352.3           340.9            365.9
@@ -157,11 +158,11 @@ outmux  CPU s                                 131              157             1
 cp      mismatch_pct        at most 5         5.433 (misses)   3.812           5.134 (misses)   3.95
 cp      leak_na             at most 1         0.01632          89.44 (misses)  0.03108          1.741 (misses)
 cp      q_both_150ps_fc     -5 to 5           -21.24 (misses)  -1.389          -29.29 (misses)  -2.885
-cp      c1_over_c2          12 to 13          14.35 (misses)   13.61 (misses)  13.55 (misses)   14.42 (misses)
-cp      CPU s                                 60               59              60               64
-pump    gain_match          0.9 to 1.1        1.02             1.048           1.024            1.039
-pump    charge_offset_ps    -10 to 10         -8.413           3.774           16.28 (misses)   -1.917
-pump    CPU s                                 193              192             194              209
+cp      c1_over_c2          12 to 13          14.72 (misses)   13.66 (misses)  13.58 (misses)   14.81 (misses)
+cp      CPU s                                 62               62              61               66
+pump    gain_match          0.9 to 1.1        1.026            1.055           1.019            1.033
+pump    charge_offset_ps    -10 to 10         -8.596           3.803           16.02 (misses)   -2.263
+pump    CPU s                                 84               85              150              81
 vco     f_low_ghz           at most 7.8       7.158            7.764           7.761            7.118
 vco     f_high_ghz          at least 8.2      8.538            9.153           9.16             8.541
 vco     CPU s                                 10               10              9                9
@@ -187,16 +188,16 @@ PFD pulse at fast and hot
 Pump
    At the crossings with ss devices the pump's two sides part in short pulses. At slow_cold an up
    and dn pair of 150 ps from ideal drivers nets −21.2 fC (−29.3 fC at ss_bcs). With the PFD
-   driving the pump and its longer locked pulses, up and dn carry equal charge with fb 8.4 ps early
-   at slow_cold and 16.3 ps late at ss_bcs, against the 10 ps of charge_offset, while the small-
-   signal and pulsed gains still agree within 5 % at every crossing. The kick rails follow the
+   driving the pump and its longer locked pulses, up and dn carry equal charge with fb 8.6 ps early
+   at slow_cold and 16.0 ps late at ss_bcs, against the 10 ps of charge_offset, while the small-
+   signal and pulsed gains still agree within 6 % at every crossing. The kick rails follow the
    bias, but the share of each kick that reaches the gate does not follow the MOS corner against
    the MIM corner. A long pulse settles at 85 to 88 % of the DC current at slow_cold and at 105
    to 107 % at fast_hot, and reaching that level within 3 % takes the slower side (dn) 890 and
    725 ps there, longer than the 718 and 346 ps that a locked pulse lasts. The DC mismatch over
    the window is 5.4 % at slow_cold and 5.1 % at ss_bcs, and the off leakage is 89 nA at fast_hot
    and 1.7 nA at ff_wcs. C1/C2 with the parasitics at vctrl moves with the MIM corner against the
-   pump's own output capacitance, from 13.6 to 14.4. The pair, the mismatch and the leakage are
+   pump's own output capacitance, from 13.6 to 14.8. The pair, the mismatch and the leakage are
    not new at the crossings: at tt, slow and fast the same bench gives −9.7, −14.4 and −4.7 fC for
    the pair, 3.9, 4.6 and 3.8 % of mismatch and 0.19, 19.4 and 0.33 nA of leakage
    (``benches/cp_tb.sp``, schematic). It is open in the pump.
@@ -211,14 +212,15 @@ The run
 
 The figures come from ``benches/crossings.py``, the script behind ``make crossings``, with two
 ngspice runs at a time. It keeps each run's figures in ``build/crossings/CROSSING/BENCH/result.json``
-and prints the tables above with ``--table``. The benches were run in turn (bias, then div, ls and
-tspc, then outmux, then cp, vco and pfd), the pump, oscillator and PFD benches last, on the blocks
-as they stand in this tree. Together the runs took about 55 CPU minutes, most of it in the PFD
-bench. After the PFD's reset delay and the pump's new off switches and mid kicks, the bias, pfd,
-cp and pump rows were run again with three runs at a time
-(``benches/crossings.py --benches bias cp pfd pump --jobs 3``), which took about 47 CPU minutes.
-The other blocks did not change.
+and prints the tables above with ``--table``. The benches were first run in turn (bias, then div,
+ls and tspc, then outmux, then cp, vco and pfd), the pump, oscillator and PFD benches last, which
+took about 55 CPU minutes, most of it in the PFD bench. The bias, pfd, cp and pump rows were then
+run again on the blocks as they stand in this tree (``benches/crossings.py --benches bias pfd``
+and ``--benches cp pump``), which took about 40 CPU minutes. The other blocks did not change
+between the two runs; the oscillator's rows are from before the filter change, which does not
+reach the vco bench.
 
 The outmux and pump misses are already there at the corners, so the crossings widen them rather
-than open them. The lock detector's window and the pump's charge balance at ss_bcs are new at the
-crossings.
+than open them. The pump's charge balance at ss_bcs is new at the crossings. The lock detector's
+window, which missed at slow_cold, fast_hot and ff_wcs while its delay was an RC, now holds at all
+four with 188.8 to 233.6 ps of margin and flags at 206.8 to 258.9 ps.

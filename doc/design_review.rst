@@ -13,7 +13,13 @@ detector's replica timing and samplers, and the loop bench's start and aim), giv
 specification and the changed plan, added R4-1 to R4-7. A review of the revision that completes the
 supervisor, changes the pump's kicks and adds lsdummy and the corner benches, again given only the
 specification and the changed plan, added R5-1 to R5-7 and five open questions, which are worked
-through as R5-8 to R5-12. The figures in the failing cases are the
+through as R5-8 to R5-12. The review of the signed-off design gave SR-1 to SR-11; the rows below
+carry SR-1, SR-6, SR-7, SR-9 and SR-10, which the revision with one pump gain from lock to a step
+repairs, and the others stay open in that review until their parts are built. A fresh review of
+that revision (the PFD's reset delay, the pump's gains, the re-sized filter, the gate-timed lock
+detector, the lock band's tuning curve in the time-domain loop, the gain check and the model bench's
+single gains run), given only the specification and the changed plan, added R6-1 to R6-8. The
+figures in the failing cases are the
 reviewers' hand calculations or their reruns; the figures in the fixes name the run that made them. The table gives the fix we carry and
 the test or run that covers each finding. Where the covering part is not built yet, the row says
 which part will build it, and the item stands on ``signoff/pending``.
@@ -243,9 +249,9 @@ which part will build it, and the item stands on ``signoff/pending``.
        clk_log cycle in LOCKED closes the output gate.
      - breaks the gate in service, glitch
      - The circuit half is fixed. Each tap copies the PFD's reset path at half width and adds a
-       delay, first an rhigh and cap_cmim RC and now gates, which also hold at the crossings. The
-       sample comes 185 to 239 ps after a locked pulse ends and a flag sets at 201 to 264 ps of
-       phase error, at tt, slow and fast (``benches/pfd_run.py``, schematic). LOCKED now returns to ACQUIRE only after two consecutive out-of-window clk_log
+       delay, first an rhigh and cap_cmim RC and now gates, which also hold at the crossings
+       (SR-6). The sample comes 179 to 232 ps after a locked pulse ends and a flag sets at 195 to
+       261 ps of phase error, at tt, slow and fast (``benches/pfd_run.py``, schematic). LOCKED now returns to ACQUIRE only after two consecutive out-of-window clk_log
        cycles; a lost reference still goes straight to HOLD, and three missing edges still drop lock.
      - Rows ``lockdet_margin`` and ``lockdet_flag`` of the ``pfd`` bench at every corner and row
        ``lock_quiet`` of the loop bench at tt, in CI; the Icarus checks of ``tests/cases/ctrl_tb.sv``
@@ -364,13 +370,13 @@ which part will build it, and the item stands on ``signoff/pending``.
      - risks phase_margin at slow
      - Built. The loop bench reads three gains from the two ten-cycle runs at every corner and holds
        each to the model's parameter within 5 percent: the charge per cycle that the 50 ps offset
-       adds (C1 v(mid) plus C2 v(vctrl)), KVCO (each cycle's oscillator frequency against Vctrl) and
-       the loop delay (oscillator edge to fb_rx, plus the centroid of the added charge from the
-       filter's nodes). At slow KVCO is 2.0 percent and the delay 3.7 percent off, and the charge is
-       23.2 percent short (loop bench by hand, schematic). That net charge is Icp times the pulsed
-       gain. ``phase_gain`` then counted the charge up to 1.5 ns after fb_rx in the pfd deck. It is
-       now the whole cycle's charge from the gains run (R5-2), and the loop bench has not been rerun
-       with it.
+       adds, KVCO (each cycle's oscillator frequency against Vctrl) and the divider chain's delay
+       (oscillator edge to fb_rx). The runs now lock for ten cycles with the pump on before the
+       offset run's reference steps. KVCO and the delay agree within 2.1 percent, but the charge,
+       C1 v(mid) plus C2 v(vctrl) with the model's C1 and C2, is 8.3, 13.2 and 9.0 percent short at
+       tt, slow and fast (ten-cycle runs and model bench at each corner, by hand, schematic), while the phase error's fall in the same runs fits the model's own
+       gain best. The cause is not found (design failures, "Charge per cycle in the ten-cycle
+       runs").
      - Row ``model_gain_check`` of the loop bench, unmet and on ``signoff/pending``.
    * - R5-4
      - The settling runs at slow and fast started from 0.60 V with the band nearest 8.0 GHz, which
@@ -431,6 +437,125 @@ which part will build it, and the item stands on ``signoff/pending``.
      - Settling of the oscillator within 16 clk_log cycles after a band change, and clk_log's
        latency in the logic's flow, are not tested on transistors.
      - risks cold_start
-     - Not built. The oscillator's band settling comes with a transient of the bank; clk_log's
-       latency comes with the logic's flow.
-     - ``band_settling`` and ``suclor:spec:logic_setup`` on ``signoff/pending``.
+     - The oscillator's band settling is not built; it comes with a transient of the bank.
+       clk_log's lag behind clk_fb is measured (``log_lag_ps`` of ``benches/tspc_tb.sp``, 86 ps at
+       fast and 166 ps at slow, schematic) and given to the flow as clk_log's source latency.
+     - ``band_settling`` on ``signoff/pending``; row ``logic_setup`` of the flow bench in CI.
+   * - SR-1
+     - The locked up and dn pulses (about 160 ps at tt) ended before each side of the pump had
+       settled. A 15 ps nudge about lock added 1.38 to 1.45 times Icp per second and a 200 ps step
+       1.02 to 1.15, so the loop's gain changed by 40 percent between lock and a step, model_match
+       read 24.2, 25.3 and 16.9 percent, and up and dn carried equal charge with fb 18, 27 and
+       12 ps late.
+     - breaks model_match; costs lock margin at the crossings
+     - The PFD's reset path has a delay (two inverters with an rhigh and a MIM between them), set
+       from the slower side's turn-on at the worst crossing: a locked pulse lasts 462, 602 and
+       340 ps and the reset pulse 656, 867 and 477 ps at tt, slow and fast (pfd bench, schematic).
+       The pump's off switches are 1 um and its mid kicks 6.8 and 7 um, for equal charge at equal
+       widths. The whole cycle's gain about lock is 1.00, 1.05 and 1.02 times Icp and 0.97 to 1.00
+       over a 200 ps step (gains run of the model bench, schematic). The filter was re-sized for it
+       (R 7.43 kOhm, C1 15.4 pF, C2 0.63 pF): ugb 4.50, 4.73 and 5.12 MHz, phase margin 55.1, 51.1
+       and 51.1 degrees, jitter 429, 630 and 295 fs, of which the pump gives 391, 568 and 257 fs
+       (model bench, schematic).
+     - Rows ``pump_gain_match`` and ``charge_offset`` of the pump bench at every corner in CI; the
+       pump entry of ``make crossings`` (``doc/crossings.rst``, with its miss at ss_bcs); rows
+       ``ugb``, ``phase_margin``, ``jitter`` and ``model_match``.
+   * - SR-6
+     - lockdet's sample was timed by an rhigh and MIM delay that did not track the PFD's gates: at
+       slow_cold no error up to 400 ps set a flag, at ff_wcs a flag needed 338 ps, and at fast_hot
+       the sample came 87 ps after a locked pulse ended.
+     - breaks lock detection at a legal operating point
+     - Each tap copies the PFD's reset path at half width, its rhigh and MIM scaled so that each
+       time constant is the PFD's, and the sample delay after it is made of gates: a three-high NMOS
+       stack discharging a MOS capacitor, a long-channel PMOS and an inverter; up and dn reach the
+       samplers through an inverter and a thick-oxide NMOS. The margin is 204.8, 232 and 179.3 ps
+       and a flag needs 223.9, 261 and 195 ps at tt, slow and fast (``benches/pfd_run.py``,
+       schematic); at the four crossings the margin is 188.8 to 233.6 ps and a flag needs 206.8 to
+       258.9 ps (``benches/crossings.py``, schematic).
+     - Rows ``lockdet_margin`` and ``lockdet_flag`` of the pfd bench at every corner in CI; the pfd
+       entry of ``make crossings``, recorded in ``doc/crossings.rst``.
+   * - SR-7
+     - The loop model clamped the oscillator's frequency at the pump window's ends while Vctrl runs
+       to the rails, so the relock and missing-edge figures ran on an oscillator that the
+       transistors do not have.
+     - costs margin; model rows optimistic
+     - The model bench measures the lock band's frequency from 0 V to vdd (0.05 V steps over the
+       window, 0.1 V beyond) and the time-domain loop follows that curve; the railed cases of the
+       logic bench cut the oscillator's reach with ``tuning_limits_v`` instead. The ten-cycle
+       transistor runs print their charge per reference cycle, KVCO and divider chain's delay and
+       hold each to the model's parameters (R5-3). The missing edge against the ten-cycle deck with
+       one edge removed comes with the pump's holdover (SR-4), which is not built.
+     - The model bench's tuning curve at every corner; ``test_timeloop`` cases on the curve; row
+       ``model_gain_check`` of the loop bench; ``missing_edge_in_locked`` and ``relock`` at every
+       corner's parameters.
+   * - SR-9
+     - The clean-clone ``.ci/run`` took 3659 to 5153 s. The loop bench started 14 minutes in, and
+       the pump fault reran the model bench (666 CPU s at tt) at three corners.
+     - misses CI's aim
+     - The lock lists the loop's rows first, so signoff starts the loop bench first. One run of the
+       pump deck gives the model bench its gains, widths, delays and both lock detector
+       thresholds, which cut the model bench to 236, 242 and 250 CPU s a corner, so the pump fault
+       still moves ugb and stays short. CI's time and its parts are in the README.
+     - The CI time and its parts in the README.
+   * - SR-10
+     - model/ ran ngspice and imported a bench, so the model did not read like its equations and a
+       bench change could break it.
+     - costs clarity
+     - model/ holds the loop, the time-domain loop, the noise model and start-up. The block fits
+       that run ngspice (``vco_fit``, ``pump_fit``, ``delays``, ``parameters``,
+       ``noise_sources``) are in benches/, and the model and loop benches call them from there.
+     - ``tests/test_model_imports.py``: no module of model/ imports benches.
+   * - R6-1
+     - At slow the phase margin is 51.1 degrees with the measured KVCO; with KVCO 10 percent high it
+       falls to about 49.6 degrees.
+     - risks phase_margin at slow
+     - Not changed. The margin is bounded by R times C1's spread over the corners and by C2 near
+       C1/13 (see "Filter for a gain of one" in the design failures); the row is held with the
+       KVCO that the model bench measures at each corner.
+     - Row ``phase_margin`` of the model bench at every corner in CI.
+   * - R6-2
+     - At slow_cold the pump's gain is about 0.88 of its slow value, which would put the
+       unity-gain frequency near 3.7 to 4.0 MHz.
+     - risks ugb at a crossing
+     - Not run: the model bench is not run at the crossings.
+     - ``crossings`` on ``signoff/pending``.
+   * - R6-3
+     - A missing reference edge in LOCKED still rails Vctrl (SR-4).
+     - breaks holdover
+     - Not built; it comes with the pump's holdover.
+     - ``missing_edge_in_locked`` at every corner's parameters covers the logic; the transistor
+       case is not built.
+   * - R6-4
+     - The lock detector's window must track the PFD's reset path over the crossings and over
+       mismatch.
+     - risks lockdet_margin, lockdet_flag
+     - The margin and flag hold at tt, slow, fast and the four crossings (SR-6). Mismatch is not
+       run on the PFD and lock detector.
+     - Rows ``lockdet_margin`` and ``lockdet_flag`` in CI; the pfd entry of ``make crossings``.
+   * - R6-5
+     - At slow the settling run starts some 47 MHz off the band's frequency at the preset, and the
+       pump's current against Vctrl over that pull-in is not in the model.
+     - risks model_match at slow
+     - The loop bench compares the model with the settling run at slow, which holds it.
+     - Row ``model_match`` at slow in CI.
+   * - R6-6
+     - The loop bench takes the longest of the benches at each corner, and its CPU time sets CI's
+       time.
+     - risks CI's aim
+     - The README gives CI's time and its parts, the loop bench's among them.
+     - The CI time in the README.
+   * - R6-7
+     - The PFD and pump's share of the jitter at slow, 568 fs, exceeds its 450 fs line of the
+       plan's 700 fs budget, and the total at slow, 630 fs, leaves 70 fs for the other sources.
+     - risks jitter at slow
+     - The row holds at every corner: 429, 630 and 295 fs against 1500 (stretch aim 1100), with the
+       pump giving 391, 568 and 257 fs (model bench, schematic). The longer locked pulses carry
+       the pump's noise for longer; the plan's budget line is exceeded and written as such.
+     - Row ``jitter`` of the model bench at every corner in CI.
+   * - R6-8
+     - The gains run's time step (up to 8 ps) might limit the resolution of the 15 ps nudge.
+     - risks phase_gain
+     - Checked: at slow with reltol 1e-5, chgtol 1e-16 and a 1 ps step the small-signal gains were
+       1.042 and 1.058 and the step gains 0.972 and 0.998, within 0.5 percent of the default run
+       (pump deck, by hand, schematic).
+     - ``phase_gain`` and row ``pump_gain_match`` at every corner in CI.

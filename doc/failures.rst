@@ -920,9 +920,53 @@ Model against the transistors after a step
    fast with the pulsed gain (1.05, 1.09 and 1.06), and 17.8, 21.3 and 14.2 percent with 1.2
    (by hand, outside CI), so no single gain meets the row at slow, where the run also starts
    5743 ppm off frequency. The model needs the pump's charge against phase error over the whole
-   step, not one slope. Those figures came before the reset delay. The gain about lock and the
-   gain over a 200 ps step now agree within 8 % at every corner (see "Small-signal gain of the PFD
-   and pump"), but the loop bench has not been run with them and the new filter yet. It is open.
+   step, not one slope. Those figures came before the reset delay (first attempt, clean-clone run
+   of commit 1b6ad95: 24.15, 25.25 and 16.94 percent).
+
+Model against the transistors with one gain
+   Second attempt: the same linear model, with the PFD's reset delay, the pump whose gain about
+   lock (1.00, 1.05 and 1.02 times Icp) and over a 200 ps step (0.97 to 1.00) now agree, and the
+   filter re-sized for it. The model's phase error after the step differs from the transistor
+   runs by 7.18, 14.33 and 7.77 percent of the step at tt, slow and fast, against 20 (loop bench
+   by hand, schematic: tt with the ten-cycle runs of this revision, slow and fast on the tree of
+   commit 7a278e2), so the row is met and the third attempt, the pump's charge against phase error
+   in the time-domain loop, was not needed.
+
+Charge per cycle in the ten-cycle runs
+   ``model_gain_check`` holds the charge per reference cycle that the 50 ps offset adds, KVCO and
+   the divider chain's delay from the two ten-cycle runs to the model's parameters. KVCO and the
+   delay agree within 2.1 percent at tt, slow and fast (ten-cycle runs, schematic). The charge
+   does not, and four ways of reading it were tried:
+
+   * The filter's charge over the ten cycles from the pump's enable, when ``phase_gain`` counted a
+     nudge's charge up to 1.5 ns after fb_rx: 23.2 percent short at slow.
+   * The channel currents (``ids``) of the pump's two output cascodes: in the in-lock run at slow
+     they netted -25 fC a cycle while C1 moved by -1.5 fC a cycle, since ``ids`` leaves out the
+     currents of the devices' own capacitances.
+   * A 0 V source between the pump and vctrl, in a copy of the top: it misses the part of each
+     pulse's charge that is still on the pump's own output capacitance at the cycle's end. In the
+     pump deck at slow a pulse into a lone 1.15 pF read 0.78 of the charge that it gives into the
+     held output or into 100 pF, which puts that capacitance near 0.32 pF. In the loop it read
+     0.67 of the model's gain in the first cycle after the step at slow.
+   * The pump's bias lines and kick rails leave the levels that en low holds them at over its
+     first pulses (the in-lock run's charge per cycle moved by 7 fC at slow and 33 fC at fast over
+     the ten after pump_en), and with the offset from the enable the filter's charge read 0.833
+     and 0.874 of the model's gain at slow and fast. The runs now lock for ten cycles with the pump
+     on before the offset run's reference steps 50 ps earlier, as the pump bench warms up before
+     its gains, which gives 0.868 and 0.910.
+
+   The charge is now C1 v(mid) plus C2 v(vctrl) with the model's C1 and C2, read 1 ns before the
+   first edge after the step and 1 ns before the eleventh. After the warm cycles it is 8.3, 13.2
+   and 9.0 percent short of ``icp_a`` times ``phase_gain`` times the mean phase error at tt, slow
+   and fast (ten-cycle runs and model bench at each corner, by hand, schematic), and the row is
+   missed. The same runs do not show a gain that short in other ways. The phase error's fall over
+   the ten cycles fits the model best with its own gain (rms difference 1.8 ps at 1.0 and 1.1
+   times ``phase_gain``, 3.3 ps at 0.87, slow, by hand). vctrl's step after the first pulse,
+   12.5 mV at slow, is the model's charge on 1.39 pF, where the model bench's C2 is 1.40 pF; vctrl
+   then falls 2 mV within 0.5 ns, faster than R and C1 take it, which may be the varactors behind
+   their feed taking charge that the model's lumped C2 holds at once. C1 is right: the four plates
+   read 16.87 pF at slow in an AC run, against the model bench's 16.98 pF. The cause is not found,
+   and the row stays on ``signoff/pending``.
 
 Flags read half way at fast
    The gains run finds each lock detector threshold by bisection in ngspice's control section,
