@@ -7,10 +7,13 @@ with a feedback ratio of 32, and CML quadrature dividers give I/Q clocks at 4.0 
 and 2.0 GHz (training mode). A supervisor clocked from the oscillator picks the band at start-up,
 reports lock, and holds the loop through a loss of reference.
 
-Unless it names another run, every figure in this datasheet is from the clean-clone sign-off run of
-commit 1b6ad95 (``signoff run`` on ``signoff/suclor.toml`` and ``signoff/div4g.toml``). Each figure
-names its bench and corner and says whether it comes from the model, the schematic or the extracted
-layout. Every bench that contains the 4.0 GHz divider simulates the netlist extracted from its
+The table of rows (Results) and the paragraphs beside it are from the clean-clone sign-off run of
+commit 126dce2 (``signoff run`` on ``signoff/suclor.toml`` and ``signoff/div4g.toml``). Unless it
+names another run, every other figure in this datasheet is from the clean-clone sign-off run of
+commit 1b6ad95, before the PFD's reset delay, the pump's new gains, the re-sized filter and the
+gate-timed lock detector; the timing and relock figures of the supervisor were not rerun since.
+Each figure names its bench and corner and says whether it comes from the model, the schematic or
+the extracted layout. Every bench that contains the 4.0 GHz divider simulates the netlist extracted from its
 layout.
 
 Pins
@@ -691,10 +694,13 @@ simulated sensitivities and device noise, not the jitter of a noiseless run.
 .. include:: rows.rst
 
 Every row that is not met or not measured yet stands on ``signoff/pending`` with its reason. The
-model misses model_match at tt and slow, so the rows that come from the model (bandwidth, phase
-margin, jitter, cold start and relock) rest on a model whose answer to a 200 ps phase step differs
-from the transistors' by up to 25 % of the step. The model takes the small-signal gain of the PFD
-and pump, and such a step is answered first with the smaller pulsed gain.
+model meets model_match at every corner: its answer to the loop bench's phase step differs from
+the transistors' by 7.18, 14.33 and 7.77 percent of the step at tt, slow and fast. The project's row
+model_gain_check is missed: the ten-cycle transistor runs hold KVCO and the divider chain's delay
+within about 2 percent of the model's, but the charge per cycle that their 50 ps step adds, read
+from the filter's nodes, is 8.3, 12.9 and 8.8 percent short of the model's at tt, slow and fast, while the
+phase error's fall in the same runs fits the model's own gain (see the design failures, "Charge
+per cycle in the ten-cycle runs").
 
 Two open items on ``signoff/pending`` matter to the PHY beyond the rows. The I/Q spread at the pins
 is described under Modes and the output gate (``iq_pins``). The bands that the search can keep for
@@ -704,9 +710,9 @@ whose search ended with the largest residual and which then crosses the whole te
 can therefore run out of reach. LOCKED then falls to ACQUIRE, which times out and searches again,
 and the gate stays closed for about 13.7 µs (859 clk_log cycles, see Timing).
 
-The project's own rows in ``signoff/suclor.toml`` (lock_quiet, pfd_offset, lockdet_margin,
-lockdet_flag, ref4_margin and iq2_spacing) are judged in the same run and are not in this table.
-Their figures are in the README.
+The project's own rows in ``signoff/suclor.toml`` (lock_quiet, model_gain_check, pfd_offset,
+lockdet_margin, lockdet_flag, ref4_margin, pump_gain_match, charge_offset and iq2_spacing) are
+judged in the same run and are not in this table. Their figures are in the README.
 
 The 4.0 GHz divider
 -------------------

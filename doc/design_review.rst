@@ -373,10 +373,10 @@ which part will build it, and the item stands on ``signoff/pending``.
        adds, KVCO (each cycle's oscillator frequency against Vctrl) and the divider chain's delay
        (oscillator edge to fb_rx). The runs now lock for ten cycles with the pump on before the
        offset run's reference steps. KVCO and the delay agree within 2.1 percent, but the charge,
-       C1 v(mid) plus C2 v(vctrl) with the model's C1 and C2, is 8.3, 13.2 and 9.0 percent short at
-       tt, slow and fast (ten-cycle runs and model bench at each corner, by hand, schematic), while the phase error's fall in the same runs fits the model's own
-       gain best. The cause is not found (design failures, "Charge per cycle in the ten-cycle
-       runs").
+       C1 v(mid) plus C2 v(vctrl) with the model's C1 and C2, is 8.3, 12.9 and 8.8 percent short at
+       tt, slow and fast (loop bench, clean-clone run of commit 126dce2, schematic), while the
+       phase error's fall in the same runs fits the model's own gain best. The cause is not found
+       (design failures, "Charge per cycle in the ten-cycle runs").
      - Row ``model_gain_check`` of the loop bench, unmet and on ``signoff/pending``.
    * - R5-4
      - The settling runs at slow and fast started from 0.60 V with the band nearest 8.0 GHz, which
@@ -456,7 +456,10 @@ which part will build it, and the item stands on ``signoff/pending``.
        over a 200 ps step (gains run of the model bench, schematic). The filter was re-sized for it
        (R 7.43 kOhm, C1 15.4 pF, C2 0.63 pF): ugb 4.50, 4.73 and 5.12 MHz, phase margin 55.1, 51.1
        and 51.1 degrees, jitter 429, 630 and 295 fs, of which the pump gives 391, 568 and 257 fs
-       (model bench, schematic).
+       (model bench, schematic). In the clean-clone run of commit 126dce2 the small-signal and
+       pulsed gains of each side agree within 1.020, 1.080 and 1.035 (pump_gain_match), up and dn
+       carry equal charge with fb 2.75 ps late, 0.08 ps late and 3.78 ps early (charge_offset), and
+       model_match is 7.18, 14.33 and 7.77 percent, at tt, slow and fast.
      - Rows ``pump_gain_match`` and ``charge_offset`` of the pump bench at every corner in CI; the
        pump entry of ``make crossings`` (``doc/crossings.rst``, with its miss at ss_bcs); rows
        ``ugb``, ``phase_margin``, ``jitter`` and ``model_match``.

@@ -929,8 +929,9 @@ Model against the transistors with one gain
    filter re-sized for it. The model's phase error after the step differs from the transistor
    runs by 7.18, 14.33 and 7.77 percent of the step at tt, slow and fast, against 20 (loop bench
    by hand, schematic: tt with the ten-cycle runs of this revision, slow and fast on the tree of
-   commit 7a278e2), so the row is met and the third attempt, the pump's charge against phase error
-   in the time-domain loop, was not needed.
+   commit 7a278e2; the same three figures in the clean-clone run of commit 126dce2), so the row is
+   met and the third attempt, the pump's charge against phase error in the time-domain loop, was
+   not needed.
 
 Charge per cycle in the ten-cycle runs
    ``model_gain_check`` holds the charge per reference cycle that the 50 ps offset adds, KVCO and
@@ -958,8 +959,8 @@ Charge per cycle in the ten-cycle runs
    The charge is now C1 v(mid) plus C2 v(vctrl) with the model's C1 and C2, read 1 ns before the
    first edge after the step and 1 ns before the eleventh. After the warm cycles it is 8.3, 13.2
    and 9.0 percent short of ``icp_a`` times ``phase_gain`` times the mean phase error at tt, slow
-   and fast (ten-cycle runs and model bench at each corner, by hand, schematic), and the row is
-   missed. The same runs do not show a gain that short in other ways. The phase error's fall over
+   and fast (ten-cycle runs and model bench at each corner, by hand, schematic; 8.3, 12.9 and 8.8
+   in the clean-clone run of commit 126dce2), and the row is missed. The same runs do not show a gain that short in other ways. The phase error's fall over
    the ten cycles fits the model best with its own gain (rms difference 1.8 ps at 1.0 and 1.1
    times ``phase_gain``, 3.3 ps at 0.87, slow, by hand). vctrl's step after the first pulse,
    12.5 mV at slow, is the model's charge on 1.39 pF, where the model bench's C2 is 1.40 pF; vctrl

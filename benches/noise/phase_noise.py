@@ -44,7 +44,7 @@ def draw(parameters, sources, path, run_name):
     axes.set_ylim(-170, -80)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="lower left")
-    axes.set_title(f"Phase noise at the I output, model estimate ({run_name})", fontsize=9)
+    axes.set_title(f"Phase noise at the I output, model estimate\n({run_name})", fontsize=9)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
@@ -58,6 +58,7 @@ def main():
     parser.add_argument("--plot", action="store_true", help=f"draw {PLOT.relative_to(ROOT)}")
     parser.add_argument("--band", type=int, default=None, help="bank code in place of the parameters' band")
     parser.add_argument("--reuse", action="store_true", help="read the sources that an earlier run wrote")
+    parser.add_argument("--run", default=None, help="the run that gave the parameters, for the plot's title")
     options = parser.parse_args()
     parameters_path = Path(options.parameters or ROOT / "tests" / "cases" / f"corner_{options.corner}.json")
     parameters = json.loads(parameters_path.read_text())
@@ -78,7 +79,7 @@ def main():
 
     figures = noise.jitter_fs(parameters, sources)
     oscillator = sources["oscillator"]
-    print(f"corner = {options.corner}  band = {sources['band']}  parameters = {parameters_path.relative_to(ROOT)}")
+    print(f"corner = {options.corner}  band = {sources['band']}  parameters = {parameters_path}")
     print(f"f_osc_ghz = {oscillator['frequency_hz'] / 1e9:.4f}  amplitude_v = {oscillator['amplitude_v']:.3f}  "
           f"q_max_fc = {oscillator['q_max_c'] * 1e15:.1f}")
     print(f"isf_tank_rms = {oscillator['isf_tank']['rms']:.3f}  isf_tank_dc = {oscillator['isf_tank']['dc']:.4f}  "
@@ -94,7 +95,7 @@ def main():
         print(f"jitter_{name}_fs = {figures[name]:.1f}")
     print(f"cpu_s = {sources['cpu_s']:.1f}")
     if options.plot:
-        draw(parameters, sources, PLOT, f"{options.corner}, {parameters_path.name}, schematic")
+        draw(parameters, sources, PLOT, f"{options.corner}, {options.run or parameters_path.name}, schematic")
         print(f"wrote {PLOT.relative_to(ROOT)} from the {options.corner} run in {folder.relative_to(ROOT)}")
     return 0
 

@@ -38,6 +38,7 @@ def main():
     parser.add_argument("waves", nargs="?", default=ROOT / "build" / "loop" / "tt" / "waves.txt", type=Path)
     parser.add_argument("--out", default=ROOT / "doc" / "plots" / "lock_transient.png", type=Path)
     parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--run", required=True, help='the run that wrote the waves, e.g. "clean-clone run of commit 126dce2"')
     options = parser.parse_args()
     waves = read_wrdata(options.waves, ["v(ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(pump_en_a)"])
     ref, errors, enable = lock_transient(waves, options.vdd)
@@ -52,7 +53,8 @@ def main():
     bottom.axvline(enable * 1e9, color="grey", linewidth=0.5, linestyle=":")
     bottom.set_ylabel("Vctrl (V)")
     bottom.set_xlabel("time (ns)")
-    figure.text(0.01, 0.005, "made by doc/plots/lock_transient.py from the loop bench lock run, tt, schematic with the divider extracted,\nclean-clone run of commit f74e422 (fb late is positive)", fontsize=6)
+    figure.text(0.01, 0.005, "made by doc/plots/lock_transient.py from the loop bench lock run, tt, schematic with the divider "
+                f"extracted,\n{options.run} (fb late is positive)", fontsize=6)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(options.out)
     print(f"wrote {options.out} from {options.waves}")
