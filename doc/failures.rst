@@ -969,6 +969,22 @@ Charge per cycle in the ten-cycle runs
    read 16.87 pF at slow in an AC run, against the model bench's 16.98 pF. The cause is not found,
    and the row stays on ``signoff/pending``.
 
+   Two later checks, at slow and by hand (schematic), narrow it without closing it. A known
+   11.0 fC pushed into vctrl in the in-lock run, 1.6 ns after a reference edge, reads 12.6, 11.9,
+   11.2 and 10.5 fC from the filter's nodes with the model's C1 and C2 at 0.2, 0.5, 1.2 and 2.2 ns
+   after it, before the pump answers: vctrl carries 1.22 pF at first and 1.69 pF after 2.2 ns,
+   against the model's lumped 1.40 pF, so the nodes read a pulse's charge within about 5 percent
+   at the quiet point but not exactly. The 0 V source's charge over the ten cycles, with 0.32 pF
+   of the pump's own output capacitance times vctrl's move added, gives 0.87 and 0.92 of the
+   model's gain at slow and fast, and 0.85 to 0.90 with that capacitance taken 0.2 to 0.45 pF, so
+   the two readings agree that the pump gives the loop less charge for the same mean phase error
+   than the pump deck gives into a held output. The pump deck into the filter instead of a held
+   output reads 0.93 to 1.03 of the model's gain at steps of 30 to 200 ps when the same output
+   capacitance is added, against 0.87 in the loop, which leaves part of the difference to the
+   loop itself (the real fb edges, the shared supplies and bias, the oscillator on vctrl). A ``phase_gain`` measured with the pump driving
+   the filter would follow the loop more closely and would move ugb, phase_margin and jitter; it
+   is not made.
+
 Flags read half way at fast
    The gains run finds each lock detector threshold by bisection in ngspice's control section,
    which read each flag 2.2 ns after fb, while the bench read it 1.8 ns after the later of ref and
