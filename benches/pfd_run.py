@@ -12,13 +12,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.spice import SimulationError, corners, run  # noqa: E402
+from benches.spice import SimulationError, corners, run, top_lines  # noqa: E402
 from benches.spice import cell_netlist as spice_cells  # noqa: E402
 from benches.measure import WaveformError, read_wrdata, rising_edges  # noqa: E402
 
 DECK = ROOT / "benches" / "pfd_tb.sp"
 CELLS = ["tspc", "clkrx", "pfd", "lockdet", "cp"]
-TOP = ROOT / "blocks" / "top" / "suclor.sp"
 BUILD = ROOT / "build" / "pfd"
 PERIOD = 4e-9
 EDGE = 50e-12
@@ -52,19 +51,8 @@ def first(edges, start, stop):
     return float(inside[0]) if inside.size else np.nan
 
 
-def phase_lines():
-    """The instance lines under '* phase detection' in the top."""
-    lines = TOP.read_text().splitlines()
-    block = []
-    for line in lines[lines.index("* phase detection") + 1:]:
-        if not line.strip():
-            break
-        block.append(line.strip())
-    return block
-
-
 def check_deck(deck):
-    missing = [line for line in phase_lines() if line not in deck.splitlines()]
+    missing = [line for line in top_lines("* phase detection") if line not in deck.splitlines()]
     if missing:
         raise ValueError(f"{DECK.name} does not repeat the top's line: {missing[0]}")
 

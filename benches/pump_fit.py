@@ -10,12 +10,11 @@ from pathlib import Path
 import numpy as np
 
 from benches import spice
-from benches.spice import corners, run, stop_at_edge
+from benches.spice import corners, run, stop_at_edge, top_lines
 from benches.measure import WaveformError, read_wrdata, rising_edges
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "pump"
-TOP = ROOT / "blocks" / "top" / "suclor.sp"
 CELLS = ["tspc", "clkrx", "pfd", "lockdet", "cp", "lf", "bias"]
 PERIOD = 4e-9
 EDGE = 50e-12
@@ -71,14 +70,8 @@ def cell_netlist(folder, cells=CELLS):
 
 def check_deck(deck):
     """phase.sp must repeat the top's phase detection lines."""
-    lines = TOP.read_text().splitlines()
-    group = []
-    for line in lines[lines.index("* phase detection") + 1:]:
-        if not line.strip():
-            break
-        group.append(line.strip())
     present = {line.strip() for line in deck.splitlines()}
-    missing = [line for line in group if line not in present]
+    missing = [line for line in top_lines("* phase detection") if line not in present]
     if missing:
         raise FitError(f"phase.sp does not repeat the top's line: {missing[0]}")
 

@@ -93,6 +93,20 @@ def cell_netlist(folder, cells):
     return path
 
 
+def top_lines(heading):
+    """The lines of the top (blocks/top/suclor.sp) under a comment heading, up to the next blank
+    line, stripped: the instances that a bench deck repeats from the top."""
+    lines = (ROOT / "blocks" / "top" / "suclor.sp").read_text().splitlines()
+    if heading not in lines:
+        raise ValueError(f"the top has no heading {heading!r}")
+    group = []
+    for line in lines[lines.index(heading) + 1:]:
+        if not line.strip():
+            break
+        group.append(line.strip())
+    return group
+
+
 def with_parameters(text, parameters):
     """Deck text with the values of some of its .param lines replaced."""
     for name, value in parameters.items():

@@ -470,3 +470,14 @@ def test_worst_refuses_a_missing_or_unmeasured_figure(name):
     del figures[name]
     with pytest.raises(WaveformError):
         pfd_run.worst(figures)
+
+
+def test_top_lines_reads_a_heading_of_the_top():
+    from benches.spice import top_lines
+
+    lines = top_lines("* phase detection")
+    assert lines[0] == "xclkrx ref fb ref_rx fb_rx ref_b vdd vss clkrx"
+    assert "xpfd ref_rx fb_rx up dn vdd vss pfd" in lines
+    assert not any(line.startswith("xcp ") for line in lines)
+    with pytest.raises(ValueError):
+        top_lines("* no such heading")
