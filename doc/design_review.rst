@@ -497,8 +497,10 @@ which part will build it, and the item stands on ``signoff/pending``.
      - misses CI's aim
      - The lock lists the loop's rows first, so signoff starts the loop bench first. One run of the
        pump deck gives the model bench its gains, widths, delays and both lock detector
-       thresholds, which cut the model bench to 236, 242 and 250 CPU s a corner, so the pump fault
-       still moves ugb and stays short. CI's time and its parts are in the README.
+       thresholds, which cut the model bench from 479 to 509 CPU s a corner to 235, 250 and 256 at
+       tt, slow and fast (model bench, clean-clone run of commit 126dce2), so the pump fault still
+       moves ugb (3.54 MHz at tt in that run) and stays short. CI's time and its parts are in the
+       README.
      - The CI time and its parts in the README.
    * - SR-10
      - model/ ran ngspice and imported a bench, so the model did not read like its equations and a
