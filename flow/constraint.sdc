@@ -48,6 +48,6 @@ set_false_path -from [get_ports rst_n] -to [get_cells {fb_reset_sync[*]* log_res
 # preset is launched on the falling edge of clk_fb, every other output on clk_log.
 set_output_delay -clock clk_fb -clock_fall -max 1.0 [get_ports preset]
 set_output_delay -clock clk_fb -clock_fall -min 0.0 [get_ports preset]
-set clk_log_outputs [get_ports {bank[*] pump_en gate mode_sel lock ref_lost cal_fail state[*]}]
+set clk_log_outputs [get_ports {bank[*] pump_en pump_clip gate mode_sel lock ref_lost cal_fail state[*]}]
 set_output_delay -clock clk_log -max 4.0 $clk_log_outputs
 set_output_delay -clock clk_log -min 0.0 $clk_log_outputs

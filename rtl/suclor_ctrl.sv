@@ -21,6 +21,7 @@ module suclor_ctrl (
     input  logic [3:0] bank_ovr,
     output logic [3:0] bank,
     output logic       pump_en,
+    output logic       pump_clip,
     output logic       preset,
     output logic       gate,
     output logic       mode_sel,
@@ -490,6 +491,7 @@ module suclor_ctrl (
             count_long     <= 1'b0;
             bank           <= SEARCH_START;
             pump_en        <= 1'b0;
+            pump_clip      <= 1'b0;
             preset_request <= 1'b1;
             lock           <= 1'b0;
             gate           <= 1'b0;
@@ -511,6 +513,7 @@ module suclor_ctrl (
             count_long     <= step_next >= LSB_STEP;
             bank           <= override ? bank_ovr_sync : code_next;
             pump_en        <= next == ACQUIRE || next == LOCKED;
+            pump_clip      <= next == LOCKED;
             preset_request <= next == RESET || next == SEARCH || next == FAIL ||
                               (next == HOLD && restart_next);
             lock           <= next == LOCKED;

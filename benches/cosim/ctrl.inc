@@ -7,8 +7,8 @@
 * because ngspice lowers the case of sim_args.
 actrl [ctrl_clk_fb ctrl_clk_log ctrl_ref4 ctrl_late ctrl_early ctrl_rst_n ctrl_oe ctrl_mode
 + ctrl_bank_ovr_en ctrl_bank_ovr3 ctrl_bank_ovr2 ctrl_bank_ovr1 ctrl_bank_ovr0]
-+ [ctrl_bank3 ctrl_bank2 ctrl_bank1 ctrl_bank0 ctrl_pump_en ctrl_preset ctrl_gate ctrl_mode_sel
-+ ctrl_lock ctrl_ref_lost ctrl_cal_fail ctrl_state2 ctrl_state1 ctrl_state0] ctrl_cosim
++ [ctrl_bank3 ctrl_bank2 ctrl_bank1 ctrl_bank0 ctrl_pump_en ctrl_pump_clip ctrl_preset ctrl_gate
++ ctrl_mode_sel ctrl_lock ctrl_ref_lost ctrl_cal_fail ctrl_state2 ctrl_state1 ctrl_state0] ctrl_cosim
 .model ctrl_cosim d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=10p
 
 * Inputs
@@ -22,8 +22,8 @@ actrl_in [clk_fb_a clk_log_a ref4_a late_a early_a rst_n_a oe_a mode_a
 .model ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * Outputs
-actrl_out [ctrl_bank3 ctrl_bank2 ctrl_bank1 ctrl_bank0 ctrl_pump_en ctrl_preset ctrl_gate
-+ ctrl_mode_sel ctrl_lock ctrl_ref_lost ctrl_cal_fail ctrl_state2 ctrl_state1 ctrl_state0]
-+ [bank3_a bank2_a bank1_a bank0_a pump_en_a preset_a gate_a
+actrl_out [ctrl_bank3 ctrl_bank2 ctrl_bank1 ctrl_bank0 ctrl_pump_en ctrl_pump_clip ctrl_preset
++ ctrl_gate ctrl_mode_sel ctrl_lock ctrl_ref_lost ctrl_cal_fail ctrl_state2 ctrl_state1 ctrl_state0]
++ [bank3_a bank2_a bank1_a bank0_a pump_en_a pump_clip_a preset_a gate_a
 + mode_sel_a lock_a ref_lost_a cal_fail_a state2_a state1_a state0_a] ctrl_dac
 .model ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p

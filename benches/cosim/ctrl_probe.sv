@@ -14,6 +14,7 @@ module suclor_ctrl_probe (
     input  logic [3:0] bank_ovr,
     output logic [3:0] bank,
     output logic       pump_en,
+    output logic       pump_clip,
     output logic       preset,
     output logic       gate,
     output logic       mode_sel,

@@ -19,7 +19,7 @@ HERE = Path(__file__).resolve().parent
 RTL = ROOT / "rtl" / "suclor_ctrl.sv"
 PROBE = HERE / "ctrl_probe.sv"
 PRODUCT_IMAGE = ROOT / "build" / "rtl" / "suclor_ctrl.vvp"
-OUTPUTS = "bank3 bank2 bank1 bank0 pump_en preset gate mode_sel lock ref_lost cal_fail state2 state1 state0".split()
+OUTPUTS = "bank3 bank2 bank1 bank0 pump_en pump_clip preset gate mode_sel lock ref_lost cal_fail state2 state1 state0".split()
 RESET, SEARCH, ACQUIRE, LOCKED, HOLD = range(5)
 
 # Stimulus of smoke.sp, in ns

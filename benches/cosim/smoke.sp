@@ -38,6 +38,7 @@ cbank2 bank2_a 0 5f
 cbank1 bank1_a 0 5f
 cbank0 bank0_a 0 5f
 cpump_en pump_en_a 0 5f
+cpump_clip pump_clip_a 0 5f
 cpreset preset_a 0 5f
 cgate gate_a 0 5f
 cmode_sel mode_sel_a 0 5f
@@ -52,7 +53,7 @@ cstate0 state0_a 0 5f
 
 .control
 run
-wrdata smoke.txt v(bank3_a) v(bank2_a) v(bank1_a) v(bank0_a) v(pump_en_a) v(preset_a)
+wrdata smoke.txt v(bank3_a) v(bank2_a) v(bank1_a) v(bank0_a) v(pump_en_a) v(pump_clip_a) v(preset_a)
 + v(gate_a) v(mode_sel_a) v(lock_a) v(ref_lost_a) v(cal_fail_a) v(state2_a) v(state1_a) v(state0_a)
 .endc
 .end

@@ -26,7 +26,7 @@ module ctrl_tb;
     logic       bank_ovr_en = 1'b1;
     logic [3:0] bank_ovr = 4'b1000;
     wire  [3:0] bank;
-    wire        pump_en, preset, gate, mode_sel, lock, ref_lost, cal_fail;
+    wire        pump_en, pump_clip, preset, gate, mode_sel, lock, ref_lost, cal_fail;
     wire  [2:0] state;
 
     suclor_ctrl dut (.*);
@@ -189,7 +189,7 @@ module ctrl_tb;
     time  preset_off_at = 0;
     time  missing_at = 0;
 
-    assign outputs = {bank, pump_en, preset, gate, mode_sel, lock, ref_lost, cal_fail, state};
+    assign outputs = {bank, pump_en, pump_clip, preset, gate, mode_sel, lock, ref_lost, cal_fail, state};
 
     always @(clk_fb or clk_log or outputs)
         if (reset_seen && ^outputs === 1'bx) unknown_seen = 1'b1;

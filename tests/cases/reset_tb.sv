@@ -16,14 +16,14 @@ module reset_tb;
     logic       bank_ovr_en = 1'b0;
     logic [3:0] bank_ovr = 4'b1000;
     wire  [3:0] bank;
-    wire        pump_en, preset, gate, mode_sel, lock, ref_lost, cal_fail;
+    wire        pump_en, pump_clip, preset, gate, mode_sel, lock, ref_lost, cal_fail;
     wire  [2:0] state;
 
     suclor_ctrl dut (.*);
 
     // Output bits, each with its port and index
-    localparam int BITS = 16;
-    wire   [BITS-1:0] outputs = {bank, pump_en, preset, gate, mode_sel, lock, ref_lost, cal_fail, state};
+    localparam int BITS = 17;
+    wire   [BITS-1:0] outputs = {bank, pump_en, pump_clip, preset, gate, mode_sel, lock, ref_lost, cal_fail, state};
     string port_name[BITS];
     int    port_bit[BITS];
     bit    unknown[BITS];
@@ -40,11 +40,12 @@ module reset_tb;
         port_name[6] = "mode_sel";
         port_name[7] = "gate";
         port_name[8] = "preset";
-        port_name[9] = "pump_en";
-        for (int index = 3; index < 10; index++) port_bit[index] = 0;
-        for (int index = 10; index < BITS; index++) begin
+        port_name[9] = "pump_clip";
+        port_name[10] = "pump_en";
+        for (int index = 3; index < 11; index++) port_bit[index] = 0;
+        for (int index = 11; index < BITS; index++) begin
             port_name[index] = "bank";
-            port_bit[index] = index - 10;
+            port_bit[index] = index - 11;
         end
     end
 
