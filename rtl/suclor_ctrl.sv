@@ -1,9 +1,10 @@
 // The Suclor supervisor runs from the oscillator, so it keeps working when the reference fails.
 // At start-up it holds the pump off with Vctrl preset, picks the oscillator band by a binary
 // search that counts clk_fb against ref4, then closes the loop and raises lock after 64
-// in-window clk_log cycles. A lost reference puts the loop in holdover with the band kept, and a
-// calibration that cannot succeed (an end band short of the target, or two acquisitions in a row
-// that time out) ends in cal_fail, which only rst_n clears.
+// in-window clk_log cycles. In LOCKED the pump is clipped, so a missing reference edge barely moves
+// Vctrl, and the gate closes as soon as the edge is seen to be missing. A lost reference puts the
+// loop in holdover with the band kept, and a calibration that cannot succeed (an end band short of
+// the target, or two acquisitions in a row that time out) ends in cal_fail, which only rst_n clears.
 
 // d_cosim advances Icarus in whole time units, so the unit must stay at 1 ps
 `timescale 1ps / 1ps
@@ -33,14 +34,15 @@ module suclor_ctrl (
 
     // Sequencer states, as read from STATUS
     //
-    //   state  name     pump_en  preset  bank
-    //   0      RESET    0        1       SEARCH_START
-    //   1      SEARCH   0        1       trial code
-    //   2      ACQUIRE  1        0       kept band
-    //   3      LOCKED   1        0       kept band
-    //   4      HOLD     0        0       kept band
-    //                            1       SEARCH_START, after a loss in RESET or SEARCH
-    //   5      FAIL     0        1       kept band
+    //   state  name     pump_en  pump_clip  preset  bank
+    //   0      RESET    0        0          1       SEARCH_START
+    //   1      SEARCH   0        0          1       trial code
+    //   2      ACQUIRE  1        0          0       kept band
+    //                            1                  after a ref4 gap in LOCKED
+    //   3      LOCKED   1        1          0       kept band
+    //   4      HOLD     0        0          0       kept band
+    //                                       1       SEARCH_START, after a loss in RESET or SEARCH
+    //   5      FAIL     0        0          1       kept band
     //
     // With bank_ovr_en set, bank follows bank_ovr in every state.
     typedef enum logic [2:0] {
@@ -124,28 +126,40 @@ module suclor_ctrl (
     // Worked out after the falling edge it left about 2.1 ns of logic in the 2 ns to clk_log.
     logic [3:0] edge_history;
     logic [3:0] flag_history;
+    logic [3:0] gap_history;
     logic [3:0] edge_next;
     logic [3:0] flag_next;
+    logic [3:0] gap_next;
     logic [3:0] edge_gap;
+    logic       ref4_late;
     logic       ref_missing;
     logic       saw_edge;
     logic       one_edge;
     logic       in_window;
+    logic       ref4_gap;
+
+    // a fourth clk_fb cycle in a row without a rising ref4 edge, so the interval is past four
+    assign ref4_late = !ref4_edge && edge_gap >= 4'd3;
 
     assign edge_next = {edge_history[2:0], ref4_edge};
     assign flag_next = {flag_history[2:0], window_flag};
+    assign gap_next  = {gap_history[2:0], ref4_late};
 
     always_ff @(negedge clk_fb or negedge fb_rst_n)
         if (!fb_rst_n) begin
             edge_history <= '0;
             flag_history <= '0;
+            gap_history  <= '0;
             edge_gap     <= '0;
             saw_edge     <= 1'b0;
             one_edge     <= 1'b0;
             in_window    <= 1'b0;
+            ref4_gap     <= 1'b0;
         end else begin
             edge_history <= edge_next;
             flag_history <= flag_next;
+            gap_history  <= gap_next;
+            ref4_gap     <= |gap_next;
             // set when the last four cycles saw a ref4 edge, exactly one, and no window flag
             saw_edge     <= |edge_next;
             one_edge     <= (|edge_next) && ((edge_next & (edge_next - 4'd1)) == 4'd0);
@@ -244,8 +258,8 @@ module suclor_ctrl (
     assign override      = override_sync[1];
     assign mode_sel      = mode_sync[1];
 
-    // saw_edge, one_edge and in_window, registered with the histories above, judge the clk_log
-    // cycle that just ended.
+    // saw_edge, one_edge, in_window and ref4_gap, registered with the histories above, judge the
+    // clk_log cycle that just ended.
 
     // Reference return, for RESET and HOLD
     logic [2:0] return_count;
@@ -312,6 +326,8 @@ module suclor_ctrl (
     logic       retried_next;
     logic       window_miss;
     logic       miss_next;
+    logic       clipped_relock;
+    logic       relock_next;
     logic [6:0] inwin_count;
     logic [6:0] inwin_next;
     logic [7:0] timer;
@@ -328,6 +344,7 @@ module suclor_ctrl (
         restart_next     = restart_search;
         retried_next     = retried;
         miss_next        = 1'b0;
+        relock_next      = clipped_relock;
         inwin_next       = '0;
         timer_next       = '0;
         step_next        = '0;
@@ -417,8 +434,26 @@ module suclor_ctrl (
                         inwin_next = inwin_count + 7'd1;
                 end
 
-            // Leave only on two out-of-window cycles in a row, so that one stray lockdet
-            // flag does not stop the outputs. A lost reference still leaves at once.
+            // A stray lockdet flag must not stop the outputs, so one out-of-window cycle alone
+            // keeps LOCKED and two in a row leave it with the full pump. A missing reference edge
+            // flags a cycle and, 0 to 3 clk_fb cycles later, shows a ref4 gap. The gap in a
+            // flagged cycle, or in the cycle after one, closes lock and the gate at once. The band
+            // and the phase are still good, so the relock in ACQUIRE keeps the pump clipped.
+            //
+            // Latency from the missing reference edge T at the PFD to the clk_log edge that
+            // closes the gate, with fb on the reference and the clk_fb falling edges at T + 2 ns
+            // + k x 4 ns (k = 0, 1, ...). ref4 and the flag both reach their synchronisers ahead
+            // of the falling edge that follows their reference edge (ref4 about 1.75 ns ahead).
+            //
+            //   k = 0       early is captured, DN having stayed high past lockdet's sample
+            //   k = 1       early through the second synchroniser stage
+            //   k = 2       the flag enters flag_history (T + 10 ns)
+            //   k = 2 to 5  the ref4 gap enters gap_history: k = 2 when the missing edge is the
+            //               one that would have raised ref4, k = 5 when it is the one after it
+            //   k + 0 to 3  the clk_log cycle holding the gap ends, 2.15 ns after a falling edge
+            //
+            // The gate thus falls 12.15 ns after the missing edge at best and 36.15 ns at worst
+            // (gap at k = 5 in the first slot of its clk_log cycle), plus clk-to-q.
             //
             // After 256 cycles in LOCKED the loop has proved its band, so a later time-out
             // gets its own retry. Clearing the retry on entry instead would let a railed loop
@@ -436,6 +471,9 @@ module suclor_ctrl (
 
                 if (ref_missing) begin
                     next = HOLD;
+                end else if (ref4_gap && (!in_window || window_miss)) begin
+                    next        = ACQUIRE;
+                    relock_next = 1'b1;
                 end else if (in_window) begin
                     inwin_next = inwin_count;
                 end else if (window_miss) begin
@@ -472,6 +510,8 @@ module suclor_ctrl (
             step_next    = '0;
             request_next = 1'b0;
         end
+        if (next != ACQUIRE)
+            relock_next = 1'b0;
     end
 
     always_ff @(posedge clk_log or negedge log_rst_n)
@@ -480,6 +520,7 @@ module suclor_ctrl (
             restart_search <= 1'b0;
             retried        <= 1'b0;
             window_miss    <= 1'b0;
+            clipped_relock <= 1'b0;
             inwin_count    <= '0;
             return_count   <= '0;
             timer          <= '0;
@@ -502,6 +543,7 @@ module suclor_ctrl (
             restart_search <= restart_next;
             retried        <= retried_next;
             window_miss    <= miss_next;
+            clipped_relock <= relock_next;
             inwin_count    <= inwin_next;
             return_count   <= return_next;
             timer          <= timer_next;
@@ -513,7 +555,7 @@ module suclor_ctrl (
             count_long     <= step_next >= LSB_STEP;
             bank           <= override ? bank_ovr_sync : code_next;
             pump_en        <= next == ACQUIRE || next == LOCKED;
-            pump_clip      <= next == LOCKED;
+            pump_clip      <= next == LOCKED || relock_next;
             preset_request <= next == RESET || next == SEARCH || next == FAIL ||
                               (next == HOLD && restart_next);
             lock           <= next == LOCKED;

@@ -82,14 +82,26 @@ def test_locked_cycle_counts_rising_edge_only(checks):
 
 
 def test_locked_leaves_on_two_consecutive_misses(checks):
-    # One stray out-of-window cycle keeps lock and the gate; two in a row drop both
+    # One stray out-of-window cycle keeps lock and the gate; two in a row drop both and relock
+    # with the full pump
     expect(checks, "isolated_flag_keeps_lock", "spaced_flags_keep_lock", "double_edge_keeps_lock",
-           "consecutive_flags_drop_lock", "slow_reference_drops_lock")
+           "consecutive_flags_drop_lock", "consecutive_flags_full_pump", "slow_reference_drops_lock")
+
+
+def test_missing_edge_closes_gate_and_keeps_clip(checks):
+    # A flagged cycle with a ref4 gap closes lock and the gate; the clipped relock needs no search
+    expect(checks, "missing_edge_closes_gate", "missing_edge_latency_range", "missing_edge_keeps_clip",
+           "missing_edge_relocks")
+
+
+def test_missing_edge_latency(timing):
+    # 3 to 9 clk_fb cycles from the missing edge, plus clk_log's 150 ps behind clk_fb
+    assert timing.get(("missing_edge", "gate_ps")) == [12150, 36150], timing
 
 
 def test_three_missing_edges_drop_lock(checks):
     # A 7-cycle ref4 gap is short of a loss, and the flags that follow must still drop lock
-    expect(checks, "missing_edges_drop_lock", "relock_after_missing_edges")
+    expect(checks, "missing_edges_drop_lock", "missing_edges_keep_clip", "relock_after_missing_edges")
 
 
 def test_out_of_window_cycles_in_acquire(checks):
@@ -98,9 +110,11 @@ def test_out_of_window_cycles_in_acquire(checks):
 
 
 def test_reference_loss_and_return(checks):
-    expect(checks, "loss_enters_hold", "loss_leaves_locked_at_once", "loss_within_32_periods",
+    # The gap closes the gate before the loss is confirmed; HOLD turns the pump and clip off, and
+    # the return relocks with the full pump
+    expect(checks, "loss_enters_hold", "loss_closes_gate_on_the_gap", "loss_within_32_periods",
            "loss_needs_8_missing_cycles", "hold_keeps_state", "return_to_acquire",
-           "return_needs_4_cycles", "relock_after_loss")
+           "return_with_full_pump", "return_needs_4_cycles", "relock_after_loss")
 
 
 SEARCH_PARTS = ["trials", "windows", "counts", "settle", "pump_off", "band"]
@@ -203,5 +217,5 @@ def test_register_inputs(checks):
 
 def test_every_check_passed(checks):
     failed = [name for name, (verdict, _) in checks.items() if verdict != "PASS"]
-    assert len(checks) >= 197, f"only {len(checks)} checks ran"
+    assert len(checks) >= 204, f"only {len(checks)} checks ran"
     assert not failed, f"failed checks: {failed}"

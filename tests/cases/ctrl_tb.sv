@@ -10,6 +10,10 @@ module ctrl_tb;
     localparam real TARGET_MHZ = 8000.0;
     localparam real REACH_MHZ = 60.0;
 
+    // missing reference edge to the gate falling, as worked out in suclor_ctrl's LOCKED state
+    localparam int MISSING_EDGE_BEST = 12150;
+    localparam int MISSING_EDGE_LATENCY = 36150;
+
     logic       clk_fb = 1'b0;
     logic       clk_log = 1'b0;
     logic       ref4_base = 1'b0;
@@ -178,6 +182,17 @@ module ctrl_tb;
         early_pulse = 1'b0;
     endtask
 
+    // One reference edge left out, the slot'th after a rising ref4 edge (1 to 4). lockdet flags
+    // the fb edge that meets it, and every later ref4 edge comes a reference period late.
+    task automatic miss_one_edge(input int slot, output time missing_edge);
+        @(posedge ref4_base);
+        missing_edge = $time - 300 + slot * FB_PERIOD;
+        ref_slip = FB_PERIOD;
+        #(slot * FB_PERIOD - 300 + 500);
+        early_pulse = 1'b1;
+        #3000 early_pulse = 1'b0;
+    endtask
+
     // Monitors
     logic [15:0] outputs;
     bit   reset_seen = 1'b0;
@@ -210,6 +225,19 @@ module ctrl_tb;
     always @(ref4) ref4_changes++;
 
     always @(posedge dut.ref_missing) missing_at = $time;
+
+    time gate_fell_at = 0;
+    time lock_fell_at = 0;
+    time hold_at = 0;
+    bit  clip_dropped = 1'b0;
+    bit  clipped_acquire_seen = 1'b0;
+
+    always @(negedge gate) gate_fell_at = $time;
+    always @(negedge lock) lock_fell_at = $time;
+    always @(posedge ref_lost) hold_at = $time;
+    always @(negedge pump_clip) clip_dropped = 1'b1;
+    always @(negedge clk_log)
+        if (state == ACQUIRE && pump_clip) clipped_acquire_seen = 1'b1;
     always @(posedge pump_en) pump_on_at = $time;
     always @(negedge preset) preset_off_at = $time;
 
@@ -364,6 +392,14 @@ module ctrl_tb;
     string steps;
     bit   edges_ok;
     string edge_counts;
+    time  missing_at_pfd;
+    time  latency;
+    time  latency_min;
+    time  latency_max;
+    bit   edge_ok;
+    bit   clip_ok;
+    bit   relock_ok;
+    string edge_detail;
 
     initial begin
         // Reset asserted with the clocks stopped
@@ -451,6 +487,8 @@ module ctrl_tb;
         wait_state(ACQUIRE, 4, reached);
         check("consecutive_flags_drop_lock", reached && !lock && !gate && dut.inwin_count == 0,
               $sformatf("state %0d lock %b gate %b", state, lock, gate));
+        check("consecutive_flags_full_pump", reached && pump_en && !pump_clip,
+              $sformatf("pump_en %b pump_clip %b", pump_en, pump_clip));
 
         // An early flag in ACQUIRE restarts the count
         repeat (30) @(negedge clk_log);
@@ -494,6 +532,49 @@ module ctrl_tb;
         join
         check("double_edge_keeps_lock", lock_kept, $sformatf("state %0d lock %b", state, lock));
 
+        // One missing reference edge in each of the four slots after a rising ref4 edge, against
+        // each of the four clk_log phases. Each miss moves ref4 one clk_fb cycle along the clk_log
+        // grid, so the sixteen cover every pair.
+        latency_min = 0;
+        latency_max = 0;
+        edge_ok = 1'b1;
+        clip_ok = 1'b1;
+        relock_ok = 1'b1;
+        edge_detail = "";
+        for (int miss = 0; miss < 16; miss++) begin
+            wait_lock(100, cycles);
+            repeat (4) @(negedge clk_log);
+            bank_before = bank;
+            search_seen = 1'b0;
+            hold_seen = 1'b0;
+            clip_dropped = 1'b0;
+            gate_fell_at = 0;
+            lock_fell_at = 0;
+            miss_one_edge(1 + (miss + miss / 4) % 4, missing_at_pfd);
+            wait_state(ACQUIRE, 6, reached);
+            latency = gate_fell_at - missing_at_pfd;
+            if (!reached || gate || lock || gate_fell_at == 0 || lock_fell_at != gate_fell_at)
+                edge_ok = 1'b0;
+            if (miss == 0 || latency < latency_min) latency_min = latency;
+            if (miss == 0 || latency > latency_max) latency_max = latency;
+            edge_detail = {edge_detail, $sformatf(" %0d", latency)};
+            wait_lock(100, cycles);
+            if (clip_dropped) clip_ok = 1'b0;
+            if (!lock || !gate || !pump_clip || state != LOCKED || search_seen || hold_seen ||
+                bank != bank_before || cycles < 64)
+                relock_ok = 1'b0;
+        end
+        check("missing_edge_closes_gate", edge_ok && latency_max <= MISSING_EDGE_LATENCY,
+              $sformatf("gate fell%s ps after each missing edge", edge_detail));
+        check("missing_edge_latency_range",
+              latency_min == MISSING_EDGE_BEST && latency_max == MISSING_EDGE_LATENCY,
+              $sformatf("%0d to %0d ps", latency_min, latency_max));
+        check("missing_edge_keeps_clip", clip_ok, "pump_clip fell between a missing edge and the relock");
+        check("missing_edge_relocks", relock_ok,
+              $sformatf("state %0d lock %b gate %b SEARCH seen %b HOLD seen %b bank %0d", state, lock, gate,
+                        search_seen, hold_seen, bank));
+        $display("TIMING missing_edge gate_ps %0d %0d", latency_min, latency_max);
+
         // Three missing reference edges: a 7-cycle ref4 gap, short of a loss, and the
         // lockdet flags that follow while the loop recovers
         @(posedge ref4_base);
@@ -502,6 +583,7 @@ module ctrl_tb;
         #(20 * FB_PERIOD) early_pulse = 1'b0;
         check("missing_edges_drop_lock", state == ACQUIRE && !lock && !gate && !ref_lost_seen && !hold_seen,
               $sformatf("state %0d lock %b gate %b ref_lost seen %b", state, lock, gate, ref_lost_seen));
+        check("missing_edges_keep_clip", pump_en && pump_clip, $sformatf("pump_clip %b", pump_clip));
         wait_lock(80, cycles);
         check("relock_after_missing_edges", lock, "no lock");
 
@@ -527,16 +609,23 @@ module ctrl_tb;
         check("lock_after_frequency_step", lock, "no lock");
 
         // Loss of reference in LOCKED
+        //
+        // The first missing ref4 edge shows as a gap and closes the gate, and the loop waits in
+        // ACQUIRE with the clip on until the loss is confirmed.
         bank_before = bank;
+        clipped_acquire_seen = 1'b0;
+        gate_fell_at = 0;
         @(posedge ref4_base);
         ref_on = 1'b0;
         wait_state(HOLD, 20, reached);
         loss_seen_at = $time;
         check("loss_enters_hold",
-              reached && ref_lost && !pump_en && !preset && !gate && !lock && bank == bank_before,
+              reached && ref_lost && !pump_en && !pump_clip && !preset && !gate && !lock && bank == bank_before,
               $sformatf("state %0d outputs %b", state, outputs));
-        check("loss_leaves_locked_at_once", hold_from == LOCKED,
-              $sformatf("HOLD entered from state %0d", hold_from));
+        check("loss_closes_gate_on_the_gap",
+              hold_from == ACQUIRE && clipped_acquire_seen && gate_fell_at > 0 && gate_fell_at < hold_at,
+              $sformatf("HOLD entered from state %0d, clipped ACQUIRE %b, gate fell %0t before HOLD",
+                        hold_from, clipped_acquire_seen, hold_at - gate_fell_at));
         check("loss_within_32_periods", loss_seen_at - last_ref_edge <= 32 * FB_PERIOD,
               $sformatf("%0t after the last edge", loss_seen_at - last_ref_edge));
         // Two synchroniser cycles and the edge register come before the 8 counted cycles
@@ -553,6 +642,7 @@ module ctrl_tb;
         wait_state(ACQUIRE, 8, reached);
         check("return_to_acquire", reached && pump_en && !ref_lost && !search_seen && !preset_seen,
               $sformatf("state %0d search %b preset %b", state, search_seen, preset_seen));
+        check("return_with_full_pump", reached && !pump_clip, $sformatf("pump_clip %b", pump_clip));
         check("return_needs_4_cycles",
               $time - return_started_at > 4 * REF4_PERIOD && $time - return_started_at <= 6 * REF4_PERIOD,
               $sformatf("ACQUIRE %0t after the first edge", $time - return_started_at));
