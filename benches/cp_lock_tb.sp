@@ -19,9 +19,10 @@ vdn dnsrc 0 pulse(0 {vdd} 1n 30p 30p 120p 4n)
 rup upsrc up 1k
 rdn dnsrc dn 1k
 ven en 0 {vdd}
+vclip clip 0 0
 vpreset preset 0 0
 
-xcp up dn en preset out ibias vpre vddcp 0 cp
+xcp up dn en clip preset out ibias vpre vddcp 0 cp
 vmeas out vctrl 0
 xlf vctrl 0 lf
 * varactor source and drain

@@ -25,10 +25,11 @@ xload_mux ib_mux ib_mux 0 0 sg13_hv_nmos w=4u l=1u ng=2
 vup up 0 0
 vdn dn 0 0
 ven en 0 0
+vclip clip 0 0
 vpresetsrc presetsrc 0 pulse(0 {vdd} 5n 40p 40p 1u 2u)
 xpresetbuf preset presetsrc vdd 0 sg13g2_buf_2
 
-xcp up dn en preset out ib_cp vpre vdd 0 cp
+xcp up dn en clip preset out ib_cp vpre vdd 0 cp
 vmeas out vctrl 0
 xlf vctrl 0 lf
 cvar vctrl 0 150f

@@ -19,9 +19,10 @@ vdn dnsrc 0 dc 0
 rup upsrc up 1k
 rdn dnsrc dn 1k
 ven en 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vclip clip 0 0
 vpreset preset 0 0
 
-xcp up dn en preset out ibias vpre vdd 0 cp
+xcp up dn en clip preset out ibias vpre vdd 0 cp
 vmeas out hold 0
 rhold hold held 10
 vhold held 0 dc 0.6 ac 0

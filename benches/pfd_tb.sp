@@ -32,7 +32,7 @@ xrefdiv ref_b ref4 vdd vss refdiv
 xpfd ref_rx fb_rx up dn vdd vss pfd
 xlockdet ref_rx fb_rx up dn late early vdd vss lockdet
 
-* pump with en high and out held at the preset, for its real input load
+* pump with en high, clip low and out held at the preset, for its real input load
 * ibias follows 1/R(rsil) as the bias block's does: 100 uA at tt, 67 uA at slow, 145 uA at fast.
 vflat flat 0 0.99
 xrcopy flat rcopy 0 rsil w=1u l=1450u
@@ -40,7 +40,7 @@ vsense rcopy 0 0
 fibias vdd_pump ibias vsense 1
 vpre vpre 0 0.6
 vout out 0 0.6
-xcp up dn vdd_load 0 out ibias vpre vdd_pump 0 cp
+xcp up dn vdd_load 0 0 out ibias vpre vdd_pump 0 cp
 
 * kit buffers to the logic, as in the top, each with 5 fF of wire to the logic
 xbuf_clk_fb clk_fb_d fb vdd_load 0 sg13g2_buf_1

@@ -133,10 +133,11 @@ def initial_offset(bounds=FLAG_RANGE):
     return (bounds[0] + bounds[1]) / 2
 
 
-def phase_deck(vdd, rises, stop, vctrl, filtered, step=None, flags=None):
+def phase_deck(vdd, rises, stop, vctrl, filtered, step=None, flags=None, clip=False):
     """The phase deck with its reference, its stop time and the pump's output held at vctrl or
     driving the filter from vctrl. step replaces the largest time step, and flags, a pair of the
-    first flag cycle's fb edge and the bisection steps, adds the flag cycles."""
+    first flag cycle's fb edge and the bisection steps, adds the flag cycles. clip raises the
+    pump's clip input."""
     deck = (DECKS / "phase.sp").read_text()
     check_deck(deck)
     if filtered:
@@ -148,7 +149,8 @@ def phase_deck(vdd, rises, stop, vctrl, filtered, step=None, flags=None):
     stop_text = f"{stop * 1e9:.3f}n"
     replacements = [(r"^vref ref_plan 0 .*$", lambda _: reference(vdd, rises)),
                     (r"^\*OUTPUT\*$", lambda _: output), (r"\*START\*", lambda _: start),
-                    (r"(\.param [^\n]*\bstop=)\S+", lambda match: match.group(1) + stop_text)]
+                    (r"(\.param [^\n]*\bstop=)\S+", lambda match: match.group(1) + stop_text),
+                    (r"^vclip clip 0 0$", lambda _: f"vclip clip 0 {vdd:g}" if clip else "vclip clip 0 0")]
     if step is not None:
         replacements.append((r"(\.param [^\n]*\btmax=)\S+", lambda match: match.group(1) + f"{step * 1e12:g}p"))
     if flags is not None:
@@ -382,8 +384,8 @@ class Runner:
         self.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         return folder, log
 
-    def transient(self, name, rises, stop, vctrl, filtered=False, step=None, flags=None, control=None):
-        deck = phase_deck(self.vdd, rises, stop, vctrl, filtered, step, flags)
+    def transient(self, name, rises, stop, vctrl, filtered=False, step=None, flags=None, control=None, clip=False):
+        deck = phase_deck(self.vdd, rises, stop, vctrl, filtered, step, flags, clip)
         if control is not None:
             deck, count = re.subn(r"^run$", "\n".join(control), deck, flags=re.M)
             if count != 1:
@@ -427,7 +429,8 @@ class Runner:
             currents[name] = sign * table[:, 1]
         return currents["up"], currents["dn"]
 
-    def cycles(self, name, fb_first, offsets, vctrl, filtered=False, warm_up=WARM_UP, step=None, flag_steps=0):
+    def cycles(self, name, fb_first, offsets, vctrl, filtered=False, warm_up=WARM_UP, step=None, flag_steps=0,
+               clip=False):
         """One transient with the reference placed offset ahead of fb in each cycle after the warm-up
         (offset is fb less ref, so a positive one lengthens up), then flag_steps bisection steps of
         each lock detector flag. Returns the waves, fb's nominal edge of each cycle after the
@@ -442,7 +445,7 @@ class Runner:
             flags = (flag_times[0], flag_steps)
         else:
             stop, flags = fb_times[-1] + PERIOD / 2 + 0.1e-9, None
-        waves = self.transient(name, rises, stop, vctrl, filtered, step, flags)
+        waves = self.transient(name, rises, stop, vctrl, filtered, step, flags, clip=clip)
         return waves, np.array(fb_times[warm_up:]), np.array(flag_times)
 
 
@@ -497,11 +500,13 @@ class LockRun:
     i_dn: float
 
 
-def lock_run(runner, vctrl, fb_first, aim, i_up, i_dn, long_pulses=True, flag_steps=0, name="lock_gains"):
+def lock_run(runner, vctrl, fb_first, aim, i_up, i_dn, long_pulses=True, flag_steps=0, name="lock_gains",
+             clip=False):
     """The gains run with its locked cycles aimed at aim (fb less ref), the pump held at vctrl."""
     pattern = lock_pattern(long_pulses)
     waves, fb_times, flag_times = runner.cycles(name, fb_first, [aim + offset for offset in pattern], vctrl,
-                                                warm_up=LOCK_WARM_UP, step=GAIN_STEP, flag_steps=flag_steps)
+                                                warm_up=LOCK_WARM_UP, step=GAIN_STEP, flag_steps=flag_steps,
+                                                clip=clip)
     warm_up = fb_first + PERIOD * np.arange(LOCK_WARM_UP)
     return LockRun(waves, runner.vdd, warm_up, fb_times, flag_times, pattern, aim, i_up, i_dn)
 
@@ -523,6 +528,60 @@ def run_figures(run):
         figures[f"turn_on_{side}_s"] = found["turn_on_s"]
         figures[f"turn_on_{side}_peak"] = found["peak"]
         figures[f"pulsed_level_{side}"] = found["level"]
+    return figures
+
+
+def clip_time(time, current, pin, other, threshold, dc, start):
+    """A lone pulse's clip from a long pulse that the other side's pin ends by rising: the time from
+    the pin rising through threshold after start to the side's current falling through half its
+    DC value, and the pulse's charge up to the other pin's rise over dc, the lone time of a
+    full-current pulse with that charge. current is the side's own current, positive as it flows.
+    The clip time is nan when the current never falls while the pulse is alone."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.size < 2 or not (time.size == current.size == np.size(pin) == np.size(other)) or not np.all(np.isfinite(current)):
+        raise WaveformError("the clip waveforms are missing, of unequal length or not finite")
+    if not (np.isfinite(dc) and dc > 0):
+        raise WaveformError(f"DC current {dc} A must be positive")
+    rises = rising_edges(time, pin, threshold)
+    rises = rises[rises >= start]
+    if rises.size == 0:
+        raise WaveformError(f"the pin does not rise after {start:.4g} s")
+    ends = rising_edges(time, other, threshold)
+    ends = ends[ends > rises[0]]
+    if ends.size == 0:
+        raise WaveformError(f"the other pin does not rise after {rises[0]:.4g} s")
+    rise, end = float(rises[0]), float(ends[0])
+    inside = (time > rise) & (time < end)
+    grid = np.concatenate([[rise], time[inside], [end]])
+    value = np.interp(grid, time, current)
+    charge = float(np.trapezoid(value, grid))
+    if charge <= 0:
+        raise WaveformError("the side carries no charge in its lone pulse")
+    on = np.nonzero(value > dc / 2)[0]
+    found = {"charge_s": charge / dc, "clip_s": np.nan}
+    if on.size == 0:
+        raise WaveformError("the side never reaches half its DC current in its lone pulse")
+    last = on[-1]
+    if last + 1 < grid.size:
+        fraction = (value[last] - dc / 2) / (value[last] - value[last + 1])
+        found["clip_s"] = float(grid[last] + fraction * (grid[last + 1] - grid[last]) - rise)
+    return found
+
+
+def clip_figures(run):
+    """With clip high: the gains about lock, the offset of zero net charge and the locked charge,
+    and each side's clip from its long lone pulse."""
+    if LONG not in run.offsets or -LONG not in run.offsets:
+        raise FitError("the clip run has no long pulses")
+    measured = measure_cycles(run.waves, run.pattern[:2 * len(MEASURED)], run.vdd)
+    figures = lock_gains(parity_cycles(measured), run.i_up, run.i_dn)
+    time, current, half = run.waves["time"], run.waves["i(vmeas)"], run.vdd / 2
+    long_up, long_dn = run.pattern[run.offsets.index(LONG)], run.pattern[run.offsets.index(-LONG)]
+    for side, pin, other, sign, dc, start in (("up", "v(up)", "v(dn)", 1, run.i_up, long_up - LONG - 0.2e-9),
+                                              ("dn", "v(dn)", "v(up)", -1, run.i_dn, long_dn - 0.2e-9)):
+        found = clip_time(time, sign * current, run.waves[pin], run.waves[other], half, dc, start)
+        figures[f"clip_{side}_s"] = found["clip_s"]
+        figures[f"clip_charge_{side}_s"] = found["charge_s"]
     return figures
 
 

@@ -1,5 +1,6 @@
 """Pump bench: the reference spur at the I output from Vctrl's ripple in lock, the pump's pulsed and
-small-signal gains, the offset of zero net charge and each side's turn-on."""
+small-signal gains, the offset of zero net charge, each side's turn-on, and the clip of a lone pulse
+with clip high beside the locked charge and offset that clip high leaves."""
 
 import argparse
 import os
@@ -116,7 +117,13 @@ def measure(corner, folder):
 
     # the gains about lock and the offset of zero net charge, pump held at the lock point
     runner = pump_fit.Runner(corner, folder / "pump", netlist)
-    lock = pump_fit.lock_figures(corner, folder / "pump", vctrl, runner)
+    lock, gains = pump_fit.lock_measurement(corner, folder / "pump", vctrl, runner)
+
+    # the same run with clip high, as in LOCKED, aimed where the last one was
+    clip = pump_fit.clip_figures(pump_fit.lock_run(runner, vctrl, lock["fb_first_s"], gains.aim_s, lock["i_up_a"],
+                                                   lock["i_dn_a"], name="lock_clip", clip=True))
+    if not (np.isfinite(clip["clip_up_s"]) and np.isfinite(clip["clip_dn_s"])):
+        raise WaveformError("with clip high a lone pulse kept the pump on until the other pin rose")
 
     # lock run into the filter at that offset
     offset = lock["charge_offset_s"]
@@ -141,6 +148,12 @@ def measure(corner, folder):
         "net_charge_fc": float(np.mean(net)) * 1e15, "up_width_ps": cycles[-1]["up_width"] * 1e12,
         "dn_width_ps": cycles[-1]["dn_width"] * 1e12,
         "locked_reset_ps": lock["locked_reset_width_s"] * 1e12, "gains_runs": lock["runs"],
+        "clip_ps": max(clip["clip_up_s"], clip["clip_dn_s"]) * 1e12,
+        "clip_up_ps": clip["clip_up_s"] * 1e12, "clip_dn_ps": clip["clip_dn_s"] * 1e12,
+        "clip_charge_up_ps": clip["clip_charge_up_s"] * 1e12, "clip_charge_dn_ps": clip["clip_charge_dn_s"] * 1e12,
+        "charge_offset_clip_ps": clip["charge_offset_s"] * 1e12,
+        "locked_charge_fc": lock["locked_charge_c"] * 1e15, "locked_charge_clip_fc": clip["locked_charge_c"] * 1e15,
+        "small_gain_clip": clip["small_gain"],
         "vco_cpu_s": vco_cpu, "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before,
     })
     return figures

@@ -1,6 +1,6 @@
 * Gate-switched charge pump, Icp = 5 x ibias (0.5 mA at tt)
 
-.subckt cp up dn en preset out ibias vpre vdd vss
+.subckt cp up dn en clip preset out ibias vpre vdd vss
 
 * Every mirror device uses 2 um fingers. Current per um in this kit rises with finger width,
 * so ratios only hold between equal fingers.
@@ -8,9 +8,9 @@
 * up path
 * 12 um series NMOS for a fast leading edge, 6 um PMOS keeps the pin near 25 fF
 xup_nand_p1 up_n up vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
-xup_nand_p2 up_n en vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+xup_nand_p2 up_n pulse_en vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
 xup_nand_n1 up_n up up_stack vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
-xup_nand_n2 up_stack en vss vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+xup_nand_n2 up_stack pulse_en vss vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
 * fan-out about 3 into the split
 xup_buf_p up_e up_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
 xup_buf_n up_e up_n vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
@@ -29,9 +29,9 @@ xup_onb_n up_onb up_pass vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.6
 
 * dn path, same sizes
 xdn_nand_p1 dn_n dn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
-xdn_nand_p2 dn_n en vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+xdn_nand_p2 dn_n pulse_en vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
 xdn_nand_n1 dn_n dn dn_stack vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
-xdn_nand_n2 dn_stack en vss vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+xdn_nand_n2 dn_stack pulse_en vss vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
 xdn_buf_p dn_e dn_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
 xdn_buf_n dn_e dn_n vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
 xdn_inv_p dn_inv dn_e vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9 ad=3.72p as=3.72p pd=23.72u ps=23.72u
@@ -42,6 +42,40 @@ xdn_on_p dn_on dn_inv vdd vdd sg13_lv_pmos w=36u l=0.13u ng=18 ad=6.84p as=7.44p
 xdn_on_n dn_on dn_inv vss vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
 xdn_onb_p dn_onb dn_pass vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
 xdn_onb_n dn_onb dn_pass vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+
+* clip
+* With clip high, an up or dn pulse that runs alone for the clip time takes pulse_en low, which
+* turns both sides off through their input NANDs, as the end of a pulse does. A stack conducts
+* while its own pin is high and the other side's NAND output is high, and discharges clip_timer.
+* Once pulse_en is low both NAND outputs stay high, so the stack of the pin still high holds the
+* timer low until the PFD's reset takes up and dn low and the precharge lets the pump go.
+* The lone parts of a locked pulse (the phase error and the skew at the reset) take tens of ps
+* of the clip time and the timer recharges between pulses.
+* 1.0 um, since narrower stacks spread more over the corners, as in lockdet's sample delay
+xclip_up_n1 clip_timer up clip_up_s1 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclip_up_n2 clip_up_s1 dn_n clip_up_s2 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclip_up_n3 clip_up_s2 clip vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclip_dn_n1 clip_timer dn clip_dn_s1 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclip_dn_n2 clip_dn_s1 up_n clip_dn_s2 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclip_dn_n3 clip_dn_s2 clip vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* precharge while up and dn are both low, two stacks in mirror order so that each pin sees the same
+* load, or while clip is low
+xclip_pre_p1 clip_pre1 up vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xclip_pre_p2 clip_timer dn clip_pre1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xclip_pre_p3 clip_pre2 dn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xclip_pre_p4 clip_timer up clip_pre2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xclip_off_p clip_timer clip vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* timer capacitor, which sets the clip time
+xclip_c vss clip_timer vss vss sg13_lv_nmos w=2.0u l=1.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* A strong PMOS puts the trip point high, so the timer's slow fall is cut early and fast.
+xclip_sense_p clip_fired clip_timer vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xclip_sense_n clip_fired clip_timer vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* pulse_en = nor(en_b, clip_fired) into 36 um of NAND gates. The wide NMOS makes the cut fast, and
+* the series PMOS only have to let the pump go again between pulses.
+xclip_nor_p1 pulse_en_s en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xclip_nor_p2 pulse_en clip_fired pulse_en_s vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xclip_nor_n1 pulse_en en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclip_nor_n2 pulse_en clip_fired vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
 
 * source gate switches
 * The off switches only hold the gates between pulses, since the kicks carry the swing. Wider ones

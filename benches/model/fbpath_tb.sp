@@ -62,13 +62,15 @@ xclkrx ref fb ref_rx fb_rx ref_b vdd vss clkrx
 xrefdiv ref_b ref4 vdd vss refdiv
 xpfd ref_rx fb_rx up dn vdd vss pfd
 xlockdet ref_rx fb_rx up dn late early vdd vss lockdet
-xcp up dn pump_en preset vctrl ib_cp vpre vdd vss cp
+xcp up dn pump_en pump_clip preset vctrl ib_cp vpre vdd vss cp
 xlf vctrl vss lf
 
 * logic side, held as in the band search: pump off, preset on
 vpump_en_l pump_en_l 0 0
+vpump_clip_l pump_clip_l 0 0
 vpreset_l preset_l 0 {vdd}
 xbuf_pump_en pump_en pump_en_l vdd vss sg13g2_buf_1
+xbuf_pump_clip pump_clip pump_clip_l vdd vss sg13g2_buf_1
 xbuf_preset preset preset_l vdd vss sg13g2_buf_1
 xbuf_clk_fb clk_fb_d fb vdd vss sg13g2_buf_1
 xbuf_clk_log clk_log_d clk_log vdd vss sg13g2_buf_1

@@ -29,19 +29,21 @@ cl_p osc_p vss 30f
 cl_n osc_n vss 30f
 
 * pump and filter, as in the top
-xcp up dn pump_en preset vctrl ib_cp vpre vdd vss cp
+xcp up dn pump_en pump_clip preset vctrl ib_cp vpre vdd vss cp
 xlf vctrl vss lf
 
 * logic side as in lock: pump on, preset off, up and dn low, band from kit buffers
 vup up 0 0
 vdn dn 0 0
 vpump_en_l pump_en_l 0 {vdd}
+vpump_clip_l pump_clip_l 0 0
 vpreset_l preset_l 0 0
 vbank0_l bank0_l 0 {(band - 2*floor(band/2)) * vdd}
 vbank1_l bank1_l 0 {(floor(band/2) - 2*floor(band/4)) * vdd}
 vbank2_l bank2_l 0 {(floor(band/4) - 2*floor(band/8)) * vdd}
 vbank3_l bank3_l 0 {floor(band/8) * vdd}
 xbuf_pump_en pump_en pump_en_l vdd vss sg13g2_buf_1
+xbuf_pump_clip pump_clip pump_clip_l vdd vss sg13g2_buf_1
 xbuf_preset preset preset_l vdd vss sg13g2_buf_1
 xbuf_bank0 b0 bank0_l vdd vss sg13g2_buf_1
 xbuf_bank1 b1 bank1_l vdd vss sg13g2_buf_1

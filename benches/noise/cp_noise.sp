@@ -17,11 +17,12 @@ vdn dnsrc 0 dc 0
 rup upsrc up 1k
 rdn dnsrc dn 1k
 ven en 0 dc {vdd}
+vclip clip 0 0
 vpreset preset 0 0
 
 * The output is held at 0.60 V, the lock voltage, by an ideal source, and the current in it is
 * the pump's short-circuit noise current on pump_sense.
-xcp up dn en preset out ibias vpre vdd 0 cp
+xcp up dn en clip preset out ibias vpre vdd 0 cp
 vhold out 0 dc 0.6 ac 1
 hpump pump_sense 0 vhold 1
 

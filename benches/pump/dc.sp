@@ -19,8 +19,9 @@ xload_mux ib_mux ib_mux 0 0 sg13_hv_nmos w=4u l=1u ng=2
 vup up 0 {vdd}
 vdn dn 0 0
 ven en 0 {vdd}
+vclip clip 0 0
 vpreset preset 0 0
-xcp up dn en preset out ib_cp vpre vdd 0 cp
+xcp up dn en clip preset out ib_cp vpre vdd 0 cp
 vmeas out held 0
 vhold held 0 {vhold}
 

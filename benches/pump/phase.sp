@@ -45,10 +45,11 @@ xrefdiv ref_b ref4 vdd vss refdiv
 xpfd ref_rx fb_rx up dn vdd vss pfd
 xlockdet ref_rx fb_rx up dn late early vdd vss lockdet
 
-* pump, enabled, preset open
+* pump, enabled, preset open, clip low unless pump_fit.py raises it
 ven en 0 {vdd}
+vclip clip 0 0
 vpreset preset 0 0
-xcp up dn en preset out ib_cp vpre vdd vss cp
+xcp up dn en clip preset out ib_cp vpre vdd vss cp
 vmeas out vctrl 0
 *OUTPUT*
 
