@@ -46,34 +46,38 @@ xdn_onb_n dn_onb dn_pass vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.6
 * clip
 * With clip high, an up or dn pulse that runs alone for the clip time takes pulse_en low, which
 * turns both sides off through their input NANDs, as the end of a pulse does. A stack conducts
-* while its own pin is high and the other side's NAND output is high, and discharges clip_timer.
-* Once pulse_en is low both NAND outputs stay high, so the stack of the pin still high holds the
-* timer low until the PFD's reset takes up and dn low and the precharge lets the pump go.
-* The lone parts of a locked pulse (the phase error and the skew at the reset) take tens of ps
-* of the clip time and the timer recharges between pulses.
+* while its own side's buffer output (up_e, dn_e) and the other side's NAND output are high, and
+* discharges clip_timer. The kill takes up_e and dn_e low, so the timer then floats low until the
+* PFD's reset takes both pins low and the precharge lets the pump go. The lone parts of a locked
+* pulse (the phase error and the skew at the reset) take tens of ps of the clip time, and the timer
+* recharges between pulses.
+* The stacks hang on the pump's own buffers and pulse_en is held hard. With the stacks on the PFD's
+* outputs and a softer pulse_en, which let one side's NAND edges reach the other, the small-signal
+* gain at slow rose from 1.080 to 1.101 times the pulsed gain (pump bench, schematic).
 * 1.0 um, since narrower stacks spread more over the corners, as in lockdet's sample delay
-xclip_up_n1 clip_timer up clip_up_s1 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclip_up_n1 clip_timer up_e clip_up_s1 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xclip_up_n2 clip_up_s1 dn_n clip_up_s2 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xclip_up_n3 clip_up_s2 clip vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xclip_dn_n1 clip_timer dn clip_dn_s1 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclip_dn_n1 clip_timer dn_e clip_dn_s1 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xclip_dn_n2 clip_dn_s1 up_n clip_dn_s2 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xclip_dn_n3 clip_dn_s2 clip vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* precharge while up and dn are both low, two stacks in mirror order so that each pin sees the same
-* load, or while clip is low
-xclip_pre_p1 clip_pre1 up vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xclip_pre_p2 clip_timer dn clip_pre1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xclip_pre_p3 clip_pre2 dn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xclip_pre_p4 clip_timer up clip_pre2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* precharge while up and dn are both low, or while clip is low
+* Two stacks in mirror order, so that each pin sees the same load. Narrow to keep load off the
+* PFD's outputs, and still fast enough to recharge the timer within a reference cycle.
+xclip_pre_p1 clip_pre1 up vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xclip_pre_p2 clip_timer dn clip_pre1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xclip_pre_p3 clip_pre2 dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xclip_pre_p4 clip_timer up clip_pre2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xclip_off_p clip_timer clip vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * timer capacitor, which sets the clip time
-xclip_c vss clip_timer vss vss sg13_lv_nmos w=2.0u l=1.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xclip_c vss clip_timer vss vss sg13_lv_nmos w=2.0u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * A strong PMOS puts the trip point high, so the timer's slow fall is cut early and fast.
 xclip_sense_p clip_fired clip_timer vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xclip_sense_n clip_fired clip_timer vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * pulse_en = nor(en_b, clip_fired) into 36 um of NAND gates. The wide NMOS makes the cut fast, and
-* the series PMOS only have to let the pump go again between pulses.
-xclip_nor_p1 pulse_en_s en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xclip_nor_p2 pulse_en clip_fired pulse_en_s vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* the PMOS hold pulse_en against the NAND edges that couple into it.
+xclip_nor_p1 pulse_en_s en_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xclip_nor_p2 pulse_en clip_fired pulse_en_s vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xclip_nor_n1 pulse_en en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xclip_nor_n2 pulse_en clip_fired vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
 

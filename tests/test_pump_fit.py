@@ -247,6 +247,50 @@ def test_turn_on_fails_on_missing_or_garbled_input():
         pump_fit.turn_on(ON_TIME, -current, PIN, OTHER, 0.6, 1e-3, 0.4e-9)
 
 
+# clip of a lone pulse
+
+def clipped(off, level=1e-3, start=0.6e-9, edge=20e-12):
+    """A current that rises with the pin at start and falls to zero at off, with linear edges."""
+    rise = np.clip((ON_TIME - start) / edge, 0, 1)
+    fall = np.clip((off + edge / 2 - ON_TIME) / edge, 0, 1)
+    return level * np.minimum(rise, fall)
+
+
+@pytest.mark.parametrize("off", [0.9e-9, 1.1e-9])
+def test_clip_time_of_a_known_cut(off):
+    # the pin crosses 0.6 V at 0.5 ns, and the current falls through half its DC value at off
+    found = pump_fit.clip_time(ON_TIME, clipped(off), PIN, OTHER, 0.6, 1e-3, 0.4e-9)
+    assert found["clip_s"] == pytest.approx(off - 0.5e-9, abs=0.2e-12)
+    # charge over DC: on from 0.61 to off, so its width at half height less the pin's lead
+    assert found["charge_s"] == pytest.approx(off - 0.61e-9, abs=0.5e-12)
+
+
+def test_clip_time_is_nan_when_the_pump_stays_on():
+    found = pump_fit.clip_time(ON_TIME, clipped(2.5e-9), PIN, OTHER, 0.6, 1e-3, 0.4e-9)
+    assert np.isnan(found["clip_s"])
+    assert found["charge_s"] == pytest.approx(2.0e-9 - 0.61e-9, abs=0.5e-12)
+
+
+def test_clip_time_fails_on_missing_or_garbled_input():
+    current = clipped(0.9e-9)
+    with pytest.raises(WaveformError):
+        pump_fit.clip_time(ON_TIME, current, PIN, OTHER * 0, 0.6, 1e-3, 0.4e-9)
+    with pytest.raises(WaveformError):
+        pump_fit.clip_time(ON_TIME, current, PIN, OTHER, 0.6, 1e-3, 2.7e-9)
+    with pytest.raises(WaveformError):
+        pump_fit.clip_time(ON_TIME, current * np.nan, PIN, OTHER, 0.6, 1e-3, 0.4e-9)
+    with pytest.raises(WaveformError):
+        pump_fit.clip_time(ON_TIME, -current, PIN, OTHER, 0.6, 1e-3, 0.4e-9)
+    with pytest.raises(WaveformError):
+        pump_fit.clip_time(ON_TIME, current * 0.3, PIN, OTHER, 0.6, 1e-3, 0.4e-9)
+
+
+def test_phase_deck_raises_clip_only_when_asked():
+    low = pump_fit.phase_deck(1.2, [5e-9], 10e-9, 0.6, False)
+    high = pump_fit.phase_deck(1.2, [5e-9], 10e-9, 0.6, False, clip=True)
+    assert "vclip clip 0 0" in low.splitlines() and "vclip clip 0 1.2" in high.splitlines()
+
+
 # lock detector flags
 
 def run_control(lines, initial, thresholds, vdd=1.2):
