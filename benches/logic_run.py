@@ -20,7 +20,7 @@ LOOP_LIMIT_S = 900
 
 UNKNOWN = re.compile(r"UNKNOWN (\w+)\[(\d+)\]")
 RESET_DONE = re.compile(r"RESET_DONE unknowns=(\d+)")
-CASE = re.compile(r"case (\w+) (\w+) (PASS|FAIL)\b")
+CASE = re.compile(r"case (\w+) (\w+) (PASS|FAIL|MISS)\b")
 FAILURES = re.compile(r"failures = (\d+)")
 
 
@@ -52,7 +52,8 @@ def parse_reset(text):
 
 
 def parse_loop(text, corner, cases_expected=None):
-    """failures and the case lines of one corner's closed-loop run."""
+    """failures and the case lines of one corner's closed-loop run. A listed miss (MISS) is printed
+    with its reason and is not a failure."""
     cases = []
     failures = None
     for line in text.splitlines():
@@ -72,7 +73,7 @@ def parse_loop(text, corner, cases_expected=None):
         raise BenchError(f"the closed-loop run at {corner} ran no case")
     if cases_expected is not None and len(cases) != cases_expected:
         raise BenchError(f"{len(cases)} cases at {corner}, expected {cases_expected}")
-    counted = sum(verdict != "PASS" for _, verdict, _ in cases)
+    counted = sum(verdict == "FAIL" for _, verdict, _ in cases)
     if counted != failures:
         raise BenchError(f"failures = {failures} at {corner} but {counted} case lines fail")
     return failures, cases
@@ -153,6 +154,7 @@ def main():
     with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
         runs = {corner: pool.submit(loop_corner, work, corner, len(CASES)) for corner in CORNERS}
     total = 0
+    misses = 0
     ran_all = True
     for corner, run in runs.items():
         try:
@@ -161,10 +163,12 @@ def main():
             errors.append(str(error))
             ran_all = False
             continue
-        for _, _, line in cases:
+        for _, verdict, line in cases:
             print(line)
+            misses += verdict == "MISS"
         total += failures
     if ran_all:
+        print(f"listed_misses = {misses}")
         print(f"failures = {total}")
 
     for error in errors:

@@ -159,7 +159,14 @@ class Loop:
     lock band's tuning curve (tuning_v, tuning_hz), which every band follows from its own 0.60 V
     frequency out to the rails. ``advance`` returns the next edge that the supervisor sees, as
     (time, signal, value) with signal one of clk_fb, clk_log, ref4, late and early.
-    ``set_controls`` takes the supervisor's bank, pump_en and preset at the current time.
+    ``set_controls`` takes the supervisor's bank, pump_en, preset and pump_clip at the current time.
+
+    With pump_clip high, an UP or DN pulse that lasts longer than clip_s delivers Icp * clip_s
+    and the pump then stays off until the PFD resets. The model's pulses are the lone part of
+    the transistor PFD's, so the clip times the whole pulse here.
+
+    ``ramp_drift`` moves every band by the same offset at a steady rate, as the oscillator does
+    when its temperature changes.
 
     The PFD ignores both inputs for its reset pulse after each UP/DN pair, as the transistor PFD
     does. Without that, a single missing reference edge leaves DN high until the next reference
@@ -182,6 +189,7 @@ class Loop:
         self.delay = float(self.p["delay_s"])
         self.ref4_lead = float(self.p["ref4_lead_s"])
         self.flag = float(self.p["flag_s"])
+        self.clip_s = float(self.p["clip_s"])
         self.reset_s = float(self.p.get("pfd_reset_s", PFD_RESET_S))
         self.rails = rails_v or (float(self.p["tuning_v"][0]), float(self.p["tuning_v"][-1]))
 
@@ -195,11 +203,15 @@ class Loop:
         self.bank = bank
         self.pump_en = False
         self.preset = True
+        self.clip = False
+        self.drift_hz = 0.0
+        self.drift_rate = 0.0
 
         # PFD, dividers and lock detector
         self.up = False
         self.dn = False
         self.pulse_start = 0.0
+        self.cut = False
         self.blind_until = -1.0
         self.fb_count = 0
         self.ref_count = 0
@@ -217,25 +229,36 @@ class Loop:
         self._segment()
 
     # control inputs
-    def set_controls(self, bank, pump_en, preset):
-        bank, pump_en, preset = int(bank), bool(pump_en), bool(preset)
-        if (bank, pump_en, preset) != (self.bank, self.pump_en, self.preset):
-            self.bank, self.pump_en, self.preset = bank, pump_en, preset
+    def set_controls(self, bank, pump_en, preset, clip=False):
+        bank, pump_en, preset, clip = int(bank), bool(pump_en), bool(preset), bool(clip)
+        if (bank, pump_en, preset, clip) != (self.bank, self.pump_en, self.preset, self.clip):
+            self.bank, self.pump_en, self.preset, self.clip = bank, pump_en, preset, clip
             self._segment()
+
+    def ramp_drift(self, start_s, stop_s, to_hz):
+        """Move the bands' common offset from its value at start_s to to_hz at stop_s, at a steady rate."""
+        if not stop_s > start_s:
+            raise ValueError(f"a drift ramp must end after it starts, not {start_s} to {stop_s}")
+        self._schedule(start_s, "drift", (to_hz, stop_s))
+        self._schedule(stop_s, "drift", (to_hz, None))
 
     def force_flag(self, name, start_s, stop_s):
         self._schedule(start_s, "force", (name, 1))
         self._schedule(stop_s, "force", (name, -1))
 
     # oscillator and filter
-    def frequency(self, u=None):
-        return self.bands[self.bank] + self.tuning(self.u if u is None else u)
+    def frequency(self, u=None, h=0.0):
+        return (self.bands[self.bank] + self.tuning(self.u if u is None else u)
+                + self.drift_hz + self.drift_rate * h)
 
     def vctrl(self):
         return self.v2
 
+    def pumping(self):
+        return self.pump_en and not (self.clip and self.cut)
+
     def pump_current(self):
-        if not self.pump_en:
+        if not self.pumping():
             return 0.0
         return self.icp * (self.gain_up * self.up - self.gain_dn * self.dn)
 
@@ -306,7 +329,8 @@ class Loop:
         if not inside:
             piece = self.tuning.piece(self.u, self.u)
         offset, slope = self.tuning.line(piece)
-        cycles = (self.bands[self.bank] + offset) * h + slope * self._u_integral(h)
+        cycles = ((self.bands[self.bank] + self.drift_hz + offset) * h + self.drift_rate * h * h / 2
+                  + slope * self._u_integral(h))
         if inside:
             return cycles
         return cycles + self._departure(h, offset, slope)
@@ -344,8 +368,9 @@ class Loop:
             self.v2 = min(max(v2, self.rails[0]), self.rails[1])
         self.u = u_end
         self.time += h
-        self.pump_charge[0] += self.icp * self.gain_up * h * (self.pump_en and self.up)
-        self.pump_charge[1] += self.icp * self.gain_dn * h * (self.pump_en and self.dn)
+        self.drift_hz += self.drift_rate * h
+        self.pump_charge[0] += self.icp * self.gain_up * h * (self.pumping() and self.up)
+        self.pump_charge[1] += self.icp * self.gain_dn * h * (self.pumping() and self.dn)
         self._segment()
 
     def _crossing(self, horizon):
@@ -356,7 +381,7 @@ class Loop:
         h = min(need / self.frequency(), horizon)
         for _ in range(30):
             miss = self._cycles(h) - need
-            step = miss / self.frequency(self._u_at(h))
+            step = miss / self.frequency(self._u_at(h), h)
             h = min(max(h - step, 0.0), horizon)
             if abs(step) < 1e-17:
                 break
@@ -375,16 +400,24 @@ class Loop:
             return (self.time, name, value)
         return None
 
+    def _start_pulse(self):
+        self.pulse_start = self.time
+        self._schedule(self.time + self.clip_s, "clip", self.time)
+
+    def _end_pulse(self):
+        self.cut = False
+        self.blind_until = self.time + self.reset_s
+
     def _ref_edge(self):
         if self.time < self.blind_until:
             pass
         elif self.dn:
             self.errors.append((self.time, self.pulse_start - self.time))
             self.dn = False
-            self.blind_until = self.time + self.reset_s
+            self._end_pulse()
         else:
             self.up = True
-            self.pulse_start = self.time
+            self._start_pulse()
         self._schedule(self.time + self.flag, "late_sample")
         self.ref_count += 1
         if self.ref_count % 2 == 0:
@@ -400,10 +433,10 @@ class Loop:
         elif self.up:
             self.errors.append((self.time, self.time - self.pulse_start))
             self.up = False
-            self.blind_until = self.time + self.reset_s
+            self._end_pulse()
         else:
             self.dn = True
-            self.pulse_start = self.time
+            self._start_pulse()
         self._schedule(self.time + self.flag, "early_sample")
         if self.fb_count % 4 in (0, 2):
             self._schedule(self.time + CLK_LOG_DELAY_S, "clk_log", int(self.fb_count % 4 == 0))
@@ -435,6 +468,20 @@ class Loop:
                     self._ref_edge()
                 continue
 
+            if kind == "clip":
+                # the pulse that scheduled this is still high, so the pump stops here
+                if (self.up or self.dn) and value == self.pulse_start:
+                    self.cut = True
+                    self._segment()
+                continue
+            if kind == "drift":
+                to_hz, stop_s = value
+                if stop_s is None:
+                    self.drift_hz, self.drift_rate = to_hz, 0.0
+                else:
+                    self.drift_rate = (to_hz - self.drift_hz) / (stop_s - self.time)
+                self._segment()
+                continue
             if kind == "fb":
                 return self._fb_edge(value)
             if kind == "clk_log":

@@ -136,3 +136,46 @@ def test_case_without_result_counts_as_failure(tmp_path):
 
     results = run_corner(Crashes(), tmp_path, {"corner": "tt"}, ("cold_middle",))
     assert [entry["verdict"] for entry in results] == ["FAIL"]
+
+
+LOOP_WITH_MISS = LOOP_GOOD + "case tt temperature_cold_to_hot MISS reach_short:1 (Vctrl left the window; listed miss)\n"
+
+
+def test_listed_miss_is_printed_but_not_counted():
+    failures, cases = parse_loop(LOOP_WITH_MISS, "tt", cases_expected=4)
+    assert failures == 1
+    assert cases[-1][:2] == ("temperature_cold_to_hot", "MISS")
+    with pytest.raises(BenchError, match="failures = 2 at tt but 1 case lines fail"):
+        parse_loop(LOOP_WITH_MISS.replace("failures = 1", "failures = 2"), "tt")
+
+
+def run_bench_module():
+    import sys
+    from pathlib import Path
+
+    sys.path.insert(0, str(Path(__file__).resolve().parent / "cocotb"))
+    import run_bench
+
+    return run_bench
+
+
+@pytest.mark.parametrize("verdict, reach_short, expected", [
+    ("FAIL", 1, "MISS"), ("FAIL", 0, "FAIL"), ("FAIL", None, "FAIL"), ("PASS", 1, "FAIL")])
+def test_listed_miss_needs_its_shortfall(verdict, reach_short, expected):
+    run_bench = run_bench_module()
+    figures = {} if reach_short is None else {"reach_short": reach_short}
+    entry = {"case": "temperature_cold_to_hot", "corner": "slow", "verdict": verdict, "figures": figures,
+             "detail": "Vctrl reached 1.073 V" if verdict == "FAIL" else ""}
+    judged = run_bench.listed(entry)
+    assert judged["verdict"] == expected
+    if expected == "MISS":
+        assert "listed miss" in judged["detail"] and "reach is short" in judged["detail"]
+
+
+def test_unlisted_case_stands():
+    run_bench = run_bench_module()
+    entry = {"case": "temperature_cold_to_hot", "corner": "tt", "verdict": "FAIL",
+             "figures": {"reach_short": 1}, "detail": "Vctrl reached 0.95 V"}
+    assert run_bench.listed(entry) == entry
+    entry = dict(entry, case="missing_edge_in_locked", corner="slow")
+    assert run_bench.listed(entry) == entry

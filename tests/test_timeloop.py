@@ -161,7 +161,8 @@ def test_pump_charge_per_pulse(parameters, offset_s, side):
     assert (dn if side == "up" else up) == 0.0
     moved = loop.c1 * loop.v1 + loop.c2 * loop.v2 - charge_before
     assert moved == pytest.approx(pulse if side == "up" else -pulse, rel=1e-6)
-    assert loop.phase_error() == pytest.approx(offset_s, abs=1e-15)
+    # the clipped charge moves fb by a few ps within the 2 ns pulses
+    assert loop.phase_error() == pytest.approx(offset_s, abs=10e-12)
 
 
 def test_filter_shares_charge_between_capacitors(parameters):
@@ -278,3 +279,109 @@ def test_pfd_without_reset_pulse_slips_a_cycle(parameters):
     parameters["pfd_reset_s"] = 1e-15
     _, _, errors = miss_one_edge(parameters, 0.2e-6)
     assert errors[1][1] < -3e-9
+
+
+# pump clip
+def one_pulse(parameters, offset_s, clip):
+    """A locked loop after one pulse of offset_s (positive: the reference early, so UP), and the
+    charge that the pulse moved into the filter."""
+    loop = locked_loop(parameters)
+    loop.set_controls(8, True, False, clip)
+    loop.reference.step_phase(-offset_s)
+    charge_before = loop.c1 * loop.v1 + loop.c2 * loop.v2
+    loop.run_until(loop.reference.next_s + max(offset_s, 0.0) + 0.3e-9)
+    moved = loop.c1 * loop.v1 + loop.c2 * loop.v2 - charge_before
+    return loop, moved
+
+
+@pytest.mark.parametrize("offset_s, side", [(500e-12, 0), (-500e-12, 1), (2e-9, 0), (-2e-9, 1)])
+def test_clip_cuts_a_long_lone_pulse(parameters, offset_s, side):
+    loop, moved = one_pulse(parameters, offset_s, clip=True)
+    clipped = 0.5e-3 * 300e-12
+    assert loop.pump_charge[side] == pytest.approx(clipped, rel=1e-9)
+    assert loop.pump_charge[1 - side] == 0.0
+    assert moved == pytest.approx(clipped if side == 0 else -clipped, rel=1e-6)
+    # the clipped charge moves fb by a few ps within the 2 ns pulses
+    assert loop.phase_error() == pytest.approx(offset_s, abs=10e-12)
+
+
+def test_clip_time_is_the_parameter(parameters):
+    parameters["clip_s"] = 150e-12
+    loop, _ = one_pulse(parameters, -500e-12, clip=True)
+    assert loop.pump_charge[1] == pytest.approx(0.5e-3 * 150e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("offset_s, side", [(200e-12, 0), (-200e-12, 1)])
+def test_clip_passes_a_short_pulse_whole(parameters, offset_s, side):
+    loop, _ = one_pulse(parameters, offset_s, clip=True)
+    assert loop.pump_charge[side] == pytest.approx(0.5e-3 * 200e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("offset_s, side", [(500e-12, 0), (-500e-12, 1)])
+def test_clip_low_passes_the_whole_pulse(parameters, offset_s, side):
+    loop, _ = one_pulse(parameters, offset_s, clip=False)
+    assert loop.pump_charge[side] == pytest.approx(0.5e-3 * 500e-12, rel=1e-9)
+
+
+def test_clip_ends_with_the_pulse(parameters):
+    # a missing edge leaves DN high for a whole period, clipped; the pulses after it are whole
+    loop = locked_loop(parameters)
+    loop.set_controls(8, True, False, True)
+    loop.run_until(1e-6)
+    period = loop.reference.period_s
+    edge = loop.reference.next_s + 4 * period
+    loop.reference.add_gap(edge - period / 2, edge + period / 2)
+    loop.run_until(edge + period + 0.5e-9)
+    assert loop.errors[-1][1] == pytest.approx(-period, abs=1e-12)
+    assert loop.pump_charge[1] == pytest.approx(0.5e-3 * 300e-12, rel=1e-6)
+    up_before, dn_before = loop.pump_charge
+    first = len(loop.errors)
+    loop.run_until(loop.time + 1e-6)
+    later = [error for _, error in loop.errors[first:]]
+    assert max(abs(error) for error in later) < 300e-12
+    assert loop.pump_charge[0] - up_before == pytest.approx(0.5e-3 * sum(e for e in later if e > 0), rel=1e-6)
+    assert loop.pump_charge[1] - dn_before == pytest.approx(0.5e-3 * -sum(e for e in later if e < 0), rel=1e-6)
+
+
+def test_loop_needs_a_clip_time(parameters):
+    del parameters["clip_s"]
+    with pytest.raises(KeyError):
+        Loop(parameters)
+
+
+def test_model_bench_takes_the_clip_aim(parameters):
+    from benches.model_run import with_clip
+
+    del parameters["clip_s"]
+    noted = with_clip(parameters)
+    assert noted["clip_s"] == 300e-12 and "not a measurement" in noted["source"]
+    noted["clip_s"] = 250e-12
+    assert with_clip(noted)["clip_s"] == 250e-12
+
+
+# oscillator drift
+def test_drift_ramp_moves_the_bands(parameters):
+    parameters["lag_s"] = 1e-12
+    loop = Loop(parameters, reference=Reference(late_s=1.0), vctrl_v=0.60, bank=8)
+    loop.set_controls(8, False, True)
+    start, stop, drift = 100e-9, 600e-9, -20e6
+    loop.ramp_drift(start, stop, drift)
+    edges = rising(loop.run_until(1e-6), "clk_fb")
+
+    # whole periods before and after the ramp, and half cycles counted through it
+    before = [time for time in edges if time < start]
+    after = [time for time in edges if time > stop]
+    assert before[-1] - before[-2] == pytest.approx(32 / 8.0e9, rel=1e-9)
+    assert after[-1] - after[-2] == pytest.approx(32 / (8.0e9 + drift), rel=1e-9)
+    delay = parameters["delay_s"]
+    inside = [time - delay for time in edges if start < time - delay < stop]
+    rate = drift / (stop - start)
+    cycles = 8.0e9 * (inside[-1] - inside[0]) + rate * ((inside[-1] - start) ** 2 - (inside[0] - start) ** 2) / 2
+    assert cycles == pytest.approx(32 * (len(inside) - 1), abs=1e-3)
+    assert loop.frequency() == pytest.approx(8.0e9 + drift, abs=1)
+
+
+def test_drift_ramp_must_run_forward(parameters):
+    loop = Loop(parameters)
+    with pytest.raises(ValueError):
+        loop.ramp_drift(1e-6, 1e-6, 10e6)

@@ -7,12 +7,21 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 LIMITS = HERE.parents[1] / "signoff" / "suclor.limits.toml"
 
+# Largest drift from -40 to 125 C of the bands the search can keep for 8.0 GHz, from the run below
+DRIFT_RUN = "the .ci/run of a clean clone of commit fda7c7b (schematic, -40 and 125 C)"
+DRIFT_HZ = {"tt": 22.0866e6, "slow": 24.8358e6, "fast": 24.0843e6}
+
 SOURCE = ("design values of the plan (bank steps, KVCO, pump, filter, loop delay, ref4 lead, "
           "lockdet flag and the short end of the PFD's reset pulse), with the varactor lag from "
           "vco_sweep.py step at tt (schematic); the tuning curve runs at the design KVCO inside the "
           "control window and at a third of it from there out to 0 V and the corner's vdd, a plain "
           "stand-in for the varactors beyond the window; not measured at this corner, to be replaced "
-          "by the model bench's measurements")
+          "by the model bench's measurements. clip_s is 300 ps at every corner, the plan's aim for the "
+          "pump's clip and not a measurement. drift_hz is the vco bench's lock_drift_mhz from "
+          f"{DRIFT_RUN}")
+
+# The pump bench does not measure the clip yet, so every corner takes the plan's aim
+CLIP_S = 300e-12
 
 KVCO = 250e6
 OUTSIDE_SHARE = 1 / 3
@@ -72,6 +81,8 @@ def corner(name):
         "ref4_lead_s": 1.75e-9,
         "flag_s": 250e-12,
         "pfd_reset_s": 120e-12,
+        "clip_s": CLIP_S,
+        "drift_hz": DRIFT_HZ[name],
         "tuning_v": voltages,
         "tuning_hz": frequencies,
         "source": SOURCE,

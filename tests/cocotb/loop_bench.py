@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from model.timeloop import Loop, Reference, Tuning  # noqa: E402
+from measures import COUNT_HZ, settled_vctrl, time_error, window_reach_hz, worst_residual_hz  # noqa: E402
 
 RESET, SEARCH, ACQUIRE, LOCKED, HOLD = range(5)
 
@@ -29,6 +30,17 @@ SEED = 20261221
 TIME_OUT_S = 256 * 16e-9
 PROVEN_S = 256 * 16e-9
 
+# A missing reference edge to the gate's clk_log edge: nine clk_fb cycles and clk_log's 150 ps
+# at worst, with 0.1 ns for the clipped kick's pull on clk_fb
+MISSING_EDGE_LATENCY_S = 36.25e-9
+
+# -40 to 125 C in 20 us, with 2 us of settling before and after
+TEMPERATURE_RAMP_S = 20e-6
+TEMPERATURE_SETTLE_S = 2e-6
+
+# a quarter period of the 4.0 GHz I clock
+I_QUARTER_S = 62.5e-12
+
 # mid-window times after SEARCH is entered: three 64-period windows, then two of 128
 SEARCH_WINDOWS_S = (0.8e-6, 2.1e-6, 3.4e-6, 4.9e-6, 7.2e-6)
 
@@ -41,9 +53,7 @@ def nearest_band(parameters, target_hz):
     return min(range(len(bands)), key=lambda code: abs(bands[code] - target_hz))
 
 
-# One clk_fb count in the search's 128-period window is 15.6 MHz of oscillator frequency, so the
-# search can keep any band whose distance from the target is within one count of the nearest's.
-COUNT_HZ = 32 / (128 * 16e-9)
+# The search can keep any band whose distance from the target is within one count of the nearest's.
 
 
 def search_bands(parameters, target_hz):
@@ -53,11 +63,13 @@ def search_bands(parameters, target_hz):
 
 
 class Sample:
-    __slots__ = ("time", "state", "bank", "lock", "gate", "ref_lost", "cal_fail", "pump_en", "vctrl")
+    __slots__ = ("time", "state", "bank", "lock", "gate", "ref_lost", "cal_fail", "pump_en", "pump_clip", "vctrl",
+                 "settled")
 
-    def __init__(self, time, dut, vctrl):
+    def __init__(self, time, dut, loop):
         self.time = time
-        self.vctrl = vctrl
+        self.vctrl = loop.vctrl()
+        self.settled = settled_vctrl(loop)
         self.state = int(dut.state.value)
         self.bank = int(dut.bank.value)
         self.lock = int(dut.lock.value)
@@ -65,6 +77,20 @@ class Sample:
         self.ref_lost = int(dut.ref_lost.value)
         self.cal_fail = int(dut.cal_fail.value)
         self.pump_en = int(dut.pump_en.value)
+        self.pump_clip = int(dut.pump_clip.value)
+
+
+class Outputs:
+    """What the sequencer set on one clk_log rising edge, read just before the next one."""
+
+    __slots__ = ("time", "state", "lock", "gate", "pump_clip")
+
+    def __init__(self, time, dut):
+        self.time = time
+        self.state = int(dut.state.value)
+        self.lock = int(dut.lock.value)
+        self.gate = int(dut.gate.value)
+        self.pump_clip = int(dut.pump_clip.value)
 
 
 class Cycle:
@@ -84,11 +110,12 @@ class Cycle:
 class Bench:
     """One case: the DUT reset, then the loop model driving its clocks and flags."""
 
-    def __init__(self, dut, name, target_hz=8.0e9, parameters=None, **reference):
+    def __init__(self, dut, name, target_hz=8.0e9, parameters=None, override=None, **reference):
         self.dut = dut
         self.name = name
         self.p = dict(parameters or PARAMETERS)
         self.target_hz = target_hz
+        self.override = override
         rng = random.Random(f"{SEED}:{name}:{self.p['corner']}")
         reference.setdefault("phase_s", rng.uniform(0.0, 4e-9))
         self.reference = Reference(f_hz=target_hz / self.p["n"], **reference)
@@ -101,19 +128,24 @@ class Bench:
         self.watch_cycles = False
         self.cycles = []
         self.ref4_changes = [0, 0]
+        self.outputs = []
+        self.last_rise = None
+        self.fb_edges = []
 
     def now(self):
         return self.loop.time
 
     def _controls(self):
         dut = self.dut
-        self.loop.set_controls(int(dut.bank.value), int(dut.pump_en.value), int(dut.preset.value))
+        self.loop.set_controls(int(dut.bank.value), int(dut.pump_en.value), int(dut.preset.value),
+                               int(dut.pump_clip.value))
 
     async def start(self):
         dut = self.dut
         for name in ("clk_fb", "clk_log", "ref4", "late", "early", "mode", "bank_ovr_en"):
             getattr(dut, name).value = 0
-        dut.bank_ovr.value = 0
+        dut.bank_ovr.value = 0 if self.override is None else self.override
+        dut.bank_ovr_en.value = int(self.override is not None)
         dut.oe.value = 1
         dut.rst_n.value = 0
         await Timer(1, "ps")
@@ -140,15 +172,21 @@ class Bench:
                 self._controls()
             if name == "ref4":
                 self.ref4_changes[value] += 1
-            elif name == "clk_log" and value == 1 and self.watch_cycles:
-                self.cycles.append(Cycle(time_s, dut, self.ref4_changes[1], self.ref4_changes[0]))
-                self.ref4_changes = [0, 0]
+            elif name == "clk_log" and value == 1:
+                if self.last_rise is not None:
+                    self.outputs.append(Outputs(self.last_rise, dut))
+                self.last_rise = time_s
+                if self.watch_cycles:
+                    self.cycles.append(Cycle(time_s, dut, self.ref4_changes[1], self.ref4_changes[0]))
+                    self.ref4_changes = [0, 0]
+            elif name == "clk_fb" and value == 1 and self.watch_cycles:
+                self.fb_edges.append(time_s)
             getattr(dut, name).value = value
 
             # Outputs change on clk_log's rising edge and are read on its falling edge, so
             # every time taken from the trace is up to 8 ns late.
             if name == "clk_log" and value == 0:
-                sample = Sample(time_s, dut, self.loop.vctrl())
+                sample = Sample(time_s, dut, self.loop)
                 self.trace.append(sample)
                 for hook in list(self.hooks):
                     if hook(self, sample):
@@ -175,6 +213,13 @@ class Bench:
 
     def last(self):
         return self.trace[-1] if self.trace else None
+
+    def output_change(self, test, after):
+        """The first clk_log edge after a time whose outputs pass test, or None."""
+        for outputs in self.outputs:
+            if outputs.time >= after and test(outputs):
+                return outputs
+        return None
 
 
 def report(bench, failures, figures):
@@ -340,6 +385,7 @@ async def loss_case(dut, name, when, offset_s=0.5e-6):
             loss["start"] = sample.time
             loss["state"] = sample.state
             loss["bank"] = sample.bank
+            loss["settled"] = sample.settled
             bench.reference.add_gap(sample.time, sample.time + LOSS_S)
             loss["stop"] = sample.time + LOSS_S
         return ready
@@ -372,6 +418,22 @@ async def loss_case(dut, name, when, offset_s=0.5e-6):
             failures.append("gate, lock or pump_en high in holdover")
         if loss["state"] in (ACQUIRE, LOCKED) and any(s.bank != loss["bank"] for s in holding):
             failures.append("bank changed in holdover")
+        if any(s.pump_clip for s in holding):
+            failures.append("pump_clip high in holdover")
+
+    # In LOCKED the first missing edge closes the gate ahead of the loss, and the clipped pump
+    # keeps Vctrl near the lock point for HOLD.
+    gate_ahead = hold_move = None
+    if loss["state"] == LOCKED and detect_s is not None:
+        closed = bench.output_change(lambda o: not o.gate, after=loss["start"])
+        gate_ahead = lost.time - closed.time if closed else None
+        if gate_ahead is None or gate_ahead <= 0:
+            failures.append("the gate did not close ahead of ref_lost")
+        clip_move = bench.p["icp_a"] * bench.p["gain_dn"] * bench.p["clip_s"] / (bench.p["c1_f"] + bench.p["c2_f"])
+        hold_move = abs(holding[-1].settled - loss["settled"]) if holding else None
+        if hold_move is None or hold_move > 2 * clip_move:
+            failures.append(f"Vctrl held {hold_move * 1e3 if hold_move is not None else float('nan'):.1f} mV "
+                            f"from its lock point, over twice the clipped charge's {clip_move * 1e3:.1f} mV")
 
     found = loss["state"] in (ACQUIRE, LOCKED)
     if found:
@@ -391,6 +453,10 @@ async def loss_case(dut, name, when, offset_s=0.5e-6):
     if found and holding:
         # the pump is off in HOLD, so Vctrl is C1 and C2's shared charge, not the rail
         figures["hold_vctrl_v"] = round(holding[-1].vctrl, 3)
+    if hold_move is not None:
+        figures["hold_move_mv"] = round(hold_move * 1e3, 1)
+    if gate_ahead is not None:
+        figures["gate_ahead_ns"] = round(gate_ahead * 1e9, 1)
     report(bench, failures, figures)
     return took
 
@@ -488,10 +554,13 @@ async def one_edge_per_cycle(dut, name):
 
 
 async def missing_edge(dut, name, parameters=None):
-    """One reference edge missing in LOCKED, at 16 places, must not drop lock.
+    """One reference edge missing in LOCKED, at 16 places.
 
     Each missing edge moves ref4 by one reference period, so the 16 cover every ref4 phase
-    against the clk_log grid with the missing edge in each of the four clk_fb slots.
+    against the clk_log grid with the missing edge in each of the four clk_fb slots. Each must
+    close lock and the gate within the supervisor's latency, hold Vctrl with the clipped pump,
+    keep I's time error within a quarter period while the gate is open, and relock on the same
+    band without a search.
     """
     bench = Bench(dut, name, parameters=parameters)
     await bench.start()
@@ -512,46 +581,128 @@ async def missing_edge(dut, name, parameters=None):
             index += 1
         edge = origin + index * period
         before = bench.last()
-        if not before.lock:
-            failures.append(f"miss {k}: not locked when the edge went missing")
+        if not (before.lock and before.gate and before.pump_clip):
+            failures.append(f"miss {k}: lock {before.lock}, gate {before.gate}, pump_clip {before.pump_clip} "
+                            "when the edge went missing")
         bench.reference.add_gap(edge - period / 2, edge + period / 2)
         await bench.run(edge + spacing)
-        misses.append(edge)
+        misses.append((edge, before))
 
-    drops = 0
-    slipped = 0
-    out_runs = []
-    unlocked = []
-    peaks = []
-    for edge in misses:
-        after = [c for c in bench.cycles if edge <= c.time < edge + spacing]
-        run = longest = 0
-        for cycle in after:
-            run = 0 if cycle.in_window else run + 1
-            longest = max(longest, run)
-        out_runs.append(longest)
-        slipped += sum(cycle.edges != 1 for cycle in after)
-        dropped = bench.lock_drops(after=edge) - bench.lock_drops(after=edge + spacing)
-        drops += dropped
-        if dropped:
-            fall = bench.first(lambda s: s.lock == 0, after=edge)
-            back = bench.first(lambda s: s.lock == 1, after=fall.time)
-            unlocked.append((back.time if back else edge + spacing) - fall.time)
-        # the DN pulse that spans the missing edge is left out; what follows is the transient
-        errors = [abs(error) for time, error in bench.loop.errors
-                  if edge + period + 1e-9 < time < edge + spacing and abs(error) < period / 2]
-        peaks.append(max(errors) if errors else 0.0)
-    if drops:
-        failures.append(f"lock dropped after {drops} of {len(misses)} missing edges")
+    clip_charge = bench.p["icp_a"] * max(bench.p["gain_up"], bench.p["gain_dn"]) * bench.p["clip_s"]
+    clip_move = clip_charge / (bench.p["c1_f"] + bench.p["c2_f"])
+    errors = time_error(bench.fb_edges, origin, period)
+    latencies, i_errors, moves, relocks = [], [], [], []
+    searched = clip_dropped = 0
+    for k, (edge, before) in enumerate(misses):
+        closed = bench.output_change(lambda o: not o.gate or not o.lock, after=edge)
+        if closed is None or closed.time > edge + spacing:
+            failures.append(f"miss {k}: the gate never closed")
+            continue
+        latencies.append(closed.time - edge)
+        if closed.gate or closed.lock:
+            failures.append(f"miss {k}: lock {closed.lock} and gate {closed.gate} did not fall together")
+        relocked = bench.output_change(lambda o: o.lock and o.gate, after=closed.time)
+        back = relocked.time if relocked and relocked.time < edge + spacing else None
+        if back is None:
+            failures.append(f"miss {k}: no relock within {us(spacing)} us")
+        else:
+            relocks.append(back - closed.time)
+        stop = back or edge + spacing
+        if any(not o.pump_clip for o in bench.outputs if edge <= o.time <= stop):
+            clip_dropped += 1
+        if bench.ever(lambda s: s.state in (SEARCH, HOLD) or s.ref_lost or s.cal_fail, after=edge,
+                      before=edge + spacing):
+            searched += 1
+        if bench.last().bank != before.bank:
+            failures.append(f"miss {k}: bank moved from {before.bank}")
+
+        # time error from the locked phase before the miss, while the gate is still open
+        locked = [error for time, error in errors if edge - 100e-9 < time < edge - period]
+        opened = [error for time, error in errors if edge - period < time <= closed.time]
+        if locked and opened:
+            i_errors.append(max(abs(error - locked[-1]) for error in opened))
+        moves.append(max(abs(s.settled - before.settled) for s in bench.trace if edge <= s.time <= stop))
+
+    if len(latencies) == len(misses) and max(latencies) > MISSING_EDGE_LATENCY_S:
+        failures.append(f"gate closed {max(latencies) * 1e9:.2f} ns after a missing edge, "
+                        f"limit {MISSING_EDGE_LATENCY_S * 1e9:.2f} ns")
+    if clip_dropped:
+        failures.append(f"pump_clip fell before the relock after {clip_dropped} of {len(misses)} misses")
+    if searched:
+        failures.append(f"SEARCH, HOLD, ref_lost or cal_fail after {searched} of {len(misses)} misses")
+    if len(i_errors) < len(misses):
+        failures.append(f"time error read after only {len(i_errors)} of {len(misses)} misses")
+    elif max(i_errors) > I_QUARTER_S:
+        failures.append(f"I's time error reached {max(i_errors) * 1e12:.1f} ps with the gate open, "
+                        f"limit {I_QUARTER_S * 1e12:.1f} ps")
+    if moves and max(moves) > 2 * clip_move:
+        failures.append(f"Vctrl settled {max(moves) * 1e3:.1f} mV from its lock point, over twice the "
+                        f"clipped charge's {clip_move * 1e3:.1f} mV")
     if bench.ever(lambda s: s.ref_lost == 1 or s.cal_fail == 1, after=lock_s):
         failures.append("ref_lost or cal_fail raised")
-    figures = {"misses": len(misses), "lock_drops": drops,
-               "longest_out_of_window": max(out_runs),
-               "out_of_window_runs": "".join(str(run) for run in out_runs),
-               "cycles_without_one_edge": slipped,
-               "peak_error_ps": round(max(peaks) * 1e12, 1),
-               "flag_ps": round(bench.p["flag_s"] * 1e12, 1),
-               "unlocked_us": us(max(unlocked)) if unlocked else 0.0}
+    figures = {"misses": len(misses),
+               "gate_ns": f"{min(latencies) * 1e9:.2f}-{max(latencies) * 1e9:.2f}" if latencies else None,
+               "i_error_ps": round(max(i_errors) * 1e12, 1) if i_errors else None,
+               "vctrl_move_mv": round(max(moves) * 1e3, 1) if moves else None,
+               "clip_move_mv": round(clip_move * 1e3, 1),
+               "relock_us": us(max(relocks)) if relocks else None,
+               "searches": searched, "clip_ps": round(bench.p["clip_s"] * 1e12, 1)}
+    report(bench, failures, figures)
+
+
+async def temperature_ramp(dut, name, cold_first):
+    """Lock at one end of -40 to 125 C and move the oscillator through its drift to the other.
+
+    Warming lowers every band, so the worst start cold has the target above the kept band by the
+    search's worst residual, and the worst start hot has it below. The override holds that band,
+    because the search picks within a count by the reference's phase. The ramp is some 10^7 times
+    faster than any package heats, but it only asks the loop for a steady 0.4 ps or so of phase
+    error, so the loop still follows it as it would a slow one.
+
+    Vctrl must stay inside the pump's control window, because the model's pump keeps its current
+    beyond the window, where the transistor pump does not.
+    """
+    band = PARAMETERS["band"]
+    residual = worst_residual_hz(PARAMETERS, band)
+    drift = PARAMETERS["drift_hz"]
+    sign = 1 if cold_first else -1
+    target = PARAMETERS["bands_hz"][band] + sign * residual
+    bench = Bench(dut, name, target_hz=target, override=band)
+    await bench.start()
+    lock_s = await lock_and_hold(bench, bench.release_s + RELOCK_S, hold_s=TEMPERATURE_SETTLE_S)
+    failures = []
+    if lock_s is None:
+        failures.append(f"no lock at the start temperature on band {band}")
+        report(bench, failures, {})
+        return
+    start = bench.now()
+    bench.loop.ramp_drift(start, start + TEMPERATURE_RAMP_S, -sign * drift)
+    await bench.run(start + TEMPERATURE_RAMP_S + TEMPERATURE_SETTLE_S)
+
+    after_lock = [s for s in bench.trace if s.time >= lock_s]
+    drops = bench.lock_drops(after=lock_s)
+    gate_closed = any(not o.gate for o in bench.outputs if o.time >= lock_s)
+    low, high = PARAMETERS["vctrl_min_v"], PARAMETERS["vctrl_max_v"]
+    extreme = max(after_lock, key=lambda s: sign * s.vctrl).vctrl
+    errors = [abs(error) for time, error in bench.loop.errors if start < time]
+    last = bench.last()
+    if drops:
+        failures.append(f"lock dropped {drops} times")
+    if gate_closed:
+        failures.append("the gate closed")
+    if not (last.lock and last.gate and last.state == LOCKED):
+        failures.append(f"state {last.state}, lock {last.lock}, gate {last.gate} at the end")
+    if not low <= extreme <= high:
+        failures.append(f"Vctrl reached {extreme:.3f} V, outside the pump's window {low:.2f} to {high:.2f} V")
+    needed = residual + drift
+    reach = window_reach_hz(PARAMETERS, cold_first)
+    figures = {"residual_mhz": round(residual / 1e6, 1), "drift_mhz": round(drift / 1e6, 1),
+               "needed_mhz": round(needed / 1e6, 1), "window_reach_mhz": round(reach / 1e6, 1),
+               "reach_short": int(needed > reach), "ramp_us": us(TEMPERATURE_RAMP_S),
+               "vctrl_lock_v": round(bench.first(lambda s: s.time >= start).vctrl, 3),
+               "vctrl_extreme_v": round(extreme, 3), "vctrl_end_v": round(last.vctrl, 3),
+               "ramp_error_ps": round(max(errors) * 1e12, 1) if errors else None,
+               "lock_drops": drops, "gate_closed": int(gate_closed)}
     report(bench, failures, figures)
 
 
@@ -657,8 +808,12 @@ def _register():
         left = bench.lock_drops(after=start) > 0
         if not left:
             failures.append("lock held through two flagged clk_log cycles")
+        acquire = bench.first(lambda s: s.state == ACQUIRE, after=start)
+        full_pump = acquire is not None and acquire.pump_en and not acquire.pump_clip
+        if left and not full_pump:
+            failures.append("ACQUIRE after two flagged cycles kept the clip")
         report(bench, failures, {"lock_drops": drops, "gate_closed": int(gate_closed),
-                                 "left_on_two": int(left)})
+                                 "left_on_two": int(left), "full_pump": int(full_pump)})
 
     _case("isolated_flag_in_locked", isolated_flag)
 
@@ -681,6 +836,8 @@ def _register():
     _case("retune_twice", retune_twice)
     _case("one_edge_per_locked_cycle", one_edge_per_cycle)
     _case("missing_edge_in_locked", missing_edge)
+    _case("temperature_cold_to_hot", lambda dut, name: temperature_ramp(dut, name, cold_first=True))
+    _case("temperature_hot_to_cold", lambda dut, name: temperature_ramp(dut, name, cold_first=False))
 
 
 _register()

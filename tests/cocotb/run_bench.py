@@ -20,7 +20,32 @@ CASES = (
     "loss_in_acquire", "loss_in_locked", "worst_residual", "isolated_flag_in_locked",
     "reference_duty_40", "reference_duty_60",
     "retune_twice", "one_edge_per_locked_cycle", "missing_edge_in_locked",
+    "temperature_cold_to_hot", "temperature_hot_to_cold",
 )
+
+
+# Cases that fail for a known shortfall of the design, each with its reason and the figure that
+# must read 1 to show that shortfall. A listed case prints as MISS and stays out of failures = N,
+# but one that passes, or fails without its figure, counts as a failure, so the list stays true.
+SHORT_REACH = ("the oscillator's reach is short: band 8 tunes less inside the pump's window than the "
+               "search's worst residual plus the drift from -40 to 125 C (temperature_drift on signoff/pending)")
+LISTED_MISSES = {
+    (corner, case): (SHORT_REACH, "reach_short")
+    for corner in ("slow", "fast") for case in ("temperature_cold_to_hot", "temperature_hot_to_cold")
+}
+
+
+def listed(entry):
+    """The entry with a listed miss's verdict and reason, or as it stands when the case is not listed."""
+    miss = LISTED_MISSES.get((entry["corner"], entry["case"]))
+    if miss is None:
+        return entry
+    reason, figure = miss
+    if entry["verdict"] == "PASS":
+        return dict(entry, verdict="FAIL", detail="listed as a miss but passed, so it must come off the list")
+    if entry["figures"].get(figure) != 1:
+        return dict(entry, detail=f"{entry['detail']}; listed as a miss, but {figure} is not 1")
+    return dict(entry, verdict="MISS", detail=f"{entry['detail']}; listed miss, {reason}")
 
 
 def build(work):
@@ -96,11 +121,12 @@ def main(argv=None):
     results = []
     for parameters in sets:
         for entry in run_corner(runner, work, parameters, options.case or CASES):
+            entry = listed(entry)
             print(case_line(entry), flush=True)
             results.append(entry)
     if options.json:
         options.json.write_text(json.dumps(results, indent=1))
-    print(f"failures = {sum(entry['verdict'] != 'PASS' for entry in results)}")
+    print(f"failures = {sum(entry['verdict'] == 'FAIL' for entry in results)}")
     return 0
 
 
