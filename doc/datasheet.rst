@@ -128,6 +128,10 @@ d_cosim bridges with 10 ps delays.
      - in
      - pump_en
      - pump enable, low tristates the pump
+   * - pump_clip_l
+     - in
+     - pump_clip
+     - turns the pump off on a long lone UP or DN pulse (see Pump clip and a missing edge)
    * - preset_l
      - in
      - preset
@@ -290,8 +294,8 @@ clock, so the register block must synchronise them before they are read.
    * - lock
      - 0
      - 0
-     - The loop has been in window for 64 consecutive clk_log cycles and has not since left it
-       for two consecutive cycles.
+     - The loop has been in window for 64 consecutive clk_log cycles, and has not since left the
+       window for two consecutive cycles or shown a ref4 gap with an out-of-window cycle.
    * - ref_lost
      - 1
      - 0
@@ -324,22 +328,25 @@ counted, here and wherever this datasheet speaks of ref4 edges, so its duty does
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 12 10 10 10 50
+   :widths: 8 12 9 10 9 8 44
 
    * - state
      - Name
      - pump_en
+     - pump_clip
      - preset
      - gate
      - Leaves
    * - 0
      - RESET
      - 0
+     - 0
      - 1
      - 0
      - to SEARCH (to ACQUIRE with bank_ovr_en) once ref4 is present
    * - 1
      - SEARCH
+     - 0
      - 0
      - 1
      - 0
@@ -348,6 +355,7 @@ counted, here and wherever this datasheet speaks of ref4 edges, so its duty does
    * - 2
      - ACQUIRE
      - 1
+     - 0, or 1 after a ref4 gap in LOCKED
      - 0
      - 0
      - to LOCKED after 64 consecutive in-window cycles; after 256 cycles without lock, to SEARCH,
@@ -355,12 +363,16 @@ counted, here and wherever this datasheet speaks of ref4 edges, so its duty does
    * - 3
      - LOCKED
      - 1
+     - 1
      - 0
      - oe
-     - to ACQUIRE after two consecutive out-of-window cycles. Once LOCKED has lasted 256 cycles,
-       the next time-out searches again instead of failing.
+     - to ACQUIRE with pump_clip kept high on a ref4 gap in an out-of-window cycle or in the cycle
+       after one, and with the full pump after two consecutive out-of-window cycles without a
+       gap. Once LOCKED has lasted 256 cycles, the next time-out searches again instead of
+       failing.
    * - 4
      - HOLD
+     - 0
      - 0
      - 0
      - 0
@@ -368,9 +380,15 @@ counted, here and wherever this datasheet speaks of ref4 edges, so its duty does
    * - 5
      - FAIL
      - 0
+     - 0
      - 1
      - 0
      - only by rst_n
+
+LOCKED keeps lock and the gate through one out-of-window cycle, so that a stray flag from the lock
+detector does not stop the PHY's clocks, and leaves after two in a row. A missing reference edge is
+told apart by the ref4 gap that it leaves, and it closes lock and the gate within two clk_log
+cycles (see Pump clip and a missing edge).
 
 ACQUIRE gives up after 256 cycles without lock, because a band that cannot reach the target
 leaves the loop railed. It then runs the search again, and a second time-out in a row sets
@@ -410,7 +428,7 @@ The table gives the sequencer's own time with clk_log and ref4 both at 62.5 MHz 
 Icarus testbench (``tests/cases/ctrl_tb.sv``) counts it. The search steps come from its flat-bank
 case, where every band runs at 8.0 GHz and the search ends after four windows, and the whole search
 adds the neighbour's window, which takes as long as the LSB trial. The other rows come from its
-time-out, loss, return and retune cases. During the search clk_log runs at the trial band's
+time-out, loss, return, missing-edge and retune cases. During the search clk_log runs at the trial band's
 frequency, so the settling wait scales with it while the windows do not.
 
 .. list-table::
@@ -438,6 +456,9 @@ frequency, so the settling wait scales with it while the windows do not.
    * - ACQUIRE time-out
      - 256
      - 4.10 µs
+   * - Missing reference edge to lock and the gate falling (3 to 9 clk_fb cycles and 150 ps)
+     - 0.76 to 2.26
+     - 12.15 to 36.15 ns
    * - Last ref4 edge to ref_lost, at most
      - under 4
      - 0.06 µs
@@ -633,12 +654,14 @@ Reference loss and relock
 -------------------------
 
 The supervisor runs from the oscillator, so it keeps working when the reference stops. Once ref4
-edges are missing (the rule is given under ref_lost in STATUS), RESET, SEARCH, ACQUIRE and LOCKED
-go straight to HOLD. There ref_lost is set, lock falls, the gate closes, the pump is tristated and
-the band is kept. Until HOLD is reached the pump sinks Icp and drives Vctrl toward the rail, but
-once the pump is off C2 shares its charge with C1. Vctrl then rests between the rail and the old
-lock point, so the oscillator and clk_log keep running near the low edge of the band until the
-reference returns.
+edges are missing (the rule is given under ref_lost in STATUS), RESET, SEARCH and ACQUIRE go
+straight to HOLD. LOCKED gets there through ACQUIRE, because the first missing edge has already
+closed the gate as described below. In HOLD ref_lost is set, lock falls, the gate is closed, the
+pump and its clip are off and the band is kept. From ACQUIRE the full pump sinks Icp until HOLD
+is reached and drives Vctrl toward the rail, and once the pump is off C2 shares its charge with
+C1, so Vctrl rests between the rail and the old lock point. From LOCKED the clipped pump stops
+after the clip time, so Vctrl stays near its lock point and the oscillator keeps close to its
+locked frequency until the reference returns.
 
 When ref4 edges have been back for 4 clk_log cycles, ref_lost falls and the sequencer returns to
 ACQUIRE with the same band, without a new search. lock rises again after 64 in-window cycles, and
@@ -677,10 +700,90 @@ its MSB when the reference returns, because a half-finished code is no band. Suc
 whole cold start, 9.72 to 10.29 µs from the end of the loss over the logic bench's cases at the
 three corners.
 
-A single missing reference edge costs one out-of-window cycle and keeps lock. The PFD's reset
-swallows the fb edge that follows the long DN pulse, so the loop keeps its cycle, and the phase
-transient that follows stays inside the lock detector's window (125 ps at tt in the logic bench's
-missing-edge case, loop model).
+Pump clip and a missing edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A missing reference edge leaves DN high on its own for a whole reference period. With the full
+pump that is Icp times 4 ns (2 pC), which drives Vctrl to the rail. While
+pump_clip is high, the pump turns both sides off once UP or DN has been high without the other
+for longer than its clip time, and keeps them off until the PFD resets, so the edge costs only
+Icp times the clip time. The clip time is aimed at 250 to 350 ps over the corners, above the phase
+error at which the lock detector flags a cycle, so that a locked pulse is never cut. The pump
+bench does not measure it yet, and the model takes 300 ps at every corner. pump_clip is high in
+LOCKED and in the ACQUIRE that follows a missing edge. It is low in every other state, and in
+every other ACQUIRE (acquisition, a relock after HOLD, and after a phase disturbance), where the
+loop needs the full pump.
+
+The edge is told apart from a stray flag by the ref4 gap that it leaves. Every rising ref4 edge
+after it comes one reference period late, so ref4 shows more than four clk_fb cycles without a
+rising edge, read through the same synchroniser as the window. A gap in an out-of-window cycle,
+or in the cycle after one, closes lock and the gate on that cycle's clk_log edge. The band and the
+phase are still good, so the sequencer relocks in ACQUIRE with pump_clip still high and raises
+lock and the gate again after 64 in-window cycles, without a search. Two out-of-window cycles in
+a row without a gap are a real phase disturbance and relock with the full pump.
+
+The latency from the missing edge to the gate follows from the lock placement. fb sits on the
+reference, the clk_fb falling edges lie 2 ns after each reference edge (T + 2 ns + k x 4 ns for an
+edge missing at T), and ref4 and the lock detector's flags reach their synchronisers ahead of the
+falling edge that follows their reference edge (ref4 about 1.75 ns ahead, see the ref4_margin
+row).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Time after T
+     - Step
+   * - 2 ns
+     - The early flag is captured, because DN is still high at the lock detector's sample.
+   * - 6 ns
+     - The flag passes the synchroniser's second stage.
+   * - 10 ns
+     - The flag enters the window history.
+   * - 10 to 22 ns
+     - The ref4 gap enters its history, at 10 ns when the missing edge is the one that would have
+       raised ref4 and at 22 ns when it is the one after.
+   * - 12.15 to 36.15 ns
+     - The clk_log cycle that holds the gap ends, 2.15 ns after a falling edge and up to three
+       falling edges later, and lock and the gate fall on that edge.
+
+The gate thus falls 12.15 ns after the missing edge at best and 36.15 ns at worst, when the gap
+comes in the first slot of its clk_log cycle. A ref4 that reached its synchroniser just after its
+sampling edge, outside the ref4_margin row, would move the gap one clk_fb cycle later (40.15 ns),
+still within the cycle after the flag. The Icarus testbench, which leaves out one edge in
+each of the four slots after a rising ref4 edge against each of the four clk_log phases, gives
+exactly that range. The logic bench runs the same 16 misses on the loop model with the clip at
+300 ps (logic bench at commit b1abe92, loop model with the logic in Icarus, at the corner files'
+design values).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Logic bench, one missing edge in LOCKED, 16 phases
+     - tt
+     - slow
+     - fast
+   * - Missing edge to the gate falling
+     - 12.18 to 36.17 ns
+     - 12.18 to 36.18 ns
+     - 12.18 to 36.17 ns
+   * - Largest time error at I while the gate is open
+     - 37.2 ps
+     - 37.1 ps
+     - 37.2 ps
+   * - Largest move of Vctrl's settled value
+     - 13.8 mV
+     - 13.8 mV
+     - 13.8 mV
+   * - Gate closed to lock again
+     - 1.02 µs
+     - 1.02 µs
+     - 1.02 µs
+
+The time error stays under a quarter period of I (62.5 ps), and Vctrl's move is the clipped
+charge over C1 + C2. A reference that stops in LOCKED closes the gate 24 ns ahead of ref_lost at all three corners, and HOLD keeps
+Vctrl 13.8 mV from its lock point.
 
 Results
 -------

@@ -82,6 +82,37 @@ Queue in a format string
    Icarus 13 stops at run time on ``$sformatf("%p", queue)``. The testbench builds the string
    itself.
 
+Missing reference edge in LOCKED
+   A missing edge leaves DN high for a whole reference period, which drives Vctrl to the rail,
+   and LOCKED kept lock and the gate up until two out-of-window cycles had passed and ran the
+   pump until HOLD (Design reviews of Suclor, Review of the signed-off design, SR-4). The
+   supervisor now drives pump_clip high in LOCKED, so the pump stops after the clip time of a
+   lone pulse, and a ref4 gap with a flagged cycle closes lock and the gate and relocks with
+   the clip kept on. In the logic bench at commit b1abe92 (loop model, clip at the 300 ps aim)
+   the gate falls 12.18 to 36.18 ns after the edge, I's time error while the gate is open stays
+   at 37.1 to 37.2 ps and Vctrl's settled value moves 13.8 mV at all three corners, and every
+   miss relocks in 1.02 µs without a search.
+
+Gap judged only in its own cycle
+   A ref4 gap comes 0 to 3 clk_fb cycles after the flag of the missing edge, and a five-cycle
+   ref4 interval can leave every clk_log cycle with one edge. A rule that closed the gate only on
+   an out-of-window cycle holding the gap itself therefore kept the gate open in 6 of the 16
+   phases of the Icarus testbench's missing-edge case, because the cycle after the flag was in
+   window. A gap in the cycle after a flagged one now closes the gate as well, and the testbench
+   runner carries that rule as a planted bug that the case must catch.
+
+Temperature ramps run out of the pump's window (open)
+   The logic bench's temperature cases hold band 8 with the target at the search's worst
+   residual (52.3, 56.1 and 52.3 MHz at tt, slow and fast, from the corner files' bands) and move
+   the oscillator through the vco bench's drift (22.1, 24.8 and 24.1 MHz, clean-clone run of
+   commit fda7c7b, schematic), so they need 74.4, 81.0 and 76.4 MHz against 75.0, 62.5 and
+   75.0 MHz inside the pump's window. At tt Vctrl stops at 0.898 and 0.302 V. At slow it reaches
+   1.073 and 0.127 V and at fast 0.917 and 0.283 V, outside the window (logic bench at commit
+   b1abe92, loop model). The loop stays locked with the gate open in every case, but only
+   because the model's pump keeps its current past the window. The four slow and fast cases are
+   listed misses until the oscillator's reach covers the residual and the drift
+   (``temperature_drift`` on the pending list).
+
 Sizing sweeps
 -------------
 

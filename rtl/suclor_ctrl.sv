@@ -453,7 +453,9 @@ module suclor_ctrl (
             //   k + 0 to 3  the clk_log cycle holding the gap ends, 2.15 ns after a falling edge
             //
             // The gate thus falls 12.15 ns after the missing edge at best and 36.15 ns at worst
-            // (gap at k = 5 in the first slot of its clk_log cycle), plus clk-to-q.
+            // (gap at k = 5 in the first slot of its clk_log cycle), plus clk-to-q. A ref4 that
+            // reached its synchroniser just after that falling edge instead would move the gap,
+            // still within the cycle after the flag, one clk_fb cycle later (40.15 ns).
             //
             // After 256 cycles in LOCKED the loop has proved its band, so a later time-out
             // gets its own retry. Clearing the retry on entry instead would let a railed loop

@@ -23,12 +23,37 @@ ACQUISITION_US = 1.0
 COLD_START_LIMIT_US = 15.0
 
 
-@pytest.fixture(scope="module")
-def run(tmp_path_factory):
+# Applied only to a copy in a temporary folder. The lines before the diff are ignored by patch.
+GAP_OWN_CYCLE = """\
+Deliberate test bug, for tests/test_ctrl_icarus.py only: a ref4 gap closes the gate only in an
+out-of-window cycle of its own, so a missing edge whose gap lands in the cycle after the flag
+keeps the gate open. The missing-edge checks must fail.
+
+--- suclor_ctrl.sv
++++ suclor_ctrl.sv
+@@ -1,3 +1,5 @@
++// Deliberate test bug: a ref4 gap closes the gate only in an out-of-window cycle of its own,
++// so a gap that lands in the cycle after the flag is missed. Only tests/test_ctrl_icarus.py uses it.
+ // The Suclor supervisor runs from the oscillator, so it keeps working when the reference fails.
+ // At start-up it holds the pump off with Vctrl preset, picks the oscillator band by a binary
+ // search that counts clk_fb against ref4, then closes the loop and raises lock after 64
+@@ -471,7 +473,7 @@
+ 
+                 if (ref_missing) begin
+                     next = HOLD;
+-                end else if (ref4_gap && (!in_window || window_miss)) begin
++                end else if (ref4_gap && !in_window) begin
+                     next        = ACQUIRE;
+                     relock_next = 1'b1;
+                 end else if (in_window) begin
+"""
+
+
+def simulate(folder, rtl=RTL):
     if not shutil.which("iverilog") or not shutil.which("vvp"):
         pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
-    image = tmp_path_factory.mktemp("ctrl") / "ctrl_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RTL), str(BENCH)],
+    image = folder / "ctrl_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(rtl), str(BENCH)],
                    check=True, capture_output=True, text=True)
     done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
@@ -36,13 +61,22 @@ def run(tmp_path_factory):
     return done.stdout
 
 
-@pytest.fixture(scope="module")
-def checks(run):
+def verdicts(text):
     results = {}
-    for name, verdict, detail in CHECK.findall(run):
+    for name, verdict, detail in CHECK.findall(text):
         if results.get(name, ("PASS",))[0] == "PASS":
             results[name] = (verdict, detail.strip())
     return results
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("ctrl"))
+
+
+@pytest.fixture(scope="module")
+def checks(run):
+    return verdicts(run)
 
 
 @pytest.fixture(scope="module")
@@ -92,6 +126,23 @@ def test_missing_edge_closes_gate_and_keeps_clip(checks):
     # A flagged cycle with a ref4 gap closes lock and the gate; the clipped relock needs no search
     expect(checks, "missing_edge_closes_gate", "missing_edge_latency_range", "missing_edge_keeps_clip",
            "missing_edge_relocks")
+
+
+def test_planted_gap_rule_is_caught(tmp_path):
+    if not shutil.which("patch"):
+        pytest.fail("patch is not installed")
+    copy = tmp_path / "suclor_ctrl.sv"
+    copy.write_text(RTL.read_text())
+    patch_file = tmp_path / "gap_own_cycle.patch"
+    patch_file.write_text(GAP_OWN_CYCLE)
+    applied = subprocess.run(["patch", "--batch", "--forward", str(copy), str(patch_file)],
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, "the planted bug no longer applies: " + applied.stdout + applied.stderr
+    assert copy.read_text().startswith("// Deliberate test bug")
+    results = verdicts(simulate(tmp_path, copy))
+    assert results["missing_edge_closes_gate"][0] == "FAIL"
+    assert " open" in results["missing_edge_closes_gate"][1]
+    assert results["isolated_flag_keeps_lock"][0] == "PASS"
 
 
 def test_missing_edge_latency(timing):

@@ -552,12 +552,15 @@ module ctrl_tb;
             lock_fell_at = 0;
             miss_one_edge(1 + (miss + miss / 4) % 4, missing_at_pfd);
             wait_state(ACQUIRE, 6, reached);
-            latency = gate_fell_at - missing_at_pfd;
-            if (!reached || gate || lock || gate_fell_at == 0 || lock_fell_at != gate_fell_at)
+            if (!reached || gate || lock || gate_fell_at == 0 || lock_fell_at != gate_fell_at) begin
                 edge_ok = 1'b0;
-            if (miss == 0 || latency < latency_min) latency_min = latency;
-            if (miss == 0 || latency > latency_max) latency_max = latency;
-            edge_detail = {edge_detail, $sformatf(" %0d", latency)};
+                edge_detail = {edge_detail, " open"};
+            end else begin
+                latency = gate_fell_at - missing_at_pfd;
+                if (latency_min == 0 || latency < latency_min) latency_min = latency;
+                if (latency > latency_max) latency_max = latency;
+                edge_detail = {edge_detail, $sformatf(" %0d", latency)};
+            end
             wait_lock(100, cycles);
             if (clip_dropped) clip_ok = 1'b0;
             if (!lock || !gate || !pump_clip || state != LOCKED || search_seen || hold_seen ||
