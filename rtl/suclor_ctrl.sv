@@ -136,7 +136,9 @@ module suclor_ctrl (
     logic       saw_edge;
     logic       one_edge;
     logic       in_window;
+    logic       window_next;
     logic       ref4_gap;
+    logic       gap_out;
 
     // a fourth clk_fb cycle in a row without a rising ref4 edge, so the interval is past four
     assign ref4_late = !ref4_edge && edge_gap >= 4'd3;
@@ -144,6 +146,8 @@ module suclor_ctrl (
     assign edge_next = {edge_history[2:0], ref4_edge};
     assign flag_next = {flag_history[2:0], window_flag};
     assign gap_next  = {gap_history[2:0], ref4_late};
+
+    assign window_next = (|edge_next) && ((edge_next & (edge_next - 4'd1)) == 4'd0) && !(|flag_next);
 
     always_ff @(negedge clk_fb or negedge fb_rst_n)
         if (!fb_rst_n) begin
@@ -155,15 +159,19 @@ module suclor_ctrl (
             one_edge     <= 1'b0;
             in_window    <= 1'b0;
             ref4_gap     <= 1'b0;
+            gap_out      <= 1'b0;
         end else begin
             edge_history <= edge_next;
             flag_history <= flag_next;
             gap_history  <= gap_next;
-            ref4_gap     <= |gap_next;
             // set when the last four cycles saw a ref4 edge, exactly one, and no window flag
             saw_edge     <= |edge_next;
             one_edge     <= (|edge_next) && ((edge_next & (edge_next - 4'd1)) == 4'd0);
-            in_window    <= (|edge_next) && ((edge_next & (edge_next - 4'd1)) == 4'd0) && !(|flag_next);
+            in_window    <= window_next;
+            // gap_out is the gap in an out-of-window cycle, formed here to keep in_window's
+            // half-cycle path into the sequencer as short as it was
+            ref4_gap     <= |gap_next;
+            gap_out      <= (|gap_next) && !window_next;
             if (ref4_edge)
                 edge_gap <= '0;
             else if (!edge_gap[3])
@@ -258,8 +266,8 @@ module suclor_ctrl (
     assign override      = override_sync[1];
     assign mode_sel      = mode_sync[1];
 
-    // saw_edge, one_edge, in_window and ref4_gap, registered with the histories above, judge the
-    // clk_log cycle that just ended.
+    // saw_edge, one_edge, in_window, ref4_gap and gap_out, registered with the histories above,
+    // judge the clk_log cycle that just ended.
 
     // Reference return, for RESET and HOLD
     logic [2:0] return_count;
@@ -473,7 +481,7 @@ module suclor_ctrl (
 
                 if (ref_missing) begin
                     next = HOLD;
-                end else if (ref4_gap && (!in_window || window_miss)) begin
+                end else if (gap_out || (ref4_gap && window_miss)) begin
                     next        = ACQUIRE;
                     relock_next = 1'b1;
                 end else if (in_window) begin

@@ -37,12 +37,12 @@ keeps the gate open. The missing-edge checks must fail.
  // The Suclor supervisor runs from the oscillator, so it keeps working when the reference fails.
  // At start-up it holds the pump off with Vctrl preset, picks the oscillator band by a binary
  // search that counts clk_fb against ref4, then closes the loop and raises lock after 64
-@@ -471,7 +473,7 @@
+@@ -481,7 +483,7 @@
  
                  if (ref_missing) begin
                      next = HOLD;
--                end else if (ref4_gap && (!in_window || window_miss)) begin
-+                end else if (ref4_gap && !in_window) begin
+-                end else if (gap_out || (ref4_gap && window_miss)) begin
++                end else if (gap_out) begin
                      next        = ACQUIRE;
                      relock_next = 1'b1;
                  end else if (in_window) begin

@@ -53,10 +53,9 @@ def nearest_band(parameters, target_hz):
     return min(range(len(bands)), key=lambda code: abs(bands[code] - target_hz))
 
 
-# The search can keep any band whose distance from the target is within one count of the nearest's.
-
-
 def search_bands(parameters, target_hz):
+    """Bands within one count of the nearest band's distance from the target, any of which the
+    search can keep."""
     bands = parameters["bands_hz"]
     nearest = abs(bands[nearest_band(parameters, target_hz)] - target_hz)
     return [code for code in range(len(bands)) if abs(bands[code] - target_hz) <= nearest + COUNT_HZ]
