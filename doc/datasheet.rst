@@ -146,8 +146,10 @@ d_cosim bridges with 10 ps delays.
      - 0 for the 4.0 GHz outputs, 1 for 2.0 GHz
 
 The supervisor goes through the kit's stock OpenROAD flow (flow bench). It routes with no DRC,
-antenna or unrouted-net violation, with 0.185 ns of setup slack at slow and 0.106 ns of hold
-slack at fast under a 5 % derate (routed logic). The constraints take clk_log as clk_fb divided by
+antenna or unrouted-net violation, with 0.100 ns of setup slack at slow and 0.111 ns of hold
+slack at fast under a 5 % derate (flow bench at commit ef0cc9d, routed logic). The worst setup
+path runs from the ref4 history, registered on clk_fb's falling edge, through the sequencer's next
+state to gate in the 2 ns before clk_log rises. The constraints take clk_log as clk_fb divided by
 4, lagging clk_fb by the 86 to 166 ps measured at the feedback divider's outputs (tspc bench
 deck, schematic, fast and slow; both clocks then pass one kit buffer each), and ref4, late and
 early as asynchronous into the first stage of their synchronisers. The wires between the
@@ -666,7 +668,9 @@ locked frequency until the reference returns.
 When ref4 edges have been back for 4 clk_log cycles, ref_lost falls and the sequencer returns to
 ACQUIRE with the same band, without a new search. lock rises again after 64 in-window cycles, and
 the gate reopens with it if oe is still set. The model bench runs a 2 µs loss that starts in
-LOCKED (the relock row).
+LOCKED (the relock row). The figures below are from its runs at each corner with the clip at the
+300 ps aim (schematic block parameters), and its closed loop repeated on commit ef0cc9d from the
+same parameters gives the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -676,29 +680,37 @@ LOCKED (the relock row).
      - tt
      - slow
      - fast
+   * - Gate closed, ahead of ref_lost
+     - 24.0 ns
+     - 24.0 ns
+     - 24.0 ns
    * - Start of the loss to ref_lost
-     - 48.5 ns
-     - 64.4 ns
-     - 48.4 ns
+     - 48.0 ns
+     - 64.0 ns
+     - 48.0 ns
    * - Vctrl at the end of the loss
-     - 0.41 V
-     - 0.31 V
-     - 0.27 V
+     - 0.612 V
+     - 0.447 V
+     - 0.488 V
+   * - Vctrl's settled move from its lock point
+     - 8.7 mV
+     - 5.4 mV
+     - 13.9 mV
    * - End of the loss to lock (relock)
-     - 1.44 µs
-     - 1.48 µs
-     - 1.62 µs
+     - 1.15 µs
+     - 1.17 µs
+     - 1.56 µs
 
 The specification asks for detection within 32 reference periods (128 ns). The detection and Vctrl
 figures are in ``cold_start/results.json`` in the model bench's run folder, and the relock times
 are its printed figures.
 
-A loss that starts in ACQUIRE relocks in the same way, in 1.23, 1.47 and 1.10 µs at tt, slow and
-fast (logic bench, loop model with the logic in Icarus). A loss that starts in RESET or SEARCH is
-an exception. HOLD then keeps the preset on and the band at 1000, and the search starts again from
-its MSB when the reference returns, because a half-finished code is no band. Such a loss costs a
-whole cold start, 9.72 to 10.29 µs from the end of the loss over the logic bench's cases at the
-three corners.
+A loss that starts in ACQUIRE relocks in the same way, in 1.16, 1.38 and 1.14 µs at tt, slow and
+fast (logic bench at commit ef0cc9d, loop model with the logic in Icarus). A loss that starts in
+RESET or SEARCH is an exception. HOLD then keeps the preset on and the band at 1000, and the
+search starts again from its MSB when the reference returns, because a half-finished code is no
+band. Such a loss costs a whole cold start, 9.72 to 10.19 µs from the end of the loss over the
+same bench's cases at the three corners.
 
 Pump clip and a missing edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -750,10 +762,10 @@ row).
 The gate thus falls 12.15 ns after the missing edge at best and 36.15 ns at worst, when the gap
 comes in the first slot of its clk_log cycle. A ref4 that reached its synchroniser just after its
 sampling edge, outside the ref4_margin row, would move the gap one clk_fb cycle later (40.15 ns),
-still within the cycle after the flag. The Icarus testbench, which leaves out one edge in
-each of the four slots after a rising ref4 edge against each of the four clk_log phases, gives
+still within the cycle after the flag. The Icarus testbench, which leaves out one edge in each
+of the four slots after a rising ref4 edge against each of the four clk_log phases, gives
 exactly that range. The logic bench runs the same 16 misses on the loop model with the clip at
-300 ps (logic bench at commit b1abe92, loop model with the logic in Icarus, at the corner files'
+300 ps (logic bench at commit ef0cc9d, loop model with the logic in Icarus, at the corner files'
 design values).
 
 .. list-table::
@@ -782,8 +794,12 @@ design values).
      - 1.02 µs
 
 The time error stays under a quarter period of I (62.5 ps), and Vctrl's move is the clipped
-charge over C1 + C2. A reference that stops in LOCKED closes the gate 24 ns ahead of ref_lost at all three corners, and HOLD keeps
-Vctrl 13.8 mV from its lock point.
+charge over C1 + C2. The same case run on the block parameters that the model bench measured at
+each corner (``tests/cocotb/run_bench.py --parameters`` at commit ef0cc9d, schematic) gives 28.7,
+27.8 and 30.0 ps of time error and 8.7, 5.4 and 13.9 mV of Vctrl at tt, slow and fast, with the
+gate falling in the same 12.17 to 36.18 ns. A reference that stops in LOCKED
+is seen first as a gap, so the gate closes 24 ns ahead of ref_lost (see the table above).
+
 
 Results
 -------

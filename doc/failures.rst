@@ -88,7 +88,7 @@ Missing reference edge in LOCKED
    pump until HOLD (Design reviews of Suclor, Review of the signed-off design, SR-4). The
    supervisor now drives pump_clip high in LOCKED, so the pump stops after the clip time of a
    lone pulse, and a ref4 gap with a flagged cycle closes lock and the gate and relocks with
-   the clip kept on. In the logic bench at commit b1abe92 (loop model, clip at the 300 ps aim)
+   the clip kept on. In the logic bench at commit ef0cc9d (loop model, clip at the 300 ps aim)
    the gate falls 12.18 to 36.18 ns after the edge, I's time error while the gate is open stays
    at 37.1 to 37.2 ps and Vctrl's settled value moves 13.8 mV at all three corners, and every
    miss relocks in 1.02 µs without a search.
@@ -101,6 +101,13 @@ Gap judged only in its own cycle
    window. A gap in the cycle after a flagged one now closes the gate as well, and the testbench
    runner carries that rule as a planted bug that the case must catch.
 
+Gap rule on the half-cycle path
+   The first gap rule took in_window and the ref4 gap together in the sequencer's LOCKED branch,
+   which lengthened in_window's 2 ns path from clk_fb's falling edge to clk_log and cut the setup
+   slack at slow from 0.105 ns (flow bench on commit 4c0dc06) to 0.038 ns (commit 8f38ff9). The gap
+   in an out-of-window cycle is now formed beside in_window on the clk_fb edge (gap_out), and the
+   slack is 0.100 ns (commit ef0cc9d).
+
 Temperature ramps run out of the pump's window (open)
    The logic bench's temperature cases hold band 8 with the target at the search's worst
    residual (52.3, 56.1 and 52.3 MHz at tt, slow and fast, from the corner files' bands) and move
@@ -108,7 +115,7 @@ Temperature ramps run out of the pump's window (open)
    commit fda7c7b, schematic), so they need 74.4, 81.0 and 76.4 MHz against 75.0, 62.5 and
    75.0 MHz inside the pump's window. At tt Vctrl stops at 0.898 and 0.302 V. At slow it reaches
    1.073 and 0.127 V and at fast 0.917 and 0.283 V, outside the window (logic bench at commit
-   b1abe92, loop model). The loop stays locked with the gate open in every case, but only
+   ef0cc9d, loop model). The loop stays locked with the gate open in every case, but only
    because the model's pump keeps its current past the window. The four slow and fast cases are
    listed misses until the oscillator's reach covers the residual and the drift
    (``temperature_drift`` on the pending list).
