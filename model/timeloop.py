@@ -469,7 +469,7 @@ class Loop:
                 continue
 
             if kind == "clip":
-                # the pulse that scheduled this is still high, so the pump stops here
+                # cut only the pulse that scheduled it
                 if (self.up or self.dn) and value == self.pulse_start:
                     self.cut = True
                     self._segment()
