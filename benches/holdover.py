@@ -41,20 +41,24 @@ START_BLOCK = """
         force core.oe_sync = 2'b11;
         force core.in_window = 1'b1;
         force core.ref4_gap = 1'b0;
+        force core.gap_out = 1'b0;
         force core.edge_gap = 4'd0;
         #1;
         release core.oe_sync;
         #(`SETTLE_PS - 1);
         release core.in_window;
         release core.ref4_gap;
+        release core.gap_out;
         release core.edge_gap;
     end
 `endif
 """
 
-# Run 1 covers the fixed window after the missing edge. The gate closes inside it, and I stops
-# with it, so the fixed window is read on the divider's own 4.0 GHz I, which runs on.
+# Run 1 covers the fixed window after the missing edge, and the logic's latest gate fall (40.15 ns
+# after the edge, plus clk-to-q). I stops with the gate, so the fixed window is read on the
+# divider's own 4.0 GHz I, which runs on.
 SLIP_WINDOW = 40e-9
+MISSING_RUN = 44e-9
 
 # Run 2 stops the reference and ends HANDOVER after pump_en falls (HOLD). The rest of the 100 ns
 # runs in the tail deck below.
@@ -104,7 +108,7 @@ def control(vdd, stopped):
         lines += [
             f"let ref_after = missing - {edge / 2:.4e} + {REF_PERIOD:.4e}",
             f"alter @vref[pulse] = [ 0 {vdd:g} $&ref_after {pulse} ]",
-            f"let end = missing + {SLIP_WINDOW + 0.5e-9:.4e}",
+            f"let end = missing + {MISSING_RUN:.4e}",
         ]
     return lines + ["echo holdover_end = $&end", "delete all", "stop when time > $&end", "resume"]
 
@@ -112,7 +116,7 @@ def control(vdd, stopped):
 def guard(stopped):
     """The .tran stop, past the latest end that the control lines can ask for."""
     missing = loop.LOCKED_AT + SETTLE + 1e-9 + REF_PERIOD
-    return missing + (HOLD_GUARD if stopped else SLIP_WINDOW + 2e-9)
+    return missing + (HOLD_GUARD if stopped else MISSING_RUN + 2e-9)
 
 
 def probe_source(folder):

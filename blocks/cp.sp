@@ -68,6 +68,7 @@ xclip_pre_p1 clip_pre1 up vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=
 xclip_pre_p2 clip_timer dn clip_pre1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xclip_pre_p3 clip_pre2 dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xclip_pre_p4 clip_timer up clip_pre2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* holds the timer up while clip is low, so that the pump runs exactly as without the clip
 xclip_off_p clip_timer clip vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * timer capacitor, which sets the clip time
 xclip_c vss clip_timer vss vss sg13_lv_nmos w=2.0u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -78,6 +79,7 @@ xclip_sense_n clip_fired clip_timer vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=
 * the PMOS hold pulse_en against the NAND edges that couple into it.
 xclip_nor_p1 pulse_en_s en_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xclip_nor_p2 pulse_en clip_fired pulse_en_s vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* the enable alone, which is never timed
 xclip_nor_n1 pulse_en en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xclip_nor_n2 pulse_en clip_fired vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
 

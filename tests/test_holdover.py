@@ -145,4 +145,4 @@ def test_control_drops_one_edge_or_stops_the_reference(stopped):
         assert any(line.startswith("stop when v(pump_en_a) <") for line in lines)
     else:
         assert "$&ref_after" in alters[1]
-        assert any(line.startswith(f"let end = missing + {holdover.SLIP_WINDOW + 0.5e-9:.4e}") for line in lines)
+        assert any(line.startswith(f"let end = missing + {holdover.MISSING_RUN:.4e}") for line in lines)
