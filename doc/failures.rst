@@ -651,6 +651,36 @@ Filter for a gain of one
    C1/13 by cp_tb's count the model finds no more than 50.1 degrees at any bandwidth, so the
    filter keeps the model bench's ratio.
 
+Clip cut long after the timer
+   The first clip (a 2 by 4 um MOS timer, a 0.5 um sense inverter and a NOR into the input NANDs)
+   took pulse_en low 0.85 and 1.16 ns after a lone pin rose at tt and slow, and the pump stopped
+   another 0.2 to 0.3 ns later, because the timer's slow fall crossed a weak inverter that drove
+   the NOR's wide gates (a scratch deck of the pump alone with 1 kOhm drives, schematic). The sense
+   inverter now has a 4 um PMOS and a 0.3 um NMOS, the NOR a 6 um pull-down, and the timer is
+   2 by 0.6 um. A feedback device from the sense back onto the timer did not sharpen the cut and
+   loaded the PFD's outputs, so it was taken out again.
+
+Clip against the small-signal gain
+   With the clip's stacks gated by the PFD's outputs and pulse_en held by a 2 um and a 1.5 um PMOS
+   in series, the small-signal gain at slow rose from 1.050 to 1.075 times Icp while the pulsed
+   gain held, and pump_gain_match went from 1.080 to 1.101 against its 1.10 row (pump bench, slow,
+   schematic). pump_gain_match read 1.089 with the same stacks off the pins, and 1.097 with only
+   pulse_en firmer (gains runs of the pump deck, slow, schematic). The stacks now hang on up_e and dn_e, the
+   pins carry only the precharge (0.6 um of gate each), and pulse_en is held by 4 um PMOS. The row
+   reads 1.087 at slow (pump bench, schematic).
+
+Clip decision ahead of the flag threshold (open)
+   Cutting the pump through the input NANDs takes the sense, the NOR and the pump's own turn-off
+   path, some 0.25 to 0.45 ns after the timer trips. A lone pulse therefore carries more charge
+   than its decision time suggests, and a later decision would leave more charge than the
+   missing_edge_slip row takes at slow. The timer is sized for that row, so a pair whose lone
+   part is longer than 150 to 200 ps at tt, 100 to 150 ps at fast and 250 to 300 ps at slow is
+   cut (pairs of 1 kOhm drives in the scratch deck, schematic). That is below lockdet's flag
+   threshold at tt and fast (223.9 and 195.0 ps), so a cycle that lockdet still reads in window can
+   be clipped there. Such a cycle is cut with both sides on, and up to the flag threshold it
+   carried about the charge of its phase error or more in the same deck. In lock the pump bench
+   reads the same locked charge and offset of zero net charge with clip high as with clip low.
+
 Loop bench
 ----------
 
@@ -767,6 +797,16 @@ Settling run too short at slow
    over the last 32 cycles of its 262 ns, still pulling in (``benches/loop.py --corner slow``,
    behavioural). Run to 500 ns, the same loop settled under 50 ps 148 ns after the enable and held
    12.0 ps. The settling run now stops at 500 ns.
+
+Logic loaded into LOCKED straight out of reset
+   The first holdover runs loaded LOCKED into the logic as the ten-cycle runs do, 5 ns after the
+   reference starts and with every register fresh out of reset. The fb domain's histories still
+   held the cycles before the first ref4 edge, so the second clk_log edge in LOCKED judged a flagged
+   cycle with a ref4 gap and left for ACQUIRE, before any edge went missing, and the gate never
+   opened because the oe synchroniser left reset with the rest (``benches/holdover.py``, slow,
+   schematic). The holdover bench's wrapper holds the window decision's inputs as in lock for two
+   clk_log cycles while the histories fill, loads the oe synchroniser as enabled, and removes the
+   edge, or stops the reference, only after that.
 
 Logic bench and loop model
 --------------------------
