@@ -68,9 +68,10 @@ HOLD_GUARD = 70e-9
 TAIL_STEP = "20p"
 QUIET = 0.5e-9
 
+# The control lines read fb's period from the oscillator, so its nodes are saved too
 PROBES = ["v(ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(xtop.xlf.mid)", "v(pump_en_a)", "v(pump_clip_a)",
           "v(lock_a)", "v(gate_a)", "v(i_p)", "v(i_n)", "v(xtop.xclocks.i4_p)", "v(xtop.xclocks.i4_n)",
-          "v(xtop.up)", "v(xtop.dn)"]
+          "v(xtop.up)", "v(xtop.dn)", *loop.OSC_PROBES]
 
 
 # Control lines
