@@ -363,7 +363,8 @@ def measure(corner, folder, vdd, parallel):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--serial", action="store_true", help="the two runs one after the other")
+    parser.add_argument("--serial", action="store_true", default=bool(os.environ.get("HOLDOVER_SERIAL")),
+                        help="the two runs one after the other (or HOLDOVER_SERIAL set), for one ngspice run at a time")
     options = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or loop.ROOT / "build" / "holdover" / options.corner).resolve()
     vdd = float(os.environ.get("SIGNOFF_VDD", corners()[options.corner]["vdd"]))
