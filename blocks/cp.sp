@@ -71,7 +71,10 @@ xclip_pre_p4 clip_timer up clip_pre2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1
 * holds the timer up while clip is low, so that the pump runs exactly as without the clip
 xclip_off_p clip_timer clip vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * timer capacitor, which sets the clip time
-xclip_c vss clip_timer vss vss sg13_lv_nmos w=2.0u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* A pair is cut once its lone part passes 200 to 225 ps at fast, 250 to 275 ps at tt and 350 to
+* 375 ps at slow, past lockdet's flag threshold at each corner (pairs from 1 kOhm drives in a scratch
+* deck of the pump alone, schematic).
+xclip_c vss clip_timer vss vss sg13_lv_nmos w=2.0u l=1.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * A strong PMOS puts the trip point high, so the timer's slow fall is cut early and fast.
 xclip_sense_p clip_fired clip_timer vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xclip_sense_n clip_fired clip_timer vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -669,17 +669,17 @@ Clip against the small-signal gain
    pins carry only the precharge (0.6 um of gate each), and pulse_en is held by 4 um PMOS. The row
    reads 1.087 at slow (pump bench, schematic).
 
-Clip decision ahead of the flag threshold (open)
+Clip decision ahead of the flag threshold
    Cutting the pump through the input NANDs takes the sense, the NOR and the pump's own turn-off
-   path, some 0.25 to 0.45 ns after the timer trips. A lone pulse therefore carries more charge
-   than its decision time suggests, and a later decision would leave more charge than the
-   missing_edge_slip row takes at slow. The timer is sized for that row, so a pair whose lone
-   part is longer than 150 to 200 ps at tt, 100 to 150 ps at fast and 250 to 300 ps at slow is
-   cut (pairs of 1 kOhm drives in the scratch deck, schematic). That is below lockdet's flag
-   threshold at tt and fast (223.9 and 195.0 ps), so a cycle that lockdet still reads in window can
-   be clipped there. Such a cycle is cut with both sides on, and up to the flag threshold it
-   carried about the charge of its phase error or more in the same deck. In lock the pump bench
-   reads the same locked charge and offset of zero net charge with clip high as with clip low.
+   path, some 0.25 to 0.45 ns after the timer trips, so a lone pulse carries more charge than its
+   decision time suggests. The first timer (2 by 0.6 um) was sized from the slip formula for the
+   missing_edge_slip row at slow, and it cut pairs whose lone part passed 150 to 200 ps at tt and
+   100 to 150 ps at fast (pairs from 1 kOhm drives in a scratch deck, schematic), below lockdet's
+   flag threshold there (223.9 and 195.0 ps), so that cycles still read in window could be
+   clipped. The holdover bench then showed 22.4 and 24.5 ps of slip at tt and slow, far inside the
+   62.5 ps row, because the loop starts to correct at the next reference edge. The timer is now
+   2 by 1.4 um, which cuts pairs past 200 to 225 ps at fast, 250 to 275 ps at tt and 350 to 375 ps
+   at slow.
 
 Loop bench
 ----------
