@@ -26,7 +26,7 @@ REF_PERIOD = loop.REF_PERIOD
 # The ten-cycle deck loads the logic into LOCKED at loop.LOCKED_AT, straight out of reset, while the
 # reference has run for 5 ns. Its first window decisions then judge histories from before the first
 # ref4 edge, and the logic left LOCKED with a ref4 gap at the second clk_log edge, before lock or the
-# gate could follow (run 1 at slow, schematic). The gate also stayed shut on the first edge, since
+# gate could follow (first holdover runs at slow, schematic). The gate also stayed shut on the first edge, since
 # the oe synchroniser comes out of reset with the rest. The bench's wrapper is therefore the probe
 # with one more start block: from LOCKED_AT it holds the decision's inputs as in lock for
 # SETTLE, while the fb domain's histories fill with the real reference, and it loads the oe
@@ -324,11 +324,11 @@ def stopped_figures(folder, corner, cells_path, point, waves, found, vdd):
     return figures | {"holdover_vctrl_mv": abs(final - locked) * 1e3, "vctrl_lock_v": locked, "vctrl_hold_v": final,
             "vctrl_handover_v": vctrl, "hold_after_stop_ns": (hold - stop) * 1e9,
             "handover_drift_uv_ns": whole_drift * 1e-3, "tail_drift_uv_ns": tail_drift * 1e-3,
-            "stop_clip_fell_ns": clip_fall(waves, vdd, stop)}
+            "clip_high_after_stop_ns": clip_high(waves, vdd, stop)}
 
 
-def clip_fall(waves, vdd, after):
-    """Time from `after` to pump_clip's fall, or the run's length when it stays high."""
+def clip_high(waves, vdd, after):
+    """How long pump_clip stays high after `after`: to its fall, or to the run's end."""
     fall = fall_after(waves["time"], waves["v(pump_clip_a)"], vdd / 2, after, "pump_clip")
     return (waves["time"][-1] - after if fall is None else fall) * 1e9
 
@@ -351,7 +351,7 @@ def measure(corner, folder, vdd, parallel):
 
     waves, found, _ = results["missing"]
     figures = slip_figures(waves, vdd, found["missing"])
-    figures["missing_clip_fell_ns"] = clip_fall(waves, vdd, found["missing"])
+    figures["clip_high_after_missing_ns"] = clip_high(waves, vdd, found["missing"])
     waves, found, _ = results["stopped"]
     tail_before = loop.children_cpu()
     figures.update(stopped_figures(folder / "stopped", corner, cells_path, point, waves, found, vdd))
