@@ -146,3 +146,22 @@ def test_control_drops_one_edge_or_stops_the_reference(stopped):
     else:
         assert "$&ref_after" in alters[1]
         assert any(line.startswith(f"let end = missing + {holdover.MISSING_RUN:.4e}") for line in lines)
+
+
+# holdover levels
+
+def test_lock_level_and_drift_of_known_ramps():
+    time = np.linspace(0, 100e-9, 100001)
+    vctrl = 0.6 + 2e6 * np.clip(time - 50e-9, 0, None)
+    waves = {"time": time, "v(xtop.vctrl)": vctrl}
+    assert holdover.lock_level(waves, 50e-9) == pytest.approx(0.6, abs=1e-9)
+    # 2 mV/ns after 50 ns, which is 2000 uV/ns, either way
+    assert holdover.drift(time, vctrl, 80e-9) == pytest.approx(2e6, rel=1e-3)
+    assert holdover.drift(time, 1.2 - vctrl, 80e-9) == pytest.approx(-2e6, rel=1e-3)
+    assert holdover.quiet_level(time, vctrl, 60e-9) == pytest.approx(0.6 + 2e6 * 9.75e-9, rel=1e-6)
+
+
+def test_clip_high_to_its_fall_or_the_end():
+    clip = np.where(TIME < 70e-9, 1.2, 0.0)
+    assert holdover.clip_high({"time": TIME, "v(pump_clip_a)": clip}, 1.2, 40e-9) == pytest.approx(30, abs=0.01)
+    assert holdover.clip_high({"time": TIME, "v(pump_clip_a)": clip * 0 + 1.2}, 1.2, 40e-9) == pytest.approx(60, abs=0.01)
