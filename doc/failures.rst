@@ -679,7 +679,8 @@ Clip decision ahead of the flag threshold
    clipped. The holdover bench then showed 22.4 and 24.5 ps of slip at tt and slow, far inside the
    62.5 ps row, because the loop starts to correct at the next reference edge. The timer is now
    2 by 1.4 um, which cuts pairs past 200 to 225 ps at fast, 250 to 275 ps at tt and 350 to 375 ps
-   at slow.
+   at slow. With it the holdover bench reads 31.9, 36.6 and 21.2 ps of slip and 12.2, 7.2 and
+   16.6 mV of holdover drift at tt, slow and fast (schematic).
 
 Loop bench
 ----------
