@@ -15,6 +15,11 @@ sys.path.insert(0, str(ROOT))
 from benches import parameters  # noqa: E402
 from model import loop  # noqa: E402
 
+# vcc ripple for the supply spur, 5 mV from 1 to 20 MHz
+RIPPLE_LOW = 1e6
+RIPPLE_HIGH = 20e6
+RIPPLE_POINTS = 61
+
 PRINTED = ("f_ref_hz", "n", "band", "kvco_hz_v", "vctrl_min_v", "vctrl_max_v", "lag_s", "icp_a", "gain_up", "gain_dn",
            "r_ohm", "c1_f", "c2_f", "delay_s", "ref4_lead_s", "flag_s", "pfd_reset_s", "vctrl_lock_v", "pump_on_s",
            "pump_on_up_s", "pump_on_dn_s", "phase_gain", "delay_chain_s", "delay_pump_s")
@@ -40,6 +45,24 @@ def jitter(corner_parameters, folder):
 
     sources = noise_sources.sources(corner_parameters["corner"], folder / "noise", corner_parameters)
     return noise.jitter_fs(corner_parameters, sources)
+
+
+def supply_spur(corner_parameters, folder):
+    """The lock band's pushing paths at the corner, and the worst sideband at I from vcc ripple."""
+    import numpy as np
+    from benches import vco_fit
+
+    runner = vco_fit.Runner(corner_parameters["corner"], folder / "supply")
+    paths = vco_fit.supply_paths(runner, corner_parameters["band"])
+    frequencies = np.logspace(np.log10(RIPPLE_LOW), np.log10(RIPPLE_HIGH), RIPPLE_POINTS)
+    pushing = vco_fit.supply_response(paths, frequencies)
+    spur, at = loop.worst_spur(frequencies, loop.supply_spur_dbc(corner_parameters, frequencies, pushing))
+    (folder / "supply.json").write_text(json.dumps(dict(paths, transfers={
+        tap: [[value.real, value.imag] for value in values] for tap, values in paths["transfers"].items()}), indent=1) + "\n")
+    dc = vco_fit.supply_response(paths, [paths["frequencies"][0]])[0]
+    return dict(supply_spur_dbc=spur, supply_spur_mhz=at / 1e6, supply_direct_mhz_v=paths["direct_hz_v"] / 1e6,
+                supply_dc_mhz_v=dc.real / 1e6, **{f"supply_{tap}_mhz_v": value / 1e6
+                                                 for tap, value in paths["sensitivities"].items()})
 
 
 def closed_loop(corner_parameters, folder):
@@ -81,6 +104,15 @@ def main():
     except Exception as error:
         failed("the loop model", error)
         ok = False
+
+    before = parameters.children_cpu()
+    try:
+        for name, value in supply_spur(corner_parameters, folder).items():
+            report(name, value)
+    except Exception as error:
+        failed("the supply spur", error)
+        ok = False
+    cpu["supply"] = parameters.children_cpu() - before
 
     before = parameters.children_cpu()
     try:

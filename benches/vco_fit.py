@@ -55,6 +55,26 @@ LAG_FIT = (2e-9, 6e-9)
 
 OPERATING_POINT = ["", " gmin=1e-10", " gmin=1e-11", " rshunt=1e12", " gmin=1e-9"]
 
+# supply runs
+# Pushing is read between the ends of vcc's range. The tap runs hold the three varactor taps at
+# their operating point and move one of them, so each run changes one thing.
+VCC_RANGE = (2.375, 2.625)
+TAPS = ("nvar_a", "nvar_b", "nvar_c")
+TAP_STEP = 0.05
+SUPPLY_STEP = 0.125
+AC_POINTS = 10
+AC_TOP = 1e8
+
+# band settling
+# Every bit changes between 0111 and 1000. A segment that ends before the frequency holds still
+# fails the run, so a band that has not settled never reads as a short time.
+SETTLE_CODES = (7, 8)
+SETTLE_AT = 6e-9
+SEGMENT = 160e-9
+SETTLE_WINDOW = 5e-9
+SETTLE_TOLERANCE = 1e6
+BIT_EDGE = 50e-12
+
 PROBES = ["v(out_p)", "v(out_n)", "v(xosc.tank_p)", "v(xosc.tank_n)"]
 
 
@@ -88,6 +108,13 @@ def corner_vdd(corner):
     return float(corners()[corner]["vdd"])
 
 
+def corner_vcc(corner):
+    """vcc as signoff sets it for this corner, or from the locked corners by hand."""
+    if os.environ.get("SIGNOFF_CORNER") == corner and os.environ.get("SIGNOFF_VCC"):
+        return float(os.environ["SIGNOFF_VCC"])
+    return float(corners()[corner]["params"]["vcc"])
+
+
 def corner_header(corner, temp=None):
     """The corner's header, at its own temperature or at temp."""
     text = header(corner)
@@ -112,14 +139,35 @@ def schedule(voltages, start=START, measure=MEASURE):
     return points, windows, time
 
 
+def code_sources(code, changes=()):
+    """Bank bit sources: code from the start, then each (time, code) of changes in turn, with
+    BIT_EDGE edges."""
+    codes = [code] + [each for _, each in changes]
+    if not all(0 <= each < BANDS for each in codes):
+        raise FitError(f"no band among {codes}")
+    lines = []
+    for index in range(4):
+        level = [((each >> index) & 1) for each in codes]
+        if not changes:
+            lines.append(f"vb{index} b{index}s 0 {'{vdd}' if level[0] else '0'}")
+            continue
+        points = [f"0 {{vdd*{level[0]}}}"]
+        for (time, _), before, after in zip(changes, level, level[1:]):
+            points += [f"{time * 1e9:.4f}n {{vdd*{before}}}", f"{(time + BIT_EDGE) * 1e9:.4f}n {{vdd*{after}}}"]
+        lines.append(f"vb{index} b{index}s 0 pwl({' '.join(points)})")
+    return lines
+
+
 def band_deck(code, voltages, probes=PROBES, max_step=STEP, stop=None, vctrl_source=None, start=START,
-              measure=MEASURE):
+              measure=MEASURE, vcc=None, held=None, changes=()):
+    """Deck of one band with Vctrl held at each voltage in turn. vcc (V) replaces the corner's
+    supply, held maps inner nodes of the oscillator to forced voltages, and changes steps the code."""
     if not 0 <= code < BANDS:
         raise FitError(f"no band {code}")
     points, windows, end = schedule(voltages, start, measure)
     stop = stop or end
-    bits = [(code >> index) & 1 for index in range(4)]
     pwl = " ".join(f"{time * 1e9:.4f}n {voltage:.4f}" for time, voltage in points)
+    supply = "{vcc}" if vcc is None else f"{vcc:.4f}"
     lines = [
         f"* Suclor oscillator, band {code}, Vctrl held at {len(voltages)} levels",
         ".include header.spice",
@@ -127,9 +175,9 @@ def band_deck(code, voltages, probes=PROBES, max_step=STEP, stop=None, vctrl_sou
         *(f'.include "{path}"' for path in PARENTS),
         "",
         "* supplies",
-        "vcc vcc 0 {vcc}",
+        f"vcc vcc 0 {supply}",
         "vdd vdd 0 {vdd}",
-        "vccl vccl 0 {vcc}",
+        f"vccl vccl 0 {supply}",
         "",
         "* die current reference and the bias block, its other outputs loaded by resistors",
         "vbandgap bandgap 0 1.2",
@@ -143,10 +191,11 @@ def band_deck(code, voltages, probes=PROBES, max_step=STEP, stop=None, vctrl_sou
         vctrl_source or f"vctl vctrl 0 pwl({pwl})",
         "",
         "* bank code through 1 kOhm, as from kit buffers",
-        *(f"vb{index} b{index}s 0 {'{vdd}' if bit else '0'}" for index, bit in enumerate(bits)),
+        *code_sources(code, changes),
         *(f"rb{index} b{index}s b{index} 1k" for index in range(4)),
         "",
         "xosc out_p out_n vctrl b0 b1 b2 b3 ib_vco vcc 0 osc",
+        *(f"vheld_{node} xosc.xvco.{node} 0 {voltage:.5f}" for node, voltage in (held or {}).items()),
         "",
         "* div4g clock input: 30 fF of line and input a side and an npn13G2 pair",
         "cl_p out_p 0 30f",
@@ -227,16 +276,43 @@ class Runner:
             finally:
                 self.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-    def curve(self, code, voltages, name=None, start=START, measure=MEASURE):
-        """Frequency (Hz) and tank amplitude (V a side) of one band at each voltage, in one transient."""
+    def curve(self, code, voltages, name=None, start=START, measure=MEASURE, **options):
+        """Frequency (Hz) and tank amplitude (V a side) of one band at each voltage, in one transient.
+        options go to band_deck (vcc, held)."""
         voltages = [float(voltage) for voltage in voltages]
-        text, windows = band_deck(code, voltages, start=start, measure=measure)
+        text, windows = band_deck(code, voltages, start=start, measure=measure, **options)
         folder = self.simulate(name or f"band{code:02d}", text)
         waves = read_wrdata(folder / "waves.txt", PROBES)
         edges = differential_edges(waves)
         frequencies = [window_frequency(edges, start, stop) for start, stop in windows]
         amplitudes = [window_amplitude(waves, start, stop) for start, stop in windows]
         return dict(zip(voltages, map(float, frequencies))), dict(zip(voltages, amplitudes))
+
+    def preset(self, code, name, **options):
+        """Frequency (Hz) of one band held at 0.60 V."""
+        return self.curve(code, [PRESET], name=name, **options)[0][PRESET]
+
+    def taps(self, code, name="taps"):
+        """The varactor taps' operating point (V) and their AC response to vcc, with the oscillator
+        at rest: the frequencies (Hz) and a complex transfer for each tap."""
+        text, _ = band_deck(code, [PRESET], vctrl_source=f"vctl vctrl 0 {PRESET}")
+        text = text.replace("vcc vcc 0 {vcc}", "vcc vcc 0 {vcc} ac 1", 1)
+        text = re.sub(r"^\.(save|tran) .*\n", "", text, flags=re.M)
+        nodes = [f"v(xosc.xvco.{tap})" for tap in TAPS]
+        control = ["op", "echo taps " + " ".join(f"$&{node}" for node in nodes),
+                   f"ac dec {AC_POINTS} 1e3 {AC_TOP:.3g}"]
+        for index, node in enumerate(nodes):
+            control += [f"let re{index} = real({node})", f"let im{index} = imag({node})"]
+        control += ["let hz = real(frequency)", "wrdata ac.txt hz " + " ".join(f"re{index} im{index}" for index in range(len(nodes)))]
+        text = re.sub(r"^\.control\n.*?^\.endc\n", ".control\n" + "\n".join(control) + "\n.endc\n", text,
+                      flags=re.M | re.S)
+        folder = self.simulate(name, text)
+        log = (folder / "ngspice.log").read_text()
+        found = re.findall(r"^taps\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, flags=re.M)
+        if len(found) != 1:
+            raise FitError(f"the tap run printed {len(found)} operating points, one expected")
+        levels = dict(zip(TAPS, map(float, found[0])))
+        return levels, read_transfers(folder / "ac.txt", len(TAPS))
 
     def step_crossings(self, code, vctrl, step_mv):
         probes = ["v(out_p)", "v(out_n)"]
@@ -248,6 +324,118 @@ class Runner:
         text, _ = band_deck(code, [vctrl], probes=probes, max_step=LAG_STEP, stop=LAG_STOP, vctrl_source=source)
         folder = self.simulate(f"lag_{'step' if step_mv else 'flat'}", text)
         return differential_edges(read_wrdata(folder / "waves.txt", probes))
+
+
+def read_transfers(path, count):
+    """Frequencies and complex transfers from a wrdata file of hz, then re and im of each node.
+    wrdata repeats the scale before every vector, so only every other column holds data."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path} is missing")
+    rows = np.loadtxt(path, ndmin=2)
+    if rows.shape[1] != 2 * (1 + 2 * count) or rows.shape[0] < 2 or not np.all(np.isfinite(rows)):
+        raise WaveformError(f"{path} holds {rows.shape[1]} columns, {2 * (1 + 2 * count)} expected")
+    values = rows[:, 1::2]
+    transfers = [values[:, 1 + 2 * index] + 1j * values[:, 2 + 2 * index] for index in range(count)]
+    return values[:, 0], transfers
+
+
+# supply runs
+
+def pushing(low, high, supplies=VCC_RANGE):
+    """df/dvcc (Hz/V) from a frequency at each end of the supply range."""
+    values = np.array([low, high], float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise FitError("a pushing run lacks its frequency")
+    if not supplies[1] > supplies[0]:
+        raise FitError("the supply range is empty")
+    return float((high - low) / (supplies[1] - supplies[0]))
+
+
+def supply_pushing(runner, codes):
+    """Each band's frequency at 0.60 V at both ends of vcc's range and its df/dvcc."""
+    found = {}
+    for code in codes:
+        low, high = (runner.preset(code, f"push{code:02d}_{round(vcc * 1000)}", vcc=vcc) for vcc in VCC_RANGE)
+        found[code] = (low, high, pushing(low, high))
+    return found
+
+
+def supply_paths(runner, code):
+    """How vcc reaches the frequency of one band at 0.60 V: each tap's df/dV (Hz/V) with the others
+    held, the df/dvcc that is left with every tap held (direct, Hz/V), and the AC transfer from vcc
+    to each tap. The taps are held at their own operating point in every run."""
+    levels, (frequencies, transfers) = runner.taps(code, name=f"taps{code:02d}")
+    base = runner.preset(code, f"held{code:02d}", held=levels)
+    supply = float(corner_vcc(runner.corner))
+    moved = runner.preset(code, f"held{code:02d}_vcc", held=levels, vcc=supply + SUPPLY_STEP)
+    sensitivities = {}
+    for tap in TAPS:
+        shifted = dict(levels, **{tap: levels[tap] + TAP_STEP})
+        sensitivities[tap] = (runner.preset(code, f"held{code:02d}_{tap}", held=shifted) - base) / TAP_STEP
+    return dict(band=code, levels=levels, direct_hz_v=(moved - base) / SUPPLY_STEP, sensitivities=sensitivities,
+                frequencies=[float(value) for value in frequencies],
+                transfers={tap: [complex(value) for value in transfer] for tap, transfer in zip(TAPS, transfers)})
+
+
+def supply_response(paths, frequencies):
+    """df/dvcc (Hz/V, complex) at frequencies: the direct part, and each tap's transfer times its df/dV,
+    interpolated in log frequency."""
+    known = np.asarray(paths["frequencies"], float)
+    if known.size < 2 or np.any(np.diff(known) <= 0):
+        raise FitError("the tap transfers need rising frequencies")
+    frequencies = np.asarray(frequencies, float)
+    if frequencies.min() < known[0] or frequencies.max() > known[-1]:
+        raise FitError("the spur's frequencies lie outside the tap transfers")
+    if set(paths["sensitivities"]) != set(paths["transfers"]):
+        raise FitError("the tap sensitivities and transfers name different taps")
+    total = np.full(frequencies.shape, complex(paths["direct_hz_v"]))
+    for tap, transfer in paths["transfers"].items():
+        transfer = np.asarray(transfer, complex)
+        if transfer.size != known.size or not np.all(np.isfinite(transfer)):
+            raise FitError(f"the transfer to {tap} is missing or garbled")
+        sensitivity = float(paths["sensitivities"][tap])
+        if not np.isfinite(sensitivity):
+            raise FitError(f"the sensitivity of {tap} is not finite")
+        real = np.interp(np.log(frequencies), np.log(known), transfer.real)
+        imaginary = np.interp(np.log(frequencies), np.log(known), transfer.imag)
+        total = total + sensitivity * (real + 1j * imaginary)
+    return total
+
+
+# band settling
+
+def settling_time(edges, step_at, stop, window=SETTLE_WINDOW, tolerance=SETTLE_TOLERANCE):
+    """Time after step_at until the frequency, averaged over a window that ends at each crossing,
+    stays within tolerance of its value over the segment's last window. Over the segment's second
+    half the average must hold within half the tolerance, or the segment was too short to tell."""
+    edges = np.asarray(edges, float)
+    inside = edges[(edges > step_at + window) & (edges <= stop)]
+    if inside.size < 4 or stop - step_at < 4 * window:
+        raise WaveformError(f"too few crossings between {step_at * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    averages = np.array([window_frequency(edges, edge - window, edge) for edge in inside])
+    late = averages[inside >= (step_at + stop) / 2]
+    if late.size < 2 or np.ptp(late) > tolerance / 2:
+        raise WaveformError(f"the frequency still moves {np.ptp(late) / 1e6:.2f} MHz over the second half of the "
+                            f"segment from {step_at * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    final = window_frequency(edges, stop - window, stop)
+    outside = inside[np.abs(averages - final) > tolerance]
+    if outside.size == 0:
+        return window
+    return float(outside.max() - step_at)
+
+
+def band_settling(runner, codes=SETTLE_CODES, name="settling"):
+    """Settling of the frequency after the code steps from codes[0] to codes[1] and back, each
+    segment SEGMENT long, at 0.60 V. Returns the two times (s)."""
+    first, second = codes
+    changes = [(SETTLE_AT, second), (SETTLE_AT + SEGMENT, first)]
+    stop = SETTLE_AT + 2 * SEGMENT
+    text, _ = band_deck(first, [PRESET], probes=["v(out_p)", "v(out_n)"], stop=stop,
+                        vctrl_source=f"vctl vctrl 0 {PRESET}", changes=changes)
+    folder = runner.simulate(name, text)
+    edges = differential_edges(read_wrdata(folder / "waves.txt", ["v(out_p)", "v(out_n)"]))
+    return (settling_time(edges, changes[0][0], changes[1][0]), settling_time(edges, changes[1][0], stop))
 
 
 # arithmetic on the tables
@@ -363,17 +551,25 @@ def candidates(ends, residual, target=TARGET):
     return chosen
 
 
-def reach_margin(reach, drift, residual=56e6, codes=None):
-    """Least of each band's reach either way less its drift and the search residual (a number, or a
-    figure for each band), over codes or every band."""
+def reach_margin(reach, drift, residual=56e6, codes=None, supply=0.0):
+    """Least of each band's reach either way less its drift, the search residual and the supply
+    term, over codes or every band. residual and supply are each a number, or a figure for each band."""
     if set(reach) != set(drift):
         raise FitError("reach and drift cover different bands")
     codes = sorted(reach) if codes is None else codes
-    if isinstance(residual, dict):
-        left = {code: residual[code] for code in codes}
-    else:
-        left = {code: residual for code in codes}
-    return min(min(reach[code]) - abs(drift[code]) - left[code] for code in codes)
+
+    def each(value, name):
+        if isinstance(value, dict):
+            missing = [code for code in codes if code not in value]
+            if missing:
+                raise FitError(f"the {name} has no figure for band {missing[0]}")
+            return {code: value[code] for code in codes}
+        return {code: value for code in codes}
+
+    left, term = each(residual, "residual"), each(supply, "supply term")
+    if any(value < 0 for value in term.values()):
+        raise FitError("a supply term is negative")
+    return min(min(reach[code]) - abs(drift[code]) - left[code] - term[code] for code in codes)
 
 
 def closest_band(frequencies, target=TARGET):

@@ -14,12 +14,14 @@ if str(ROOT) not in sys.path:
 
 from benches.spice import SimulationError, corners  # noqa: E402
 from benches.measure import WaveformError  # noqa: E402
-from benches.vco_fit import (BANDS, PRESET, FitError, Runner, candidates, corner_header, coverage,  # noqa: E402
-                             drifts, header_temperature, overlaps, reach_margin, reaches, residuals)
+from benches.vco_fit import (BANDS, PRESET, VCC_RANGE, FitError, Runner, band_settling, candidates,  # noqa: E402
+                             corner_header, coverage, drifts, header_temperature, overlaps, reach_margin, reaches,
+                             residuals, supply_pushing)
 
 BUILD = ROOT / "build" / "vco_work"
 ENDS = (-40.0, 125.0)
 SPAN = 0.25
+SUPPLY_MOVE = 0.125
 PLOT = ROOT / "doc" / "plots" / "vco_tuning.png"
 
 
@@ -57,6 +59,7 @@ def bench(corner, folder, temp=None):
     # 0.8 MHz low while the bias string restores the varactor taps.
     presets = {}
     cpu = runner.cpu
+    cpu_before = runner.cpu
     for end in ENDS:
         at_end = Runner(corner, Path(folder) / f"temp_{end:g}", temp if abs(end - own) < 0.01 else end)
         presets[end] = {code: at_end.curve(code, [PRESET], name=f"preset{code:02d}")[0][PRESET] for code in range(BANDS)}
@@ -72,12 +75,21 @@ def bench(corner, folder, temp=None):
     at_ends = [residuals(presets[end]) for end in ENDS]
     residual = {code: max(each[code] for each in at_ends) for code in range(BANDS)}
     lock = candidates([presets[end] for end in ENDS], residual)
+
+    # supply pushing of the bands kept, and the bank's settling
+    pushed = supply_pushing(runner, lock)
+    worst = max(lock, key=lambda code: abs(pushed[code][2]))
+    supply = {code: abs(pushed[code][2]) * SUPPLY_MOVE for code in lock}
+    settling = band_settling(runner)
+    cpu += runner.cpu - cpu_before
     record = {
         "corner": corner, "temp": own, "window": [low, high], "points": points,
         "table": {str(code): {f"{voltage:.4f}": value for voltage, value in curve.items()} for code, curve in table.items()},
         "amplitude": {str(code): min(values.values()) for code, values in amplitudes.items()},
         "presets": {f"{end:g}": {str(code): value for code, value in values.items()} for end, values in presets.items()},
         "lock_bands": lock,
+        "pushing": {str(code): list(values) for code, values in pushed.items()},
+        "settling_s": list(settling),
         "folder": str(folder),
     }
     (Path(folder) / "tuning.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -90,7 +102,13 @@ def bench(corner, folder, temp=None):
         "lock_reach_mhz": min(min(reach[code]) for code in lock) / 1e6,
         "lock_drift_mhz": max(abs(drift[code]) for code in lock) / 1e6,
         "residual_mhz": max(residual[code] for code in lock) / 1e6,
-        "reach_margin_mhz": reach_margin(reach, drift, residual, lock) / 1e6,
+        "push_band": worst,
+        **{f"f_vcc{round(vcc * 1000)}_ghz": value / 1e9 for vcc, value in zip(VCC_RANGE, pushed[worst][:2])},
+        "supply_pushing_mhz_v": abs(pushed[worst][2]) / 1e6,
+        "reach_margin_mhz": reach_margin(reach, drift, residual, lock, supply) / 1e6,
+        "band_settling_up_ns": settling[0] * 1e9,
+        "band_settling_down_ns": settling[1] * 1e9,
+        "band_settling_ns": max(settling) * 1e9,
         "tank_min_v": min(record["amplitude"].values()),
         "cpu_s": cpu,
     }

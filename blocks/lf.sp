@@ -2,20 +2,22 @@
 
 .subckt lf vctrl vss
 
-* 7.43 kOhm. Set with C1 and C2 below from the model bench at tt, slow and fast, with the PFD and
-* pump's gain over the whole cycle (1.00 to 1.05 times Icp) and loop delays up to 1.32 ns: 4.50
-* to 5.12 MHz and at least 51.1 degrees (model). R times C1 stays near 115 ns, so the preset
-* settles C1 about as fast as before.
-xr vctrl mid vss rsil w=1u l=1087.5u
+* 7.1 kOhm. Set with C1 and C2 below from the model bench at tt, slow and fast, with the PFD and
+* pump's gain over the whole cycle (1.00 to 1.05 times Icp), loop delays up to 1.32 ns and the
+* oscillator's 279 to 312 MHz/V: 4.57 to 5.33 MHz and at least 52.9 degrees (model). R times C1
+* is 132 ns, so the preset settles C1 a little slower than with the 115 ns before.
+xr vctrl mid vss rsil w=1u l=1039u
 
-* C1 15.4 pF as four plates
-xc1a mid vss cap_cmim w=50.5u l=50.5u
-xc1b mid vss cap_cmim w=50.5u l=50.5u
-xc1c mid vss cap_cmim w=50.5u l=50.5u
-xc1d mid vss cap_cmim w=50.5u l=50.5u
+* C1 18.6 pF as four plates
+* C1 is about 15 times the 1.2 pF on vctrl, against 13 before. The wider ratio widens the phase
+* plateau, so the margin holds at slow and fast, where R times C1 runs 1.6 and 0.6 times typical.
+xc1a mid vss cap_cmim w=55.5u l=55.5u
+xc1b mid vss cap_cmim w=55.5u l=55.5u
+xc1c mid vss cap_cmim w=55.5u l=55.5u
+xc1d mid vss cap_cmim w=55.5u l=55.5u
 
 * C2 0.63 pF. With the pump output, the varactors, the wire and the resistor's end, vctrl
-* carries about 1.2 pF, C1/13 at tt and C1/12 at slow and fast (model bench).
+* carries about 1.2 pF (model bench).
 xc2 vctrl vss cap_cmim w=20.5u l=20.5u
 
 * wire estimate

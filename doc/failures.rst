@@ -214,14 +214,53 @@ Operating point at fast and 125 C
    which bands failed moved with gmin and rshunt. The bench retries such a run with gmin 1e-10,
    1e-11, rshunt 1e12 and gmin 1e-9 in that order.
 
-Reach against drift (open)
-   Warming from -40 to 125 C lowers every band by 21 to 30 MHz at 0.60 V. The bands that the
-   search can keep for 8.0 GHz reach 66 MHz at tt, 61 at slow and 57 at fast within 0.25 V of
-   0.60 V, against a search residual of 56, 62 and 51 MHz plus a drift of 22, 25 and 24 MHz
-   (vco bench, -40 and 125 C, schematic). The margin is -8 to -12 MHz at tt, -25 at slow and
-   -11 to -17 at fast. The taps follow vcc, so slow runs short upward and fast downward. Closing
-   it takes 18 to 43 percent more KVCO, which moves the loop's bandwidth unless Icp falls with it,
-   or taps from a vcc-free reference and less drift, so it is not fixed in the oscillator alone.
+Taps that followed vcc
+   Every varactor tap was a fixed share of vcc (0.68, 0.54 and 0.40), while Vctrl is referred to
+   vss, so the lock band moved -105 to -121 MHz/V of vcc, and the taps' 3.7 MHz corner let ripple
+   near the loop bandwidth reach the varactors whole. The taps now hang on a string to vss, fed by
+   a cascoded copy of ibias. Between 2.375 and 2.625 V the bands that the search keeps move 0.3 to
+   5.9 MHz/V (vco bench at both temperature ends, runs ``build/runs/vco_*``, schematic), and 5 mV
+   of ripple from 1 to 20 MHz gives at most -51.3 dBc at I, at 4.5 MHz at slow (model bench, runs
+   ``build/signoff/model2_*``, transistors and model).
+
+Tap current that follows ib_vco
+   The copy in the oscillator is exact, but ib_vco itself rises about 11 % a volt of vcc, because
+   the bias block's vcc outputs are mirrors without cascodes. nvar_a still moves 0.10 V/V, nvar_b
+   0.07 and nvar_c 0.03 at tt, which takes about 16 MHz/V off the lock band, while the bases, the
+   followers, the tail and the bank's bias add 17 MHz/V with the taps held (model bench, tt). The
+   DC pushing is the small difference of the two. Above a few MHz the couplers' 0.4 pF from the
+   tank puts 5 % of vcc on each tap, and the direct part sets the spur. A cascoded tap current
+   from the bias block would remove the taps' share, at the cost of a new pin on vco, osc and
+   clocks.
+
+Foot diode alone
+   With an hv NMOS diode at the string's foot and the string all in rsil, band 8's drift at 0.60 V
+   fell only from -22.2 to -14.4 MHz from -40 to 125 C (tt), because the current in the string
+   times R(rsil) rose 5.5 % over the range and the taps moved only 36 to 72 mV. The bottom 0.175 V
+   of the string is rppd, whose drop follows 1/R(rsil), so the taps move 0.11 to 0.15 V and band
+   8 moves +3.5 MHz at tt, -1.4 at slow and +8.5 at fast (single runs at 0.60 V, schematic).
+
+Slow band settling
+   After the code stepped from 0111 to 1000, the frequency took about 115 ns to come within 1 MHz
+   of its final value at slow and 125 C. The switch that turns on kicks its nodes by its gate
+   charge, and they returned to nbank through 98 kOhm of rhigh. The feeds are 20 kOhm, and the
+   slower step settles in 28 ns there, 15 to 45 ns over the corners (vco bench, runs
+   ``build/runs/vco_*``, schematic).
+
+Reach at slow and 125 C
+   With the taps on vss the bands that the search keeps at slow and 125 C reached 62.0 MHz up
+   from 0.60 V against a residual of 62.3 MHz, a margin of -1.3 MHz with the supply term (vco
+   bench, schematic). The varactors are 23.5 um wide, not 21, and the fixed capacitor was trimmed
+   to keep band 8 at 8.000 GHz at 0.60 V at tt. The reach margin is now 2.0 MHz at slow and 125 C
+   and 6.8 to 15.9 MHz elsewhere (vco bench, runs ``build/runs/vco_*``, schematic).
+
+Phase margin after the wider varactors
+   The wider varactors raised KVCO to 279, 292 and 312 MHz/V at tt, slow and fast, and with the
+   old filter (7.43 kOhm, 15.4 pF) the phase margin fell to 50.5 degrees at slow and 51.2 at fast
+   (model bench). The filter is 7.1 kOhm and 18.6 pF, with C2 kept. C1 is then 15 times the
+   capacitance on vctrl, not 13, which widens the phase plateau. The loop now gives 4.57 to 5.33
+   MHz and 52.9 to 57.2 degrees, with jitter of 295 to 622 fs (model bench, runs
+   ``build/signoff/model2_*``, schematic blocks and model).
 
 Stepped plateaus
    A run that steps Vctrl through the window reads up to 0.8 MHz under separate runs held at each

@@ -154,6 +154,36 @@ def noise_transfers(p, f):
     }
 
 
+def supply_spur_dbc(p, f, pushing_hz_v, ripple_v=5e-3, divide=2):
+    """Sideband (dBc) at the divided output from a ripple of amplitude ripple_v on the oscillator's
+    supply at each frequency f (Hz), with the pushing there (Hz/V, complex or real).
+
+    The free-running oscillator's phase moves by pushing x ripple / f (narrowband FM, each sideband
+    half of it), the divider takes that down by divide, and the loop leaves 1/(1+G) of it."""
+    p = LoopParameters.from_corner(p)
+    f = np.asarray(f, float)
+    pushing = np.asarray(pushing_hz_v, complex)
+    if f.ndim != 1 or f.size == 0 or np.any(~np.isfinite(f)) or np.any(f <= 0):
+        raise ValueError("the ripple frequencies must be finite and positive")
+    if pushing.shape != f.shape or np.any(~np.isfinite(pushing)):
+        raise ValueError("the pushing must give one finite value at each frequency")
+    if not ripple_v > 0 or not divide >= 1:
+        raise ValueError("the ripple and the division must be positive")
+    sensitivity = 1 / (1 + open_loop(p, f))
+    sideband = np.abs(pushing) * ripple_v / f / divide / 2 * np.abs(sensitivity)
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(sideband)
+
+
+def worst_spur(f, dbc):
+    """The largest sideband (dBc) and its frequency (Hz)."""
+    f, dbc = np.asarray(f, float), np.asarray(dbc, float)
+    if f.shape != dbc.shape or f.size == 0 or np.any(np.isnan(dbc)):
+        raise ValueError("one sideband is needed at each frequency")
+    index = int(np.argmax(dbc))
+    return float(dbc[index]), float(f[index])
+
+
 def phase_step_error(p, t, step_s, offset_ppm=0.0):
     """Phase error at the PFD in seconds (positive: fb lags ref) at times t after the step.
 

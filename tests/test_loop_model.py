@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from model.loop import LoopParameters, noise_transfers, open_loop, phase_step_error, ugb_and_pm
+from model.loop import (LoopParameters, noise_transfers, open_loop, phase_step_error, supply_spur_dbc, ugb_and_pm,
+                        worst_spur)
 from benches.parameters import ParameterError, check, window_edges
 
 PLAN = dict(corner="tt", f_ref_hz=250e6, n=32, kvco_hz_v=250e6, lag_s=0.0, icp_a=0.5e-3, gain_up=1.0, phase_gain=1.0,
@@ -256,3 +257,40 @@ def test_tuning_curve_must_meet_the_lock_band():
     check(corner_dict())
     with pytest.raises(ParameterError):
         check(dict(corner_dict(), band=7))
+
+
+# Supply spur
+
+def test_supply_spur_without_loop_gain():
+    # 10 MHz/V and 5 mV give 50 kHz at 8 GHz, 25 kHz at I: at 100 MHz half of 25e3 / 100e6
+    parameters, _, _, _ = second_order()
+    dbc = supply_spur_dbc(dict(parameters, kvco_hz_v=1.0), [100e6], [10e6])
+    assert dbc[0] == pytest.approx(20 * math.log10(0.125e-3), abs=0.01)
+
+
+def test_supply_spur_through_the_error_transfer():
+    parameters, k, _, zero = second_order()
+    f = np.array([0.3e6, 1e6, 3e6, 10e6])
+    s = 2j * np.pi * f
+    error = np.abs(s**2 / (s**2 + k * (1 + s * zero)))
+    expected = 20 * np.log10(8e6 * 5e-3 / f / 2 / 2 * error)
+    assert supply_spur_dbc(parameters, f, np.full(4, 8e6)) == pytest.approx(expected, abs=0.01)
+    # a complex pushing counts by its size
+    assert supply_spur_dbc(parameters, f, np.full(4, 8e6j)) == pytest.approx(expected, abs=0.01)
+
+
+def test_worst_spur_either_order():
+    assert worst_spur([1e6, 5e6, 20e6], [-60.0, -47.5, -52.0]) == (-47.5, 5e6)
+    assert worst_spur([20e6, 5e6, 1e6], [-52.0, -47.5, -60.0]) == (-47.5, 5e6)
+
+
+def test_supply_spur_refuses_garbled_input():
+    parameters, _, _, _ = second_order()
+    with pytest.raises(ValueError):
+        supply_spur_dbc(parameters, [1e6, 2e6], [8e6])
+    with pytest.raises(ValueError):
+        supply_spur_dbc(parameters, [1e6], [float("nan")])
+    with pytest.raises(ValueError):
+        supply_spur_dbc(parameters, [0.0], [8e6])
+    with pytest.raises(ValueError):
+        worst_spur([1e6, 2e6], [-50.0, float("nan")])

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -299,3 +301,127 @@ def test_corner_vdd(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.1")
     assert vco_fit.corner_vdd("slow") == 1.1
     assert vco_fit.corner_vdd("tt") == 1.2
+
+
+# supply pushing and its paths
+
+CASES = Path(__file__).resolve().parent / "cases" / "vco"
+
+
+def test_pushing_known_answer_and_sign():
+    assert vco_fit.pushing(8.000e9, 8.005e9) == pytest.approx(20e6)
+    assert vco_fit.pushing(8.005e9, 8.000e9) == pytest.approx(-20e6)
+    with pytest.raises(FitError):
+        vco_fit.pushing(8.0e9, float("nan"))
+    with pytest.raises(FitError):
+        vco_fit.pushing(8.0e9, 8.1e9, supplies=(2.5, 2.5))
+
+
+def test_reach_margin_takes_the_supply_term_of_each_band():
+    reach = {0: (90e6, 100e6), 1: (80e6, 95e6)}
+    drift = {0: -10e6, 1: -5e6}
+    # band 1 is left with 80 - 5 - 56 - 2.5 = 16.5 MHz, band 0 with 90 - 10 - 56 - 1 = 23 MHz
+    supply = {0: 1e6, 1: 2.5e6}
+    assert reach_margin(reach, drift, 56e6, supply=supply) == pytest.approx(16.5e6)
+    # with the terms swapped band 1 is left with 18 MHz and band 0 with 21.5
+    assert reach_margin(reach, drift, 56e6, supply={0: 2.5e6, 1: 1e6}) == pytest.approx(18e6)
+    assert reach_margin(reach, drift, 56e6, supply=3e6) == pytest.approx(16e6)
+    with pytest.raises(FitError):
+        reach_margin(reach, drift, 56e6, supply={0: 1e6})
+    with pytest.raises(FitError):
+        reach_margin(reach, drift, 56e6, supply=-1e6)
+
+
+def test_read_transfers_of_a_wrdata_file():
+    frequencies, transfers = vco_fit.read_transfers(CASES / "taps_ac.txt", 3)
+    assert frequencies == pytest.approx([1e3, 1e6, 1e8])
+    assert transfers[0][1] == pytest.approx(0.01 - 0.01j)
+    assert transfers[2][0] == pytest.approx(0.005)
+
+
+def test_read_transfers_refuses_a_missing_or_short_file(tmp_path):
+    with pytest.raises(WaveformError):
+        vco_fit.read_transfers(tmp_path / "none.txt", 3)
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(" ".join(line.split()[:8]) for line in (CASES / "taps_ac.txt").read_text().splitlines()[1:]))
+    with pytest.raises(WaveformError):
+        vco_fit.read_transfers(short, 3)
+
+
+def paths(direct=15e6, sensitivities=(-70e6, -80e6, -60e6)):
+    frequencies, transfers = vco_fit.read_transfers(CASES / "taps_ac.txt", 3)
+    return dict(direct_hz_v=direct, frequencies=list(frequencies),
+                sensitivities=dict(zip(vco_fit.TAPS, sensitivities)), transfers=dict(zip(vco_fit.TAPS, transfers)))
+
+
+def test_supply_response_adds_each_tap_path_to_the_direct_one():
+    # at 1 kHz the taps move 20, 10 and 5 mV/V: 15 - 1.4 - 0.8 - 0.3 = 12.5 MHz/V
+    at_dc = vco_fit.supply_response(paths(), [1e3])[0]
+    assert at_dc.real == pytest.approx(12.5e6, rel=1e-3)
+    # at 1 MHz each transfer is half of that at -45 degrees
+    at_mhz = vco_fit.supply_response(paths(), [1e6])[0]
+    assert at_mhz == pytest.approx(15e6 - 1.25e6 + 1.25e6j, rel=1e-6)
+    # the same sensitivities on other taps give another answer
+    other = vco_fit.supply_response(paths(sensitivities=(-60e6, -80e6, -70e6)), [1e3])[0]
+    assert other.real == pytest.approx(15e6 - 1.2e6 - 0.8e6 - 0.35e6, rel=1e-3)
+
+
+def test_supply_response_refuses_garbled_paths():
+    with pytest.raises(FitError):
+        vco_fit.supply_response(paths(), [2e8])
+    broken = paths()
+    broken["sensitivities"]["nvar_a"] = float("nan")
+    with pytest.raises(FitError):
+        vco_fit.supply_response(broken, [1e6])
+    broken = paths()
+    del broken["transfers"]["nvar_c"]
+    with pytest.raises(FitError):
+        vco_fit.supply_response(broken, [1e6])
+
+
+# band settling
+
+def settling_edges(step, tau, before=7.95e9, after=8.03e9, step_at=6e-9, stop=150e-9):
+    """Rising crossings of an oscillator that jumps from before to after at step_at and then
+    carries an extra step x exp(-t / tau) that decays away."""
+    time = np.arange(0, stop, 1e-12)
+    elapsed = np.clip(time - step_at, 0, None)
+    frequency = np.where(time < step_at, before, after + step * np.exp(-elapsed / tau))
+    phase = np.concatenate([[0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * 1e-12)])
+    cycles = np.arange(1, int(phase[-1]))
+    return np.interp(cycles, phase, time)
+
+
+def test_settling_known_answer():
+    # the 5 ns average of a 20 MHz tail with 10 ns decay stays under 1 MHz from
+    # 10 ns x ln(20 MHz x 10 ns x (e^0.5 - 1) / (1 MHz x 5 ns)) = 32.56 ns on
+    edges = settling_edges(20e6, 10e-9)
+    assert vco_fit.settling_time(edges, 6e-9, 150e-9) == pytest.approx(32.56e-9, abs=0.3e-9)
+    edges = settling_edges(-20e6, 10e-9)
+    assert vco_fit.settling_time(edges, 6e-9, 150e-9) == pytest.approx(32.56e-9, abs=0.3e-9)
+    # with twice the decay time, 20 ns x ln(20 MHz x 20 ns x (e^0.25 - 1) / (1 MHz x 5 ns)) = 62.47 ns
+    slower = settling_edges(20e6, 20e-9, stop=300e-9)
+    assert vco_fit.settling_time(slower, 6e-9, 300e-9) == pytest.approx(
+        20e-9 * np.log(20e6 * 20e-9 * (np.exp(0.25) - 1) / 5e-3), abs=0.3e-9)
+
+
+def test_a_clean_step_settles_in_one_window():
+    edges = settling_edges(0.0, 1e-9)
+    assert vco_fit.settling_time(edges, 6e-9, 150e-9) == pytest.approx(vco_fit.SETTLE_WINDOW, abs=0.3e-9)
+
+
+def test_settling_refuses_a_segment_that_ends_unsettled():
+    edges = settling_edges(20e6, 200e-9)
+    with pytest.raises(WaveformError):
+        vco_fit.settling_time(edges, 6e-9, 150e-9)
+    with pytest.raises(WaveformError):
+        vco_fit.settling_time(edges[:20], 6e-9, 150e-9)
+
+
+def test_code_sources_step_every_bit():
+    lines = vco_fit.code_sources(7, [(6e-9, 8), (306e-9, 7)])
+    assert lines[0] == "vb0 b0s 0 pwl(0 {vdd*1} 6.0000n {vdd*1} 6.0500n {vdd*0} 306.0000n {vdd*0} 306.0500n {vdd*1})"
+    assert lines[3] == "vb3 b3s 0 pwl(0 {vdd*0} 6.0000n {vdd*0} 6.0500n {vdd*1} 306.0000n {vdd*1} 306.0500n {vdd*0})"
+    assert vco_fit.code_sources(5) == ["vb0 b0s 0 {vdd}", "vb1 b1s 0 0", "vb2 b2s 0 {vdd}", "vb3 b3s 0 0"]
+    with pytest.raises(FitError):
+        vco_fit.code_sources(7, [(6e-9, 16)])
