@@ -71,34 +71,35 @@ xrb2 base_n ncore vss rppd w=0.5u l=9.46u
 xct emit vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, 13 % more swing in vco_tb at tt
 
 * varactors, three groups with gates 0.35 V apart
-* KVCO at the lock point is 279 MHz/V at tt, 292 at slow and 312 at fast (model bench). They were
-* widened from 21 to 23.5 um for the reach at slow and 125 C, where the bands the search keeps
-* must cover the residual, their drift and the pushing within 0.25 V (vco bench, schematic).
+* KVCO at the lock point is 286 MHz/V at tt, 269 at slow (band 5 at 0.77 V) and 325 at fast
+* (model bench). They were widened from 21 to 24.7 um for the reach at slow and 125 C, where
+* the bands the search keeps must cover the residual, their drift and the pushing within 0.25 V
+* (vco bench, schematic).
 * After a Vctrl step the last 17 % of the gate voltage follows through 2.0k x (200 fF +
 * Cvar), about 0.5 ns. A smaller resistor would load the tank more.
 xcva1 tank_p gate_pa cap_cmim w=11.5u l=11.5u $ 200 fF, passes 0.8 to 0.9 of the swing, which flattens each curve
 xcva2 tank_n gate_na cap_cmim w=11.5u l=11.5u
 xrva1 gate_pa nvar_a vss rppd w=1u l=7.47u $ 2.0k
 xrva2 gate_na nvar_a vss rppd w=1u l=7.47u
-xva1 vctrl gate_pa vctrl vss sg13_hv_nmos w=23.5u l=0.5u ng=5 rfmode=1 ad=5.17p as=5.17p pd=30.6u ps=30.6u $ sets KVCO and the reach
-xva2 vctrl gate_na vctrl vss sg13_hv_nmos w=23.5u l=0.5u ng=5 rfmode=1 ad=5.17p as=5.17p pd=30.6u ps=30.6u
+xva1 vctrl gate_pa vctrl vss sg13_hv_nmos w=24.7u l=0.5u ng=5 rfmode=1 ad=5.43p as=5.43p pd=32.2u ps=32.2u $ sets KVCO and the reach
+xva2 vctrl gate_na vctrl vss sg13_hv_nmos w=24.7u l=0.5u ng=5 rfmode=1 ad=5.43p as=5.43p pd=32.2u ps=32.2u
 
 xcvb1 tank_p gate_pb cap_cmim w=11.5u l=11.5u
 xcvb2 tank_n gate_nb cap_cmim w=11.5u l=11.5u
 xrvb1 gate_pb nvar_b vss rppd w=1u l=7.47u
 xrvb2 gate_nb nvar_b vss rppd w=1u l=7.47u
-xvb1 vctrl gate_pb vctrl vss sg13_hv_nmos w=23.5u l=0.5u ng=5 rfmode=1 ad=5.17p as=5.17p pd=30.6u ps=30.6u
-xvb2 vctrl gate_nb vctrl vss sg13_hv_nmos w=23.5u l=0.5u ng=5 rfmode=1 ad=5.17p as=5.17p pd=30.6u ps=30.6u
+xvb1 vctrl gate_pb vctrl vss sg13_hv_nmos w=24.7u l=0.5u ng=5 rfmode=1 ad=5.43p as=5.43p pd=32.2u ps=32.2u
+xvb2 vctrl gate_nb vctrl vss sg13_hv_nmos w=24.7u l=0.5u ng=5 rfmode=1 ad=5.43p as=5.43p pd=32.2u ps=32.2u
 
 xcvc1 tank_p gate_pc cap_cmim w=11.5u l=11.5u
 xcvc2 tank_n gate_nc cap_cmim w=11.5u l=11.5u
 xrvc1 gate_pc nvar_c vss rppd w=1u l=7.47u
 xrvc2 gate_nc nvar_c vss rppd w=1u l=7.47u
-xvc1 vctrl gate_pc vctrl vss sg13_hv_nmos w=23.5u l=0.5u ng=5 rfmode=1 ad=5.17p as=5.17p pd=30.6u ps=30.6u
-xvc2 vctrl gate_nc vctrl vss sg13_hv_nmos w=23.5u l=0.5u ng=5 rfmode=1 ad=5.17p as=5.17p pd=30.6u ps=30.6u
+xvc1 vctrl gate_pc vctrl vss sg13_hv_nmos w=24.7u l=0.5u ng=5 rfmode=1 ad=5.43p as=5.43p pd=32.2u ps=32.2u
+xvc2 vctrl gate_nc vctrl vss sg13_hv_nmos w=24.7u l=0.5u ng=5 rfmode=1 ad=5.43p as=5.43p pd=32.2u ps=32.2u
 
 * fixed tank capacitance
-xctr tank_p tank_n cap_cmim w=14.16u l=14.16u $ trimmed so code 1000 runs at 8.000 GHz at 0.60 V (vco bench deck, tt, 25 C, schematic)
+xctr tank_p tank_n cap_cmim w=14.11u l=14.11u $ trimmed so code 1000 runs at 8.000 GHz at 0.60 V (vco bench deck, tt, 25 C, schematic)
 
 * bank
 * The unit is set between two corners. At fast, code 1111 at 0.30 V must run below 7.80 GHz

@@ -218,16 +218,16 @@ Taps that followed vcc
    Every varactor tap was a fixed share of vcc (0.68, 0.54 and 0.40), while Vctrl is referred to
    vss, so the lock band moved -105 to -121 MHz/V of vcc, and the taps' 3.7 MHz corner let ripple
    near the loop bandwidth reach the varactors whole. The taps now hang on a string to vss, fed by
-   a cascoded copy of ibias. Between 2.375 and 2.625 V the bands that the search keeps move 0.3 to
-   5.9 MHz/V (vco bench at both temperature ends, runs ``build/runs/vco_*``, schematic), and 5 mV
-   of ripple from 1 to 20 MHz gives at most -51.3 dBc at I, at 4.5 MHz at slow (model bench, runs
-   ``build/signoff/model2_*``, transistors and model).
+   a cascoded copy of ibias. Between 2.375 and 2.625 V the bands that the search keeps move 0.7 to
+   6.3 MHz/V (vco bench at both temperature ends, runs ``build/runs3/vco_*``, schematic), and 5 mV
+   of ripple from 1 to 20 MHz gives at most -51.1 dBc at I, at 4.3 MHz at slow (model bench, runs
+   ``build/signoff/model4_*``, transistors and model).
 
 Tap current that follows ib_vco
    The copy in the oscillator is exact, but ib_vco itself rises about 11 % a volt of vcc, because
    the bias block's vcc outputs are mirrors without cascodes. nvar_a still moves 0.10 V/V, nvar_b
    0.07 and nvar_c 0.03 at tt, which takes about 16 MHz/V off the lock band, while the bases, the
-   followers, the tail and the bank's bias add 17 MHz/V with the taps held (model bench, tt). The
+   followers, the tail and the bank's bias add 13 to 20 MHz/V with the taps held (model bench). The
    DC pushing is the small difference of the two. Above a few MHz the couplers' 0.4 pF from the
    tank puts 5 % of vcc on each tap, and the direct part sets the spur. A cascoded tap current
    from the bias block would remove the taps' share, at the cost of a new pin on vco, osc and
@@ -238,29 +238,32 @@ Foot diode alone
    fell only from -22.2 to -14.4 MHz from -40 to 125 C (tt), because the current in the string
    times R(rsil) rose 5.5 % over the range and the taps moved only 36 to 72 mV. The bottom 0.175 V
    of the string is rppd, whose drop follows 1/R(rsil), so the taps move 0.11 to 0.15 V and band
-   8 moves +3.5 MHz at tt, -1.4 at slow and +8.5 at fast (single runs at 0.60 V, schematic).
+   8 moves +3.5 MHz at tt, -1.4 at slow and +8.5 at fast (single runs at 0.60 V, schematic). The
+   bands that the search keeps now drift 3.5 to 9.0 MHz (vco bench, runs ``build/runs3/vco_*``).
 
 Slow band settling
    After the code stepped from 0111 to 1000, the frequency took about 115 ns to come within 1 MHz
    of its final value at slow and 125 C. The switch that turns on kicks its nodes by its gate
    charge, and they returned to nbank through 98 kOhm of rhigh. The feeds are 20 kOhm, and the
-   slower step settles in 28 ns there, 15 to 45 ns over the corners (vco bench, runs
-   ``build/runs/vco_*``, schematic).
+   slower step settles in 28 ns there, 15 to 46 ns over the corners (vco bench, runs
+   ``build/runs3/vco_*``, schematic).
 
 Reach at slow and 125 C
    With the taps on vss the bands that the search keeps at slow and 125 C reached 62.0 MHz up
    from 0.60 V against a residual of 62.3 MHz, a margin of -1.3 MHz with the supply term (vco
-   bench, schematic). The varactors are 23.5 um wide, not 21, and the fixed capacitor was trimmed
-   to keep band 8 at 8.000 GHz at 0.60 V at tt. The reach margin is now 2.0 MHz at slow and 125 C
-   and 6.8 to 15.9 MHz elsewhere (vco bench, runs ``build/runs/vco_*``, schematic).
+   bench, schematic). At 23.5 um instead of 21 the margin was 2.0 MHz. The varactors are 24.7 um
+   wide, and the fixed capacitor was trimmed to keep band 8 at 8.001 GHz at 0.60 V at tt. The
+   reach margin is now 3.9 MHz at slow and 125 C and 8.3 to 17.5 MHz elsewhere (vco bench, runs
+   ``build/runs3/vco_*``, schematic).
 
 Phase margin after the wider varactors
-   The wider varactors raised KVCO to 279, 292 and 312 MHz/V at tt, slow and fast, and with the
-   old filter (7.43 kOhm, 15.4 pF) the phase margin fell to 50.5 degrees at slow and 51.2 at fast
-   (model bench). The filter is 7.1 kOhm and 18.6 pF, with C2 kept. C1 is then 15 times the
-   capacitance on vctrl, not 13, which widens the phase plateau. The loop now gives 4.57 to 5.33
-   MHz and 52.9 to 57.2 degrees, with jitter of 295 to 622 fs (model bench, runs
-   ``build/signoff/model2_*``, schematic blocks and model).
+   The wider varactors raised KVCO, and with the old filter (7.43 kOhm, 15.4 pF) the phase margin
+   fell to 50.5 degrees at slow and 51.2 at fast (model bench). KVCO at the lock point also moves
+   with where the band lands: at slow band 5 locks at 0.77 V with 269 MHz/V, where the 23.5 um
+   build had band 4 at 0.45 V with 292 MHz/V. The filter is 7.3 kOhm and 19.5 pF, with C2 kept.
+   C1 is then 16 times the capacitance on vctrl, not 13, which widens the phase plateau. The loop
+   gives 4.41 to 5.64 MHz and 53.3 to 57.4 degrees, with jitter of 299 to 610 fs (model bench,
+   runs ``build/signoff/model4_*``, schematic blocks and model).
 
 Stepped plateaus
    A run that steps Vctrl through the window reads up to 0.8 MHz under separate runs held at each
