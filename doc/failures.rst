@@ -108,17 +108,18 @@ Gap rule on the half-cycle path
    in an out-of-window cycle is now formed beside in_window on the clk_fb edge (gap_out), and the
    slack is 0.100 ns (commit ef0cc9d).
 
-Temperature ramps run out of the pump's window (open)
+Temperature ramps ran out of the pump's window
    The logic bench's temperature cases hold band 8 with the target at the search's worst
    residual (52.3, 56.1 and 52.3 MHz at tt, slow and fast, from the corner files' bands) and move
-   the oscillator through the vco bench's drift (22.1, 24.8 and 24.1 MHz, clean-clone run of
-   commit fda7c7b, schematic), so they need 74.4, 81.0 and 76.4 MHz against 75.0, 62.5 and
-   75.0 MHz inside the pump's window. At tt Vctrl stops at 0.898 and 0.302 V. At slow it reaches
-   1.073 and 0.127 V and at fast 0.917 and 0.283 V, outside the window (logic bench at commit
-   ef0cc9d, loop model). The loop stays locked with the gate open in every case, but only
-   because the model's pump keeps its current past the window. The four slow and fast cases are
-   listed misses until the oscillator's reach covers the residual and the drift
-   (``temperature_drift`` on the pending list).
+   the oscillator through the vco bench's drift. With the drift of the first oscillator (22.1, 24.8
+   and 24.1 MHz, clean-clone run of commit fda7c7b, schematic) they needed 74.4, 81.0 and 76.4 MHz
+   against 75.0, 62.5 and 75.0 MHz inside the pump's window, and at slow and fast Vctrl left the
+   window (logic bench at commit ef0cc9d, loop model). The four slow and fast cases were listed
+   misses. With the taps on a vss string and the foot diode the drift is 6.0, 3.5 and 9.0 MHz, and
+   the ramp now also moves vcc across its range (0.6, 1.0 and 1.6 MHz from the vco bench's
+   pushing). The cases need 58.9, 60.6 and 62.8 MHz, every one passes, and Vctrl stays between
+   0.349 and 0.851 V (vco and logic benches by signoff sim on commit 765c734 with the new corner
+   files, loop model). No case is listed now.
 
 Sizing sweeps
 -------------

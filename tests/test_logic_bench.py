@@ -161,8 +161,10 @@ def run_bench_module():
 
 @pytest.mark.parametrize("verdict, reach_short, expected", [
     ("FAIL", 1, "MISS"), ("FAIL", 0, "FAIL"), ("FAIL", None, "FAIL"), ("PASS", 1, "FAIL")])
-def test_listed_miss_needs_its_shortfall(verdict, reach_short, expected):
+def test_listed_miss_needs_its_shortfall(verdict, reach_short, expected, monkeypatch):
     run_bench = run_bench_module()
+    monkeypatch.setitem(run_bench.LISTED_MISSES, ("slow", "temperature_cold_to_hot"),
+                        ("the oscillator's reach is short", "reach_short"))
     figures = {} if reach_short is None else {"reach_short": reach_short}
     entry = {"case": "temperature_cold_to_hot", "corner": "slow", "verdict": verdict, "figures": figures,
              "detail": "Vctrl reached 1.073 V" if verdict == "FAIL" else ""}
@@ -172,8 +174,10 @@ def test_listed_miss_needs_its_shortfall(verdict, reach_short, expected):
         assert "listed miss" in judged["detail"] and "reach is short" in judged["detail"]
 
 
-def test_unlisted_case_stands():
+def test_unlisted_case_stands(monkeypatch):
     run_bench = run_bench_module()
+    monkeypatch.setitem(run_bench.LISTED_MISSES, ("slow", "temperature_cold_to_hot"),
+                        ("the oscillator's reach is short", "reach_short"))
     entry = {"case": "temperature_cold_to_hot", "corner": "tt", "verdict": "FAIL",
              "figures": {"reach_short": 1}, "detail": "Vctrl reached 0.95 V"}
     assert run_bench.listed(entry) == entry

@@ -7,9 +7,12 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 LIMITS = HERE.parents[1] / "signoff" / "suclor.limits.toml"
 
-# Largest drift from -40 to 125 C of the bands the search can keep for 8.0 GHz, from the run below
-DRIFT_RUN = "the .ci/run of a clean clone of commit fda7c7b (schematic, -40 and 125 C)"
-DRIFT_HZ = {"tt": 22.0866e6, "slow": 24.8358e6, "fast": 24.0843e6}
+# Largest drift from -40 to 125 C of the bands the search can keep for 8.0 GHz, and the supply
+# term of the reach, |df/dvcc| of the worst kept band times vcc's whole range, from the runs below
+DRIFT_RUN = "the vco bench at each corner on commit 765c734 (signoff sim, schematic, -40 and 125 C)"
+DRIFT_HZ = {"tt": 5.982e6, "slow": 3.4791e6, "fast": 8.9601e6}
+PUSHING_HZ_V = {"tt": 2.4872e6, "slow": 4.0464e6, "fast": 6.2965e6}
+VCC_RANGE_V = 0.25
 
 SOURCE = ("design values of the plan (bank steps, KVCO, pump, filter, loop delay, ref4 lead, "
           "lockdet flag and the short end of the PFD's reset pulse), with the varactor lag from "
@@ -17,7 +20,8 @@ SOURCE = ("design values of the plan (bank steps, KVCO, pump, filter, loop delay
           "control window and at a third of it from there out to 0 V and the corner's vdd, a plain "
           "stand-in for the varactors beyond the window; not measured at this corner, to be replaced "
           "by the model bench's measurements. clip_s is 300 ps at every corner, the plan's aim for the "
-          "pump's clip and not a measurement. drift_hz is the vco bench's lock_drift_mhz from "
+          "pump's clip and not a measurement. drift_hz is the vco bench's lock_drift_mhz and "
+          "supply_hz its supply_pushing_mhz_v times 0.25 V, from "
           f"{DRIFT_RUN}")
 
 # The pump bench does not measure the clip yet, so every corner takes the plan's aim
@@ -83,6 +87,7 @@ def corner(name):
         "pfd_reset_s": 120e-12,
         "clip_s": CLIP_S,
         "drift_hz": DRIFT_HZ[name],
+        "supply_hz": round(PUSHING_HZ_V[name] * VCC_RANGE_V),
         "tuning_v": voltages,
         "tuning_hz": frequencies,
         "source": SOURCE,

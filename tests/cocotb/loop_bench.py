@@ -653,7 +653,8 @@ async def temperature_ramp(dut, name, cold_first):
     """Lock at one end of -40 to 125 C and move the oscillator through its drift to the other.
 
     Warming lowers every band, so the worst start cold has the target above the kept band by the
-    search's worst residual, and the worst start hot has it below. The override holds that band,
+    search's worst residual, and the worst start hot has it below. vcc moves across its whole range
+    during the ramp, in the direction that adds to the drift. The override holds that band,
     because the search picks within a count by the reference's phase. The ramp is some 10^7 times
     faster than any package heats, but it only asks the loop for a steady 0.4 ps or so of phase
     error, so the loop still follows it as it would a slow one.
@@ -664,6 +665,7 @@ async def temperature_ramp(dut, name, cold_first):
     band = PARAMETERS["band"]
     residual = worst_residual_hz(PARAMETERS, band)
     drift = PARAMETERS["drift_hz"]
+    supply = PARAMETERS["supply_hz"]
     sign = 1 if cold_first else -1
     target = PARAMETERS["bands_hz"][band] + sign * residual
     bench = Bench(dut, name, target_hz=target, override=band)
@@ -675,7 +677,7 @@ async def temperature_ramp(dut, name, cold_first):
         report(bench, failures, {})
         return
     start = bench.now()
-    bench.loop.ramp_drift(start, start + TEMPERATURE_RAMP_S, -sign * drift)
+    bench.loop.ramp_drift(start, start + TEMPERATURE_RAMP_S, -sign * (drift + supply))
     await bench.run(start + TEMPERATURE_RAMP_S + TEMPERATURE_SETTLE_S)
 
     after_lock = [s for s in bench.trace if s.time >= lock_s]
@@ -693,9 +695,10 @@ async def temperature_ramp(dut, name, cold_first):
         failures.append(f"state {last.state}, lock {last.lock}, gate {last.gate} at the end")
     if not low <= extreme <= high:
         failures.append(f"Vctrl reached {extreme:.3f} V, outside the pump's window {low:.2f} to {high:.2f} V")
-    needed = residual + drift
+    needed = residual + drift + supply
     reach = window_reach_hz(PARAMETERS, cold_first)
     figures = {"residual_mhz": round(residual / 1e6, 1), "drift_mhz": round(drift / 1e6, 1),
+               "supply_mhz": round(supply / 1e6, 1),
                "needed_mhz": round(needed / 1e6, 1), "window_reach_mhz": round(reach / 1e6, 1),
                "reach_short": int(needed > reach), "ramp_us": us(TEMPERATURE_RAMP_S),
                "vctrl_lock_v": round(bench.first(lambda s: s.time >= start).vctrl, 3),

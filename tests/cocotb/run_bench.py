@@ -27,12 +27,8 @@ CASES = (
 # Cases that fail for a known shortfall of the design, each with its reason and the figure that
 # must read 1 to show that shortfall. A listed case prints as MISS and stays out of failures = N,
 # but one that passes, or fails without its figure, counts as a failure, so the list stays true.
-SHORT_REACH = ("the oscillator's reach is short: band 8 tunes less inside the pump's window than the "
-               "search's worst residual plus the drift from -40 to 125 C (temperature_drift on signoff/pending)")
-LISTED_MISSES = {
-    (corner, case): (SHORT_REACH, "reach_short")
-    for corner in ("slow", "fast") for case in ("temperature_cold_to_hot", "temperature_hot_to_cold")
-}
+# No case is listed at present.
+LISTED_MISSES = {}
 
 
 def listed(entry):
