@@ -21,7 +21,8 @@ from benches.vco_fit import (BANDS, PRESET, VCC_RANGE, FitError, Runner, band_se
 BUILD = ROOT / "build" / "vco_work"
 ENDS = (-40.0, 125.0)
 SPAN = 0.25
-SUPPLY_MOVE = 0.125
+# The search can run at one end of vcc's range and the loop then hold at the other
+SUPPLY_MOVE = 0.25
 PLOT = ROOT / "doc" / "plots" / "vco_tuning.png"
 
 
