@@ -99,10 +99,11 @@ BANDS = 16
 FIT_VOLTAGES = (0.5, 0.6, 0.7)
 
 # The settling run starts at the preset, where the band nearest 8.0 GHz can leave some 50 MHz to
-# pull in on top of the 200 ps step, so it runs longer than the lock run. At slow band 4 left
-# 47 MHz and held 92 ps over the last 32 cycles of a 262 ns run, but settled under 50 ps 148 ns
-# after the enable (behavioural, schematic).
-SETTLING_STOP = 500e-9
+# pull in on top of the 200 ps step, so it runs longer than the lock run. The pull-in leaves a tail
+# that decays with the filter's R C1 (142 ns). At slow the run that ended at 500 ns held 54.5 ps
+# over its last 32 cycles, 46 MHz from its band at the preset, and came under 50 ps 367 ns after
+# the enable (behavioural, schematic).
+SETTLING_STOP = 800e-9
 
 # A first run of the ten-cycle deck stops here, before the reference starts, and gives the
 # oscillator's frequency in the loop over its last 24 cycles
