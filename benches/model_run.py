@@ -22,20 +22,7 @@ RIPPLE_POINTS = 61
 
 PRINTED = ("f_ref_hz", "n", "band", "kvco_hz_v", "vctrl_min_v", "vctrl_max_v", "lag_s", "icp_a", "gain_up", "gain_dn",
            "r_ohm", "c1_f", "c2_f", "delay_s", "ref4_lead_s", "flag_s", "pfd_reset_s", "vctrl_lock_v", "pump_on_s",
-           "pump_on_up_s", "pump_on_dn_s", "phase_gain", "delay_chain_s", "delay_pump_s")
-
-
-# The pump bench does not print clip_ps yet, so the closed loop takes the plan's aim at every corner
-CLIP_AIM_S = 300e-12
-
-
-def with_clip(corner_parameters):
-    """The measured parameters with the pump's clip time, the plan's aim where none is measured."""
-    if "clip_s" in corner_parameters:
-        return corner_parameters
-    noted = dict(corner_parameters, clip_s=CLIP_AIM_S)
-    noted["source"] += "; clip_s 300 ps, the plan's aim for the pump's clip and not a measurement"
-    return noted
+           "pump_on_up_s", "pump_on_dn_s", "phase_gain", "delay_chain_s", "delay_pump_s", "clip_s")
 
 
 def cpu_seconds():
@@ -96,7 +83,7 @@ def main():
     # block measurements at the corner
     cpu = {}
     try:
-        corner_parameters = with_clip(parameters.measure(corner, folder, cpu))
+        corner_parameters = parameters.measure(corner, folder, cpu)
     except Exception as error:
         failed("the corner's block measurements", error)
         report("cpu_s", cpu_seconds())

@@ -28,7 +28,7 @@ TUNING_MATCH = 5e6
 
 KEYS = ("corner", "f_ref_hz", "n", "bands_hz", "band", "kvco_hz_v", "vctrl_min_v", "vctrl_max_v", "lag_s", "icp_a",
         "gain_up", "gain_dn", "phase_gain", "r_ohm", "c1_f", "c2_f", "delay_s", "ref4_lead_s", "flag_s", "pfd_reset_s",
-        "pump_on_s", "tuning_v", "tuning_hz", "source")
+        "pump_on_s", "clip_s", "tuning_v", "tuning_hz", "source")
 LISTS = ("bands_hz", "tuning_v", "tuning_hz")
 
 
@@ -143,8 +143,18 @@ def measure(corner, folder, cpu=None):
 
     # PFD and pump in lock at the lock point, with the lock detector's flags, and the window
     before = children_cpu()
-    pump, run = pump_fit.lock_measurement(corner, folder / "pump", float(oscillator["vctrl_lock_v"]),
-                                          long_pulses=False, flag_steps=pump_fit.FLAG_STEPS)
+    vctrl = float(oscillator["vctrl_lock_v"])
+    runner = pump_fit.Runner(corner, folder / "pump")
+    pump, run = pump_fit.lock_measurement(corner, folder / "pump", vctrl, runner, long_pulses=False,
+                                          flag_steps=pump_fit.FLAG_STEPS)
+
+    # clip high, as in LOCKED, with the long lone pulses
+    # The model clips a lone pulse at the full-current time of the charge that the longer side lets through.
+    clip = pump_fit.clip_figures(pump_fit.lock_run(runner, vctrl, pump["fb_first_s"], run.aim_s, pump["i_up_a"],
+                                                   pump["i_dn_a"], name="lock_clip", clip=True))
+    clip_s = max(clip["clip_charge_up_s"], clip["clip_charge_dn_s"])
+    if not (math.isfinite(clip["clip_up_s"]) and math.isfinite(clip["clip_dn_s"])):
+        raise ParameterError("with clip high a lone pulse kept the pump on until the other pin rose")
     window, _ = control_window(corner, folder / "window")
     cpu["pump"] = children_cpu() - before
 
@@ -182,14 +192,15 @@ def measure(corner, folder, cpu=None):
         "phase_gain": float(pump["small_gain"]),
         "delay_chain_s": path["chain_s"],
         "delay_pump_s": path["pump_delay_s"],
+        "clip_s": float(clip_s),
         "tuning_v": [float(value) for value in oscillator["tuning_v"]],
         "tuning_hz": [float(value) for value in oscillator["tuning_hz"]],
         "source": (f"schematic at {corner}: bands, KVCO, lag and the lock band's tuning curve from "
                    f"benches/vco_fit.py; Icp, the gains about lock, the locked widths and reset pulse, the "
                    f"pump's delay, ref4's lead and the flags from the gains run of benches/pump_fit.py at the "
-                   f"lock point; the feedback chain's delay from benches/model/fbpath_tb.sp; R, C1 and C2 "
+                   f"lock point, and the clip from the same run with clip high; the feedback chain's delay from benches/model/fbpath_tb.sp; R, C1 and C2 "
                    f"from benches/model/vctrl_ac.sp"),
     }
-    details = {"oscillator": oscillator, "pump": pump, "delays": path, "filter": loop_filter, "cpu_s": cpu}
+    details = {"oscillator": oscillator, "pump": pump, "clip": clip, "delays": path, "filter": loop_filter, "cpu_s": cpu}
     (folder / "details.json").write_text(json.dumps(details, indent=1, default=float))
     return check(parameters)

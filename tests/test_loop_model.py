@@ -219,7 +219,7 @@ TUNING_V = [0.0, 0.2, 0.3, 0.6, 0.9, 1.0, 1.2]
 def corner_dict():
     return dict(PLAN, bands_hz=[8.0e9 + (8 - code) * 73e6 for code in range(16)], band=8, vctrl_min_v=0.3,
                 vctrl_max_v=0.9, ref4_lead_s=1.75e-9, flag_s=250e-12, delay_s=0.9e-9, lag_s=20e-12,
-                pfd_reset_s=656e-12, pump_on_s=462e-12,
+                pfd_reset_s=656e-12, pump_on_s=462e-12, clip_s=390e-12,
                 tuning_v=list(TUNING_V), tuning_hz=[8.002e9 + 250e6 * (v - 0.6) for v in TUNING_V])
 
 
@@ -229,7 +229,7 @@ def test_corner_dict_checked():
                        ("vctrl_max_v", 0.2), ("icp_a", "0.5m"), ("pfd_reset_s", -656e-12), ("pump_on_s", None)):
         with pytest.raises(ParameterError):
             check(dict(corner_dict(), **{key: value}))
-    for key in ("ref4_lead_s", "pfd_reset_s", "pump_on_s"):
+    for key in ("ref4_lead_s", "pfd_reset_s", "pump_on_s", "clip_s"):
         missing = corner_dict()
         del missing[key]
         with pytest.raises(ParameterError):

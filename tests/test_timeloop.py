@@ -349,16 +349,6 @@ def test_loop_needs_a_clip_time(parameters):
         Loop(parameters)
 
 
-def test_model_bench_takes_the_clip_aim(parameters):
-    from benches.model_run import with_clip
-
-    del parameters["clip_s"]
-    noted = with_clip(parameters)
-    assert noted["clip_s"] == 300e-12 and "not a measurement" in noted["source"]
-    noted["clip_s"] = 250e-12
-    assert with_clip(noted)["clip_s"] == 250e-12
-
-
 # oscillator drift
 def test_drift_ramp_moves_the_bands(parameters):
     parameters["lag_s"] = 1e-12

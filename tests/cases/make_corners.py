@@ -14,18 +14,23 @@ DRIFT_HZ = {"tt": 5.982e6, "slow": 3.4791e6, "fast": 8.9601e6}
 PUSHING_HZ_V = {"tt": 2.4872e6, "slow": 4.0464e6, "fast": 6.2965e6}
 VCC_RANGE_V = 0.25
 
+# Charge that the longer side of a clipped lone pulse lets through (clip_charge_up_ps times the
+# measured Icp), from the pump bench at each corner with the replica-trimmed pump. The corner
+# files' pump runs at the plan's 0.5 mA, so clip_s is the time that carries the same charge there.
+CLIP_RUN = "the pump bench at each corner on the replica-trimmed pump (signoff sim, schematic)"
+CLIP_CHARGE_C = {"tt": 390.6e-12 * 494.9e-6, "slow": 560.3e-12 * 336.7e-6, "fast": 306.6e-12 * 716.3e-6}
+ICP_A = 0.5e-3
+
 SOURCE = ("design values of the plan (bank steps, KVCO, pump, filter, loop delay, ref4 lead, "
           "lockdet flag and the short end of the PFD's reset pulse), with the varactor lag from "
           "vco_sweep.py step at tt (schematic); the tuning curve runs at the design KVCO inside the "
           "control window and at a third of it from there out to 0 V and the corner's vdd, a plain "
           "stand-in for the varactors beyond the window; not measured at this corner, to be replaced "
-          "by the model bench's measurements. clip_s is 300 ps at every corner, the plan's aim for the "
-          "pump's clip and not a measurement. drift_hz is the vco bench's lock_drift_mhz and "
+          "by the model bench's measurements. clip_s carries, at 0.5 mA, the clipped charge "
+          f"(clip_charge_up_ps times icp_ua) of {CLIP_RUN}. drift_hz is the vco bench's lock_drift_mhz and "
           "supply_hz its supply_pushing_mhz_v times 0.25 V, from "
           f"{DRIFT_RUN}")
 
-# The pump bench does not measure the clip yet, so every corner takes the plan's aim
-CLIP_S = 300e-12
 
 KVCO = 250e6
 OUTSIDE_SHARE = 1 / 3
@@ -74,7 +79,7 @@ def corner(name):
         "vctrl_min_v": setting["window_v"][0],
         "vctrl_max_v": setting["window_v"][1],
         "lag_s": 0.1e-9,
-        "icp_a": 0.5e-3,
+        "icp_a": ICP_A,
         "gain_up": 1.0,
         "gain_dn": 1.0,
         "phase_gain": 1.0,
@@ -85,7 +90,7 @@ def corner(name):
         "ref4_lead_s": 1.75e-9,
         "flag_s": 250e-12,
         "pfd_reset_s": 120e-12,
-        "clip_s": CLIP_S,
+        "clip_s": round(CLIP_CHARGE_C[name] / ICP_A, 15),
         "drift_hz": DRIFT_HZ[name],
         "supply_hz": round(PUSHING_HZ_V[name] * VCC_RANGE_V),
         "tuning_v": voltages,
