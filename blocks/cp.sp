@@ -61,15 +61,29 @@ xclip_up_n3 clip_up_s2 clip vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as
 xclip_dn_n1 clip_timer dn_e clip_dn_s1 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xclip_dn_n2 clip_dn_s1 up_n clip_dn_s2 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xclip_dn_n3 clip_dn_s2 clip vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* precharge while up and dn are both low, or while clip is low
+* precharge while up and dn are both low
 * Two stacks in mirror order, so that each pin sees the same load. Narrow to keep load off the
 * PFD's outputs, and still fast enough to recharge the timer within a reference cycle.
 xclip_pre_p1 clip_pre1 up vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xclip_pre_p2 clip_timer dn clip_pre1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xclip_pre_p3 clip_pre2 dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xclip_pre_p4 clip_timer up clip_pre2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* holds the timer up while clip is low, so that the pump runs exactly as without the clip
-xclip_off_p clip_timer clip vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* hold while clip is low
+* With clip low the timer is held up, so the pump runs exactly as without the clip. The hold goes
+* through clip_fired, so a timer that has fired stays low when clip falls, and with a stopped
+* reference the side that is still high waits for the precharge as it would with clip high.
+* The bleed makes the running state the only DC solution with clip low. Without it the operating
+* point at fast came out clipped with up held high. Its gates sit on source_kick, because on
+* source_bias they tied the keeper to the trim loop and the pump's DC deck found no operating
+* point at tt and 0.75 V. A clipped side then goes 0.6, 1.1 and 1.8 us after clip falls at fast,
+* tt and slow if up and dn never both fall (scratch deck of the pump alone, schematic).
+* The clip switch sits next to the timer, so that with clip high the keeper and the bleed's long
+* channels are cut off from it. On the timer side they made the clip about 40 ps later at slow.
+xclip_off_p clip_timer clip clip_hold vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xclip_keep_p clip_hold clip_fired vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xclip_leak_p1 clip_leak1 source_kick vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xclip_leak_p2 clip_leak2 source_kick clip_leak1 vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xclip_leak_p3 clip_hold source_kick clip_leak2 vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * timer capacitor, which sets the clip time
 * A pair is cut once its lone part passes 200 to 225 ps at fast, 250 to 275 ps at tt and 350 to
 * 375 ps at slow, past lockdet's flag threshold at each corner (pairs from 1 kOhm drives in a scratch
@@ -175,6 +189,43 @@ xsrc_casc_on source_casc en source_casc_bias vss sg13_lv_nmos w=10u l=0.13u ng=1
 xsrc_casc_off source_casc en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xsnk_casc_on sink_casc en_b ibias vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 xsnk_casc_off sink_casc en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* replica
+* A copy of the source and sink at 1/5 with the gates of a pulse. The trim amplifiers hold its
+* node at out and steer current into source_bias until its source and sink currents are equal,
+* so up and dn match at whatever voltage the loop locks. Behind their cascodes the sink still
+* rises about 30 uA/V and the source falls about 10 uA/V at slow. The replica stays on with en
+* low, so the trim is already in place when en rises.
+xrep_source rep_source_mid source_bias vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u
+xrep_source_casc rep source_casc_bias rep_source_mid vdd sg13_lv_pmos w=40u l=0.2u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
+xrep_sink_casc rep ibias rep_sink_mid vss sg13_lv_nmos w=16u l=0.3u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+xrep_sink rep_sink_mid sink_bias vss vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+* Dominant pole of the trim loop, about 0.5 pF. The pulses lift source_bias by about 7 mV at
+* slow and the trim takes that out again, so it must settle within a few reference cycles. With
+* 2 pF it took about 50 ns, and the locked charge still drifted through the gains run.
+xc_rep rep vss cap_cmim w=18u l=18u
+
+* out sense, about 200 kOhm and 0.5 pF
+* The filter keeps each pulse's step on out away from the trim, which would otherwise move
+* source_bias during the pulse. No DC current flows in it.
+xr_sense out out_sense vss rhigh w=0.5u l=80u
+xc_sense out_sense vss cap_cmim w=18u l=18u
+
+* trim amplifiers
+* Two five-transistor OTAs in parallel, NMOS input for the top of the window and PMOS input for
+* the bottom. Each output current is zero with rep at out_sense. An input offset only acts
+* through the output conductance (about 40 uA/V at the pump's scale), so 10 mV costs about 0.1 %.
+xtrim_n_tail trim_n_tail sink_bias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xtrim_n_rep trim_n_mirror rep trim_n_tail vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+xtrim_n_out source_bias out_sense trim_n_tail vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+xtrim_n_load_d trim_n_mirror trim_n_mirror vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xtrim_n_load source_bias trim_n_mirror vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* PMOS pair in its own well, tied to the tail, for input headroom
+xtrim_p_tail trim_p_tail source_bias vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xtrim_p_rep trim_p_mirror rep trim_p_tail trim_p_tail sg13_lv_pmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+xtrim_p_out source_bias out_sense trim_p_tail trim_p_tail sg13_lv_pmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+xtrim_p_load_d trim_p_mirror trim_p_mirror vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xtrim_p_load source_bias trim_p_mirror vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * bias decoupling
 xc_sink_bias sink_bias vss cap_cmim w=26u l=26u

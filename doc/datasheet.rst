@@ -726,6 +726,10 @@ LOCKED and in the ACQUIRE that follows a missing edge. It is low in every other 
 every other ACQUIRE (acquisition, a relock after HOLD, and after a phase disturbance), where the
 loop needs the full pump.
 
+A side that the clip has turned off stays off when pump_clip falls first, until UP and DN are both
+low. Only a weak bleed, which gives the pump a single DC state with pump_clip low, ends that wait,
+after 0.6, 1.1 and 1.8 µs at fast, tt and slow (a scratch deck of the pump alone, schematic).
+
 The edge is told apart from a stray flag by the ref4 gap that it leaves. Every rising ref4 edge
 after it comes one reference period late, so ref4 shows more than four clk_fb cycles without a
 rising edge, read through the same synchroniser as the window. A gap in an out-of-window cycle,

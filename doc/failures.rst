@@ -724,6 +724,47 @@ Clip decision ahead of the flag threshold
    at slow. With it the holdover bench reads 31.9, 36.6 and 21.2 ps of slip and 12.2, 7.2 and
    16.6 mV of holdover drift at tt, slow and fast (schematic).
 
+Charge offset at slow after the oscillator change
+   With the new oscillator the slow corner locks at Vctrl = 0.7665 V. There the pump's DC up
+   current was 2.9 % under dn's, because behind their cascodes the sink rises about 30 uA/V and
+   the source falls about 10 uA/V, and with locked pulses near 600 ps charge_offset read 17.19 ps
+   against its 10 ps row (pump bench, slow, schematic, before the replica). The lock voltage
+   depends on the band that the search keeps and can sit anywhere from about 0.45 to 0.75 V, so a
+   fix at one voltage would not do. A better sink alone was not enough either, since the source's
+   own slope moves the ratio by about 1 % over that range, which is about 5 ps at slow.
+
+   A replica of the source and sink at 1/5 now has its node held at out by two small OTAs, which
+   steer current into ``source_bias`` until the replica's source and sink currents are equal. Over
+   0.45 to 0.75 V the DC up/dn ratio is now 0.9993 to 1.0009 at tt, slow and fast, against 0.974 to
+   1.016 before (DC sweeps of the pump deck, schematic). The first trim loop had 2 pF on the
+   replica node and took about 50 ns to settle. The pulses lift ``source_bias`` by about 7 mV at
+   slow and the trim pulled it back during the gains run, so the locked charge drifted and up's
+   small-signal gain read 0.86 (the pump bench's first gains run at slow, schematic). With 0.5 pF
+   the trim settles within the six warm-up cycles. charge_offset now reads 2.78, -3.83 and -5.23 ps
+   at slow, tt and fast, pump_gain_match 1.038, 1.031 and 1.033, and ref_spur -57.93, -58.48 and
+   -58.16 dBc (pump bench at each corner, schematic). The replica and the OTAs add about 140 uA
+   from vdd at tt.
+
+   The pulses themselves still move the offset with the voltage. The pump bench's gains run,
+   repeated with the pump held at 0.45 and 0.75 V, reads -3.75 and 3.17 ps at slow, -6.64 and
+   -0.36 ps at tt and -5.64 and -0.09 ps at fast (schematic).
+
+Clipped operating point with clip low
+   The first fix for a clip that fell before the PFD's reset held the timer up through a keeper
+   gated by ``clip_fired``, so that a fired timer stays low when clip falls. That made the fired
+   state a second DC solution with clip low, and at fast the operating point came out with the
+   timer at 0.53 V and the pump off while up was held high, so the DC sweep read no current. A
+   bleed of three 0.15 by 20 um PMOS now leaves the running state as the only DC solution. With its
+   gates on ``source_bias`` it tied the keeper to the trim loop, and the pump's DC deck found no
+   operating point at tt and 0.75 V with dn on. On ``source_kick`` every corner converges from 0.30
+   to 0.90 V. The keeper and the bleed first hung between the clip switch and the timer, where
+   their channels loaded the timer and the clip at slow came 42 ps later (915.5 against 873.6 ps
+   for up, pump bench, slow, schematic). They now sit on the supply side of the switch, and the
+   clip at slow reads 885.5 and 818.4 ps for up and dn against 873.6 and 806.6 ps before (pump
+   bench, slow, schematic). A side that has fired goes 0.6, 1.1 and 1.8 us after clip falls at
+   fast, tt and slow if up and dn never both fall (scratch deck of the pump alone, schematic). The
+   holdover bench at slow reads 33.91 ps of slip and 11.85 mV of holdover drift (schematic).
+
 Loop bench
 ----------
 
