@@ -211,6 +211,15 @@ The benches run at three corners, where process, supplies and temperature move t
      - 2.625 V
      - −40 °C
 
+The oscillator's varactor taps sit on a resistor string from vss, fed by a cascoded copy of the
+bias current, so the lock point barely follows vcc. The band that the search keeps moves 2.5 and
+1.8 MHz/V of vcc at tt, 1.6 and 4.0 MHz/V at slow and 6.3 and 0.7 MHz/V at fast, at −40 and
+125 °C (supply_pushing, vco bench by signoff sim, schematic). 5 mV of ripple on vcc at the worst
+frequency from 1 to 20 MHz gives a sideband at I of −56.5, −51.0 and −61.6 dBc at tt, slow and
+fast through the closed loop (supply_spur, model bench by signoff sim with the replica-trimmed
+pump, from AC runs of the taps and the loop model). The bias current itself still rises about
+11 % a volt of vcc, because the bias block's vcc outputs have no cascode.
+
 Locked in 4.0 GHz mode with the gate open and 100 fF on each output side, Suclor draws 50.28 mW
 from vcc and vdd together at tt (loop bench, schematic with the divider extracted), averaged over
 the last 32 reference cycles of the lock run. That figure contains the kit buffers, but not the
@@ -719,9 +728,12 @@ A missing reference edge leaves DN high on its own for a whole reference period.
 pump that is Icp times 4 ns (2 pC), which drives Vctrl to the rail. While
 pump_clip is high, the pump turns both sides off once UP or DN has been high without the other
 for longer than its clip time, and keeps them off until the PFD resets, so the edge costs only
-Icp times the clip time. The clip time is aimed at 250 to 350 ps over the corners, above the phase
-error at which the lock detector flags a cycle, so that a locked pulse is never cut. The pump
-bench does not measure it yet, and the model takes 300 ps at every corner. pump_clip is high in
+Icp times the clip time. The timer cuts a lone part past lockdet's flag threshold at each corner,
+so that a locked pulse is never cut. The pump bench measures the clip on a long lone pulse with
+clip high: the up side's current falls to half 645, 886 and 484 ps after up rises, and the charge
+that it lets through is Icp times 391, 560 and 307 ps at tt, slow and fast (pump bench by signoff
+sim on the replica-trimmed pump, schematic). The model bench takes the same measurement from its
+own gains run and gives it to the time-domain loop as clip_s. pump_clip is high in
 LOCKED and in the ACQUIRE that follows a missing edge. It is low in every other state, and in
 every other ACQUIRE (acquisition, a relock after HOLD, and after a phase disturbance), where the
 loop needs the full pump.
@@ -768,9 +780,10 @@ comes in the first slot of its clk_log cycle. A ref4 that reached its synchronis
 sampling edge, outside the ref4_margin row, would move the gap one clk_fb cycle later (40.15 ns),
 still within the cycle after the flag. The Icarus testbench, which leaves out one edge in each
 of the four slots after a rising ref4 edge against each of the four clk_log phases, gives
-exactly that range. The logic bench runs the same 16 misses on the loop model with the clip at
-300 ps (logic bench at commit ef0cc9d, loop model with the logic in Icarus, at the corner files'
-design values).
+exactly that range. The logic bench runs the same 16 misses on the loop model, whose corner files
+carry the plan's loop (Icp 0.5 mA, 9.9 kOhm and 10.1 pF) with the clipped charge that the pump
+bench measured at each corner (logic bench by signoff sim with the replica-trimmed pump's clip,
+loop model with the logic in Icarus).
 
 .. list-table::
    :header-rows: 1
@@ -781,27 +794,28 @@ design values).
      - slow
      - fast
    * - Missing edge to the gate falling
-     - 12.18 to 36.17 ns
-     - 12.18 to 36.18 ns
-     - 12.18 to 36.17 ns
+     - 12.19 to 36.18 ns
+     - 12.19 to 36.18 ns
+     - 12.20 to 36.19 ns
    * - Largest time error at I while the gate is open
-     - 37.2 ps
-     - 37.1 ps
-     - 37.2 ps
+     - 47.8 ps
+     - 46.6 ps
+     - 54.3 ps
    * - Largest move of Vctrl's settled value
-     - 13.8 mV
-     - 13.8 mV
-     - 13.8 mV
+     - 17.8 mV
+     - 17.3 mV
+     - 20.2 mV
    * - Gate closed to lock again
      - 1.02 µs
      - 1.02 µs
      - 1.02 µs
 
 The time error stays under a quarter period of I (62.5 ps), and Vctrl's move is the clipped
-charge over C1 + C2. The same case run on the block parameters that the model bench measured at
-each corner (``tests/cocotb/run_bench.py --parameters`` at commit ef0cc9d, schematic) gives 28.7,
-27.8 and 30.0 ps of time error and 8.7, 5.4 and 13.9 mV of Vctrl at tt, slow and fast, with the
-gate falling in the same 12.17 to 36.18 ns. A reference that stops in LOCKED
+charge over C1 + C2. The plan's C1 is about half the filter's 19.5 pF, so for the same charge
+these moves are larger than the filter's. The holdover bench runs the same event on the whole transistor loop, started in
+lock with the ten-cycle deck, at each corner: I's largest time error while the gate is open is
+30.7, 33.9 and 28.9 ps, and with the reference stopped Vctrl is 13.6, 11.9 and 16.5 mV from its lock value 100 ns later, at
+tt, slow and fast (rows missing_edge_slip and holdover_vctrl, schematic). A reference that stops in LOCKED
 is seen first as a gap, so the gate closes 24 ns ahead of ref_lost (see the table above).
 
 
@@ -825,17 +839,17 @@ from the filter's nodes, is 8.3, 12.9 and 8.8 percent short of the model's at tt
 phase error's fall in the same runs fits the model's own gain (see the design failures, "Charge
 per cycle in the ten-cycle runs").
 
-Two open items on ``signoff/pending`` matter to the PHY beyond the rows. The I/Q spread at the pins
-is described under Modes and the output gate (``iq_pins``). The bands that the search can keep for
-8.0 GHz reach 57 to 70 MHz within 0.25 V of the preset, short of the search's residual plus the
-drift from −40 to 125 °C by 8 to 25 MHz (vco bench, schematic, ``temperature_drift``). A part
-whose search ended with the largest residual and which then crosses the whole temperature range
-can therefore run out of reach. LOCKED then falls to ACQUIRE, which times out and searches again,
-and the gate stays closed for about 13.7 µs (859 clk_log cycles, see Timing).
+One open item on ``signoff/pending`` matters to the PHY beyond the rows: the I/Q spread at the
+pins, described under Modes and the output gate (``iq_pins``). The bands that the search can keep
+for 8.0 GHz now reach 68.9 to 81.3 MHz within 0.25 V of the preset, more than the search's
+residual plus the drift from −40 to 125 °C and the pushing over vcc's whole range, so a part whose
+search ended with the largest residual keeps lock across the whole temperature range (reach_margin
+of the vco bench, and the temperature cases of the logic bench).
 
 The project's own rows in ``signoff/suclor.toml`` (lock_quiet, model_gain_check, pfd_offset,
-lockdet_margin, lockdet_flag, ref4_margin, pump_gain_match, charge_offset and iq2_spacing) are
-judged in the same run and are not in this table. Their figures are in the README.
+lockdet_margin, lockdet_flag, ref4_margin, pump_gain_match, charge_offset, iq2_spacing,
+missing_edge_slip, holdover_vctrl, supply_pushing, supply_spur, reach_margin and band_settling)
+are judged in the same run and are not in this table. Their figures are in the README.
 
 The 4.0 GHz divider
 -------------------

@@ -18,7 +18,11 @@ carry SR-1, SR-6, SR-7, SR-9 and SR-10, which the revision with one pump gain fr
 repairs, and the others stay open in that review until their parts are built. A fresh review of
 that revision (the PFD's reset delay, the pump's gains, the re-sized filter, the gate-timed lock
 detector, the lock band's tuning curve in the time-domain loop, the gain check and the model bench's
-single gains run), given only the specification and the changed plan, added R6-1 to R6-8. The
+single gains run), given only the specification and the changed plan, added R6-1 to R6-8. The rows SR-2, SR-4,
+SR-5 and R5-12 are carried by the revision that holds lock in service (the pump's clip and the
+supervisor's gap rule, the varactor taps on a string from vss, the wider varactors and the re-sized
+filter, and the bank's feeds), and a fresh review of that revision, given only the specification
+and the changed plan, added R7-1 to R7-6. The
 figures in the failing cases are the
 reviewers' hand calculations or their reruns; the figures in the fixes name the run that made them. The table gives the fix we carry and
 the test or run that covers each finding. Where the covering part is not built yet, the row says
@@ -118,9 +122,10 @@ which part will build it, and the item stands on ``signoff/pending``.
        125 C, while the oscillator (and a tail that once followed rsil at 3100 ppm/K) drifts far
        more. Vctrl leaves the window in service although every row passes at one temperature.
      - risks lock in service
-     - Not built yet. The vco bench must bench each band's drift from -40 to 125 C and require a
-       reach of 56 MHz plus that drift; the tail now follows 1/R(rppd), 170 ppm/K.
-     - ``temperature_drift`` on ``signoff/pending``, to be covered by the vco bench.
+     - The vco bench measures each band's drift from -40 to 125 C and holds the reach of the bands
+       that the search can keep to the residual plus that drift and a supply term (SR-5); the tail
+       follows 1/R(rppd), 170 ppm/K.
+     - Row ``reach_margin`` of the vco bench at every corner in CI.
    * - R2-2
      - In LOCKED with the gate open, three missing reference edges stretch the ref4 gap to 7
        clk_fb cycles, below the 8 that declare a loss. The pump rails Vctrl, the outputs slip, and
@@ -405,10 +410,11 @@ which part will build it, and the item stands on ``signoff/pending``.
      - KVCO of 250 MHz/V plus or minus 10 percent allows 230 MHz/V, which reaches 57.5 MHz in
        0.25 V, short of the reach rule.
      - risks the reach rule
-     - Confirmed in another form: the bands the search can keep for 8.0 GHz reach 57 to 70 MHz in
-       0.25 V against a residual of 51 to 62 MHz plus 22 to 25 MHz of drift (vco bench,
-       schematic). Not fixed.
-     - ``reach_margin_mhz`` of the vco bench; ``temperature_drift`` on ``signoff/pending``.
+     - Confirmed in another form: the bands the search could keep for 8.0 GHz reached 57 to 70 MHz
+       in 0.25 V against a residual of 51 to 62 MHz plus 22 to 25 MHz of drift (vco bench,
+       schematic). Fixed with SR-5: the kept bands now reach 68.9 to 81.3 MHz (vco bench by signoff
+       sim, commit 765c734, schematic).
+     - Row ``reach_margin`` of the vco bench at every corner in CI.
    * - R5-8
      - "Exactly one ref4 edge" per clk_log cycle did not say rising edges only.
      - costs clarity
@@ -437,10 +443,15 @@ which part will build it, and the item stands on ``signoff/pending``.
      - Settling of the oscillator within 16 clk_log cycles after a band change, and clk_log's
        latency in the logic's flow, are not tested on transistors.
      - risks cold_start
-     - The oscillator's band settling is not built; it comes with a transient of the bank.
-       clk_log's lag behind clk_fb is measured (``log_lag_ps`` of ``benches/tspc_tb.sp``, 86 ps at
-       fast and 166 ps at slow, schematic) and given to the flow as clk_log's source latency.
-     - ``band_settling`` on ``signoff/pending``; row ``logic_setup`` of the flow bench in CI.
+     - The vco bench steps the bank's code from 0111 to 1000 and back and times the frequency to
+       within 1 MHz of its final value. The bank's feeds were 98 kOhm of rhigh, which took 115 ns
+       at slow and 125 C. They are 20 kOhm, and the slower step settles in 27.1, 46.1 and 23.4 ns
+       at tt, slow and fast at -40 C and in 19.1, 28.1 and 15.3 ns at 125 C, against the 256 ns
+       that the search waits (vco bench by signoff sim, commit 765c734, schematic). clk_log's lag
+       behind clk_fb is measured (``log_lag_ps`` of ``benches/tspc_tb.sp``, 86 ps at fast and
+       166 ps at slow, schematic) and given to the flow as clk_log's source latency.
+     - Row ``band_settling`` of the vco bench at every corner and both temperature ends in CI; row
+       ``logic_setup`` of the flow bench in CI.
    * - SR-1
      - The locked up and dn pulses (about 160 ps at tt) ended before each side of the pump had
        settled. A 15 ps nudge about lock added 1.38 to 1.45 times Icp per second and a 200 ps step
@@ -564,3 +575,106 @@ which part will build it, and the item stands on ``signoff/pending``.
        1.042 and 1.058 and the step gains 0.972 and 0.998, within 0.5 percent of the default run
        (pump deck, by hand, schematic).
      - ``phase_gain`` and row ``pump_gain_match`` at every corner in CI.
+   * - SR-2
+     - Every varactor tap was a fixed share of vcc while Vctrl is referred to vss, so the lock point
+       moved at -105 to -121 MHz/V of vcc, and the taps' 3.7 MHz filter corner let vcc ripple near
+       the loop bandwidth reach the varactors whole.
+     - breaks lock in service; no row saw supply noise
+     - The taps sit on a string from vss (rsil, then rppd and an hv NMOS diode at the foot) fed by
+       a cascoded hv PMOS copy of ibias, with 8 pF on each tap. The lock band moves 0.66 to
+       6.30 MHz/V of vcc over the corners and temperature ends (vco bench by signoff sim, commit
+       765c734, schematic). 5 mV of vcc ripple at the worst frequency from 1 to 20 MHz gives
+       -56.5, -51.0 and -61.6 dBc at I through the closed loop at tt, slow and fast (model bench by
+       signoff sim with the replica-trimmed pump, schematic blocks and model).
+       ib_vco itself still rises about 11 % a volt of vcc, because the bias block's vcc outputs
+       have no cascode.
+     - Rows ``supply_pushing`` of the vco bench and ``supply_spur`` of the model bench at every
+       corner in CI; the supply term of ``reach_margin``.
+   * - SR-4
+     - A missing reference edge in LOCKED railed Vctrl within about 1 ns, and lock and the gate
+       stayed up for 22 to 38 ns while the oscillator ran at least 77 MHz low.
+     - breaks holdover and the lanes' clock in service
+     - The supervisor's pump_clip is high in LOCKED. With it, an up or dn pulse that runs alone past
+       the clip time (a gate-timed capacitor, cut past lockdet's flag threshold) turns both pump
+       sides off until the PFD resets. In LOCKED a flagged cycle with a ref4 gap, or the cycle
+       after one, closes lock and the gate, 12.15 to 36.15 ns after the missing edge (Icarus
+       testbench), and the loop relocks in ACQUIRE with the clip held. The holdover bench starts
+       the whole transistor loop in lock: after one missing edge I's largest time error while the
+       gate is open is 30.7, 33.9 and 28.9 ps, and 100 ns after the reference stops Vctrl is 13.6, 11.9 and 16.5 mV from
+       its lock value, at tt, slow and fast (holdover bench, schematic).
+     - Rows ``missing_edge_slip`` and ``holdover_vctrl`` of the holdover bench at every corner in
+       CI; ``missing_edge_in_locked`` and the loss cases of the logic bench with the model's clip;
+       the gap rule's case in ``tests/test_ctrl_icarus.py`` with its planted bug.
+   * - SR-5
+     - The bands that the search can keep reached 57 to 70 MHz within 0.25 V of the preset against
+       a residual of 51 to 62 MHz plus 22 to 25 MHz of drift, before any supply term.
+     - breaks lock in service over the temperature range
+     - The foot diode and the rppd part of the tap string take most of the drift out (3.5 to
+       9.0 MHz), the varactors are 24.7 um wide, and the filter is 7.3 kOhm and 19.5 pF so that
+       ugb and phase_margin hold with the higher KVCO. The reach margin, with vcc's whole range as
+       the supply term, is 8.1 to 17.2 MHz at tt, 3.4 to 15.7 MHz at slow and 8.6 to 11.5 MHz at
+       fast over the two temperature ends (vco bench by signoff sim on commit 63b1508, schematic). The logic bench locks at each
+       temperature end with the target at the worst residual and ramps through the drift and the
+       supply move to the other end. Every case stays locked with the gate open, and Vctrl stays
+       between 0.349 and 0.851 V (logic bench by signoff sim, loop model).
+     - Row ``reach_margin`` of the vco bench at every corner and both temperature ends in CI;
+       ``temperature_cold_to_hot`` and ``temperature_hot_to_cold`` of the logic bench at every
+       corner.
+   * - R7-1
+     - With a stopped reference the clipped side was released as soon as pump_clip fell, because
+       the clip timer precharged while clip was low, so the pump could rail Vctrl in the stretch
+       between the gap rule and HOLD.
+     - breaks holdover
+     - A fired timer is now held low through a keeper gated by ``clip_fired``, so a clipped side
+       stays off when pump_clip falls until up and dn are both low. A weak bleed keeps the running
+       state the pump's only DC state with pump_clip low, and it ends the wait 0.6, 1.1 and 1.8 us
+       after pump_clip falls at fast, tt and slow if up and dn never both fall (scratch deck of the
+       pump alone, schematic). With a stopped reference pump_clip falls only with HOLD, where the
+       pump is off as well.
+     - Row ``holdover_vctrl`` of the holdover bench (reference stopped) at every corner in CI; the
+       clip figures of the pump bench.
+   * - R7-2
+     - vcc ripple can reach the varactors through the coupling from the tank into each tap, not
+       only through the string, and the pushing at DC understates the spur above a few MHz.
+     - risks supply_spur
+     - The spur is taken from AC runs of each tap's transfer from vcc over 1 to 20 MHz, not from
+       the DC pushing. The couplers' bias resistors and capacitors put their corner near 0.4 ns,
+       far above the ripple band, so the couplers pass about 5 % of vcc to each tap and the 8 pF
+       on each tap sets the rest.
+     - Row ``supply_spur`` of the model bench at every corner in CI.
+   * - R7-3
+     - At 2.375 V the tap string's cascoded hv PMOS copy could run out of headroom, so the taps
+       would follow vcc again at the low end of its range.
+     - risks supply_pushing at slow
+     - The cascode gate sits 1.54 V under vcc, and from 2.375 to 2.625 V the string's current
+       follows the copy's to 0.1 % (operating points at tt and slow, schematic). The pushing is
+       measured between the two supply ends, so a copy that left saturation would show in it.
+     - Row ``supply_pushing`` of the vco bench at slow and both temperature ends in CI.
+   * - R7-4
+     - The taps' decoupling sets a corner that must stay well below the loop bandwidth for the
+       supply, but the taps must also settle from power-up before the band search measures.
+     - risks cold_start
+     - Not run on transistors. By hand, the string (about 8.7 kOhm in all) with 8 pF on each of its
+       three taps settles within a few hundred ns, while RESET holds the search until ref4 runs and
+       the first band count takes 16 clk_log cycles after that. No bench times the taps from
+       power-up.
+     - Not covered by a row; the model's cold start (``cold_start`` of the model bench) takes the
+       oscillator as settled.
+   * - R7-5
+     - The reach margin took a supply term of half vcc's range, while the search can run at one
+       end of the range and the loop then hold at the other. The ramp cases started from the
+       worst residual but at a fixed vcc.
+     - risks reach_margin
+     - The supply term is the lock band's pushing times vcc's whole 0.25 V range, and the logic
+       bench's temperature ramps move the oscillator by the drift and that supply term together,
+       in the adverse direction.
+     - Row ``reach_margin`` of the vco bench; the temperature cases of the logic bench.
+   * - R7-6
+     - The foot diode's compensation of the varactors' drift depends on the diode tracking the
+       varactors' threshold over process, and a corner where it does not could leave the drift
+       large.
+     - risks reach_margin
+     - The diode is the varactors' hv NMOS at their length, and the drift is measured at every
+       corner and both temperature ends: 6.0, 3.5 and 9.0 MHz at tt, slow and fast (vco bench by
+       signoff sim, commit 765c734, schematic). Mismatch is not run on the string.
+     - Row ``reach_margin`` of the vco bench at every corner in CI.

@@ -91,8 +91,9 @@ taken over the last 32 reference cycles with the outputs switching. The error st
 from 51.6 ns after the enable; over the last 32 cycles it averages -24.2 ps, and over the last
 four -13.1 ps, when the run ends at 262 ns. At slow and fast the
 settling run uses a behavioural oscillator and dividers fitted at that corner, whose fb passes
-through the real last three TSPC stages and the receivers, and runs to 500 ns because the band
-nearest 8.0 GHz at slow sits 47 MHz away at the preset. The ten-cycle runs start the whole
+through the real last three TSPC stages and the receivers, and runs to 800 ns because the band
+nearest 8.0 GHz at slow sits 49 MHz away at the preset, and the pull-in's tail decays with the
+filter's R C1 of 142 ns. The ten-cycle runs start the whole
 transistor loop in lock with the logic loaded into LOCKED, run ten cycles in lock with the pump on,
 and then the offset run's reference steps 50 ps earlier. `doc/plots/lock_transient.png` shows the
 tt lock transient, `doc/plots/vco_tuning.png` the tuning curves and `doc/plots/phase_noise.png` the
@@ -104,10 +105,7 @@ lock and over a 200 ps step agree, and the filter re-sized for it. Of the projec
 model_gain_check is unmet: the ten-cycle runs hold KVCO and the divider chain's delay within
 2.1 % of the model's, but the charge per cycle that their step adds, read from the filter's nodes,
 is 8.3 to 12.9 % short of the model's, while the phase error's fall in the same runs fits the
-model's own gain (`doc/failures.rst`, "Charge per cycle in the ten-cycle runs"). The vco bench
-also shows that the bands the search can keep for 8.0 GHz reach 57 to 70 MHz within 0.25 V of the
-preset, short of the search's residual plus the drift from -40 to 125 C (`temperature_drift` on
-the pending list). The iq bench shows that outmux's outputs spread the 4.0 GHz I/Q far more than
+model's own gain (`doc/failures.rst`, "Charge per cycle in the ten-cycle runs"). The iq bench shows that outmux's outputs spread the 4.0 GHz I/Q far more than
 the divider does under mismatch (`iq_pins` on the pending list).
 
 ## Run time
