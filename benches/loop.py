@@ -826,9 +826,14 @@ def substitute_runs(folder, corner, vdd, parallel):
 
 # Model against transistors
 
-def model_parameters(corner, folder):
-    """The loop model and its parameters at the corner from its block benches, or None where the
-    model is not in the project, or fails, which leaves model_match unmeasured."""
+def model_parameters(corner, folder, band):
+    """The loop model and its parameters at the corner from its block benches on the runs' band,
+    or None where the model is not in the project, or fails, which leaves model_match unmeasured.
+
+    The oscillator alone and in the loop's deck can place 8.0 GHz nearest different bands. At
+    slow the settling run took band 4, locked at 0.43 V, while the oscillator alone put band 5
+    nearest, locked at 0.77 V with KVCO 11 % lower (loop bench, slow, schematic), so the model
+    takes the runs' band."""
     try:
         from benches import parameters
         from model import loop as model_loop
@@ -837,7 +842,7 @@ def model_parameters(corner, folder):
               file=sys.stderr)
         return None
     try:
-        return model_loop, parameters.measure(corner, folder)
+        return model_loop, parameters.measure(corner, folder, band=band)
     except Exception as error:  # the model's own failure must not hide the loop's figures
         print(f"loop: the model's parameters failed: {error!r}", file=sys.stderr)
         return None
@@ -1020,12 +1025,12 @@ def main():
             with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as pool:
                 future = pool.submit(lock_run, folder, options.corner, options.stop, vdd, vcc, options.xtrtol)
                 substitute, _, short = substitute_runs(folder / "substitute", options.corner, vdd, parallel=False)
-                model = None if options.no_model else model_parameters(options.corner, folder / "model")
+                model = None if options.no_model else model_parameters(options.corner, folder / "model", substitute["band"])
                 figures, response = future.result()
             figures["hold_ps"] = figures["tr_hold_ps"]
         else:
             substitute, response, short = substitute_runs(folder / "substitute", options.corner, vdd, parallel=True)
-            model = None if options.no_model else model_parameters(options.corner, folder / "model")
+            model = None if options.no_model else model_parameters(options.corner, folder / "model", substitute["band"])
             figures = {"hold_ps": substitute["beh_hold_ps"]} if options.corner != "tt" else {}
         figures.update(substitute)
         np.savez(folder / "step_response.npz", **response)

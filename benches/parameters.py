@@ -125,9 +125,10 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure(corner, folder, cpu=None):
-    """The corner parameters dict, every figure from a simulation at this corner. cpu, a dict if
-    given, receives the CPU seconds of the oscillator's, the pump's and the delays' runs."""
+def measure(corner, folder, cpu=None, band=None):
+    """The corner parameters dict, every figure from a simulation at this corner, on the band
+    nearest 8.0 GHz or on band if given. cpu, a dict if given, receives the CPU seconds of the
+    oscillator's, the pump's and the delays' runs."""
     from benches import pump_fit, vco_fit
 
     folder = Path(folder)
@@ -138,7 +139,7 @@ def measure(corner, folder, cpu=None):
     # oscillator
     before = children_cpu()
     bands = vco_fit.band_table(corner, folder / "vco")
-    oscillator = vco_fit.lock_band(corner, folder / "vco", bands=bands)
+    oscillator = vco_fit.lock_band(corner, folder / "vco", bands=bands, band=band)
     cpu["vco"] = children_cpu() - before
 
     # PFD and pump in lock at the lock point, with the lock detector's flags, and the window

@@ -636,14 +636,17 @@ def band_table(corner, folder, temp=None):
     return presets(Runner(corner, folder, temp))
 
 
-def lock_band(corner, folder, target_hz=TARGET, temp=None, bands=None, lag=True):
-    """The band nearest target_hz at 0.60 V, its KVCO (Hz/V) and Vctrl where it runs at target_hz,
-    the control port's lag (s), and its frequency from 0 V to vdd (tuning_v, tuning_hz). bands, if
-    given, is band_table's result at the same corner and temperature, which saves its 16 runs.
-    Without lag the two lag runs are left out and lag_s is nan."""
+def lock_band(corner, folder, target_hz=TARGET, temp=None, bands=None, lag=True, band=None):
+    """The band nearest target_hz at 0.60 V, or band if given, its KVCO (Hz/V) and Vctrl where it
+    runs at target_hz, the control port's lag (s), and its frequency from 0 V to vdd (tuning_v,
+    tuning_hz). bands, if given, is band_table's result at the same corner and temperature, which
+    saves its 16 runs. Without lag the two lag runs are left out and lag_s is nan."""
     runner = Runner(corner, folder, temp)
     frequencies = presets(runner) if bands is None else [float(value) for value in bands]
-    band = closest_band(frequencies, target_hz)
+    if band is None:
+        band = closest_band(frequencies, target_hz)
+    elif band not in range(BANDS):
+        raise FitError(f"no band {band}")
     curve, _ = runner.curve(band, tuning_points(corner_vdd(corner)), name="lock_curve", start=QUICK_START,
                             measure=QUICK_MEASURE)
     vctrl, kvco = crossing(window_curve(curve), target_hz)

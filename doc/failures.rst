@@ -744,7 +744,11 @@ Charge offset at slow after the oscillator change
    the trim settles within the six warm-up cycles. charge_offset now reads 2.78, -3.83 and -5.23 ps
    at slow, tt and fast, pump_gain_match 1.038, 1.031 and 1.033, and ref_spur -57.93, -58.48 and
    -58.16 dBc (pump bench at each corner, schematic). The replica and the OTAs add about 140 uA
-   from vdd at tt.
+   from vdd at tt. The OTAs' noise reaches ``source_bias`` above the trim loop's bandwidth, and
+   the small-signal gain about lock fell to 1.008, 1.022 and 1.029 times Icp. The model bench's
+   jitter went from 432, 610 and 299 fs to 505, 696 and 351 fs at tt, slow and fast, with the pump
+   giving 472 fs at tt, and ugb from 4.77, 4.41 and 5.64 MHz to 4.73, 4.23 and 5.58 MHz (model
+   bench by signoff sim before and after the replica, schematic blocks and model).
 
    The pulses themselves still move the offset with the voltage. The pump bench's gains run,
    repeated with the pump held at 0.45 and 0.75 V, reads -3.75 and 3.17 ps at slow, -6.64 and
