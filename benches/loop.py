@@ -100,10 +100,13 @@ FIT_VOLTAGES = (0.5, 0.6, 0.7)
 
 # The settling run starts at the preset, where the band nearest 8.0 GHz can leave some 50 MHz to
 # pull in on top of the 200 ps step, so it runs longer than the lock run. The pull-in leaves a tail
-# that decays with the filter's R C1 (142 ns). At slow the run that ended at 500 ns held 54.5 ps
-# over its last 32 cycles, 46 MHz from its band at the preset, and came under 50 ps 367 ns after
-# the enable (behavioural, schematic).
-SETTLING_STOP = 800e-9
+# that decays with the filter's R C1, 142 ns at tt and about 1.6 times that at slow. At slow the run
+# that ended at 500 ns held 54.5 ps over its last 32 cycles, 49 MHz from its band at the preset,
+# and came under 50 ps 367 ns after the enable (behavioural, schematic), so slow runs to 800 ns.
+# The longer run at tt made the loop bench's tt run, beside the lock run, pass its 60 minutes on a
+# loaded machine (clean-clone run of commit ef0e21f).
+SETTLING_STOP = 500e-9
+SETTLING_STOP_SLOW = 800e-9
 
 # A first run of the ten-cycle deck stops here, before the reference starts, and gives the
 # oscillator's frequency in the loop over its last 24 cycles
@@ -778,7 +781,8 @@ def behavioural_run(folder, corner, vdd, point, path):
     # Vctrl and C1 start at the preset as in the transistor run. Left to the operating point, where
     # the preset switch is still open, they started at 0.66 V at slow, and C1 was still some 40 mV
     # high when the pump came on, which cost a 270 ps overshoot.
-    waves, _, period = simulate(folder, corner, SETTLING_STOP, True, vdd, parameters=parameters,
+    stop = SETTLING_STOP_SLOW if corner == "slow" else SETTLING_STOP
+    waves, _, period = simulate(folder, corner, stop, True, vdd, parameters=parameters,
                                 start=[point["preset"]])
     enable = first_rise(waves["time"], waves["v(pump_en_a)"], vdd / 2, "pump_en")
     settled, edges, errors = settling(waves, vdd, enable)

@@ -773,6 +773,16 @@ Clipped operating point with clip low
 Loop bench
 ----------
 
+Settling run at slow after the filter change
+   With R C1 at 142 ns (1.6 times that at slow) the settling run at slow, which starts 49 MHz
+   from its band at the preset, still carried the pull-in's tail at 500 ns and held 54.5 ps over
+   its last 32 cycles against the 50 ps of lock_corners (clean-clone run of commit 765c734,
+   behavioural oscillator and dividers). At 800 ns it holds 14.6 ps (loop bench by signoff sim,
+   slow). The first fix ran every corner to 800 ns, and in the clean-clone run of commit ef0e21f,
+   on a machine loaded with other runs, the loop bench at tt, whose substitute runs and model runs
+   go one after the other beside the lock run, passed its 60 minutes and gave no figure. Only
+   slow runs to 800 ns now.
+
 Behavioural oscillator operating point
    The behavioural oscillator integrates its excess phase on a capacitor. At the operating point a
    small offset of Vctrl from 0.60 V drove that node to an enormous voltage and the operating point
