@@ -107,9 +107,11 @@ Results
 -------
 
 A missed aim is marked in the table, and each bench's CPU time at each crossing is in its
-last row. The bias, pfd, cp and pump rows come from a later run than the others, made on the PFD
-with its reset delay, the pump with its new off switches and mid kicks, the re-sized filter and the
-lock detector timed by gates (see "The run").
+last row. The pfd rows come from a later run than the div, ls and outmux rows, made on the PFD
+with its reset delay and the lock detector timed by gates. The bias, cp, pump and vco rows come
+from the latest run, on commit ef0e21f: the pump with its replica trim and the clip's keeper, the
+filter at 7.3 kOhm and 19.5 pF, and the oscillator with its varactor taps on a string from vss
+(see "The run"). "no OP" marks a bench whose DC operating point ngspice did not find.
 
 ======  ==================  ================  ===============  ==============  ===============  ===============
 Bench   Figure              Aim               slow_cold        fast_hot        ss_bcs           ff_wcs
@@ -155,17 +157,17 @@ outmux  swing_q_mv          at least 300      325.8            352.3           3
 outmux  vbc_max             at most 0.3       0.3054 (misses)  0.322 (misses)  0.3257 (misses)  0.3198 (misses)
 outmux  lv_over_limit       at most 0         0                0               0                0
 outmux  CPU s                                 131              157             140              172
-cp      mismatch_pct        at most 5         5.433 (misses)   3.812           5.134 (misses)   3.95
-cp      leak_na             at most 1         0.01632          89.44 (misses)  0.03108          1.741 (misses)
-cp      q_both_150ps_fc     -5 to 5           -21.24 (misses)  -1.389          -29.29 (misses)  -2.885
-cp      c1_over_c2          12 to 13          14.72 (misses)   13.66 (misses)  13.58 (misses)   14.81 (misses)
-cp      CPU s                                 62               62              61               66
-pump    gain_match          0.9 to 1.1        1.026            1.055           1.019            1.033
-pump    charge_offset_ps    -10 to 10         -8.596           3.803           16.02 (misses)   -2.263
-pump    CPU s                                 84               85              150              81
-vco     f_low_ghz           at most 7.8       7.158            7.764           7.761            7.118
-vco     f_high_ghz          at least 8.2      8.538            9.153           9.16             8.541
-vco     CPU s                                 10               10              9                9
+cp      mismatch_pct        at most 5         no OP            1.167           no OP            1.189
+cp      leak_na             at most 1         no OP            89.5 (misses)   no OP            1.77 (misses)
+cp      q_both_150ps_fc     -5 to 5           no OP            -1.776          no OP            -3.049
+cp      c1_over_c2          12 to 13          no OP            17.21 (misses)  no OP            18.68 (misses)
+cp      CPU s                                 149              125             139              119
+pump    gain_match          0.9 to 1.1        no OP            1.053           1.037            1.035
+pump    charge_offset_ps    -10 to 10         no OP            5.372           3.512            -2.368
+pump    CPU s                                 21               114             118              126
+vco     f_low_ghz           at most 7.8       7.128            7.767           7.736            7.126
+vco     f_high_ghz          at least 8.2      8.541            9.182           9.168            8.582
+vco     CPU s                                 13               12              11               11
 ======  ==================  ================  ===============  ==============  ===============  ===============
 
 Misses
@@ -186,26 +188,27 @@ PFD pulse at fast and hot
    the supply (pfd bench at this crossing, schematic).
 
 Pump
-   At the crossings with ss devices the pump's two sides part in short pulses. At slow_cold an up
-   and dn pair of 150 ps from ideal drivers nets −21.2 fC (−29.3 fC at ss_bcs). With the PFD
-   driving the pump and its longer locked pulses, up and dn carry equal charge with fb 8.6 ps early
-   at slow_cold and 16.0 ps late at ss_bcs, against the 10 ps of charge_offset, while the small-
-   signal and pulsed gains still agree within 6 % at every crossing. The kick rails follow the
-   bias, but the share of each kick that reaches the gate does not follow the MOS corner against
-   the MIM corner. A long pulse settles at 85 to 88 % of the DC current at slow_cold and at 105
-   to 107 % at fast_hot, and reaching that level within 3 % takes the slower side (dn) 890 and
-   725 ps there, longer than the 718 and 346 ps that a locked pulse lasts. The DC mismatch over
-   the window is 5.4 % at slow_cold and 5.1 % at ss_bcs, and the off leakage is 89 nA at fast_hot
-   and 1.7 nA at ff_wcs. C1/C2 with the parasitics at vctrl moves with the MIM corner against the
-   pump's own output capacitance, from 13.6 to 14.8. The pair, the mismatch and the leakage are
-   not new at the crossings: at tt, slow and fast the same bench gives −9.7, −14.4 and −4.7 fC for
-   the pair, 3.9, 4.6 and 3.8 % of mismatch and 0.19, 19.4 and 0.33 nA of leakage
-   (``benches/cp_tb.sp``, schematic). It is open in the pump.
+   With the replica trim, up and dn carry equal charge with fb 5.4 ps late at fast_hot, 3.5 ps
+   late at ss_bcs and 2.4 ps early at ff_wcs, against 16.0 ps late at ss_bcs before the trim, and
+   the DC mismatch over the window is 1.2 % at fast_hot and ff_wcs, against 3.8 to 5.4 % before.
+   At slow_cold, and for the pump's own bench at ss_bcs, ngspice finds no DC operating point. At
+   slow_cold the pump's DC deck holds up high with pump_clip low. Without the bleed it solves with
+   the pump off, because a fired clip timer is then a second DC state, and without the trim
+   amplifiers its first point solves and its second does not (the deck by hand, schematic). The
+   failure at ss_bcs, at the bench's 0.30 V point, was not looked into. In the loop the timer is
+   precharged whenever up and dn are both low, so a fired state does not last there, but the DC
+   decks at these two crossings are open. The off leakage is 89.5 nA at fast_hot and 1.8 nA at
+   ff_wcs, as before.
+   C1/C2 with the parasitics at vctrl is 17.2 and 18.7, above the 12 to 13 of the block budget,
+   because the filter was re-sized with C1 about 16 times the capacitance on vctrl for phase
+   margin with the wider varactors (see the design failures). Before the trim, an up and dn pair
+   of 150 ps from ideal drivers netted -21.2 fC at slow_cold and -29.3 fC at ss_bcs. It is open in
+   the pump.
 
 Oscillator
-   The oscillator covers 7.80 to 8.20 GHz at every crossing, from 7.12 to 8.54 GHz at ff_wcs and
-   from 7.76 to 9.16 GHz at ss_bcs. Band 8 at the 0.60 V preset moves with the MIM corner, from
-   7.69 GHz (ff_wcs) to 8.34 GHz (ss_bcs), which the band search takes up.
+   The oscillator covers 7.80 to 8.20 GHz at every crossing, from 7.13 to 8.54 GHz at slow_cold
+   and from 7.77 to 9.18 GHz at fast_hot (``benches/vco_sweep.py`` with the taps on a string from
+   vss).
 
 The run
 -------
@@ -216,11 +219,13 @@ and prints the tables above with ``--table``. The benches were first run in turn
 ls and tspc, then outmux, then cp, vco and pfd), the pump, oscillator and PFD benches last, which
 took about 55 CPU minutes, most of it in the PFD bench. The bias, pfd, cp and pump rows were then
 run again on the blocks as they stand in this tree (``benches/crossings.py --benches bias pfd``
-and ``--benches cp pump``), which took about 40 CPU minutes. The other blocks did not change
-between the two runs; the oscillator's rows are from before the filter change, which does not
-reach the vco bench.
+and ``--benches cp pump``), which took about 40 CPU minutes. After the pump's replica trim, the
+re-sized filter and the oscillator's new taps, the bias, cp, pump and vco rows were run once more
+on commit ef0e21f (``--benches bias cp pump vco``), which took about 17 CPU minutes. The div, ls,
+tspc, outmux and pfd blocks did not change since their runs.
 
-The outmux and pump misses are already there at the corners, so the crossings widen them rather
-than open them. The pump's charge balance at ss_bcs is new at the crossings. The lock detector's
+The outmux miss and the pump's leakage are already there at the corners, so the crossings widen
+them rather than open them. The pump's DC decks at slow_cold and ss_bcs are new at the crossings,
+and C1/C2 is above the block budget by design since the filter change. The lock detector's
 window, which missed at slow_cold, fast_hot and ff_wcs while its delay was an RC, now holds at all
 four with 188.8 to 233.6 ps of margin and flags at 206.8 to 258.9 ps.
