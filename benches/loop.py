@@ -43,10 +43,12 @@ AIM_AT = ACQUIRE_AT + 12e-9
 # The in-window count is loaded with 63 here, so that lock and the output gate can follow in the run
 LOCK_LOAD_AT = 100e-9
 
-# Run after the latest possible pump enable. The 200 ps step settles under 50 ps about 40 ns after
-# the enable at tt, lock and the gate follow the load within a clk_log cycle, and the hold window
-# is the last 32 reference cycles, which start some 115 ns after the enable.
-LOCK_RUN = 230e-9
+# Run after the latest possible pump enable. Lock and the gate follow the load within a clk_log
+# cycle, and the hold window is the last 32 reference cycles. The step leaves a tail that decays
+# with the filter's R C1 (142 ns at tt): with the replica-trimmed pump the run that ended 230 ns
+# after the enable held 56.4 ps over its last 32 cycles, with -27 ps over the last four
+# (clean-clone run of commit cd2a234, tt, schematic), so the run is 90 ns longer.
+LOCK_RUN = 320e-9
 
 PARENTS = ["blocks/top/coil.sp", "blocks/top/osc.sp", "blocks/top/fbdiv.sp", "blocks/top/refdiv.sp",
            "blocks/top/clocks.sp", "blocks/top/suclor.sp"]
