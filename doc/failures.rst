@@ -773,6 +773,15 @@ Clipped operating point with clip low
 Loop bench
 ----------
 
+Lock run at tt after the replica trim
+   With the re-sized filter (R C1 142 ns) and the replica-trimmed pump, whose gain about lock
+   fell from about 1.04 to 1.01 times Icp, the whole transistor loop at tt held 56.4 ps over the
+   last 32 cycles of its run, 230 ns after the enable, against the 50 ps of lock_typical. The
+   error was still in the step's slow tail, -41 ps on average over those cycles and -27 ps over the
+   last four (clean-clone run of commit cd2a234, schematic). The behavioural settling run at tt,
+   500 ns long, held 13.3 ps. The lock run is 90 ns longer now and the loop bench's time-out is
+   90 minutes. That change has not yet been through a clean-clone run.
+
 Settling run at slow after the filter change
    With R C1 at 142 ns (1.6 times that at slow) the settling run at slow, which starts 49 MHz
    from its band at the preset, still carried the pull-in's tail at 500 ns and held 54.5 ps over

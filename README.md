@@ -99,6 +99,17 @@ and then the offset run's reference steps 50 ps earlier. `doc/plots/lock_transie
 tt lock transient, `doc/plots/vco_tuning.png` the tuning curves and `doc/plots/phase_noise.png` the
 phase noise by source; each plot's script names the run it was drawn from.
 
+Three rows hold the loop in service, between the fixed conditions of the others. The holdover
+bench starts the whole transistor loop in lock from the ten-cycle deck and removes one reference
+edge, then in a second run stops the reference. In LOCKED the supervisor's pump_clip is high, and
+the pump then turns both sides off once up or dn has run alone past its clip time, so a missing
+edge costs only the clipped charge and the gate closes on the first flagged cycle that shows a
+ref4 gap. The oscillator's varactor taps sit on a string from vss, so the lock point hardly moves
+with vcc (supply_pushing, and supply_spur through the loop model), and the bands that the search
+keeps reach past its residual, their drift from -40 to 125 C and vcc's whole range (reach_margin).
+The pump's replica trim keeps up and dn equal at whichever voltage the loop locks, since the band
+that the search keeps can put the lock point anywhere from about 0.45 to 0.75 V.
+
 Rows not met or not built are listed, with their reasons, in `signoff/pending`. model_match is
 met at every corner at its second attempt, with the PFD's reset delay, a pump whose gain about
 lock and over a 200 ps step agree, and the filter re-sized for it. Of the project's rows,
