@@ -774,8 +774,8 @@ Loop bench
 ----------
 
 Lock run at tt after the replica trim
-   With the re-sized filter (R C1 142 ns) and the replica-trimmed pump, whose gain about lock
-   fell from about 1.04 to 1.01 times Icp, the whole transistor loop at tt held 56.4 ps over the
+   With the re-sized filter (R C1 142 ns) and the replica-trimmed pump, whose gain about lock is
+   1.008 times Icp at tt, the whole transistor loop at tt held 56.4 ps over the
    last 32 cycles of its run, 230 ns after the enable, against the 50 ps of lock_typical. The
    error was still in the step's slow tail, -41 ps on average over those cycles and -27 ps over the
    last four (clean-clone run of commit cd2a234, schematic). The behavioural settling run at tt,
