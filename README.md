@@ -186,7 +186,7 @@ must make a check fail that passes without it. Their first lines say what they p
 | `ckdummy_off_q4`: ckdummy left off q4 in the clock chain | suclor | iq_spacing (83.34 to 87.31 deg over the 16 samples, 13 outside) |
 | `search_comparison_turned`: the band search's comparison turned round | suclor | logic_bench (81 failures) |
 
-signoff's faults check caught all four in the sign-off run of a clean clone of commit 126dce2
+signoff's faults check caught all four in the sign-off run of a clean clone of commit cd2a234
 (`.ci/run`), with the figures above.
 
 The iq bench takes its clock chain from `blocks/top/clocks.sp` itself, less the oscillator, so a
