@@ -8,7 +8,7 @@ and 2.0 GHz (training mode). A supervisor clocked from the oscillator picks the 
 reports lock, and holds the loop through a loss of reference.
 
 The table of rows (Results) and the paragraphs beside it are from the clean-clone sign-off run of
-commit 126dce2 (``signoff run`` on ``signoff/suclor.toml`` and ``signoff/div4g.toml``). Unless it
+commit cd2a234 (``signoff run`` on ``signoff/suclor.toml`` and ``signoff/div4g.toml``). Unless it
 names another run, every other figure in this datasheet is from the clean-clone sign-off run of
 commit 1b6ad95, before the PFD's reset delay, the pump's new gains, the re-sized filter and the
 gate-timed lock detector; the timing and relock figures of the supervisor were not rerun since.
@@ -614,7 +614,8 @@ and fast (glitch bench, schematic with the divider extracted), against at least 
 
 The I/Q spacing and duty of each mode are below. The mismatch rows judge the divider's outputs. At
 the pins the multiplexer spreads them much further, and no row judges the pins yet (``iq_pins`` on
-``signoff/pending``).
+``signoff/pending``). The mismatch rows are from the clean-clone run of commit ef0e21f, whose iq
+bench gave the same divider figures as that of cd2a234.
 
 .. list-table::
    :header-rows: 1
@@ -627,22 +628,22 @@ the pins the multiplexer spreads them much further, and no row judges the pins y
      - Bench and source
    * - 4.0 GHz spacing at the divider, 16 mismatch samples (iq_spacing)
      -
-     - 87.50 to 91.72°
+     - 88.64 to 92.03°
      -
      - iq, extracted divider
    * - 4.0 GHz duty at the divider, the same samples (iq_duty)
      -
-     - 49.38 to 50.83 %
+     - 49.42 to 50.59 %
      -
      - iq, extracted divider
    * - 4.0 GHz spacing at the pins, the same samples
      -
-     - 84.57 to 97.93°
+     - 86.79 to 101.57°
      -
      - iq, extracted divider, multiplexer schematic
    * - 4.0 GHz duty at the pins, the same samples
      -
-     - 43.52 to 48.78 %
+     - 43.12 to 49.94 %
      -
      - iq, extracted divider, multiplexer schematic
    * - 4.0 GHz spacing at the pins, no mismatch
@@ -832,12 +833,15 @@ simulated sensitivities and device noise, not the jitter of a noiseless run.
 
 Every row that is not met or not measured yet stands on ``signoff/pending`` with its reason. The
 model meets model_match at every corner: its answer to the loop bench's phase step differs from
-the transistors' by 7.18, 14.33 and 7.77 percent of the step at tt, slow and fast. The project's row
-model_gain_check is missed: the ten-cycle transistor runs hold KVCO and the divider chain's delay
-within about 2 percent of the model's, but the charge per cycle that their 50 ps step adds, read
-from the filter's nodes, is 8.3, 12.9 and 8.8 percent short of the model's at tt, slow and fast, while the
-phase error's fall in the same runs fits the model's own gain (see the design failures, "Charge
-per cycle in the ten-cycle runs").
+the transistors' by 10.62, 17.23 and 8.75 percent of the step at tt, slow and fast, with its
+parameters measured on the band that the transistor runs use. The whole transistor loop at tt
+missed lock_typical in that run (56.41 ps against 50), because its run ended in the step's slow
+tail; the run is now longer and has not been through a clean-clone run (see the design failures,
+"Lock run at tt after the replica trim"). The project's row model_gain_check is missed at 5.99,
+8.74 and 7.92 percent: at tt and slow the ten-cycle transistor runs hold KVCO within 1.9 percent
+and the divider chain's delay within 0.2 percent of the model's, but the charge per cycle that
+their 50 ps step adds, read from the filter's nodes, falls short of the model's (see the design
+failures, "Charge per cycle in the ten-cycle runs").
 
 One open item on ``signoff/pending`` matters to the PHY beyond the rows: the I/Q spread at the
 pins, described under Modes and the output gate (``iq_pins``). The bands that the search can keep
