@@ -1031,12 +1031,14 @@ def main():
             with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as pool:
                 future = pool.submit(lock_run, folder, options.corner, options.stop, vdd, vcc, options.xtrtol)
                 substitute, _, short = substitute_runs(folder / "substitute", options.corner, vdd, parallel=False)
-                model = None if options.no_model else model_parameters(options.corner, folder / "model", substitute["band"])
+                model = None if options.no_model else model_parameters(options.corner, folder / "model",
+                                                                       substitute["band"])
                 figures, response = future.result()
             figures["hold_ps"] = figures["tr_hold_ps"]
         else:
             substitute, response, short = substitute_runs(folder / "substitute", options.corner, vdd, parallel=True)
-            model = None if options.no_model else model_parameters(options.corner, folder / "model", substitute["band"])
+            model = None if options.no_model else model_parameters(options.corner, folder / "model",
+                                                                   substitute["band"])
             figures = {"hold_ps": substitute["beh_hold_ps"]} if options.corner != "tt" else {}
         figures.update(substitute)
         np.savez(folder / "step_response.npz", **response)

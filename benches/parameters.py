@@ -149,13 +149,11 @@ def measure(corner, folder, cpu=None, band=None):
     pump, run = pump_fit.lock_measurement(corner, folder / "pump", vctrl, runner, long_pulses=False,
                                           flag_steps=pump_fit.FLAG_STEPS)
 
-    # clip high, as in LOCKED, with the long lone pulses
-    # The model clips a lone pulse at the full-current time of the charge that the longer side lets through.
-    clip = pump_fit.clip_figures(pump_fit.lock_run(runner, vctrl, pump["fb_first_s"], run.aim_s, pump["i_up_a"],
-                                                   pump["i_dn_a"], name="lock_clip", clip=True))
+    # clip high, as in LOCKED
+    # The model clips a lone pulse at the full-current time of the charge that the longer side lets
+    # through.
+    clip = pump_fit.clip_measurement(runner, vctrl, pump, run)
     clip_s = max(clip["clip_charge_up_s"], clip["clip_charge_dn_s"])
-    if not (math.isfinite(clip["clip_up_s"]) and math.isfinite(clip["clip_dn_s"])):
-        raise ParameterError("with clip high a lone pulse kept the pump on until the other pin rose")
     window, _ = control_window(corner, folder / "window")
     cpu["pump"] = children_cpu() - before
 
@@ -199,9 +197,10 @@ def measure(corner, folder, cpu=None, band=None):
         "source": (f"schematic at {corner}: bands, KVCO, lag and the lock band's tuning curve from "
                    f"benches/vco_fit.py; Icp, the gains about lock, the locked widths and reset pulse, the "
                    f"pump's delay, ref4's lead and the flags from the gains run of benches/pump_fit.py at the "
-                   f"lock point, and the clip from the same run with clip high; the feedback chain's delay from benches/model/fbpath_tb.sp; R, C1 and C2 "
-                   f"from benches/model/vctrl_ac.sp"),
+                   f"lock point, and the clip from the same run with clip high; the feedback chain's delay "
+                   f"from benches/model/fbpath_tb.sp; R, C1 and C2 from benches/model/vctrl_ac.sp"),
     }
-    details = {"oscillator": oscillator, "pump": pump, "clip": clip, "delays": path, "filter": loop_filter, "cpu_s": cpu}
+    details = {"oscillator": oscillator, "pump": pump, "clip": clip, "delays": path, "filter": loop_filter,
+               "cpu_s": cpu}
     (folder / "details.json").write_text(json.dumps(details, indent=1, default=float))
     return check(parameters)

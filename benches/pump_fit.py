@@ -585,6 +585,16 @@ def clip_figures(run):
     return figures
 
 
+def clip_measurement(runner, vctrl, lock, run):
+    """clip_figures of the gains run repeated with clip high, as in LOCKED, aimed where run was.
+    lock is lock_measurement's figures from run."""
+    clip = clip_figures(lock_run(runner, vctrl, lock["fb_first_s"], run.aim_s, lock["i_up_a"], lock["i_dn_a"],
+                                 name="lock_clip", clip=True))
+    if not (np.isfinite(clip["clip_up_s"]) and np.isfinite(clip["clip_dn_s"])):
+        raise WaveformError("with clip high a lone pulse kept the pump on until the other pin rose")
+    return clip
+
+
 def lock_measurement(corner, folder, vctrl=0.60, runner=None, aim=0.0, long_pulses=True, flag_steps=0):
     """Each side's small-signal and pulsed gain, their match, the offset of zero net charge, the
     locked widths and, with long_pulses, each side's turn-on, the pump held at vctrl, from one run

@@ -119,11 +119,8 @@ def measure(corner, folder):
     runner = pump_fit.Runner(corner, folder / "pump", netlist)
     lock, gains = pump_fit.lock_measurement(corner, folder / "pump", vctrl, runner)
 
-    # the same run with clip high, as in LOCKED, aimed where the last one was
-    clip = pump_fit.clip_figures(pump_fit.lock_run(runner, vctrl, lock["fb_first_s"], gains.aim_s, lock["i_up_a"],
-                                                   lock["i_dn_a"], name="lock_clip", clip=True))
-    if not (np.isfinite(clip["clip_up_s"]) and np.isfinite(clip["clip_dn_s"])):
-        raise WaveformError("with clip high a lone pulse kept the pump on until the other pin rose")
+    # the same run with clip high, as in LOCKED
+    clip = pump_fit.clip_measurement(runner, vctrl, lock, gains)
 
     # lock run into the filter at that offset
     offset = lock["charge_offset_s"]

@@ -773,6 +773,14 @@ Clipped operating point with clip low
 Loop bench
 ----------
 
+Model on another band
+   The loop bench's runs take the band nearest 8.0 GHz in the loop's own deck, while the model's
+   parameters took the band nearest 8.0 GHz of the oscillator alone. At slow the runs held band 4,
+   locked at 0.43 V with 303 MHz/V, and the model band 5 at 0.77 V with 269 MHz/V, so model_match
+   compared two different loops and read 18.94 % and model_gain_check 12.02 % (loop bench by
+   signoff sim, slow, schematic). The model's parameters are now measured on the runs' band, and
+   the same bench reads 17.23 % and 8.74 %.
+
 Lock run at tt after the replica trim
    With the re-sized filter (R C1 142 ns) and the replica-trimmed pump, whose gain about lock is
    1.008 times Icp at tt, the whole transistor loop at tt held 56.4 ps over the
