@@ -408,7 +408,9 @@ def simulate(folder, corner, stop, behavioural, vdd, xtrtol=7, parameters=None, 
     early = read_wrdata(first / "waves.txt", ["v(xtop.fb)"])
     delay, period = aim(early["time"], early["v(xtop.fb)"], vdd)
 
-    minutes = float(os.environ.get("LOOP_MINUTES", 50))
+    # The 320 ns tt run takes some 2500 CPU s. With 50 minutes it was stopped in the clean-clone run of
+    # commit c797dc7, on a machine that also ran two single benches.
+    minutes = float(os.environ.get("LOOP_MINUTES", 80))
     run(deck(cells_path, stop, behavioural, delay, start=start, xtrtol=xtrtol, parameters=parameters), folder,
         corner, minutes=minutes, netlist=cells_path)
     cpu = children_cpu() - before

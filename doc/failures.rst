@@ -788,7 +788,9 @@ Lock run at tt after the replica trim
    error was still in the step's slow tail, -41 ps on average over those cycles and -27 ps over the
    last four (clean-clone run of commit cd2a234, schematic). The behavioural settling run at tt,
    500 ns long, held 13.3 ps. The lock run is 90 ns longer now and the loop bench's time-out is
-   90 minutes. That change has not yet been through a clean-clone run.
+   90 minutes. In the clean-clone run of commit c797dc7 the longer lock run passed the 50 minutes
+   that the bench gave its ngspice run, on a machine that also ran two single benches, and gave
+   no figure. That limit is 80 minutes now, which has not yet been through a clean-clone run.
 
 Settling run at slow after the filter change
    With R C1 at 142 ns (1.6 times that at slow) the settling run at slow, which starts 49 MHz
