@@ -54,7 +54,8 @@ CMOS at vdd.
      - vcc CML
      - I clock at 4.0 GHz (mode 0) or 2.0 GHz (mode 1). While the gate is closed, i_p is held low
        and i_n high.
-     - 360 Ω rsil loads to vcc on a 1.2 mA tail. The benches load each side with 100 fF.
+     - 250 Ω rsil loads to vcc on a 1.7 mA tail. The benches load each side with 100 fF, which
+       gives 395 mV per side at 4 GHz (outmux bench, tt, schematic, run of 6e4550a).
    * - q_p, q_n
      - out
      - vcc CML
